@@ -1,0 +1,6 @@
+* point {{INDEX}}: {{STATE}}
+{{ALTERS}}
+op
+let leakage = {{POWER}}
+echo "fd {{INDEX}} leakage = $&leakage"
+destroy all

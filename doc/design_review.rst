@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Dropping ``sa``, ``sb`` and ``sd`` from the CDL moved isobufsrc_8 A to X rise by 7.8 % and a SLEEP to X fall from 26.15 to 7.45 ps, because the combined models use them for the stress effect.
+     - serious
+     - The converter keeps ``m``, ``w``, ``l``, ``mult``, ``sa``, ``sb`` and ``sd`` and drops only ``topography``, ``area`` and ``perim``. An unknown parameter fails.
+     - ``tests/netlist.test`` compares every converted device line of the six cells with the kit's CDL.
+   * - DR-2
+     - ss_100C_1v60 is not the slow corner: at 1.6 V these hvt cells are slower cold, and ff_100C_1v95 beats ff_n40C_1v95 on some arcs.
+     - serious
+     - The SDF's slow corner is ss_n40C_1v60. The two 100 °C corners are characterised as dominance corners and checked against the SDF corners.
+     - ``todo:corner:ss_100C_1v60``, ``todo:corner:ff_100C_1v95``, ``todo:check:dominance``
+   * - DR-3
+     - A withheld slow corner filled from tt made the MAXIMUM edges 24 to 35 % early against a timed-path gate that cannot be pending.
+     - serious
+     - Each SDF field comes only from its named corner. A substitute needs an explicit option, is named in the header and stands on the pending list.
+     - ``todo:sdf:writer``
+   * - DR-4
+     - Enforcing min ≤ typ ≤ max refused correct triples (VOLTAGE 1.95:1.80:1.60, hold values that grow more negative toward ss).
+     - serious
+     - Each field is checked against its own corner. Order is reported for IOPATH and INTERCONNECT, never enforced or used to sort.
+     - ``todo:sdf:writer``
+   * - DR-5
+     - Icarus 13 ignores the SDF TIMESCALE, so neither the timed paths nor the sums see the TIMESCALE fault.
+     - serious
+     - OpenSTA's annotated values are compared with its own calculation from the Liberty, and the annotation check compares the TIMESCALE with the models' unit.
+     - ``todo:sta:scripts``, ``todo:fault:sdf_timescale_1000``
+   * - DR-6
+     - With D = 0 and SLEEP_B = 0 the latch's operating point is metastable (Q at 0.76 V), so the SLEEP_B to Q arc could not be measured.
+     - serious
+     - Every latch deck writes the stored state by transient first, the enable arc uses two rising SLEEP_B edges a point, and a point whose Q does not start within 10 % of its rail fails.
+     - ``todo:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``
+   * - DR-7
+     - No mapper can choose between inputiso0p_1 and isobufsrc_8, so one of them never reaches the SDF.
+     - serious
+     - The isolation cells, level shifter and buffer are instantiated. Yosys maps the rest, and a test fails unless every library cell is in the mapped netlist.
+     - ``todo:design:iso_wall``
+   * - DR-8
+     - The Icarus log always holds skipped entries (TIMINGCHECK, COND, extra ``$sdf_annotate`` arguments).
+     - serious
+     - The Icarus copy of the SDF has plain IOPATHs and no TIMINGCHECK, ``$sdf_annotate`` gets two arguments, and every SDF warning fails the check.
+     - ``todo:sim:icarus``, ``todo:sdf:icarus_copy``
+   * - DR-9
+     - The kit's 3×3 constraint grids bend by up to 31 ps at tt between points, against a 10 ps bound.
+     - serious
+     - Constraint grids are refined from probe runs until every interval meets 10 ps, one deck a table, the search seeded from the neighbouring point.
+     - ``todo:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``, ``todo:kit:constraint_grids``
+   * - DR-10
+     - With refined grids CI fits 60 minutes on 2 cores only for the three SDF corners.
+     - serious
+     - Every corner's Liberty is committed under ``liberty/`` with the SHA-256 of its decks. CI characterises the SDF corners afresh, and ``[[rebuilt]]`` compares them with the committed files.
+     - ``liberty/tt_025C_1v80/decks.sha256`` (written by ``forgedelay liberty``), ``todo:signoff:rebuilt``
+   * - DR-11
+     - One lumped load per output disagreed with OpenSTA, which sums rise capacitance for a rising output and fall capacitance for a falling one, by 8.4 and 6.5 ps.
+     - moderate
+     - The Liberty writer gives ``rise_capacitance`` and ``fall_capacitance`` from separate charge measurements. The SDF writer sums them by edge.
+     - ``tests/liberty.test`` for the writer, ``todo:sdf:writer`` for the sums
+   * - DR-12
+     - One SETUP and one HOLD per latch cannot carry both D edges (0.0008 against 0.3035 ns).
+     - moderate
+     - Setup and hold are written for posedge and negedge D, with matching ``$setup`` and ``$hold``.
+     - ``todo:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``, ``todo:sdf:writer``
+   * - DR-13
+     - The leakage sum left out the well sources (VPB carried 4.52 pA against VPWR's 0.195 pA), and the default gmin added about 3.6 pA.
+     - moderate
+     - The leakage deck sums the power of every pg_pin source at gmin 1e-15 S, and signoff is configured with the same gmin.
+     - ``tests/deck.test`` (the power expression names every pg_pin source), signoff's leakage items of both cells
+   * - DR-14
+     - A sum check at 0.001 ps has no margin: ``report_checks`` prints two digits, and OpenSTA's single-precision sums differ by up to 0.00082 ps on a 6 ns path.
+     - moderate
+     - ``report_checks -digits 9`` and a tolerance of 0.005 ps.
+     - ``todo:sta:scripts``
+   * - DR-15
+     - The budget figures were low, and a 5 ps time step was assumed to hold 2 ps on fast edges.
+     - moderate
+     - The time step is set from the point's slew and checked by halving it. Halving a 5 ps step moved the 20 to 80 % slew of 4 ps output edges by 0.75 ps, so the largest step is 2.5 ps. ``max_capacitance`` is derived from the project's own transition tables.
+     - ``tests/simulation.test`` (halving, and a deck written by hand at one point), ``tests/characterise.test`` (``max_capacitance`` against a second simulation)
+   * - R2-1
+     - Plain netlists are expected to miss the 25 % kit median at both ss corners, which would leave the SDF with no max field. A run of the two built cells at ss_n40C_1v60, on their refined grids, gave 27.4 % over 1,328 entries (inputiso0p_1 24.0 %, isobufsrc_8 29.5 %), every entry faster than the kit's, while every delay and slew item agreed with signoff's own ngspice runs.
+     - serious
+     - Still open. The gap lies between the device models and the kit's tables, and the bound sits in the locked limits, which the project cannot change. The corner will be left out and listed with its median, and the next release's extracted netlists are the planned answer.
+     - ``todo:corner:ss_n40C_1v60``. The run is ``signoff/studies/slow_corner.toml`` with ``--only reference,arcs``
+   * - R2-2
+     - A negative hold limit written to SDF HOLD and to ``$hold`` is illegal in both formats, and no planned check would see it.
+     - serious
+     - Negative SETUP and HOLD limits are written as 0 in SDF and ``specify`` and reported. The value stays signed in Liberty, the checks compare with max(0, Liberty value), and the SDF parser refuses a negative limit.
+     - ``todo:sdf:negative_limits``
+   * - R2-3
+     - A wrong setup or leakage value in a committed 100 °C library would ship, because CI neither simulates those corners nor hashes the Liberty files.
+     - serious
+     - Every CI run simulates the unseen-point setup, hold and leakage checks against every committed corner, and the manifest holds the SHA-256 of the model files and of each written Liberty.
+     - ``todo:check:committed_corners``

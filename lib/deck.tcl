@@ -1,0 +1,366 @@
+# Deck builder
+
+package require forgedelay::util
+package require forgedelay::cells
+package require forgedelay::kit
+package provide forgedelay::deck 1.0
+
+namespace eval ::fd::deck {
+    variable simulator ""
+
+    # Settling allowance after an input edge: a fixed part plus a pull-up or
+    # pull-down of this resistance on the load. The rail checks of each point
+    # fail when it is too short, so it never hides an unfinished edge.
+    variable settle_fixed_ns 0.5
+    variable settle_kohm 50.0
+
+    # Largest and smallest time step, and steps a slew. At 5 ps the fastest
+    # output edges (4 ps slews at the smallest load) moved by 0.75 ps when the
+    # step was halved, and at 2.5 ps by 0.13 ps at most.
+    variable step_max_ns 0.0025
+    variable step_min_ns 0.0005
+    variable steps_per_slew 10.0
+
+    # Start of the first input edge
+    variable start_ns 0.1
+}
+
+# Name the simulator once, so that a new version changes every cache key
+proc ::fd::deck::simulator {} {
+    variable simulator
+    if {$simulator eq ""} {
+        # ngspice -v may exit non-zero after printing its banner
+        catch {exec ngspice -v 2>@1} output
+        if {![regexp {(ngspice-\d+)} $output -> simulator]} {
+            ::fd::fail "ngspice is not on PATH or gives no version: $output"
+        }
+    }
+    return $simulator
+}
+
+# Fill a template from decks/, failing on any placeholder left open
+proc ::fd::deck::fill {template mapping} {
+    set path [file join [::fd::root] decks $template]
+    set pairs {}
+    dict for {key value} $mapping {
+        lappend pairs "{{$key}}" $value
+    }
+    set text [string map $pairs [::fd::slurp $path]]
+    if {[regexp {\{\{([A-Z_0-9]+)\}\}} $text -> open]} {
+        ::fd::fail "decks/$template: placeholder $open is not filled"
+    }
+    return $text
+}
+
+# Read process, temperature and supply from a corner name and check them against its kit header
+proc ::fd::deck::corner {name header} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)$} $name -> process sign degrees whole fraction]} {
+        ::fd::fail "corner name $name is not of the form tt_025C_1v80"
+    }
+    set temperature [expr {($sign eq "n" ? -1 : 1) * [scan $degrees %d]}]
+    set voltage [expr {double("$whole.$fraction")}]
+    set conditions [dict get $header operating_conditions]
+    if {abs([dict get $conditions temperature] - $temperature) > 1e-6} {
+        ::fd::fail "corner $name: the kit's operating conditions give [dict get $conditions temperature] C"
+    }
+    if {abs([dict get $conditions voltage] - $voltage) > 1e-6} {
+        ::fd::fail "corner $name: the kit's operating conditions give [dict get $conditions voltage] V"
+    }
+    return [dict create name $name process $process temperature $temperature voltage $voltage]
+}
+
+# Voltage of a pin's own domain
+proc ::fd::deck::pin_voltage {cells cell pin header} {
+    set pins [dict get $cells $cell pins]
+    set pg_pins [dict get $cells $cell pg_pins]
+    if {[dict exists $pins $pin related_power_pin]} {
+        set supply [dict get $pins $pin related_power_pin]
+    } else {
+        set supply VPWR
+    }
+    set name [dict get $pg_pins $supply voltage_name]
+    return [supply_voltage $name $header]
+}
+
+proc ::fd::deck::supply_voltage {name header} {
+    set map [dict get $header voltage_map]
+    if {![dict exists $map $name]} {
+        ::fd::fail "the kit's voltage_map has no $name"
+    }
+    return [dict get $map $name]
+}
+
+# Times of the driver waveform for one slew, in ns, with the normalized voltages
+proc ::fd::deck::waveform {header slew} {
+    set waveform [dict get $header driver_waveform]
+    set slews [dict get $waveform index_1]
+    set levels [dict get $waveform index_2]
+    set rows [dict get $waveform values]
+
+    # Interpolate each column along the slew axis, linearly past either end
+    set last [expr {[llength $slews] - 1}]
+    set low 0
+    while {$low < $last - 1 && $slew > [lindex $slews $low+1]} {
+        incr low
+    }
+    set high [expr {$low + 1}]
+    set fraction [expr {($slew - [lindex $slews $low]) / ([lindex $slews $high] - [lindex $slews $low])}]
+    set points {}
+    foreach level $levels column [lindex $rows $low] next [lindex $rows $high] {
+        lappend points [expr {$column + $fraction * ($next - $column)}] $level
+    }
+    return $points
+}
+
+# PWL of one input: a rising edge at rise_ns and a falling edge at fall_ns
+proc ::fd::deck::edges_pwl {header slew voltage rise_ns fall_ns} {
+    set values [list 0 0]
+    foreach {time level} [waveform $header $slew] {
+        lappend values [format %.6gn [expr {$rise_ns + $time}]] [format %.6g [expr {$level * $voltage}]]
+    }
+    foreach {time level} [waveform $header $slew] {
+        lappend values [format %.6gn [expr {$fall_ns + $time}]] [format %.6g [expr {(1.0 - $level) * $voltage}]]
+    }
+    return $values
+}
+
+# Length of the input ramp from the first to the last waveform point
+proc ::fd::deck::ramp_ns {header slew} {
+    set points [waveform $header $slew]
+    return [expr {[lindex $points end-1] - [lindex $points 0]}]
+}
+
+proc ::fd::deck::step_ns {slew} {
+    variable step_max_ns
+    variable step_min_ns
+    variable steps_per_slew
+    return [expr {min($step_max_ns, max($step_min_ns, $slew / $steps_per_slew))}]
+}
+
+# Timing of one two-edge point
+proc ::fd::deck::schedule {header slew load_pf} {
+    variable settle_fixed_ns
+    variable settle_kohm
+    variable start_ns
+    set ramp [ramp_ns $header $slew]
+    set settle [expr {$settle_fixed_ns + $ramp + $settle_kohm * $load_pf}]
+    set rise $start_ns
+    set fall [expr {$rise + $ramp + $settle}]
+    set stop [expr {$fall + $ramp + $settle}]
+    return [dict create rise $rise fall $fall stop $stop step [step_ns $slew]]
+}
+
+# Alter lines that set every input source for one point
+proc ::fd::deck::alters {levels} {
+    set lines {}
+    dict for {pin values} $levels {
+        lappend lines "alter @v[string tolower $pin]\[pwl\] = \[ [join $values { }] \]"
+    }
+    return [join $lines \n]
+}
+
+proc ::fd::deck::constant {voltage} {
+    return [list 0 [format %.6g $voltage] 1 [format %.6g $voltage]]
+}
+
+# Frame shared by every deck: models, netlist, supplies, inputs and the load
+proc ::fd::deck::frame {kind what cells cell corner header netlist output points count} {
+    set paths [::fd::kit::paths]
+
+    # Read the subcircuit's port order from the netlist
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $netlist -> ports]} {
+        ::fd::fail "netlist of $cell has no .subckt line for it"
+    }
+    set ports [string trim $ports]
+
+    set supplies {}
+    dict for {pin info} [dict get $cells $cell pg_pins] {
+        set voltage [supply_voltage [dict get $info voltage_name] $header]
+        lappend supplies "v[string tolower $pin] [string tolower $pin] 0 [format %.6g $voltage]"
+    }
+    set inputs {}
+    foreach pin [::fd::cells::inputs $cells $cell] {
+        lappend inputs "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0 1 0)"
+    }
+    set lowered {}
+    foreach port $ports {
+        lappend lowered [string tolower $port]
+    }
+
+    return [fill frame.sp [dict create \
+        KIND $kind WHAT $what CELL $cell CORNER [dict get $corner name] \
+        NGSPICE [simulator] MODELS [dict get $paths models] \
+        PROCESS [dict get $corner process] TEMPERATURE [dict get $corner temperature] \
+        NETLIST [string trim $netlist] SUPPLIES [join $supplies \n] INPUTS [join $inputs \n] \
+        PORTS [join $lowered { }] OUTPUT [string tolower $output] LOAD 1f \
+        POINTS $points COUNT $count]]
+}
+
+# Deck of one arc over its slew and load grid, both output edges a point
+proc ::fd::deck::arc {cells cell arc corner header netlist slews loads} {
+    set related [dict get $arc related]
+    set output [dict get $arc pin]
+    set in_voltage [pin_voltage $cells $cell $related $header]
+    set out_voltage [pin_voltage $cells $cell $output $header]
+    set lower [expr {[dict get $header slew_lower_threshold_pct_rise] / 100.0}]
+    set upper [expr {[dict get $header slew_upper_threshold_pct_rise] / 100.0}]
+    set lower_fall [expr {[dict get $header slew_lower_threshold_pct_fall] / 100.0}]
+    set upper_fall [expr {[dict get $header slew_upper_threshold_pct_fall] / 100.0}]
+    set input_threshold [expr {[dict get $header input_threshold_pct_rise] / 100.0}]
+    set output_threshold [expr {[dict get $header output_threshold_pct_rise] / 100.0}]
+    if {[dict get $header input_threshold_pct_fall] != [dict get $header input_threshold_pct_rise]
+            || [dict get $header output_threshold_pct_fall] != [dict get $header output_threshold_pct_rise]} {
+        ::fd::fail "the decks measure one delay threshold for both edges, and the kit gives two"
+    }
+
+    # Order the output edges by the arc's sense
+    switch -- [dict get $arc sense] {
+        positive_unate { set edges {rise fall} }
+        negative_unate { set edges {fall rise} }
+        default { ::fd::fail "$cell: arc $related to $output: only unate arcs have a two-edge deck" }
+    }
+    set mapping [dict create IN [string tolower $related] OUT [string tolower $output] \
+        V_IN [format %.6g [expr {$input_threshold * $in_voltage}]] \
+        V_OUT [format %.6g [expr {$output_threshold * $out_voltage}]]]
+    foreach edge $edges number {1 2} {
+        dict set mapping DELAY_$number cell_$edge
+        dict set mapping TRANSITION_$number ${edge}_transition
+        dict set mapping EDGE_$number $edge
+        if {$edge eq "rise"} {
+            dict set mapping FROM_$number [format %.6g [expr {$lower * $out_voltage}]]
+            dict set mapping TO_$number [format %.6g [expr {$upper * $out_voltage}]]
+        } else {
+            dict set mapping FROM_$number [format %.6g [expr {$upper_fall * $out_voltage}]]
+            dict set mapping TO_$number [format %.6g [expr {$lower_fall * $out_voltage}]]
+        }
+    }
+
+    # Hold the side inputs and sweep the grid
+    set points {}
+    set expected {}
+    set index 0
+    foreach slew $slews {
+        foreach load $loads {
+            set timing [schedule $header $slew $load]
+            set levels {}
+            foreach pin [::fd::cells::inputs $cells $cell] {
+                if {$pin eq $related} {
+                    dict set levels $pin [edges_pwl $header $slew $in_voltage [dict get $timing rise] [dict get $timing fall]]
+                } elseif {[dict exists $arc side $pin]} {
+                    dict set levels $pin [constant [expr {[dict get $arc side $pin] * [pin_voltage $cells $cell $pin $header]}]]
+                } else {
+                    ::fd::fail "$cell: arc $related to $output does not set input $pin"
+                }
+            }
+            set point $mapping
+            dict set point INDEX $index
+            dict set point SLEW $slew
+            dict set point LOAD $load
+            dict set point ALTERS [alters $levels]
+            dict set point CAPACITANCE [format %.6gp $load]
+            dict set point STEP [format %.6gn [dict get $timing step]]
+            dict set point STOP [format %.6gn [dict get $timing stop]]
+            dict set point T_START [format %.6gn [expr {[dict get $timing rise] * 0.5}]]
+            dict set point T_MIDDLE [format %.6gn [expr {[dict get $timing fall] - 0.001}]]
+            dict set point T_END [format %.6gn [expr {[dict get $timing stop] - 0.001}]]
+            lappend points [fill arc_point.sp $point]
+            dict set expected $index [list start_level middle_level end_level \
+                [dict get $mapping DELAY_1] [dict get $mapping TRANSITION_1] \
+                [dict get $mapping DELAY_2] [dict get $mapping TRANSITION_2]]
+            incr index
+        }
+    }
+
+    set what "$related to $output"
+    set text [frame arc $what $cells $cell $corner $header $netlist $output [join $points \n] $index]
+    return [dict create name "$cell.${related}_$output" text $text expected $expected \
+        slews $slews loads $loads edges $edges in_voltage $in_voltage out_voltage $out_voltage]
+}
+
+# Deck of every input pin's capacitance, charge over swing at one slew and load
+proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
+    set output ""
+    dict for {pin info} [dict get $cells $cell pins] {
+        if {[dict get $info direction] eq "output"} {
+            set output $pin
+            break
+        }
+    }
+    set points {}
+    set expected {}
+    set pins {}
+    set index 0
+    foreach pin [::fd::cells::inputs $cells $cell] {
+        # Take the side state of the pin's own arc, so that the output switches
+        set side ""
+        foreach arc [::fd::cells::arcs $cells $cell] {
+            if {[dict get $arc related] eq $pin} {
+                set side [dict get $arc side]
+                break
+            }
+        }
+        if {$side eq "" && [llength [::fd::cells::inputs $cells $cell]] > 1} {
+            ::fd::fail "$cell: input $pin has no arc to give its side state"
+        }
+        set voltage [pin_voltage $cells $cell $pin $header]
+        set timing [schedule $header $slew $load]
+        set levels {}
+        foreach other [::fd::cells::inputs $cells $cell] {
+            if {$other eq $pin} {
+                dict set levels $other [edges_pwl $header $slew $voltage [dict get $timing rise] [dict get $timing fall]]
+            } else {
+                dict set levels $other [constant [expr {[dict get $side $other] * [pin_voltage $cells $cell $other $header]}]]
+            }
+        }
+        lappend points [fill capacitance_point.sp [dict create \
+            INDEX $index IN [string tolower $pin] SLEW $slew LOAD $load \
+            ALTERS [alters $levels] CAPACITANCE [format %.6gp $load] \
+            STEP [format %.6gn [dict get $timing step]] STOP [format %.6gn [dict get $timing stop]] \
+            T_START [format %.6gn [dict get $timing rise]] T_MIDDLE [format %.6gn [dict get $timing fall]]]]
+        dict set expected $index {charge_rise charge_fall}
+        lappend pins $pin $voltage
+        incr index
+    }
+    set text [frame capacitance "input capacitance" $cells $cell $corner $header $netlist $output [join $points \n] $index]
+    return [dict create name "$cell.capacitance" text $text expected $expected pins $pins slew $slew load $load]
+}
+
+# Deck of the leakage power in every input state, every supply and bias source summed
+proc ::fd::deck::leakage {cells cell corner header netlist} {
+    set output ""
+    dict for {pin info} [dict get $cells $cell pins] {
+        if {[dict get $info direction] eq "output"} {
+            set output $pin
+        }
+    }
+    set terms {}
+    foreach pin [dict keys [dict get $cells $cell pg_pins]] {
+        set node [string tolower $pin]
+        lappend terms "v($node)*i(v$node)"
+    }
+    set power "-([join $terms { + }])"
+
+    set inputs [::fd::cells::inputs $cells $cell]
+    set count [expr {1 << [llength $inputs]}]
+    set points {}
+    set expected {}
+    set states {}
+    for {set index 0} {$index < $count} {incr index} {
+        set levels {}
+        set state {}
+        set bit [llength $inputs]
+        foreach pin $inputs {
+            incr bit -1
+            set level [expr {($index >> $bit) & 1}]
+            dict set levels $pin [constant [expr {$level * [pin_voltage $cells $cell $pin $header]}]]
+            lappend state [expr {$level ? $pin : "!$pin"}]
+        }
+        set when [join $state &]
+        lappend points [fill leakage_point.sp [dict create INDEX $index STATE $when \
+            ALTERS [alters $levels] POWER $power]]
+        dict set expected $index leakage
+        lappend states $when
+    }
+    set text [frame leakage "leakage" $cells $cell $corner $header $netlist $output [join $points \n] $count]
+    return [dict create name "$cell.leakage" text $text expected $expected states $states]
+}

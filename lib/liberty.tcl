@@ -1,0 +1,245 @@
+# Liberty writer
+
+package require forgedelay::util
+package require forgedelay::cells
+package require forgedelay::kit
+package require forgedelay::deck
+package provide forgedelay::liberty 1.0
+
+namespace eval ::fd::liberty {}
+
+proc ::fd::liberty::quote {text} {
+    return "\"$text\""
+}
+
+proc ::fd::liberty::join_numbers {values} {
+    set formatted {}
+    foreach value $values {
+        lappend formatted [::fd::num $value]
+    }
+    return [join $formatted {, }]
+}
+
+# One NLDM table group
+proc ::fd::liberty::table {indent name template table} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name ($template) \{"]
+    lappend lines "$pad    index_1 (\"[join_numbers [dict get $table index_1]]\");"
+    lappend lines "$pad    index_2 (\"[join_numbers [dict get $table index_2]]\");"
+    set rows {}
+    foreach row [dict get $table values] {
+        lappend rows "\"[join_numbers $row]\""
+    }
+    lappend lines "$pad    values ([join $rows ", \\\n$pad        "]);"
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
+proc ::fd::liberty::template_name {table} {
+    return "delay_[llength [dict get $table index_1]]x[llength [dict get $table index_2]]"
+}
+
+# Library header restated from the kit's header for the corner
+proc ::fd::liberty::header {name header templates} {
+    set lines {}
+    lappend lines "library ([quote $name]) \{"
+    lappend lines "    technology (cmos);"
+    lappend lines "    delay_model : table_lookup;"
+    foreach key {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+        lappend lines "    $key : [quote [dict get $header $key]];"
+    }
+    lassign [dict get $header capacitive_load_unit] value unit
+    lappend lines "    capacitive_load_unit ([::fd::num $value], $unit);"
+    foreach key {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library default_max_transition
+        nom_process nom_voltage nom_temperature
+    } {
+        lappend lines "    $key : [::fd::num [dict get $header $key]];"
+    }
+    set conditions [dict get $header operating_conditions]
+    lappend lines "    operating_conditions ([quote [dict get $conditions name]]) \{"
+    foreach key {process voltage temperature} {
+        lappend lines "        $key : [::fd::num [dict get $conditions $key]];"
+    }
+    lappend lines "        tree_type : [dict get $conditions tree_type];"
+    lappend lines "    \}"
+    lappend lines "    default_operating_conditions : [quote [dict get $conditions name]];"
+    dict for {supply voltage} [dict get $header voltage_map] {
+        lappend lines "    voltage_map ($supply, [::fd::num $voltage]);"
+    }
+
+    # Restate the driver waveform that the decks used
+    set waveform [dict get $header driver_waveform]
+    lappend lines "    lu_table_template (driver_waveform_template) \{"
+    lappend lines "        variable_1 : input_net_transition;"
+    lappend lines "        variable_2 : normalized_voltage;"
+    lappend lines "        index_1 (\"[join_numbers [dict get $waveform index_1]]\");"
+    lappend lines "        index_2 (\"[join_numbers [dict get $waveform index_2]]\");"
+    lappend lines "    \}"
+    lappend lines "    normalized_driver_waveform (driver_waveform_template) \{"
+    lappend lines "        driver_waveform_name : [quote [dict get $waveform name]];"
+    lappend lines "        index_1 (\"[join_numbers [dict get $waveform index_1]]\");"
+    lappend lines "        index_2 (\"[join_numbers [dict get $waveform index_2]]\");"
+    set rows {}
+    foreach row [dict get $waveform values] {
+        lappend rows "\"[join_numbers $row]\""
+    }
+    lappend lines "        values ([join $rows ", \\\n            "]);"
+    lappend lines "    \}"
+
+    dict for {template size} $templates {
+        lassign $size count_1 count_2
+        set first {}
+        for {set i 1} {$i <= $count_1} {incr i} { lappend first $i }
+        set second {}
+        for {set i 1} {$i <= $count_2} {incr i} { lappend second $i }
+        lappend lines "    lu_table_template ($template) \{"
+        lappend lines "        variable_1 : input_net_transition;"
+        lappend lines "        variable_2 : total_output_net_capacitance;"
+        lappend lines "        index_1 (\"[join $first {, }]\");"
+        lappend lines "        index_2 (\"[join $second {, }]\");"
+        lappend lines "    \}"
+    }
+    return [join $lines \n]
+}
+
+proc ::fd::liberty::attributes {indent attributes} {
+    set pad [string repeat " " $indent]
+    set lines {}
+    dict for {key value} $attributes {
+        lappend lines "$pad$key : $value;"
+    }
+    return $lines
+}
+
+# One timing group
+proc ::fd::liberty::timing {arc} {
+    set lines [list "            timing () \{"]
+    lappend lines "                related_pin : [quote [dict get $arc related]];"
+    lappend lines "                timing_sense : [dict get $arc sense];"
+    lappend lines "                timing_type : [dict get $arc type];"
+    if {[dict exists $arc when]} {
+        lappend lines "                when : [quote [dict get $arc when]];"
+        lappend lines "                sdf_cond : [quote [dict get $arc sdf_cond]];"
+    }
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        set table [dict get $arc tables $name]
+        lappend lines [table 16 $name [template_name $table] $table]
+    }
+    lappend lines "            \}"
+    return [join $lines \n]
+}
+
+# One cell group
+proc ::fd::liberty::cell {cells cell data} {
+    set description [dict get $cells $cell]
+    set lines [list "    cell ([quote $cell]) \{"]
+    lappend lines "        area : [::fd::num [dict get $data area]];"
+    if {[dict exists $description attributes]} {
+        lappend lines {*}[attributes 8 [dict get $description attributes]]
+    }
+
+    # Write leakage in every state and their mean
+    set total 0.0
+    set count 0
+    foreach {when value} [dict get $data leakage] {
+        set total [expr {$total + $value}]
+        incr count
+    }
+    if {$count == 0} {
+        ::fd::fail "$cell: no leakage state was measured"
+    }
+    lappend lines "        cell_leakage_power : [::fd::num [expr {$total / $count}]];"
+    foreach {when value} [dict get $data leakage] {
+        lappend lines "        leakage_power () \{"
+        lappend lines "            when : [quote $when];"
+        lappend lines "            value : [::fd::num $value];"
+        lappend lines "        \}"
+    }
+
+    dict for {pin info} [dict get $description pg_pins] {
+        lappend lines "        pg_pin ([quote $pin]) \{"
+        lappend lines "            voltage_name : [quote [dict get $info voltage_name]];"
+        lappend lines "            pg_type : [dict get $info pg_type];"
+        if {[dict get $info pg_type] in {nwell pwell}} {
+            lappend lines "            physical_connection : device_layer;"
+        }
+        if {[dict exists $info related_bias_pin]} {
+            lappend lines "            related_bias_pin : [quote [dict get $info related_bias_pin]];"
+        }
+        lappend lines "        \}"
+    }
+
+    dict for {pin info} [dict get $description pins] {
+        lappend lines "        pin ([quote $pin]) \{"
+        lappend lines "            direction : [dict get $info direction];"
+        foreach key {related_power_pin related_ground_pin} {
+            if {[dict exists $info $key]} {
+                lappend lines "            $key : [quote [dict get $info $key]];"
+            }
+        }
+        if {[dict get $info direction] eq "input"} {
+            if {![dict exists $data capacitance $pin]} {
+                ::fd::fail "$cell: no capacitance measured for input $pin"
+            }
+            set rise [dict get $data capacitance $pin rise]
+            set fall [dict get $data capacitance $pin fall]
+            lappend lines "            capacitance : [::fd::num [expr {($rise + $fall) / 2.0}]];"
+            lappend lines "            rise_capacitance : [::fd::num $rise];"
+            lappend lines "            fall_capacitance : [::fd::num $fall];"
+        } else {
+            foreach key {function power_down_function} {
+                if {[dict exists $info $key]} {
+                    lappend lines "            $key : [quote [dict get $info $key]];"
+                }
+            }
+            if {[dict exists $data max_capacitance $pin]} {
+                lappend lines "            max_capacitance : [::fd::num [dict get $data max_capacitance $pin]];"
+            }
+        }
+        if {[dict exists $info attributes]} {
+            lappend lines {*}[attributes 12 [dict get $info attributes]]
+        }
+        foreach arc [dict get $data arcs] {
+            if {[dict get $arc pin] eq $pin} {
+                lappend lines [timing $arc]
+            }
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return [join $lines \n]
+}
+
+# Whole library text of one corner
+proc ::fd::liberty::library {characterisation {cells ""}} {
+    if {$cells eq ""} {
+        set cells [::fd::cells::load]
+    }
+    set corner [dict get $characterisation corner]
+    set name "forgedelay_[dict get $corner name]"
+
+    # Collect one template for each table size
+    set templates {}
+    dict for {cell data} [dict get $characterisation cells] {
+        foreach arc [dict get $data arcs] {
+            dict for {table_name table} [dict get $arc tables] {
+                dict set templates [template_name $table] \
+                    [list [llength [dict get $table index_1]] [llength [dict get $table index_2]]]
+            }
+        }
+    }
+
+    set parts {}
+    lappend parts "/* Generated by forgedelay ([::fd::deck::simulator] decks on the kit's [dict get [::fd::kit::paths] kit] models); do not edit. */"
+    lappend parts [header $name [dict get $characterisation header] $templates]
+    dict for {cell data} [dict get $characterisation cells] {
+        lappend parts [cell $cells $cell $data]
+    }
+    lappend parts "\}"
+    return [join $parts \n\n]\n
+}

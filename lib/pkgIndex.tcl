@@ -1,0 +1,20 @@
+# forgedelay package index
+
+foreach {name file} {
+    util        util.tcl
+    cells       cells.tcl
+    kit         kit.tcl
+    netlist     netlist.tcl
+    measure     measure.tcl
+    cache       cache.tcl
+    deck        deck.tcl
+    runner      runner.tcl
+    table       table.tcl
+    characterise characterise.tcl
+    liberty     liberty.tcl
+    report      report.tcl
+    pending     pending.tcl
+} {
+    package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
+}
+unset name file

@@ -1,0 +1,103 @@
+# ngspice runner
+
+package require forgedelay::util
+package provide forgedelay::runner 1.0
+
+namespace eval ::fd::runner {
+    variable state
+}
+
+proc ::fd::runner::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        ::fd::fail "cannot count the cores with nproc: $count"
+    }
+    return $count
+}
+
+# Write the job list: one line a job, deck path and log path apart by a tab
+proc ::fd::runner::job_list {path jobs} {
+    set text ""
+    foreach job $jobs {
+        append text "[dict get $job deck]\t[dict get $job log]\n"
+    }
+    ::fd::write_file $path $text
+}
+
+# Run every job on a pool of workers, one run folder and one ngspice each
+#
+# Returns a dict from job name to {status ok|failed seconds N message TEXT}.
+# A job fails when ngspice exits non-zero; what the log holds is judged by
+# the measurement parser afterwards.
+proc ::fd::runner::run {jobs {workers 0} {folder ""}} {
+    variable state
+    if {$workers < 1} {
+        set workers [cores]
+    }
+    if {$folder eq ""} {
+        set folder [file join [::fd::root] build runs]
+    }
+    if {[auto_execok ngspice] eq ""} {
+        ::fd::fail "ngspice is not on PATH"
+    }
+    set state [dict create queue $jobs running 0 done 0 total [llength $jobs] results {} free {}]
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        set directory [file join $folder w$worker]
+        file mkdir $directory
+        dict lappend state free $directory
+    }
+    if {[llength $jobs] == 0} {
+        return {}
+    }
+
+    start_next
+    while {[dict get $state done] < [dict get $state total]} {
+        vwait ::fd::runner::state
+    }
+    return [dict get $state results]
+}
+
+# Start queued jobs while a worker is free
+proc ::fd::runner::start_next {} {
+    variable state
+    while {[llength [dict get $state queue]] > 0 && [llength [dict get $state free]] > 0} {
+        set job [lindex [dict get $state queue] 0]
+        dict set state queue [lrange [dict get $state queue] 1 end]
+        set directory [lindex [dict get $state free] 0]
+        dict set state free [lrange [dict get $state free] 1 end]
+
+        set deck [file normalize [dict get $job deck]]
+        set log [file normalize [dict get $job log]]
+        file mkdir [file dirname $log]
+        file delete $log
+        # Pass the paths as arguments so that no shell quoting is needed
+        set command {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1}
+        set channel [open |[list sh -c $command sh $directory $deck $log] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list ::fd::runner::finished $channel $job $directory [clock milliseconds]]
+        dict incr state running
+    }
+}
+
+proc ::fd::runner::finished {channel job directory started} {
+    variable state
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ok
+    set message ""
+    if {[catch {close $channel} message]} {
+        set status failed
+        set message "ngspice exited with an error ([dict get $job log]): $message"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set name [dict get $job name]
+    dict set state results $name [dict create status $status seconds $seconds message $message]
+    dict incr state running -1
+    dict incr state done
+    dict lappend state free $directory
+    ::fd::say [format "  \[%d/%d\] %s: %s in %.1f s" [dict get $state done] [dict get $state total] \
+        $name [expr {$status eq "ok" ? "ran" : "FAILED"}] $seconds]
+    start_next
+}

@@ -1,0 +1,4 @@
++ w=0.65 l=0.15
+.SUBCKT case_plus A VGND VNB X
+MN1 X A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15
+.ENDS case_plus

@@ -1,0 +1,1 @@
+* Comments only, no subcircuit

@@ -1,0 +1,7 @@
+* The same subcircuit twice
+.SUBCKT case_twice A VGND VNB X
+MN1 X A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15
+.ENDS case_twice
+.SUBCKT case_twice A VGND VNB X
+MN1 X A VGND VNB nfet_01v8 m=1 w=0.42 l=0.15
+.ENDS case_twice

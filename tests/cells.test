@@ -1,0 +1,35 @@
+# Cell list tests
+
+package require tcltest 2.5
+namespace import tcltest::*
+package require forgedelay::cells
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test cells-1 "the shipped cell list reads and holds all six cells" -body {
+    set cells [fd::cells::load]
+    lsort [dict keys $cells]
+} -result [lsort {
+    sky130_fd_sc_hd__lpflow_inputiso0p_1 sky130_fd_sc_hd__lpflow_inputiso1n_1
+    sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_clkbufkapwr_2
+    sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+}]
+
+test cells-2 "ports list pg_pins as inputs" -body {
+    set cells [fd::cells::load]
+    fd::cells::ports $cells sky130_fd_sc_hd__lpflow_isobufsrc_8
+} -result {A input SLEEP input X output VPWR input VGND input VPB input VNB input}
+
+test cells-3 "a garbled cell list fails" -body {
+    fd::cells::load [file join $cases cells_garbled.tcl]
+} -returnCodes error -match glob -result "*not a Tcl dict*"
+
+test cells-4 "an arc from an output fails" -body {
+    fd::cells::load [file join $cases cells_bad_arc.tcl]
+} -returnCodes error -match glob -result "*arc from X, which is not an input*"
+
+test cells-5 "a missing cell list fails" -body {
+    fd::cells::load [file join $cases no_such_cells.tcl]
+} -returnCodes error -match glob -result "file not found*"
+
+cleanupTests

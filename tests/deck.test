@@ -1,0 +1,323 @@
+# Deck builder tests
+
+package require tcltest 2.5
+namespace import tcltest::*
+package require forgedelay::deck
+package require forgedelay::cache
+
+set corner_name tt_025C_1v80
+set isobuf sky130_fd_sc_hd__lpflow_isobufsrc_8
+
+# Return the error code and message of a failing script
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error, returned: $message"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Round away the last bits of binary arithmetic
+proc value {number} {
+    return [format %.9g $number]
+}
+
+proc values {numbers} {
+    return [lmap number $numbers {value $number}]
+}
+
+proc close_to {value expected {relative 1e-6}} {
+    return [expr {abs($value - $expected) <= $relative * abs($expected)}]
+}
+
+proc arc_of {cells cell related} {
+    foreach arc [fd::cells::arcs $cells $cell] {
+        if {[dict get $arc related] eq $related} {
+            return $arc
+        }
+    }
+    error "$cell has no arc from $related"
+}
+
+# Lines of a deck that begin with a literal prefix
+proc lines_with {text prefix} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[string equal -length [string length $prefix] $prefix $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
+# Times of a PWL list in ns, with the unit dropped
+proc pwl_times {pwl} {
+    set times {}
+    foreach {time level} $pwl {
+        lappend times [string trimright $time n]
+    }
+    return $times
+}
+
+# Read the kit's header and the cell list
+set cells [fd::cells::load]
+set header [fd::kit::header $corner_name]
+set corner [fd::deck::corner $corner_name $header]
+set netlist [fd::slurp [file join [fd::root] netlists plain $isobuf.spice]]
+
+# Corner names
+
+test deck-1 "tt_025C_1v80 reads as process tt, 25 C and 1.8 V" -body {
+    fd::deck::corner $corner_name $header
+} -result {name tt_025C_1v80 process tt temperature 25 voltage 1.8}
+
+test deck-2 "ss_n40C_1v60 reads as -40 C and 1.6 V against its own header" -body {
+    fd::deck::corner ss_n40C_1v60 [fd::kit::header ss_n40C_1v60]
+} -result {name ss_n40C_1v60 process ss temperature -40 voltage 1.6}
+
+test deck-3 "a garbled corner name fails" -body {
+    failure {fd::deck::corner typical_025C_1v80 $header}
+} -result {FORGEDELAY {corner name typical_025C_1v80 is not of the form tt_025C_1v80}}
+
+test deck-4 "a corner name with its voltage written 1.80 fails" -body {
+    failure {fd::deck::corner tt_025C_1.80 $header}
+} -result {FORGEDELAY {corner name tt_025C_1.80 is not of the form tt_025C_1v80}}
+
+test deck-5 "a header whose temperature is 100 C fails" -body {
+    set changed $header
+    dict set changed operating_conditions temperature 100.0
+    failure {fd::deck::corner $corner_name $changed}
+} -result {FORGEDELAY {corner tt_025C_1v80: the kit's operating conditions give 100.0 C}}
+
+test deck-6 "a header whose voltage is 1.95 V fails" -body {
+    set changed $header
+    dict set changed operating_conditions voltage 1.95
+    failure {fd::deck::corner $corner_name $changed}
+} -result {FORGEDELAY {corner tt_025C_1v80: the kit's operating conditions give 1.95 V}}
+
+test deck-7 "a header voltage 0.5 uV off passes and one 2 uV off fails" -body {
+    set inside $header
+    dict set inside operating_conditions voltage 1.8000005
+    set outside $header
+    dict set outside operating_conditions voltage 1.800002
+    list [dict get [fd::deck::corner $corner_name $inside] voltage] \
+        [failure {fd::deck::corner $corner_name $outside}]
+} -result {1.8 {FORGEDELAY {corner tt_025C_1v80: the kit's operating conditions give 1.800002 V}}}
+
+test deck-8 "a corner whose kit Liberty does not exist fails in the kit reader" -body {
+    failure {fd::deck::corner tt_050C_1v80 [fd::kit::header tt_050C_1v80]}
+} -match glob -result {FORGEDELAY {no Liberty for corner tt_050C_1v80 in */sky130_fd_sc_hd/lib}}
+
+# Driver waveform
+#
+# Slews {0.1 0.3 0.7} ns. Each column of times changes slope along the slew
+# axis (first column 0.05 then 0.075 per ns, middle 0.45 then 0.75, last 1.15
+# then 1.75), so an answer from the wrong interval differs.
+set waveform_header [dict create driver_waveform [dict create name ramp \
+    index_1 {0.1 0.3 0.7} index_2 {0 0.5 1} \
+    values {{0.01 0.06 0.17} {0.02 0.15 0.40} {0.05 0.45 1.10}}]]
+
+test deck-9 "waveform on grid slews gives the table's rows" -body {
+    list [values [fd::deck::waveform $waveform_header 0.1]] \
+        [values [fd::deck::waveform $waveform_header 0.3]] \
+        [values [fd::deck::waveform $waveform_header 0.7]]
+} -result {{0.01 0 0.06 0.5 0.17 1} {0.02 0 0.15 0.5 0.4 1} {0.05 0 0.45 0.5 1.1 1}}
+
+# At 0.2 ns (fraction 0.5 of 0.1..0.3): 0.01 + 0.01 * 0.5 = 0.015,
+# 0.06 + 0.09 * 0.5 = 0.105, 0.17 + 0.23 * 0.5 = 0.285.
+test deck-10 "waveform off the grid in the first interval" -body {
+    values [fd::deck::waveform $waveform_header 0.2]
+} -result {0.015 0 0.105 0.5 0.285 1}
+
+# At 0.6 ns (fraction 0.75 of 0.3..0.7): 0.02 + 0.03 * 0.75 = 0.0425,
+# 0.15 + 0.30 * 0.75 = 0.375, 0.40 + 0.70 * 0.75 = 0.925.
+test deck-11 "waveform off the grid in the last interval" -body {
+    values [fd::deck::waveform $waveform_header 0.6]
+} -result {0.0425 0 0.375 0.5 0.925 1}
+
+# At 0.9 ns (fraction 1.5 of 0.3..0.7): 0.02 + 0.03 * 1.5 = 0.065,
+# 0.15 + 0.30 * 1.5 = 0.6, 0.40 + 0.70 * 1.5 = 1.45.
+test deck-12 "waveform past the last slew continues the last interval" -body {
+    values [fd::deck::waveform $waveform_header 0.9]
+} -result {0.065 0 0.6 0.5 1.45 1}
+
+# Input edges
+
+test deck-13 "the PWL rises at the rise time and falls at the fall time, 0 to 100%" -body {
+    fd::deck::edges_pwl $waveform_header 0.3 1.8 1.0 4.0
+} -result {0 0 1.02n 0 1.15n 0.9 1.4n 1.8 4.02n 1.8 4.15n 0.9 4.4n 0}
+
+test deck-14 "with the kit's header each edge spans slew/0.6, on and off the grid" -body {
+    set bad {}
+    foreach slew {0.01 0.1224745 0.2 1.0 1.5 2.0} {
+        set pwl [fd::deck::edges_pwl $header $slew 1.8 0.1 5.0]
+        set times [pwl_times $pwl]
+        set rise [expr {[lindex $times 3] - [lindex $times 1]}]
+        set fall [expr {[lindex $times 6] - [lindex $times 4]}]
+        set ramp [expr {$slew / 0.6}]
+        puts [format "  slew %s ns: rising edge %.6g ns, falling edge %.6g ns, slew/0.6 = %.6g ns" $slew $rise $fall $ramp]
+        if {abs($rise - $ramp) > 1e-5 || abs($fall - $ramp) > 1e-5
+                || ![close_to [fd::deck::ramp_ns $header $slew] $ramp]} {
+            lappend bad $slew
+        }
+        if {[lindex $times 1] != 0.1 || [lindex $times 4] != 5.0} {
+            lappend bad "$slew start"
+        }
+        set levels [lmap {time level} $pwl {set level}]
+        if {$levels ne {0 0 0.9 1.8 1.8 0.9 0}} {
+            lappend bad "$slew levels $levels"
+        }
+    }
+    set bad
+} -result {}
+
+# Point timing
+#
+# At the kit's 0.1224745 ns slew the ramp is 0.20412415 ns, so with a 0.01 pF
+# load the settling time is 0.5 + 0.20412415 + 50 * 0.01 = 1.20412415 ns, the
+# fall edge starts at 0.1 + 0.20412415 + 1.20412415 = 1.5082483 ns and the run
+# stops at 1.5082483 + 1.40824830 = 2.9164966 ns. The step, slew/10 =
+# 0.01224745 ns, is held at step_max_ns.
+test deck-15 "schedule of one point by hand" -body {
+    set timing [fd::deck::schedule $header 0.1224745 0.01]
+    list [value [dict get $timing rise]] [value [dict get $timing fall]] \
+        [value [dict get $timing stop]] [value [dict get $timing step]]
+} -result {0.1 1.5082483 2.9164966 0.0025}
+
+test deck-16 "schedule step: just above the slew that reaches step_max_ns" -body {
+    value [dict get [fd::deck::schedule $header 0.0251 0.001] step]
+} -result 0.0025
+
+test deck-17 "schedule step: just below the slew that reaches step_max_ns" -body {
+    value [dict get [fd::deck::schedule $header 0.0249 0.001] step]
+} -result 0.00249
+
+test deck-18 "schedule step: just below the slew that reaches step_min_ns" -body {
+    value [dict get [fd::deck::schedule $header 0.0049 0.001] step]
+} -result 0.0005
+
+test deck-19 "schedule step: just above the slew that reaches step_min_ns" -body {
+    value [dict get [fd::deck::schedule $header 0.0051 0.001] step]
+} -result 0.00051
+
+test deck-20 "schedule step stays within its limits over the kit's slews" -body {
+    set bad {}
+    foreach slew [dict get $header driver_waveform index_1] {
+        set step [dict get [fd::deck::schedule $header $slew 0.1] step]
+        if {$step > $fd::deck::step_max_ns || $step < $fd::deck::step_min_ns} {
+            lappend bad "$slew: $step"
+        }
+    }
+    set bad
+} -result {}
+
+# Arc decks on the kit's header and the isobufsrc_8 netlist
+set slews {0.01 0.5}
+set loads {0.0005 0.05}
+set a_deck [fd::deck::arc $cells $isobuf [arc_of $cells $isobuf A] $corner $header $netlist $slews $loads]
+set sleep_deck [fd::deck::arc $cells $isobuf [arc_of $cells $isobuf SLEEP] $corner $header $netlist $slews $loads]
+set a_text [dict get $a_deck text]
+set sleep_text [dict get $sleep_deck text]
+
+test deck-21 "the arc deck begins with its title line" -body {
+    lindex [split $a_text \n] 0
+} -result "forgedelay arc deck: $isobuf A to X at tt_025C_1v80"
+
+test deck-22 "the arc deck names the simulator version" -body {
+    set simulator [fd::deck::simulator]
+    puts "  simulator: $simulator"
+    list [regexp {^ngspice-\d+$} $simulator] [lines_with $a_text "* simulator:"]
+} -result [list 1 [list "* simulator: [fd::deck::simulator]"]]
+
+test deck-23 "the arc deck loads the kit's combined models, section tt, once" -body {
+    lines_with $a_text .lib
+} -result [list ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt"]
+
+test deck-24 "the arc deck sets gmin, the temperature and one thread" -body {
+    list [lines_with $a_text .option] [lines_with $a_text .temp] [lines_with $a_text "set num_threads"]
+} -result {{{.option gmin=1e-15}} {{.temp 25}} {{set num_threads=1}}}
+
+test deck-25 "the arc deck holds the netlist's text" -body {
+    expr {[string first [string trim $netlist] $a_text] >= 0}
+} -result 1
+
+test deck-26 "the arc deck has one alter cload a point and ends after 4 points" -body {
+    list [lines_with $a_text "alter cload"] [lines_with $a_text "echo \"fd end"] \
+        [dict keys [dict get $a_deck expected]]
+} -result {{{alter cload = 0.0005p} {alter cload = 0.05p} {alter cload = 0.0005p} {alter cload = 0.05p}} {{echo "fd end 4"}} {0 1 2 3}}
+
+test deck-27 "the positive_unate A arc measures cell_rise on the rising input edge" -body {
+    list [dict get $a_deck edges] [lsort -unique [lines_with $a_text "meas tran cell_"]]
+} -result {{rise fall} {{meas tran cell_fall trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1} {meas tran cell_rise trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1}}}
+
+test deck-28 "the negative_unate SLEEP arc measures cell_fall on the rising input edge" -body {
+    list [dict get $sleep_deck edges] [lsort -unique [lines_with $sleep_text "meas tran cell_"]]
+} -result {{fall rise} {{meas tran cell_fall trig v(sleep) val=0.9 rise=1 targ v(x) val=0.9 fall=1} {meas tran cell_rise trig v(sleep) val=0.9 fall=1 targ v(x) val=0.9 rise=1}}}
+
+test deck-29 "transitions run 20 to 80% of 1.8 V in the sense of each output edge" -body {
+    lsort -unique [concat [lines_with $sleep_text "meas tran fall_transition"] [lines_with $sleep_text "meas tran rise_transition"]]
+} -result {{meas tran fall_transition trig v(x) val=1.44 fall=1 targ v(x) val=0.36 fall=1} {meas tran rise_transition trig v(x) val=0.36 rise=1 targ v(x) val=1.44 rise=1}}
+
+test deck-30 "the SLEEP arc with its sense swapped measures cell_rise on the rising edge instead" -body {
+    set swapped [arc_of $cells $isobuf SLEEP]
+    dict set swapped sense positive_unate
+    set text [dict get [fd::deck::arc $cells $isobuf $swapped $corner $header $netlist $slews $loads] text]
+    list [expr {$text eq $sleep_text}] [lsort -unique [lines_with $text "meas tran cell_rise"]]
+} -result {0 {{meas tran cell_rise trig v(sleep) val=0.9 rise=1 targ v(x) val=0.9 rise=1}}}
+
+test deck-31 "the A arc holds SLEEP at 0 V and ramps A" -body {
+    list [lsort -unique [lines_with $a_text "alter @vsleep"]] [llength [lines_with $a_text "alter @va\[pwl\] = \[ 0 0 0.1n 0 "]]
+} -result {{{alter @vsleep[pwl] = [ 0 0 1 0 ]}} 4}
+
+test deck-32 "the SLEEP arc holds A at 1.8 V and ramps SLEEP" -body {
+    list [lsort -unique [lines_with $sleep_text "alter @va\["]] [llength [lines_with $sleep_text "alter @vsleep\[pwl\] = \[ 0 0 0.1n 0 "]]
+} -result {{{alter @va[pwl] = [ 0 1.8 1 1.8 ]}} 4}
+
+test deck-33 "the cache key changes when one character of the netlist changes" -body {
+    set index [string first w=0.65 $netlist]
+    set changed [string replace $netlist $index+5 $index+5 6]
+    set again [fd::deck::arc $cells $isobuf [arc_of $cells $isobuf A] $corner $header $netlist $slews $loads]
+    set other [fd::deck::arc $cells $isobuf [arc_of $cells $isobuf A] $corner $header $changed $slews $loads]
+    list [expr {[string length $changed] == [string length $netlist]}] \
+        [expr {[fd::cache::key [dict get $again text]] eq [fd::cache::key $a_text]}] \
+        [expr {[fd::cache::key [dict get $other text]] eq [fd::cache::key $a_text]}]
+} -result {1 1 0}
+
+test deck-34 "an arc that leaves an input unset fails" -body {
+    set arc [arc_of $cells $isobuf A]
+    dict set arc side {}
+    failure {fd::deck::arc $cells $isobuf $arc $corner $header $netlist $slews $loads}
+} -result {FORGEDELAY {sky130_fd_sc_hd__lpflow_isobufsrc_8: arc A to X does not set input SLEEP}}
+
+test deck-35 "a non-unate arc fails" -body {
+    set arc [arc_of $cells $isobuf A]
+    dict set arc sense non_unate
+    failure {fd::deck::arc $cells $isobuf $arc $corner $header $netlist $slews $loads}
+} -result {FORGEDELAY {sky130_fd_sc_hd__lpflow_isobufsrc_8: arc A to X: only unate arcs have a two-edge deck}}
+
+# Leakage decks
+set leakage_deck [fd::deck::leakage $cells $isobuf $corner $header $netlist]
+set leakage_text [dict get $leakage_deck text]
+
+test deck-36 "leakage has one point for each of the 4 input states, in when form" -body {
+    list [dict get $leakage_deck states] [dict get $leakage_deck expected] [lines_with $leakage_text "echo \"fd end"]
+} -result {{!A&!SLEEP !A&SLEEP A&!SLEEP A&SLEEP} {0 leakage 1 leakage 2 leakage 3 leakage} {{echo "fd end 4"}}}
+
+test deck-37 "leakage sums the power of every pg_pin source" -body {
+    lsort -unique [lines_with $leakage_text "let leakage"]
+} -result {{let leakage = -(v(vpwr)*i(vvpwr) + v(vgnd)*i(vvgnd) + v(vpb)*i(vvpb) + v(vnb)*i(vvnb))}}
+
+test deck-38 "each leakage point sets the inputs of its state" -body {
+    lines_with $leakage_text "alter @v"
+} -result {{alter @va[pwl] = [ 0 0 1 0 ]} {alter @vsleep[pwl] = [ 0 0 1 0 ]} {alter @va[pwl] = [ 0 0 1 0 ]} {alter @vsleep[pwl] = [ 0 1.8 1 1.8 ]} {alter @va[pwl] = [ 0 1.8 1 1.8 ]} {alter @vsleep[pwl] = [ 0 0 1 0 ]} {alter @va[pwl] = [ 0 1.8 1 1.8 ]} {alter @vsleep[pwl] = [ 0 1.8 1 1.8 ]}}
+
+# Templates
+
+test deck-39 "a template placeholder left unfilled fails" -body {
+    failure {fd::deck::fill leakage_point.sp {INDEX 0 STATE A&SLEEP ALTERS {}}}
+} -result {FORGEDELAY {decks/leakage_point.sp: placeholder POWER is not filled}}
+
+test deck-40 "a template that does not exist fails" -body {
+    failure {fd::deck::fill no_such_point.sp {INDEX 0}}
+} -match glob -result {FORGEDELAY {file not found: */decks/no_such_point.sp}}
+
+cleanupTests

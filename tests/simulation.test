@@ -1,0 +1,143 @@
+# Simulation tests
+
+package require tcltest 2.5
+namespace import tcltest::*
+package require forgedelay::characterise
+
+set here [file dirname [file normalize [info script]]]
+set corner_name tt_025C_1v80
+set work [makeDirectory simulation]
+
+# Load the characterisation that `make` wrote
+proc characterisation {} {
+    set path [file join [fd::root] build char $::corner_name.dict]
+    if {![file exists $path]} {
+        error "$path is missing: run make first"
+    }
+    return [fd::slurp $path]
+}
+
+proc arc_of {cells cell related} {
+    foreach arc [fd::cells::arcs $cells $cell] {
+        if {[dict get $arc related] eq $related} {
+            return $arc
+        }
+    }
+    error "$cell has no arc from $related"
+}
+
+# Run decks through the runner and parse each log
+proc run_decks {decks} {
+    set jobs {}
+    foreach deck $decks {
+        set path [file join $::work [dict get $deck name].sp]
+        fd::write_file $path [dict get $deck text]
+        lappend jobs [dict create name [dict get $deck name] deck $path log [file join $::work [dict get $deck name].log]]
+    }
+    set runs [fd::runner::run $jobs 0 [file join $::work runs]]
+    set results {}
+    foreach deck $decks job $jobs {
+        if {[dict get $runs [dict get $deck name] status] ne "ok"} {
+            error [dict get $runs [dict get $deck name] message]
+        }
+        dict set results [dict get $deck name] \
+            [fd::measure::parse [fd::slurp [dict get $job log]] [dict get $deck expected] [dict get $job log]]
+    }
+    return $results
+}
+
+test simulation-1 "halving the time step moves delays and slews by less than 0.5 ps" -body {
+    set cells [fd::cells::load]
+    set header [fd::kit::header $corner_name]
+    set corner [fd::deck::corner $corner_name $header]
+    set saved [list $fd::deck::step_max_ns $fd::deck::step_min_ns]
+
+    # Build each sample arc at the normal and at half the step
+    set decks {}
+    foreach {cell related} {
+        sky130_fd_sc_hd__lpflow_isobufsrc_8 A
+        sky130_fd_sc_hd__lpflow_inputiso0p_1 SLEEP
+    } {
+        set arc [arc_of $cells $cell $related]
+        lassign [fd::char::arc_grid [fd::kit::grids $corner_name $cell] $cell $arc] slews loads
+        set slews [list [lindex $slews 0] [lindex $slews 2] [lindex $slews end]]
+        set loads [list [lindex $loads 0] [lindex $loads 3] [lindex $loads end]]
+        set netlist [fd::slurp [fd::char::netlist_path $cell]]
+        foreach factor {1 2} {
+            set fd::deck::step_max_ns [expr {[lindex $saved 0] / $factor}]
+            set fd::deck::step_min_ns [expr {[lindex $saved 1] / $factor}]
+            set deck [fd::deck::arc $cells $cell $arc $corner $header $netlist $slews $loads]
+            dict set deck name $cell.$related.step$factor
+            lappend decks $deck
+        }
+        lassign $saved fd::deck::step_max_ns fd::deck::step_min_ns
+    }
+    set results [run_decks $decks]
+
+    # Compare every delay and slew of the two runs
+    set worst 0.0
+    set where ""
+    foreach {normal halved} $decks {
+        dict for {point values} [dict get $results [dict get $normal name]] {
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                set moved [expr {abs([dict get $values $name] - [dict get $results [dict get $halved name] $point $name]) * 1e12}]
+                if {$moved > $worst} {
+                    set worst $moved
+                    set where "[dict get $normal name] point $point $name"
+                }
+            }
+        }
+    }
+    puts [format "largest move %.3f ps at %s" $worst $where]
+    expr {$worst < 0.5}
+} -cleanup {
+    lassign $saved fd::deck::step_max_ns fd::deck::step_min_ns
+} -result 1
+
+test simulation-2 "a deck written by hand gives the table's isobufsrc_8 A to X delays within 1%" -body {
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_8
+    set table [characterisation]
+    set arc [lsearch -inline -index 1 [dict get $table cells $cell arcs] A]
+    set slew [lindex [dict get $arc tables cell_rise index_1] 2]
+    set load [lindex [dict get $arc tables cell_rise index_2] 3]
+
+    # Drive A with a PULSE ramp of 0 to 100% in slew/0.6 and measure with .meas
+    set ramp [expr {$slew / 0.6}]
+    set models [dict get [fd::kit::paths] models]
+    set netlist [fd::char::netlist_path $cell]
+    set deck [subst -nocommands {hand check of isobufsrc_8 A to X
+.lib "$models" tt
+.temp 25
+.option gmin=1e-15
+.include "$netlist"
+vpwr vpwr 0 1.8
+vpb vpb 0 1.8
+vgnd vgnd 0 0
+vnb vnb 0 0
+vsleep sleep 0 0
+va a 0 pulse(0 1.8 0.2n ${ramp}n ${ramp}n 3n 10n)
+xcell a sleep vgnd vnb vpb vpwr x $cell
+cx x 0 ${load}p
+.tran 0.5p 7n 0 0.5p
+.meas tran hand_rise trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1
+.meas tran hand_fall trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1
+.end
+}]
+    set path [file join $work hand.sp]
+    fd::write_file $path $deck
+    catch {exec ngspice -b $path 2>@1} log
+    foreach name {hand_rise hand_fall} {
+        if {![regexp "$name\\s+=\\s+(\\S+)" $log -> value($name)]} {
+            error "the hand deck printed no $name:\n$log"
+        }
+    }
+    set table_rise [lindex [dict get $arc tables cell_rise values] 2 3]
+    set table_fall [lindex [dict get $arc tables cell_fall values] 2 3]
+    puts [format "rise: table %.2f ps, hand %.2f ps; fall: table %.2f ps, hand %.2f ps" \
+        [expr {$table_rise * 1e3}] [expr {$value(hand_rise) * 1e12}] \
+        [expr {$table_fall * 1e3}] [expr {$value(hand_fall) * 1e12}]]
+    list [expr {abs($table_rise / ($value(hand_rise) * 1e9) - 1) < 0.01}] \
+        [expr {abs($table_fall / ($value(hand_fall) * 1e9) - 1) < 0.01}]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,82 @@
+# forgedelay
+
+forgedelay characterises the sky130 hd low-power cells that sit on power-domain boundaries: the lpflow isolation cells, the always-on buffer and the level shifter. It converts the kit's transistor netlists, runs generated ngspice decks in batch mode, and writes one Liberty file for each corner. Every number in a written file comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header conventions and its index grids, and as the reference that the finished tables are compared with.
+
+The SDF and Verilog `specify` writers for gate-level sign-off come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
+
+## Tools
+
+| Tool | Version used | Needed for |
+|---|---|---|
+| Tcl with tcltest | 8.6.16 | everything (`tclsh`) |
+| tcllib | 2.0 (Debian package `tcllib`) | SHA-256 of decks, JSON and CSV of reports |
+| ngspice | 45 | every deck, in batch mode |
+| OpenSTA | 3.1.0 (`sta`) | reading the Liberty files, through `signoff` |
+| Yosys | 0.69 | reading the Liberty files, through `signoff` |
+| Icarus Verilog | 13.0 | gate-level simulation (later steps) |
+| signoff | 1.6c | the project's sign-off |
+| sky130A kit | in `$PDK_ROOT` (default `/opt/pdk`) | netlists, device models, the reference Liberty |
+
+Every package named in the requirements is served here at the named version, so no substitute is used.
+
+`signoff` is the sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+
+## Use
+
+Two commands cover normal work:
+
+```
+make          # characterise the cells and corners built so far, write build/lib/CORNER/
+make test     # the above, then the test suite, then signoff run signoff/forgedelay.toml
+```
+
+`make` writes `build/lib/tt_025C_1v80/forgedelay_tt_025C_1v80.lib`, with `decks.sha256` (the SHA-256 of every deck that made it) and `left_out.txt` (cells left out, with the reason) beside it. Results are cached in `build/cache/` by the SHA-256 of each deck's text, so a second `make` runs no ngspice unless a deck changed. A deck names the ngspice version, the kit's model path and the whole cell netlist, so a change to any of them runs it again.
+
+The command line behind `make` is `bin/forgedelay`:
+
+| Command | What it does |
+|---|---|
+| `forgedelay netlist` | converts the kit's CDL into `netlists/plain/`, after confirming each cell's ports against the kit's Verilog and `cells/cells.tcl` |
+| `forgedelay characterise` | runs every deck of each corner and keeps the results in `build/char/CORNER.dict` |
+| `forgedelay liberty` | writes `build/lib/CORNER/` from `build/char/` |
+| `forgedelay all` | `characterise`, then `liberty` |
+| `forgedelay publish` | copies `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
+| `forgedelay report` | writes `doc/results.md` from signoff's report of its last run |
+
+Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-signoff NAME` and `-quiet`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
+
+The committed library in `liberty/` lets you use the models without running anything. After a change that moves the tables, run `make publish` and commit `liberty/`.
+
+## How a library is made
+
+The cell list `cells/cells.tcl` gives each cell's pins, pg_pins, attributes and arcs, with the side state that enables each arc. For each corner the kit's Liberty of the same name gives the units, thresholds, operating conditions, `voltage_map`, driver waveform and each arc's index grid.
+
+One deck covers one arc at one corner. It loads the kit's combined models once and sweeps every point of the grid with `alter`, measuring both output edges at each point. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
+
+The kit's grid is a starting point. Each arc's grid then gains points until linear interpolation holds the specification's delay and slew bound between grid points. After each round, probes halfway along one axis and on the grid of the other are compared with the table. An interval whose probe uses more than half of the bound is split. Four rounds are allowed, and an arc that still misses is left out. `doc/results.md` gives each arc's final grid.
+
+Pin capacitance is the charge drawn from the input source over each swing, at the middle slew of the grid and its smallest load. Leakage is found in every input state, with the power of every supply and bias source summed at gmin 1e-15 S. `max_capacitance` is the load at which the worst output transition reaches the kit's `default_max_transition`, never above the largest load characterised.
+
+A measurement that fails or does not parse fails its deck. No value is ever replaced by a default or by a neighbour's value.
+
+## Checks
+
+`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught.
+
+The project's own tests cover the parsers, the deck builder, the cache, the runner, interpolation, grid refinement and the Liberty writer. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
+
+CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the PATH, runs `make test` and prints `signoff/pending`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `bin/forgedelay` | the command line |
+| `lib/` | Tcl packages, one a step |
+| `decks/` | SPICE deck templates |
+| `cells/cells.tcl` | the cell list |
+| `netlists/plain/` | netlists converted from the kit's CDL (generated, committed) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted faults) |
+| `doc/` | the design review table and the results |
+| `liberty/` | the committed Liberty files with their deck manifests |
