@@ -178,7 +178,7 @@ proc ::fd::report::write {path folder run_text {characterisations {}}} {
 
     # Kit median of each corner, as signoff computed it
     lappend lines "## Distance from the kit's tables" ""
-    lappend lines "The error of an entry is (own − kit) / kit at signoff's probe points of the kit's own grid. The corner's figure is signoff's, and each cell's median is computed here from signoff's reference table by the same definition." ""
+    lappend lines "The error of an entry is (own − kit) / kit, over the entries that signoff compares with the kit's tables of the same corner (models/reference.CORNER.csv of its run). The corner's figure is signoff's, and each cell's median is computed here from that table by the same definition." ""
     lappend lines "| Corner | Cell | Entries | Median absolute error |" "|---|---|---:|---:|"
     set figures [dict get $report figures]
     dict for {corner rows} [dict get $run references] {
