@@ -195,26 +195,23 @@ proc ::fd::char::refine {arc tables probes header} {
     }
 
     # Halve the intervals that missed and probe only the halves next round
-    set slew_pairs {}
-    foreach position [lsort -unique -integer $split_slews] {
-        lassign [lindex [dict get $arc slew_intervals] $position] low high
-        set middle [expr {($low + $high) / 2.0}]
-        lappend slew_pairs [list $low $middle] [list $middle $high]
-        dict lappend arc slews $middle
+    set done 1
+    foreach {axis positions} [list slews $split_slews loads $split_loads] {
+        set key [string range $axis 0 end-1]_intervals
+        set halves {}
+        set index [dict get $arc $axis]
+        foreach position [lsort -unique -integer $positions] {
+            lassign [lindex [dict get $arc $key] $position] low high
+            set middle [expr {($low + $high) / 2.0}]
+            lappend halves [list $low $middle] [list $middle $high]
+            lappend index $middle
+            set done 0
+        }
+        dict set arc $axis [lsort -real $index]
+        dict set arc $key $halves
     }
-    set load_pairs {}
-    foreach position [lsort -unique -integer $split_loads] {
-        lassign [lindex [dict get $arc load_intervals] $position] low high
-        set middle [expr {($low + $high) / 2.0}]
-        lappend load_pairs [list $low $middle] [list $middle $high]
-        dict lappend arc loads $middle
-    }
-    dict set arc slews [lsort -real [dict get $arc slews]]
-    dict set arc loads [lsort -real [dict get $arc loads]]
-    dict set arc slew_intervals $slew_pairs
-    dict set arc load_intervals $load_pairs
     dict set arc worst $worst
-    dict set arc done [expr {[llength $slew_pairs] == 0 && [llength $load_pairs] == 0}]
+    dict set arc done $done
     return $arc
 }
 

@@ -5,6 +5,16 @@ package provide forgedelay::kit 1.0
 
 namespace eval ::fd::kit {
     variable settings [dict create root "" kit sky130A library sky130_fd_sc_hd]
+
+    # Numeric header attributes, read here and restated by the Liberty writer
+    variable header_numbers {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library default_max_transition
+        nom_process nom_voltage nom_temperature
+    }
     variable texts
     variable cell_order
     variable cell_index
@@ -326,14 +336,8 @@ proc ::fd::kit::header {corner} {
     dict set result capacitive_load_unit $unit
 
     # Read the thresholds and limits
-    foreach name {
-        input_threshold_pct_rise input_threshold_pct_fall
-        output_threshold_pct_rise output_threshold_pct_fall
-        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library default_max_transition
-        nom_process nom_voltage nom_temperature
-    } {
+    variable header_numbers
+    foreach name $header_numbers {
         dict set result $name [single_number $attributes $name $context]
     }
 

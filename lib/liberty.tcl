@@ -50,14 +50,7 @@ proc ::fd::liberty::header {name header templates} {
     }
     lassign [dict get $header capacitive_load_unit] value unit
     lappend lines "    capacitive_load_unit ([::fd::num $value], $unit);"
-    foreach key {
-        input_threshold_pct_rise input_threshold_pct_fall
-        output_threshold_pct_rise output_threshold_pct_fall
-        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library default_max_transition
-        nom_process nom_voltage nom_temperature
-    } {
+    foreach key $::fd::kit::header_numbers {
         lappend lines "    $key : [::fd::num [dict get $header $key]];"
     }
     set conditions [dict get $header operating_conditions]
