@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,28 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - serious
      - Every CI run simulates the unseen-point setup, hold and leakage checks against every committed corner, and the manifest holds the SHA-256 of the model files and of each written Liberty.
      - ``todo:check:committed_corners``
+   * - R3-1
+     - Refinement and the 2.5 ps step multiply the cost of the delay tables. For the two built cells at three corners, 1,238 CPU-s against 226 CPU-s on the kit's grid, and about 0.145 s a point at tt against 0.091 s at 5 ps. Scaled to six cells, three corners and the latch's searches, CI reaches 56 to 69 minutes on 2 cores.
+     - serious
+     - Partly fixed: each round now runs one deck an arc holding only the points not yet simulated (R3-2), so no point runs twice and each round loads the models once an arc. The three-corner run is to be measured when those corners are built, and the committed refined grids can seed CI's characterisation so that it needs one round.
+     - ``todo:benchmark``. The CI run of this step takes the two cells at tt through refinement on 2 cores
+   * - R3-2
+     - Each round re-ran the whole grid deck, whose new text missed the cache: 268 of 365 points of the later grid decks at tt had already been simulated, and each arc loaded the models three times a round.
+     - moderate
+     - Results are kept by point. A round deck holds only the points of the round's grid and probes that are not yet kept.
+     - ``tests/refine.test`` (a round deck holds only the points the store lacks)
+   * - R3-3
+     - An arc that still missed after the last round dropped its whole cell, other arcs that had passed included, and listed the first failing arc with a share that was not its error.
+     - moderate
+     - Only the arc is left out, listed as CELL/RELATED-PIN with its worst probe in ps and percent. A cell is left out only when every arc is.
+     - ``tests/characterise.test`` (one round allowed: three arcs left out alone, inputiso0p_1 kept with one arc)
+   * - R3-4
+     - The reported worst probe covered only the last round's probes against the last table: inputiso0p_1 A to X was given as 0.22 of the bound, while its first-round probe reads 0.50 against the final table.
+     - minor
+     - Every probe point of every round that is not on the final grid is compared with the final table, and the report calls it a figure at the probes.
+     - ``tests/refine.test`` (the final figure skips grid points and takes the worst probe), ``doc/results.md``
+   * - R3-5
+     - One tt point of isobufsrc_8 (slew 0.01 ns, load 0.137 pF) aborted its transient with "Timestep too small" at its stop time, 14.8463 ns, between two steps. Its values were right, and the parser let the aborted analysis through.
+     - moderate
+     - Each transient stops on a whole number of steps (14.847 ns there ran clean), and the parser refuses any log in which an analysis aborted.
+     - ``tests/deck.test`` (the stop is a whole number of steps), ``tests/measure.test`` (an aborted analysis fails the log)

@@ -77,8 +77,11 @@ proc ::fd::char::plan_cell {cells cell corner header} {
     set arcs {}
     foreach arc [::fd::cells::arcs $cells $cell] {
         lassign [arc_grid $grids $cell $arc] slews loads
+        set edges [expr {[dict get $arc sense] eq "negative_unate" ? {fall rise} : {rise fall}}]
+        set voltage [::fd::deck::pin_voltage $cells $cell [dict get $arc pin] $header]
         lappend arcs [dict create cell $cell arc $arc netlist $netlist slews $slews loads $loads \
-            slew_intervals [intervals $slews] load_intervals [intervals $loads] done 0 worst {}]
+            slew_intervals [intervals $slews] load_intervals [intervals $loads] \
+            edges $edges out_voltage $voltage store {} done 0 worst {share 0.0}]
     }
     if {[llength $arcs] == 0} {
         ::fd::fail "$cell has no arcs in the cell list, so it cannot be characterised yet"
@@ -134,27 +137,129 @@ proc ::fd::char::limits {{path ""}} {
     return $found
 }
 
-# Decks of one refinement round of an arc: its table and probes of its new intervals
-proc ::fd::char::round_decks {cells arc corner header round} {
-    set cell [dict get $arc cell]
-    set description [dict get $arc arc]
-    set base "$cell.[dict get $description related]_[dict get $description pin]"
-    set decks {}
-    foreach {kind slews loads} [list \
+proc ::fd::char::point_key {slew load} {
+    return [format "%.10g %.10g" $slew $load]
+}
+
+proc ::fd::char::grid_pairs {slews loads} {
+    set pairs {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend pairs [list $slew $load]
+        }
+    }
+    return $pairs
+}
+
+# Table grid and probes of one round: halfway along each new interval
+proc ::fd::char::round_sets {arc} {
+    return [list \
         grid [dict get $arc slews] [dict get $arc loads] \
         slews [midpoints [dict get $arc slew_intervals]] [dict get $arc loads] \
-        loads [dict get $arc slews] [midpoints [dict get $arc load_intervals]]] {
+        loads [dict get $arc slews] [midpoints [dict get $arc load_intervals]]]
+}
+
+# One deck a round: every point of the round that the arc's store lacks
+proc ::fd::char::round_deck {cells arc corner header round} {
+    set cell [dict get $arc cell]
+    set description [dict get $arc arc]
+    set needed {}
+    set seen {}
+    foreach {kind slews loads} [round_sets $arc] {
+        foreach pair [grid_pairs $slews $loads] {
+            set key [point_key {*}$pair]
+            if {![dict exists $arc store $key] && ![dict exists $seen $key]} {
+                dict set seen $key 1
+                lappend needed $pair
+            }
+        }
+    }
+    if {[llength $needed] == 0} {
+        return ""
+    }
+    set deck [::fd::deck::arc_points $cells $cell $description $corner $header [dict get $arc netlist] $needed]
+    dict set deck name "$cell.[dict get $description related]_[dict get $description pin].round$round"
+    dict set deck kind arc
+    dict set deck cell $cell
+    return $deck
+}
+
+# Keep a round deck's results by point
+proc ::fd::char::keep {arc deck results} {
+    set index 0
+    foreach pair [dict get $deck pairs] {
+        dict set arc store [point_key {*}$pair] [dict get $results $index]
+        incr index
+    }
+    return $arc
+}
+
+# A grid of an arc's stored points, as a deck and results that arc_tables reads
+proc ::fd::char::from_store {arc name slews loads} {
+    set results {}
+    set index 0
+    foreach pair [grid_pairs $slews $loads] {
+        set key [point_key {*}$pair]
+        if {![dict exists $arc store $key]} {
+            ::fd::fail "$name: no result at slew [lindex $pair 0] ns, load [lindex $pair 1] pF"
+        }
+        dict set results $index [dict get $arc store $key]
+        incr index
+    }
+    set deck [dict create name $name slews $slews loads $loads \
+        edges [dict get $arc edges] out_voltage [dict get $arc out_voltage]]
+    return [list $deck $results]
+}
+
+# Tables and probes of the current round from the store
+proc ::fd::char::round_tables {arc header} {
+    set description [dict get $arc arc]
+    set base "[dict get $arc cell] [dict get $description related] to [dict get $description pin]"
+    set probes {}
+    foreach {kind slews loads} [round_sets $arc] {
         if {[llength $slews] == 0 || [llength $loads] == 0} {
             continue
         }
-        set deck [::fd::deck::arc $cells $cell $description $corner $header [dict get $arc netlist] $slews $loads]
-        dict set deck name $base.$kind$round
-        dict set deck kind $kind
-        dict set deck cell $cell
-        dict set deck arc $description
-        lappend decks $deck
+        lassign [from_store $arc "$base $kind" $slews $loads] deck results
+        if {$kind eq "grid"} {
+            set tables [arc_tables $deck $results $header]
+        } else {
+            lappend probes $kind $deck $results
+        }
     }
-    return $decks
+    return [list $tables $probes]
+}
+
+# Worst share of the bound over every stored point off the final grid
+proc ::fd::char::final_worst {arc tables} {
+    set limits [limits]
+    set grid {}
+    foreach pair [grid_pairs [dict get $arc slews] [dict get $arc loads]] {
+        dict set grid [point_key {*}$pair] 1
+    }
+    set worst [dict create share 0.0 points 0]
+    dict for {key values} [dict get $arc store] {
+        if {[dict exists $grid $key]} {
+            continue
+        }
+        dict incr worst points
+        lassign $key slew load
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            set table [dict get $tables $name]
+            set simulated [expr {[dict get $values $name] * 1e9}]
+            if {[string match *transition $name]} {
+                set simulated [expr {$simulated / [dict get $tables derate]}]
+            }
+            set interpolated [::fd::table::interpolate [dict get $table index_1] [dict get $table index_2] \
+                [dict get $table values] $slew $load]
+            set bound [expr {max([dict get $limits arc_error_pct] / 100.0 * abs($simulated), [dict get $limits arc_error_ps] / 1000.0)}]
+            set share [expr {abs($interpolated - $simulated) / $bound}]
+            if {$share > [dict get $worst share]} {
+                dict set worst share $share
+            }
+        }
+    }
+    return $worst
 }
 
 # Split each interval whose probe row or column misses a share of the bound
@@ -167,7 +272,7 @@ proc ::fd::char::refine {arc tables probes header} {
     set limits [limits]
     set split_slews {}
     set split_loads {}
-    set worst 0.0
+    set worst {share 0.0}
     foreach {kind deck results} $probes {
         set probe_tables [arc_tables $deck $results $header]
         set slews [dict get $deck slews]
@@ -181,7 +286,10 @@ proc ::fd::char::refine {arc tables probes header} {
                         [dict get $table values] [lindex $slews $row] [lindex $loads $column]]
                     set bound [expr {max([dict get $limits arc_error_pct] / 100.0 * abs($simulated), [dict get $limits arc_error_ps] / 1000.0)}]
                     set ratio [expr {abs($interpolated - $simulated) / $bound}]
-                    set worst [expr {max($worst, $ratio)}]
+                    if {$ratio > [dict get $worst share]} {
+                        set worst [dict create share $ratio table $name slew [lindex $slews $row] \
+                            load [lindex $loads $column] simulated $simulated interpolated $interpolated]
+                    }
                     if {$ratio > $probe_share} {
                         if {$kind eq "slews"} {
                             lappend split_slews $row
@@ -353,6 +461,7 @@ proc ::fd::char::run_decks {name decks workers resultsName left_outName manifest
 # Characterise cells at one corner, leaving out any cell whose decks fail
 proc ::fd::char::corner {name cell_names {workers 0}} {
     variable rounds
+    variable probe_share
     set started [clock milliseconds]
     if {$workers < 1} {
         set workers [::fd::runner::cores]
@@ -380,16 +489,18 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
     set manifest {}
     set decks_run 0
     set final {}
-    for {set round 1} {$round <= $rounds} {incr round} {
+    for {set round 1} {$round <= $rounds && [llength $arcs] > 0} {incr round} {
         set decks [expr {$round == 1 ? $fixed : {}}]
         set active {}
         foreach arc $arcs {
             if {[dict exists $left_out [dict get $arc cell]]} {
                 continue
             }
-            set arc_decks [round_decks $cells $arc $corner $header $round]
-            lappend decks {*}$arc_decks
-            lappend active $arc $arc_decks
+            set deck [round_deck $cells $arc $corner $header $round]
+            if {$deck ne ""} {
+                lappend decks $deck
+            }
+            lappend active $arc $deck
         }
         if {[llength $active] == 0} {
             break
@@ -398,44 +509,50 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
         incr decks_run [run_decks $name $decks $workers results left_out manifest]
 
         set arcs {}
-        foreach {arc arc_decks} $active {
+        foreach {arc deck} $active {
             set cell [dict get $arc cell]
             if {[dict exists $left_out $cell]} {
                 continue
             }
-            set probes {}
-            set grid ""
-            foreach deck $arc_decks {
-                if {[dict get $deck kind] eq "grid"} {
-                    set grid $deck
-                } else {
-                    lappend probes [dict get $deck kind] $deck [dict get $results [dict get $deck name]]
-                }
-            }
             set description [dict get $arc arc]
+            set what "$cell [dict get $description related] to [dict get $description pin]"
             if {[catch {
-                set tables [arc_tables $grid [dict get $results [dict get $grid name]] $header]
+                if {$deck ne ""} {
+                    set arc [keep $arc $deck [dict get $results [dict get $deck name]]]
+                }
+                lassign [round_tables $arc $header] tables probes
                 set refined [refine $arc $tables $probes $header]
             } message]} {
                 dict set left_out $cell $message
                 continue
             }
-            set what "$cell [dict get $description related] to [dict get $description pin]"
+            set worst [dict get $refined worst]
             if {[dict get $refined done]} {
-                ::fd::say [format "%s: %s holds the bound between points on a %dx%d grid (worst probe %.2f of the bound)" \
-                    $name $what [llength [dict get $arc slews]] [llength [dict get $arc loads]] [dict get $refined worst]]
-                dict set grid refinement [dict create rounds $round worst_share [dict get $refined worst]]
-                lappend final $grid
+                dict set tables derate [dict get $header slew_derate_from_library]
+                set probed [final_worst $arc $tables]
+                dict unset tables derate
+                ::fd::say [format "%s: %s done on a %dx%d grid after round %d; against it the worst of %d probes uses %.2f of the bound" \
+                    $name $what [llength [dict get $arc slews]] [llength [dict get $arc loads]] $round \
+                    [dict get $probed points] [dict get $probed share]]
+                lappend final [dict create cell $cell arc $description tables $tables loads [dict get $arc loads] \
+                    refinement [dict create rounds $round probes [dict get $probed points] worst_share [dict get $probed share]]]
             } elseif {$round == $rounds} {
-                dict set left_out $cell [format "%s misses the bound between grid points after %d rounds (worst probe %.2f of the bound)" \
-                    $what $rounds [dict get $refined worst]]
+                # Leave out the arc alone, with its worst probe
+                set key "$cell/[dict get $description related]-[dict get $description pin]"
+                dict set left_out $key [format \
+                    "%s: after round %d its worst probe uses %.2f of the bound, above the %.2f allowed at a probe (%s at slew %.4g ns, load %.4g pF: %.2f ps simulated, %.2f ps interpolated, %.1f %%)" \
+                    $what $rounds [dict get $worst share] $probe_share [dict get $worst table] \
+                    [dict get $worst slew] [dict get $worst load] [expr {[dict get $worst simulated] * 1e3}] \
+                    [expr {[dict get $worst interpolated] * 1e3}] \
+                    [expr {abs([dict get $worst interpolated] - [dict get $worst simulated]) / abs([dict get $worst simulated]) * 100}]]
+                ::fd::say "$name: $key left out: [dict get $left_out $key]"
             } else {
                 lappend arcs $refined
             }
         }
     }
 
-    # Assemble each cell, leaving out any with a failed deck
+    # Assemble each cell from its fixed decks and finished arcs
     set characterised {}
     foreach cell $cell_names {
         if {[dict exists $left_out $cell]} {
@@ -443,12 +560,22 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
             continue
         }
         set decks {}
-        foreach deck [concat $fixed $final] {
+        foreach deck $fixed {
             if {[dict get $deck cell] eq $cell} {
                 lappend decks $deck
             }
         }
-        if {[catch {assemble $cells $cell $decks $results $header} data]} {
+        set cell_arcs {}
+        foreach arc $final {
+            if {[dict get $arc cell] eq $cell} {
+                lappend cell_arcs $arc
+            }
+        }
+        if {[llength $cell_arcs] == 0} {
+            dict set left_out $cell "every arc of $cell is left out"
+            continue
+        }
+        if {[catch {assemble $cells $cell $decks $results $header $cell_arcs} data]} {
             dict set left_out $cell $data
             ::fd::say "$name: $cell left out: $data"
             continue
@@ -456,30 +583,30 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
         dict set characterised $cell $data
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    ::fd::say [format "%s: %d cells characterised, %d left out, %.1f s" $name [dict size $characterised] [dict size $left_out] $seconds]
+    ::fd::say [format "%s: %d cells characterised, %d cells or arcs left out, %.1f s" $name [dict size $characterised] [dict size $left_out] $seconds]
     return [dict create corner $corner header $header cells $characterised left_out $left_out \
         manifest $manifest seconds $seconds workers $workers decks_run $decks_run]
 }
 
-proc ::fd::char::assemble {cells cell decks results header} {
+proc ::fd::char::assemble {cells cell decks results header arcs} {
     set data [dict create area [::fd::kit::area $cell] arcs {} capacitance {} leakage {} max_capacitance {}]
     set limit [dict get $header default_max_transition]
+    foreach arc $arcs {
+        set description [dict get $arc arc]
+        set tables [dict get $arc tables]
+        dict lappend data arcs [dict merge $description [dict create tables $tables refinement [dict get $arc refinement]]]
+
+        # Keep the least max_capacitance over the arcs that drive the pin
+        set pin [dict get $description pin]
+        set transitions [list [dict get $tables rise_transition values] [dict get $tables fall_transition values]]
+        set capacitance [::fd::table::max_capacitance [dict get $arc loads] $transitions $limit]
+        if {![dict exists $data max_capacitance $pin] || $capacitance < [dict get $data max_capacitance $pin]} {
+            dict set data max_capacitance $pin $capacitance
+        }
+    }
     foreach deck $decks {
         set deck_results [dict get $results [dict get $deck name]]
         switch -- [dict get $deck kind] {
-            grid {
-                set arc [dict get $deck arc]
-                set tables [arc_tables $deck $deck_results $header]
-                dict lappend data arcs [dict merge $arc [dict create tables $tables refinement [dict get $deck refinement]]]
-
-                # Keep the least max_capacitance over the arcs that drive the pin
-                set pin [dict get $arc pin]
-                set transitions [list [dict get $tables rise_transition values] [dict get $tables fall_transition values]]
-                set capacitance [::fd::table::max_capacitance [dict get $deck loads] $transitions $limit]
-                if {![dict exists $data max_capacitance $pin] || $capacitance < [dict get $data max_capacitance $pin]} {
-                    dict set data max_capacitance $pin $capacitance
-                }
-            }
             capacitance {
                 dict set data capacitance [capacitances $deck $deck_results]
             }

@@ -146,8 +146,13 @@ proc ::fd::deck::schedule {header slew load_pf} {
     set settle [expr {$settle_fixed_ns + $ramp + $settle_kohm * $load_pf}]
     set rise $start_ns
     set fall [expr {$rise + $ramp + $settle}]
+
+    # End on a whole number of steps: a stop time between two steps made
+    # ngspice abort its last step with "Timestep too small"
+    set step [step_ns $slew]
     set stop [expr {$fall + $ramp + $settle}]
-    return [dict create rise $rise fall $fall stop $stop step [step_ns $slew]]
+    set stop [expr {ceil($stop / $step - 1e-6) * $step}]
+    return [dict create rise $rise fall $fall stop $stop step $step]
 }
 
 # Alter lines that set every input source for one point
@@ -198,6 +203,20 @@ proc ::fd::deck::frame {kind what cells cell corner header netlist output points
 
 # Deck of one arc over its slew and load grid, both output edges a point
 proc ::fd::deck::arc {cells cell arc corner header netlist slews loads} {
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend points [list $slew $load]
+        }
+    }
+    set deck [arc_points $cells $cell $arc $corner $header $netlist $points]
+    dict set deck slews $slews
+    dict set deck loads $loads
+    return $deck
+}
+
+# Deck of one arc at a list of slew and load pairs
+proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
     set related [dict get $arc related]
     set output [dict get $arc pin]
     set in_voltage [pin_voltage $cells $cell $related $header]
@@ -235,46 +254,48 @@ proc ::fd::deck::arc {cells cell arc corner header netlist slews loads} {
         }
     }
 
-    # Hold the side inputs and sweep the grid
+    # Hold the side inputs and sweep the points
     set points {}
     set expected {}
     set index 0
-    foreach slew $slews {
-        foreach load $loads {
-            set timing [schedule $header $slew $load]
-            set levels {}
-            foreach pin [::fd::cells::inputs $cells $cell] {
-                if {$pin eq $related} {
-                    dict set levels $pin [edges_pwl $header $slew $in_voltage [dict get $timing rise] [dict get $timing fall]]
-                } elseif {[dict exists $arc side $pin]} {
-                    dict set levels $pin [constant [expr {[dict get $arc side $pin] * [pin_voltage $cells $cell $pin $header]}]]
-                } else {
-                    ::fd::fail "$cell: arc $related to $output does not set input $pin"
-                }
-            }
-            set point $mapping
-            dict set point INDEX $index
-            dict set point SLEW $slew
-            dict set point LOAD $load
-            dict set point ALTERS [alters $levels]
-            dict set point CAPACITANCE [format %.6gp $load]
-            dict set point STEP [format %.6gn [dict get $timing step]]
-            dict set point STOP [format %.6gn [dict get $timing stop]]
-            dict set point T_START [format %.6gn [expr {[dict get $timing rise] * 0.5}]]
-            dict set point T_MIDDLE [format %.6gn [expr {[dict get $timing fall] - 0.001}]]
-            dict set point T_END [format %.6gn [expr {[dict get $timing stop] - 0.001}]]
-            lappend points [fill arc_point.sp $point]
-            dict set expected $index [list start_level middle_level end_level \
-                [dict get $mapping DELAY_1] [dict get $mapping TRANSITION_1] \
-                [dict get $mapping DELAY_2] [dict get $mapping TRANSITION_2]]
-            incr index
+    foreach pair $pairs {
+        lassign $pair slew load
+        if {![::fd::is_number $slew] || ![::fd::is_number $load] || $slew <= 0 || $load < 0} {
+            ::fd::fail "$cell: arc $related to $output: point '$pair' is not a slew and a load"
         }
+        set timing [schedule $header $slew $load]
+        set levels {}
+        foreach pin [::fd::cells::inputs $cells $cell] {
+            if {$pin eq $related} {
+                dict set levels $pin [edges_pwl $header $slew $in_voltage [dict get $timing rise] [dict get $timing fall]]
+            } elseif {[dict exists $arc side $pin]} {
+                dict set levels $pin [constant [expr {[dict get $arc side $pin] * [pin_voltage $cells $cell $pin $header]}]]
+            } else {
+                ::fd::fail "$cell: arc $related to $output does not set input $pin"
+            }
+        }
+        set point $mapping
+        dict set point INDEX $index
+        dict set point SLEW $slew
+        dict set point LOAD $load
+        dict set point ALTERS [alters $levels]
+        dict set point CAPACITANCE [format %.6gp $load]
+        dict set point STEP [format %.6gn [dict get $timing step]]
+        dict set point STOP [format %.10gn [dict get $timing stop]]
+        dict set point T_START [format %.6gn [expr {[dict get $timing rise] * 0.5}]]
+        dict set point T_MIDDLE [format %.6gn [expr {[dict get $timing fall] - 0.001}]]
+        dict set point T_END [format %.6gn [expr {[dict get $timing stop] - 0.001}]]
+        lappend points [fill arc_point.sp $point]
+        dict set expected $index [list start_level middle_level end_level \
+            [dict get $mapping DELAY_1] [dict get $mapping TRANSITION_1] \
+            [dict get $mapping DELAY_2] [dict get $mapping TRANSITION_2]]
+        incr index
     }
 
     set what "$related to $output"
     set text [frame arc $what $cells $cell $corner $header $netlist $output [join $points \n] $index]
     return [dict create name "$cell.${related}_$output" text $text expected $expected \
-        slews $slews loads $loads edges $edges in_voltage $in_voltage out_voltage $out_voltage]
+        pairs $pairs edges $edges in_voltage $in_voltage out_voltage $out_voltage]
 }
 
 # Deck of every input pin's capacitance, charge over swing at one slew and load

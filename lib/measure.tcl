@@ -49,6 +49,11 @@ proc ::fd::measure::parse {text expected {source log}} {
         if {[regexp -nocase {^\s*(warning|error|fatal)\M} $line]} {
             ::fd::fail "$source: ngspice reported '[string trim $line]'"
         }
+
+        # An aborted analysis prints on the end of another line
+        if {[regexp -nocase {timestep too small.*|simulation\(s\) aborted} $line message]} {
+            ::fd::fail "$source: ngspice aborted an analysis: '$message'"
+        }
     }
 
     # Check that the deck ran to its end and gave every value

@@ -140,17 +140,18 @@ proc ::fd::report::histogram_table {title groups} {
 
 # Table of each arc's final grid after refinement
 proc ::fd::report::grids {characterisations} {
-    set lines [list "| Corner | Cell | Arc | Grid (slews × loads) | Rounds | Worst probe, share of the bound |" \
-        "|---|---|---|---:|---:|---:|"]
+    set lines [list "| Corner | Cell | Arc | Grid (slews × loads) | Rounds | Probes | Worst probe against the final table, share of the bound |" \
+        "|---|---|---|---:|---:|---:|---:|"]
     foreach characterisation $characterisations {
         set corner [dict get $characterisation corner name]
         dict for {cell data} [dict get $characterisation cells] {
             foreach arc [dict get $data arcs] {
                 set table [dict get $arc tables cell_rise]
-                lappend lines [format "| %s | %s | %s to %s | %d × %d | %d | %.2f |" $corner $cell \
+                lappend lines [format "| %s | %s | %s to %s | %d × %d | %d | %d | %.2f |" $corner $cell \
                     [dict get $arc related] [dict get $arc pin] \
                     [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
-                    [dict get $arc refinement rounds] [dict get $arc refinement worst_share]]
+                    [dict get $arc refinement rounds] [dict get $arc refinement probes] \
+                    [dict get $arc refinement worst_share]]
             }
         }
     }
@@ -172,7 +173,7 @@ proc ::fd::report::write {path folder run_text {characterisations {}}} {
     # Final grids of the characterisation
     if {[llength $characterisations] > 0} {
         lappend lines "## Grids" ""
-        lappend lines "Each arc starts on the kit's grid and gains points until a probe halfway along each interval stays within half of the specification's delay and slew bound." ""
+        lappend lines "Each arc starts on the kit's grid and gains points until a probe halfway along each interval stays within half of the specification's delay and slew bound. The last column compares every probe point of every round that is not on the final grid with the final table's interpolation. It is a figure at the probes, not a bound at every point between them." ""
         lappend lines [grids $characterisations] ""
     }
 

@@ -241,15 +241,23 @@ proc transition_deck {name related rise fall} {
 lassign [transition_deck A_case A {{0.4 0.8 1.6} {0.6 1.0 2.0}} {{0.3 0.5 0.9} {0.35 0.55 1.0}}] a_deck a_results
 lassign [transition_deck SLEEP_case SLEEP {{0.2 0.4 0.8} {0.25 0.45 0.85}} {{0.45 0.85 1.7} {0.5 0.9 1.8}}] sleep_deck sleep_results
 set limit_header {slew_derate_from_library 1.0 default_max_transition 1.5}
-set both [dict create A_case $a_results SLEEP_case $sleep_results]
+
+# Turn a grid deck into a finished arc as refinement hands it to assemble
+proc finished_arc {deck results} {
+    return [dict create cell case arc [dict get $deck arc] loads [dict get $deck loads] \
+        refinement [dict get $deck refinement] \
+        tables [fd::char::arc_tables $deck $results {slew_derate_from_library 1.0}]]
+}
+set a_arc [finished_arc $a_deck $a_results]
+set sleep_arc [finished_arc $sleep_deck $sleep_results]
 
 test characterise-30 "assemble keeps the least max_capacitance, lower arc first" -body {
-    set data [fd::char::assemble [fd::cells::load] $inputiso [list $a_deck $sleep_deck] $both $limit_header]
+    set data [fd::char::assemble [fd::cells::load] $inputiso {} {} $limit_header [list $a_arc $sleep_arc]]
     value [dict get $data max_capacitance X]
 } -result 0.125
 
 test characterise-31 "assemble keeps the least max_capacitance, lower arc last" -body {
-    set data [fd::char::assemble [fd::cells::load] $inputiso [list $sleep_deck $a_deck] $both $limit_header]
+    set data [fd::char::assemble [fd::cells::load] $inputiso {} {} $limit_header [list $sleep_arc $a_arc]]
     value [dict get $data max_capacitance X]
 } -result 0.125
 
@@ -364,5 +372,30 @@ cs xs 0 ${load}p
     set simulated_edge [lindex [split $worst_name _] 1]
     list [expr {abs($worst / $limit - 1) < 0.03}] [expr {$table_edge eq $simulated_edge}]
 } -result {1 1}
+
+# Arc-level leave-out
+#
+# With one round allowed, only inputiso0p_1's SLEEP to X arc settles on the
+# kit's grid at tt. The other arcs are left out one by one, inputiso0p_1 is
+# kept with its one arc, and isobufsrc_8 loses every arc. The round-one decks
+# come from the cache that make leaves, and run in ngspice where it has none.
+test characterise-40 "an arc that misses after the last round is left out alone, with its error" -setup {
+    set kept_rounds $::fd::char::rounds
+    set ::fd::char::rounds 1
+    set kept_work $::fd::char::work
+    set ::fd::char::work [file join $work rounds]
+} -body {
+    set isobuf sky130_fd_sc_hd__lpflow_isobufsrc_8
+    set result [fd::char::corner $corner_name [list $inputiso $isobuf]]
+    set left [dict get $result left_out]
+    set message [dict get $left $inputiso/A-X]
+    puts "  $inputiso/A-X: $message"
+    list [lsort [dict keys $left]] \
+        [lmap arc [dict get $result cells $inputiso arcs] {dict get $arc related}] \
+        [regexp {worst probe uses 0\.[5-9]\d of the bound, above the 0\.50 allowed at a probe \((cell|rise|fall)_\w+ at slew [0-9.e-]+ ns, load [0-9.e-]+ pF: -?[0-9.]+ ps simulated, -?[0-9.]+ ps interpolated, [0-9.]+ %\)} $message]
+} -cleanup {
+    set ::fd::char::rounds $kept_rounds
+    set ::fd::char::work $kept_work
+} -result [list [lsort [list $inputiso/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_isobufsrc_8/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8/SLEEP-X]] SLEEP 1]
 
 cleanupTests

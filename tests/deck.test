@@ -177,11 +177,18 @@ test deck-14 "with the kit's header each edge spans slew/0.6, on and off the gri
 # fall edge starts at 0.1 + 0.20412415 + 1.20412415 = 1.5082483 ns and the run
 # stops at 1.5082483 + 1.40824830 = 2.9164966 ns. The step, slew/10 =
 # 0.01224745 ns, is held at step_max_ns.
+# The stop, 2.9164966 ns by the settling rule, is rounded up to 1167 steps of 2.5 ps
 test deck-15 "schedule of one point by hand" -body {
     set timing [fd::deck::schedule $header 0.1224745 0.01]
     list [value [dict get $timing rise]] [value [dict get $timing fall]] \
         [value [dict get $timing stop]] [value [dict get $timing step]]
-} -result {0.1 1.5082483 2.9164966 0.0025}
+} -result {0.1 1.5082483 2.9175 0.0025}
+
+test deck-15b "the stop is a whole number of steps" -body {
+    set timing [fd::deck::schedule $header 0.1224745 0.01]
+    set steps [expr {[dict get $timing stop] / [dict get $timing step]}]
+    expr {abs($steps - round($steps)) < 1e-6}
+} -result 1
 
 test deck-16 "schedule step: just above the slew that reaches step_max_ns" -body {
     value [dict get [fd::deck::schedule $header 0.0251 0.001] step]

@@ -161,5 +161,13 @@ test measure-32 "a fatal line fails the log" -body {
     failure {fd::measure::parse [clean_with "No. of Data Rows" "Fatal: model bin not found\nNo. of Data Rows"] $two}
 } -result {FORGEDELAY {log: ngspice reported 'Fatal: model bin not found'}}
 
+test measure-33 "an analysis aborted for a too small time step fails the log" -body {
+    failure {fd::measure::parse [clean_with "No. of Data Rows" " Reference value :  1.02163e-08doAnalyses: TRAN:  Timestep too small; time = 1.48463e-08, timestep = 1.25e-24: trouble with node \"vsleep#branch\"\nNo. of Data Rows"] $two}
+} -match glob -result {FORGEDELAY {log: ngspice aborted an analysis: 'Timestep too small; time = 1.48463e-08*'}}
+
+test measure-34 "a log that says its simulations were aborted fails" -body {
+    failure {fd::measure::parse [clean_with "No. of Data Rows" "tran simulation(s) aborted\nNo. of Data Rows"] $two}
+} -result {FORGEDELAY {log: ngspice aborted an analysis: 'simulation(s) aborted'}}
+
 file delete -force $scratch
 cleanupTests

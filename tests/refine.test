@@ -45,13 +45,13 @@ set on_slews {{0.011 0.012} {0.013 0.0145}}
 
 test refine-1 "probes that agree with the table split nothing" -body {
     set refined [fd::char::refine [arc] [tables] [probe slews {0.15 0.25} {0.01 0.02} $on_slews] $header]
-    list [dict get $refined done] [dict get $refined slews] [format %.3f [dict get $refined worst]]
+    list [dict get $refined done] [dict get $refined slews] [format %.3f [dict get $refined worst share]]
 } -result {1 {0.1 0.2 0.3} 0.000}
 
 test refine-2 "a probe 0.99 ps off, just inside half the 2 ps bound, splits nothing" -body {
     set values [list [list 0.011 0.012] [list 0.013 [expr {0.0145 + 0.00099}]]]
     set refined [fd::char::refine [arc] [tables] [probe slews {0.15 0.25} {0.01 0.02} $values] $header]
-    list [dict get $refined done] [format %.3f [dict get $refined worst]]
+    list [dict get $refined done] [format %.3f [dict get $refined worst share]]
 } -result {1 0.495}
 
 test refine-3 "a probe 1.01 ps off splits its slew interval alone" -body {
@@ -71,7 +71,7 @@ test refine-5 "the worst share is the greater of two probes, in either order" -b
     set first [list [list [expr {0.011 + 0.0006}] 0.012] [list 0.013 [expr {0.0145 + 0.0002}]]]
     set second [list [list [expr {0.011 + 0.0002}] 0.012] [list 0.013 [expr {0.0145 + 0.0006}]]]
     lmap values [list $first $second] {
-        format %.2f [dict get [fd::char::refine [arc] [tables] [probe slews {0.15 0.25} {0.01 0.02} $values] $header] worst]
+        format %.2f [dict get [fd::char::refine [arc] [tables] [probe slews {0.15 0.25} {0.01 0.02} $values] $header] worst share]
     }
 } -result {0.30 0.30}
 
@@ -115,6 +115,88 @@ test refine-11 "a limits file with a word for a bound fails" -body {
     set path [makeFile "\[limits\]\narc_error_pct = five\narc_error_ps = 2\n" limits_word.toml]
     fd::char::limits $path
 } -returnCodes error -match glob -result {*gives no number for arc_error_pct}
+
+# Store of results by point
+proc point_values {value} {
+    set seconds [expr {$value * 1e-9}]
+    return [dict create start_level 0 middle_level 1.8 end_level 0 \
+        cell_rise $seconds cell_fall $seconds rise_transition $seconds fall_transition $seconds]
+}
+
+proc stored_arc {} {
+    set arc [arc]
+    dict set arc edges {rise fall}
+    dict set arc out_voltage 1.8
+    set values {{0.010 0.011} {0.012 0.013} {0.014 0.016}}
+    foreach slew {0.1 0.2 0.3} row $values {
+        foreach load {0.01 0.02} value $row {
+            dict set arc store [fd::char::point_key $slew $load] [point_values $value]
+        }
+    }
+    return $arc
+}
+
+test refine-12 "a grid read back from the store gives the tables it was stored from" -body {
+    lassign [fd::char::from_store [stored_arc] grid {0.1 0.2 0.3} {0.01 0.02}] deck results
+    set tables [fd::char::arc_tables $deck $results $header]
+    lmap row [dict get $tables cell_fall values] {lmap value $row {format %.4f $value}}
+} -result {{0.0100 0.0110} {0.0120 0.0130} {0.0140 0.0160}}
+
+test refine-13 "a grid point missing from the store fails and names it" -body {
+    fd::char::from_store [stored_arc] grid {0.1 0.2 0.3} {0.01 0.02 0.04}
+} -returnCodes error -match glob -result {grid: no result at slew 0.1 ns, load 0.04 pF}
+
+test refine-14 "a round deck holds only the points the store lacks, once each" -body {
+    set cells [fd::cells::load]
+    set corner_header [fd::kit::header tt_025C_1v80]
+    set corner [fd::deck::corner tt_025C_1v80 $corner_header]
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_8
+    set arc [stored_arc]
+    dict set arc cell $cell
+    dict set arc arc [lindex [fd::cells::arcs $cells $cell] 0]
+    dict set arc netlist [fd::slurp [fd::char::netlist_path $cell]]
+    set deck [fd::char::round_deck $cells $arc $corner $corner_header 1]
+    list [dict get $deck name] [lmap pair [dict get $deck pairs] {fd::char::point_key {*}$pair}]
+} -result {sky130_fd_sc_hd__lpflow_isobufsrc_8.A_X.round1 {{0.15 0.01} {0.15 0.02} {0.25 0.01} {0.25 0.02} {0.1 0.015} {0.2 0.015} {0.3 0.015}}}
+
+test refine-15 "a round with every point stored needs no deck" -body {
+    set arc [stored_arc]
+    dict set arc slew_intervals {}
+    dict set arc load_intervals {}
+    fd::char::round_deck {} $arc {} {} 2
+} -result {}
+
+test refine-16 "keep stores a deck's results under their points" -body {
+    set arc [fd::char::keep [arc] {pairs {{0.15 0.01} {0.25 0.02}}} [dict create 0 a 1 b]]
+    dict get $arc store
+} -result {{0.15 0.01} a {0.25 0.02} b}
+
+test refine-17 "the final figure skips grid points and takes the worst probe, in either order" -body {
+    set tables [tables]
+    dict set tables derate 1.0
+    set shares {}
+    foreach {first second} {0.0006 0.0002 0.0002 0.0006} {
+        set arc [stored_arc]
+        dict set arc store [fd::char::point_key 0.15 0.01] [point_values [expr {0.011 + $first}]]
+        dict set arc store [fd::char::point_key 0.25 0.02] [point_values [expr {0.0145 + $second}]]
+        set worst [fd::char::final_worst $arc $tables]
+        lappend shares [dict get $worst points] [format %.2f [dict get $worst share]]
+    }
+    set shares
+} -result {2 0.30 2 0.30}
+
+test refine-18 "the final figure divides stored transitions by the slew derate" -body {
+    set tables [tables]
+    dict set tables derate 0.5
+    set arc [stored_arc]
+
+    # A stored transition of 0.0055 ns reads 0.011 ns at derate 0.5, the table's value there
+    set values [point_values 0.011]
+    dict set values rise_transition 0.0055e-9
+    dict set values fall_transition 0.0055e-9
+    dict set arc store [fd::char::point_key 0.15 0.01] $values
+    format %.2f [dict get [fd::char::final_worst $arc $tables] share]
+} -result 0.00
 
 # Restore the shipped limits for later callers
 fd::char::limits [file join [fd::root] signoff forgedelay.limits.toml]

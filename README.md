@@ -51,7 +51,7 @@ The committed library in `liberty/` lets you use the models without running anyt
 
 The cell list `cells/cells.tcl` gives each cell's pins, pg_pins, attributes and arcs, with the side state that enables each arc. For each corner the kit's Liberty of the same name gives the units, thresholds, operating conditions, `voltage_map`, driver waveform and each arc's index grid.
 
-One deck covers one arc at one corner. It loads the kit's combined models once and sweeps every point of the grid with `alter`, measuring both output edges at each point. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
+One deck covers one arc at one corner in one round of grid refinement. It loads the kit's combined models once and sweeps its points with `alter`, measuring both output edges at each point. Results are kept by point, so a point is never simulated twice. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
 
 The kit's grid is a starting point. Each arc's grid then gains points until linear interpolation holds the specification's delay and slew bound between grid points. After each round, probes halfway along one axis and on the grid of the other are compared with the table. An interval whose probe uses more than half of the bound is split. Four rounds are allowed, and an arc that still misses is left out. `doc/results.md` gives each arc's final grid.
 
