@@ -81,7 +81,7 @@ proc ::fd::char::plan_cell {cells cell corner header} {
         set voltage [::fd::deck::pin_voltage $cells $cell [dict get $arc pin] $header]
         lappend arcs [dict create cell $cell arc $arc netlist $netlist slews $slews loads $loads \
             slew_intervals [intervals $slews] load_intervals [intervals $loads] \
-            edges $edges out_voltage $voltage store {} done 0 worst {share 0.0}]
+            edges $edges out_voltage $voltage store {} done 0]
     }
     if {[llength $arcs] == 0} {
         ::fd::fail "$cell has no arcs in the cell list, so it cannot be characterised yet"
@@ -119,10 +119,11 @@ proc ::fd::char::midpoints {pairs} {
 # Bounds of the specification on delay and slew tables
 proc ::fd::char::limits {{path ""}} {
     variable limits
-    if {$path eq "" && [info exists limits]} {
+    set shipped [expr {$path eq ""}]
+    if {$shipped && [info exists limits]} {
         return $limits
     }
-    if {$path eq ""} {
+    if {$shipped} {
         set path [file join [::fd::root] signoff forgedelay.limits.toml]
     }
     set text [::fd::slurp $path]
@@ -133,7 +134,9 @@ proc ::fd::char::limits {{path ""}} {
         }
         dict set found $key $value
     }
-    set limits $found
+    if {$shipped} {
+        set limits $found
+    }
     return $found
 }
 
@@ -230,9 +233,15 @@ proc ::fd::char::round_tables {arc header} {
     return [list $tables $probes]
 }
 
+# Share of the delay and slew bound that an interpolation error uses, times in ns
+proc ::fd::char::share {simulated interpolated} {
+    set limits [limits]
+    set bound [expr {max([dict get $limits arc_error_pct] / 100.0 * abs($simulated), [dict get $limits arc_error_ps] / 1000.0)}]
+    return [expr {abs($interpolated - $simulated) / $bound}]
+}
+
 # Worst share of the bound over every stored point off the final grid
 proc ::fd::char::final_worst {arc tables} {
-    set limits [limits]
     set grid {}
     foreach pair [grid_pairs [dict get $arc slews] [dict get $arc loads]] {
         dict set grid [point_key {*}$pair] 1
@@ -252,8 +261,7 @@ proc ::fd::char::final_worst {arc tables} {
             }
             set interpolated [::fd::table::interpolate [dict get $table index_1] [dict get $table index_2] \
                 [dict get $table values] $slew $load]
-            set bound [expr {max([dict get $limits arc_error_pct] / 100.0 * abs($simulated), [dict get $limits arc_error_ps] / 1000.0)}]
-            set share [expr {abs($interpolated - $simulated) / $bound}]
+            set share [share $simulated $interpolated]
             if {$share > [dict get $worst share]} {
                 dict set worst share $share
             }
@@ -269,7 +277,6 @@ proc ::fd::char::final_worst {arc tables} {
 # leaves the other half for a point off the grid in both axes.
 proc ::fd::char::refine {arc tables probes header} {
     variable probe_share
-    set limits [limits]
     set split_slews {}
     set split_loads {}
     set worst {share 0.0}
@@ -284,8 +291,7 @@ proc ::fd::char::refine {arc tables probes header} {
                     set simulated [lindex [dict get $probe_tables $name values] $row $column]
                     set interpolated [::fd::table::interpolate [dict get $table index_1] [dict get $table index_2] \
                         [dict get $table values] [lindex $slews $row] [lindex $loads $column]]
-                    set bound [expr {max([dict get $limits arc_error_pct] / 100.0 * abs($simulated), [dict get $limits arc_error_ps] / 1000.0)}]
-                    set ratio [expr {abs($interpolated - $simulated) / $bound}]
+                    set ratio [share $simulated $interpolated]
                     if {$ratio > [dict get $worst share]} {
                         set worst [dict create share $ratio table $name slew [lindex $slews $row] \
                             load [lindex $loads $column] simulated $simulated interpolated $interpolated]

@@ -12,7 +12,7 @@ set header {slew_derate_from_library 1.0}
 proc arc {} {
     return [dict create cell sample arc {related A pin X} \
         slews {0.1 0.2 0.3} loads {0.01 0.02} \
-        slew_intervals {{0.1 0.2} {0.2 0.3}} load_intervals {{0.01 0.02}} done 0 worst {}]
+        slew_intervals {{0.1 0.2} {0.2 0.3}} load_intervals {{0.01 0.02}} done 0]
 }
 
 proc tables {} {
@@ -198,6 +198,9 @@ test refine-18 "the final figure divides stored transitions by the slew derate" 
     format %.2f [dict get [fd::char::final_worst $arc $tables] share]
 } -result 0.00
 
-# Restore the shipped limits for later callers
-fd::char::limits [file join [fd::root] signoff forgedelay.limits.toml]
+test refine-19 "reading another limits file leaves the shipped limits in use" -body {
+    fd::char::limits [makeFile "\[limits\]\narc_error_pct = 3\narc_error_ps = 1\n" limits_other.toml]
+    fd::char::limits
+} -result {arc_error_pct 5 arc_error_ps 2}
+
 cleanupTests
