@@ -77,7 +77,7 @@ proc ::fd::char::plan_cell {cells cell corner header} {
     set arcs {}
     foreach arc [::fd::cells::arcs $cells $cell] {
         lassign [arc_grid $grids $cell $arc] slews loads
-        set edges [expr {[dict get $arc sense] eq "negative_unate" ? {fall rise} : {rise fall}}]
+        set edges [::fd::deck::edges $cell $arc]
         set voltage [::fd::deck::pin_voltage $cells $cell [dict get $arc pin] $header]
         lappend arcs [dict create cell $cell arc $arc netlist $netlist slews $slews loads $loads \
             slew_intervals [intervals $slews] load_intervals [intervals $loads] \
@@ -144,16 +144,6 @@ proc ::fd::char::point_key {slew load} {
     return [format "%.10g %.10g" $slew $load]
 }
 
-proc ::fd::char::grid_pairs {slews loads} {
-    set pairs {}
-    foreach slew $slews {
-        foreach load $loads {
-            lappend pairs [list $slew $load]
-        }
-    }
-    return $pairs
-}
-
 # Table grid and probes of one round: halfway along each new interval
 proc ::fd::char::round_sets {arc} {
     return [list \
@@ -169,7 +159,7 @@ proc ::fd::char::round_deck {cells arc corner header round} {
     set needed {}
     set seen {}
     foreach {kind slews loads} [round_sets $arc] {
-        foreach pair [grid_pairs $slews $loads] {
+        foreach pair [::fd::deck::grid_pairs $slews $loads] {
             set key [point_key {*}$pair]
             if {![dict exists $arc store $key] && ![dict exists $seen $key]} {
                 dict set seen $key 1
@@ -201,7 +191,7 @@ proc ::fd::char::keep {arc deck results} {
 proc ::fd::char::from_store {arc name slews loads} {
     set results {}
     set index 0
-    foreach pair [grid_pairs $slews $loads] {
+    foreach pair [::fd::deck::grid_pairs $slews $loads] {
         set key [point_key {*}$pair]
         if {![dict exists $arc store $key]} {
             ::fd::fail "$name: no result at slew [lindex $pair 0] ns, load [lindex $pair 1] pF"
@@ -243,7 +233,7 @@ proc ::fd::char::share {simulated interpolated} {
 # Worst share of the bound over every stored point off the final grid
 proc ::fd::char::final_worst {arc tables} {
     set grid {}
-    foreach pair [grid_pairs [dict get $arc slews] [dict get $arc loads]] {
+    foreach pair [::fd::deck::grid_pairs [dict get $arc slews] [dict get $arc loads]] {
         dict set grid [point_key {*}$pair] 1
     }
     set worst [dict create share 0.0 points 0]

@@ -201,15 +201,31 @@ proc ::fd::deck::frame {kind what cells cell corner header netlist output points
         POINTS $points COUNT $count]]
 }
 
-# Deck of one arc over its slew and load grid, both output edges a point
-proc ::fd::deck::arc {cells cell arc corner header netlist slews loads} {
-    set points {}
-    foreach slew $slews {
-        foreach load $loads {
-            lappend points [list $slew $load]
+# Output edges of a two-edge deck in order, from the arc's sense
+proc ::fd::deck::edges {cell arc} {
+    switch -- [dict get $arc sense] {
+        positive_unate { return {rise fall} }
+        negative_unate { return {fall rise} }
+        default {
+            ::fd::fail "$cell: arc [dict get $arc related] to [dict get $arc pin]: only unate arcs have a two-edge deck"
         }
     }
-    set deck [arc_points $cells $cell $arc $corner $header $netlist $points]
+}
+
+# Every slew and load pair of a grid, rows along slew
+proc ::fd::deck::grid_pairs {slews loads} {
+    set pairs {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend pairs [list $slew $load]
+        }
+    }
+    return $pairs
+}
+
+# Deck of one arc over its slew and load grid, both output edges a point
+proc ::fd::deck::arc {cells cell arc corner header netlist slews loads} {
+    set deck [arc_points $cells $cell $arc $corner $header $netlist [grid_pairs $slews $loads]]
     dict set deck slews $slews
     dict set deck loads $loads
     return $deck
@@ -232,12 +248,7 @@ proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
         ::fd::fail "the decks measure one delay threshold for both edges, and the kit gives two"
     }
 
-    # Order the output edges by the arc's sense
-    switch -- [dict get $arc sense] {
-        positive_unate { set edges {rise fall} }
-        negative_unate { set edges {fall rise} }
-        default { ::fd::fail "$cell: arc $related to $output: only unate arcs have a two-edge deck" }
-    }
+    set edges [edges $cell $arc]
     set mapping [dict create IN [string tolower $related] OUT [string tolower $output] \
         V_IN [format %.6g [expr {$input_threshold * $in_voltage}]] \
         V_OUT [format %.6g [expr {$output_threshold * $out_voltage}]]]
