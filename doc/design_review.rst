@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-17. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,11 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - The time step is set from the point's slew and checked by halving it. Halving a 5 ps step moved the 20 to 80 % slew of 4 ps output edges by 0.75 ps, so the largest step is 2.5 ps. ``max_capacitance`` is derived from the project's own transition tables.
      - ``tests/simulation.test`` (halving, and a deck written by hand at one point), ``tests/characterise.test`` (``max_capacitance`` against a second simulation)
+   * - DR-17
+     - The runner freed a worker only when every deck started before it had ended. The shell line handed the pipe to ngspice with ``exec``, ngspice wrote to its log, so the pipe closed at once and the handler blocked in ``close`` until that deck ended. With a stand-in ngspice that sleeps, two workers and jobs of 2.5, 0.5 and 0.5 s, the third job started only when the 2.5 s job ended, and the 0.5 s job printed 3.0 s. Found at the first review.
+     - moderate
+     - The shell stays until ngspice exits and holds the pipe open, so each handler runs when its own deck ends. Each result carries its worker folder and its start and end times. On the two built cells at tt with two workers from an empty cache, run side by side on separate cores, ``forgedelay all`` took 251.4 s before the repair and 245.9 s after, because in these rounds the decks happen to end in the order they start.
+     - ``tests/runner.test`` (a stand-in ngspice first on PATH, long and short jobs in both orders on two workers: the short job's worker takes the next job while the long one runs, and each printed time is the deck's own)
    * - R2-1
      - Plain netlists are expected to miss the 25 % kit median at both ss corners, which would leave the SDF with no max field. A run of the two built cells at ss_n40C_1v60, on their refined grids, gave 27.4 % over 1,328 entries (inputiso0p_1 24.0 %, isobufsrc_8 29.5 %), every entry faster than the kit's, while every delay and slew item agreed with signoff's own ngspice runs.
      - serious

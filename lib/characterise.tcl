@@ -204,10 +204,22 @@ proc ::fd::char::from_store {arc name slews loads} {
     return [list $deck $results]
 }
 
+# Cell and arc as messages name them
+proc ::fd::char::arc_title {arc} {
+    set description [dict get $arc arc]
+    return "[dict get $arc cell] [dict get $description related] to [dict get $description pin]"
+}
+
+# Check that an arc's four tables each hold one number a grid point
+proc ::fd::char::check_tables {arc tables} {
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        ::fd::table::check_grid "[arc_title $arc] $name" [dict get $tables $name]
+    }
+}
+
 # Tables and probes of the current round from the store
 proc ::fd::char::round_tables {arc header} {
-    set description [dict get $arc arc]
-    set base "[dict get $arc cell] [dict get $description related] to [dict get $description pin]"
+    set base [arc_title $arc]
     set probes {}
     foreach {kind slews loads} [round_sets $arc] {
         if {[llength $slews] == 0 || [llength $loads] == 0} {
@@ -236,6 +248,7 @@ proc ::fd::char::final_worst {arc tables} {
     foreach pair [::fd::deck::grid_pairs [dict get $arc slews] [dict get $arc loads]] {
         dict set grid [point_key {*}$pair] 1
     }
+    check_tables $arc $tables
     set worst [dict create share 0.0 points 0]
     dict for {key values} [dict get $arc store] {
         if {[dict exists $grid $key]} {
@@ -270,15 +283,19 @@ proc ::fd::char::refine {arc tables probes header} {
     set split_slews {}
     set split_loads {}
     set worst {share 0.0}
+    set what [arc_title $arc]
+    check_tables $arc $tables
     foreach {kind deck results} $probes {
         set probe_tables [arc_tables $deck $results $header]
         set slews [dict get $deck slews]
         set loads [dict get $deck loads]
         foreach name {cell_rise cell_fall rise_transition fall_transition} {
             set table [dict get $tables $name]
+            set probe_table [dict get $probe_tables $name]
+            ::fd::table::check_grid "$what $name, $kind probes" $probe_table {slew load} 1
             for {set row 0} {$row < [llength $slews]} {incr row} {
                 for {set column 0} {$column < [llength $loads]} {incr column} {
-                    set simulated [lindex [dict get $probe_tables $name values] $row $column]
+                    set simulated [lindex [dict get $probe_table values] $row $column]
                     set interpolated [::fd::table::interpolate [dict get $table index_1] [dict get $table index_2] \
                         [dict get $table values] [lindex $slews $row] [lindex $loads $column]]
                     set ratio [share $simulated $interpolated]
@@ -511,7 +528,7 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
                 continue
             }
             set description [dict get $arc arc]
-            set what "$cell [dict get $description related] to [dict get $description pin]"
+            set what [arc_title $arc]
             if {[catch {
                 if {$deck ne ""} {
                     set arc [keep $arc $deck [dict get $results [dict get $deck name]]]
@@ -590,6 +607,7 @@ proc ::fd::char::assemble {cells cell decks results header arcs} {
     foreach arc $arcs {
         set description [dict get $arc arc]
         set tables [dict get $arc tables]
+        check_tables $arc $tables
         dict lappend data arcs [dict merge $description [dict create tables $tables refinement [dict get $arc refinement]]]
 
         # Keep the least max_capacitance over the arcs that drive the pin

@@ -4,6 +4,7 @@ package require forgedelay::util
 package require forgedelay::cells
 package require forgedelay::kit
 package require forgedelay::deck
+package require forgedelay::table
 package provide forgedelay::liberty 1.0
 
 namespace eval ::fd::liberty {}
@@ -110,7 +111,7 @@ proc ::fd::liberty::attributes {indent attributes} {
 }
 
 # One timing group
-proc ::fd::liberty::timing {arc} {
+proc ::fd::liberty::timing {cell arc} {
     set lines [list "            timing () \{"]
     lappend lines "                related_pin : [quote [dict get $arc related]];"
     lappend lines "                timing_sense : [dict get $arc sense];"
@@ -121,6 +122,7 @@ proc ::fd::liberty::timing {arc} {
     }
     foreach name {cell_rise rise_transition cell_fall fall_transition} {
         set table [dict get $arc tables $name]
+        ::fd::table::check_grid "$cell [dict get $arc related] to [dict get $arc pin] $name" $table
         lappend lines [table 16 $name [template_name $table] $table]
     }
     lappend lines "            \}"
@@ -199,7 +201,7 @@ proc ::fd::liberty::cell {cells cell data} {
         }
         foreach arc [dict get $data arcs] {
             if {[dict get $arc pin] eq $pin} {
-                lappend lines [timing $arc]
+                lappend lines [timing $cell $arc]
             }
         }
         lappend lines "        \}"

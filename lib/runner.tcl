@@ -25,9 +25,9 @@ proc ::fd::runner::job_list {path jobs} {
 
 # Run every job on a pool of workers, one run folder and one ngspice each
 #
-# Returns a dict from job name to {status ok|failed seconds N message TEXT}.
-# A job fails when ngspice exits non-zero; what the log holds is judged by
-# the measurement parser afterwards.
+# Returns a dict from job name to {status ok|failed seconds N message TEXT
+# worker FOLDER started MS ended MS}. A job fails when ngspice exits non-zero;
+# what the log holds is judged by the measurement parser afterwards.
 proc ::fd::runner::run {jobs {workers 0} {folder ""}} {
     variable state
     if {$workers < 1} {
@@ -69,8 +69,12 @@ proc ::fd::runner::start_next {} {
         set log [file normalize [dict get $job log]]
         file mkdir [file dirname $log]
         file delete $log
-        # Pass the paths as arguments so that no shell quoting is needed
-        set command {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1}
+        # Pass the paths as arguments so that no shell quoting is needed.
+        # The shell must outlive ngspice and hold the pipe until it exits: with
+        # exec, or with ngspice as its last command, the pipe closes at once
+        # and the handler blocks in close until that deck ends, whatever the
+        # other workers do.
+        set command {cd "$1" || exit 1; ngspice -b "$2" > "$3" 2>&1; status=$?; exit $status}
         set channel [open |[list sh -c $command sh $directory $deck $log] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list ::fd::runner::finished $channel $job $directory [clock milliseconds]]
@@ -91,9 +95,11 @@ proc ::fd::runner::finished {channel job directory started} {
         set status failed
         set message "ngspice exited with an error ([dict get $job log]): $message"
     }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set ended [clock milliseconds]
+    set seconds [expr {($ended - $started) / 1000.0}]
     set name [dict get $job name]
-    dict set state results $name [dict create status $status seconds $seconds message $message]
+    dict set state results $name [dict create status $status seconds $seconds message $message \
+        worker [file tail $directory] started $started ended $ended]
     dict incr state running -1
     dict incr state done
     dict lappend state free $directory

@@ -6,9 +6,9 @@ package provide forgedelay::table 1.0
 namespace eval ::fd::table {}
 
 # Check that an index vector is numeric and strictly increasing
-proc ::fd::table::check_index {index what} {
-    if {[llength $index] < 2} {
-        ::fd::fail "$what: an index needs two or more points"
+proc ::fd::table::check_index {index what {least 2}} {
+    if {[llength $index] < $least} {
+        ::fd::fail [expr {$least == 1 ? "$what: the index is empty" : "$what: an index needs two or more points"}]
     }
     set previous ""
     foreach value $index {
@@ -19,6 +19,43 @@ proc ::fd::table::check_index {index what} {
             ::fd::fail "$what: index is not strictly increasing at $value"
         }
         set previous $value
+    }
+}
+
+# Check that a table holds one number at each point of its grid
+#
+# what names the cell, arc and table, and axes the two index axes. A probe
+# table may hold one point on an axis, so least is 1 there.
+proc ::fd::table::check_grid {what table {axes {slew load}} {least 2}} {
+    lassign $axes first second
+    foreach key {index_1 index_2 values} {
+        if {![dict exists $table $key]} {
+            ::fd::fail "$what: the table has no $key"
+        }
+    }
+    set index_1 [dict get $table index_1]
+    set index_2 [dict get $table index_2]
+    set rows [dict get $table values]
+    check_index $index_1 "$what ${first}s" $least
+    check_index $index_2 "$what ${second}s" $least
+
+    # Name the first point without a row, or the first row without a point
+    set count [llength $rows]
+    if {$count < [llength $index_1]} {
+        ::fd::fail "$what: $count rows for [llength $index_1] ${first}s, none at $first [lindex $index_1 $count]"
+    }
+    if {$count > [llength $index_1]} {
+        ::fd::fail "$what: $count rows for [llength $index_1] ${first}s, row [expr {[llength $index_1] + 1}] has no $first"
+    }
+    foreach x $index_1 row $rows {
+        if {[llength $row] != [llength $index_2]} {
+            ::fd::fail "$what: the row at $first $x holds [llength $row] values for [llength $index_2] ${second}s"
+        }
+        foreach y $index_2 value $row {
+            if {![::fd::is_number $value]} {
+                ::fd::fail "$what: '$value' at $first $x, $second $y is not a number"
+            }
+        }
     }
 }
 

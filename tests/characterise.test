@@ -261,6 +261,34 @@ test characterise-31 "assemble keeps the least max_capacitance, lower arc last" 
     value [dict get $data max_capacitance X]
 } -result 0.125
 
+# max_capacitance from the worse output edge
+#
+# One arc at a time. The worse edge's transitions {0.6 1.0 2.0} ns cross
+# 1.5 ns at 0.125 pF, and the better edge's {0.35 0.55 1.0} ns never cross, so
+# a pin that reads one edge alone gets 0.2 pF when the other edge is worse.
+set worse {{0.4 0.8 1.6} {0.6 1.0 2.0}}
+set better {{0.3 0.5 0.9} {0.35 0.55 1.0}}
+
+test characterise-41 "max_capacitance comes from the rising edge when it is the worse one" -body {
+    set arc [finished_arc {*}[transition_deck rise_case A $worse $better]]
+    set data [fd::char::assemble [fd::cells::load] $inputiso {} {} $limit_header [list $arc]]
+    value [dict get $data max_capacitance X]
+} -result 0.125
+
+test characterise-42 "max_capacitance comes from the falling edge when it is the worse one" -body {
+    set arc [finished_arc {*}[transition_deck fall_case A $better $worse]]
+    set data [fd::char::assemble [fd::cells::load] $inputiso {} {} $limit_header [list $arc]]
+    value [dict get $data max_capacitance X]
+} -result 0.125
+
+test characterise-43 "assemble refuses a table with its rows along the load axis" -body {
+    set arc [finished_arc {*}[transition_deck rise_case A $worse $better]]
+    set values [dict get $arc tables fall_transition values]
+    dict set arc tables fall_transition values [list \
+        [lmap row $values {lindex $row 0}] [lmap row $values {lindex $row 1}] [lmap row $values {lindex $row 2}]]
+    failure {fd::char::assemble [fd::cells::load] $inputiso {} {} $limit_header [list $arc]}
+} -result {FORGEDELAY {case A to X fall_transition: 3 rows for 2 slews, row 3 has no slew}}
+
 # Failed measurements
 #
 # The copy of the netlist drives node Xcut from the output stage, so the port

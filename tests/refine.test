@@ -102,6 +102,37 @@ test refine-8 "a probe missing a measurement fails" -body {
     fd::char::refine [arc] [tables] [list $kind $deck $results] $header
 } -returnCodes error -match glob -result {*cell_fall*}
 
+# Tables with their rows along the load axis
+proc transposed {tables} {
+    dict for {name table} $tables {
+        set rows [dict get $table values]
+        set columns {}
+        for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
+            lappend columns [lmap row $rows {lindex $row $column}]
+        }
+        dict set tables $name values $columns
+    }
+    return $tables
+}
+
+test refine-20 "a grid table with its rows along the load axis is refused, naming cell, arc, table and point" -body {
+    fd::char::refine [arc] [transposed [tables]] [probe slews {0.15 0.25} {0.01 0.02} $on_slews] $header
+} -returnCodes error -result {sample A to X cell_rise: 2 rows for 3 slews, none at slew 0.3}
+
+# The probe tables come from arc_tables, so the fault is put there for this test
+test refine-21 "a probe table with its rows along the load axis is refused, naming cell, arc, table and point" -setup {
+    rename ::fd::char::arc_tables ::fd::char::arc_tables_kept
+    proc ::fd::char::arc_tables {deck results header} {
+        transposed [::fd::char::arc_tables_kept $deck $results $header]
+    }
+} -body {
+    set values {{0.0105} {0.0125} {0.015}}
+    fd::char::refine [arc] [tables] [probe loads {0.1 0.2 0.3} {0.015} $values] $header
+} -cleanup {
+    rename ::fd::char::arc_tables {}
+    rename ::fd::char::arc_tables_kept ::fd::char::arc_tables
+} -returnCodes error -result {sample A to X cell_rise, loads probes: 1 rows for 3 slews, none at slew 0.2}
+
 test refine-9 "the limits come from the specification's limits file" -body {
     fd::char::limits
 } -result {arc_error_pct 5 arc_error_ps 2}
@@ -202,5 +233,11 @@ test refine-19 "reading another limits file leaves the shipped limits in use" -b
     fd::char::limits [makeFile "\[limits\]\narc_error_pct = 3\narc_error_ps = 1\n" limits_other.toml]
     fd::char::limits
 } -result {arc_error_pct 5 arc_error_ps 2}
+
+test refine-22 "the final figure refuses a table with its rows along the load axis" -body {
+    set tables [transposed [tables]]
+    dict set tables derate 1.0
+    fd::char::final_worst [stored_arc] $tables
+} -returnCodes error -result {sample A to X cell_rise: 2 rows for 3 slews, none at slew 0.3}
 
 cleanupTests

@@ -119,5 +119,97 @@ test runner-10 "an empty job list writes no line" -body {
     string map {\n \\n} [fd::slurp $path]
 } -result {}
 
+# Stand-in ngspice
+#
+# A script named ngspice, first on PATH, sleeps the seconds that its deck
+# names, so that the order in which workers are freed can be timed without
+# loading the models. The long deck sleeps 2.5 s and the short one 0.5 s.
+proc with_standin {script} {
+    global scratch cases
+    set bin [file join $scratch standin]
+    file mkdir $bin
+    file copy -force [file join $cases runner_standin_ngspice.sh] [file join $bin ngspice]
+    file attributes [file join $bin ngspice] -permissions 0755
+    set kept_path $::env(PATH)
+    set ::env(PATH) "$bin:$kept_path"
+    unset -nocomplain ::auto_execs(ngspice)
+    rename ::fd::say ::fd::say_kept
+    set ::printed {}
+    proc ::fd::say {message} {
+        lappend ::printed $message
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $kept_path
+        unset -nocomplain ::auto_execs(ngspice)
+        rename ::fd::say {}
+        rename ::fd::say_kept ::fd::say
+    }
+}
+
+# Run named jobs on two workers; long sleeps, short and next do not
+proc sleep_run {order folder} {
+    global cases
+    set jobs {}
+    foreach name $order {
+        set length [expr {$name eq "long" ? "long" : "short"}]
+        lappend jobs [job $name $folder [file join $cases runner_sleep_$length.sp]]
+    }
+    return [fd::runner::run $jobs 2 [file join $folder runs]]
+}
+
+# Names and seconds of the printed progress lines, in print order
+proc printed_times {} {
+    set found {}
+    foreach line $::printed {
+        if {![regexp {^\s*\[\d+/\d+\] (\S+): ran in ([0-9.]+) s$} $line -> name seconds]} {
+            error "unparsed progress line: $line"
+        }
+        lappend found $name $seconds
+    }
+    return $found
+}
+
+# Judge a stand-in run: the worker that takes the third job, when it starts,
+# and whether each printed time is the job's own
+proc judge_pool {results} {
+    set printed [printed_times]
+    set own 1
+    dict for {name seconds} $printed {
+        set measured [expr {([dict get $results $name ended] - [dict get $results $name started]) / 1000.0}]
+        if {abs($seconds - $measured) > 0.05} {
+            set own 0
+        }
+    }
+    puts [format "  printed %s" $printed]
+    list [expr {[dict get $results next worker] eq [dict get $results short worker]}] \
+        [expr {[dict get $results next started] < [dict get $results long ended]}] \
+        [dict keys $printed] $own \
+        [expr {[dict get $printed short] < 1.5}] [expr {[dict get $printed long] >= 2.5}]
+}
+
+test runner-11 "a short job's worker takes the next job while a long job started before it runs" -body {
+    with_standin {
+        set results [sleep_run {long short next} [file join $scratch pool_long_first]]
+        judge_pool $results
+    }
+} -result {1 1 {short next long} 1 1 1}
+
+test runner-12 "a short job's worker takes the next job while a long job started after it runs" -body {
+    with_standin {
+        set results [sleep_run {short long next} [file join $scratch pool_short_first]]
+        judge_pool $results
+    }
+} -result {1 1 {short next long} 1 1 1}
+
+test runner-13 "the stand-in fails a deck that names no sleep, and so does the runner" -body {
+    with_standin {
+        set folder [file join $scratch standin_bad]
+        set results [fd::runner::run [list [job first $folder]] 1 [file join $folder runs]]
+        dict get $results first status
+    }
+} -result failed
+
 file delete -force $scratch
 cleanupTests

@@ -242,6 +242,62 @@ test table-44 "max_capacitance: a limit that is not a number fails" -body {
     failure {fd::table::max_capacitance $loads {{{0.5 1.0 1.4}}} slow}
 } -match glob -result {FORGEDELAY *slow*}
 
+# Table shape
+#
+# Three slews by two loads, every value different.
+set shaped [dict create index_1 {0.1 0.2 0.3} index_2 {0.01 0.02} values {{1 2} {3 4} {5 6}}]
+
+test table-46 "a table with one number at each grid point passes" -body {
+    fd::table::check_grid "cell A to X cell_rise" $shaped
+} -result {}
+
+test table-47 "a table with its rows along the load axis fails at the first slew without a row" -body {
+    set transposed [dict replace $shaped values {{1 3 5} {2 4 6}}]
+    failure {fd::table::check_grid "cell A to X cell_rise" $transposed}
+} -result {FORGEDELAY {cell A to X cell_rise: 2 rows for 3 slews, none at slew 0.3}}
+
+test table-48 "a table with one row too many fails" -body {
+    set long [dict replace $shaped values {{1 2} {3 4} {5 6} {7 8}}]
+    failure {fd::table::check_grid "cell A to X cell_rise" $long}
+} -result {FORGEDELAY {cell A to X cell_rise: 4 rows for 3 slews, row 4 has no slew}}
+
+test table-49 "a row one value short fails and names its slew" -body {
+    set short [dict replace $shaped values {{1 2} {3} {5 6}}]
+    failure {fd::table::check_grid "cell A to X cell_rise" $short}
+} -result {FORGEDELAY {cell A to X cell_rise: the row at slew 0.2 holds 1 values for 2 loads}}
+
+test table-50 "a row one value long fails and names its slew" -body {
+    set long [dict replace $shaped values {{1 2} {3 4} {5 6 7}}]
+    failure {fd::table::check_grid "cell A to X cell_rise" $long}
+} -result {FORGEDELAY {cell A to X cell_rise: the row at slew 0.3 holds 3 values for 2 loads}}
+
+test table-51 "an empty value fails and names its point" -body {
+    set holed [dict replace $shaped values {{1 2} {3 {}} {5 6}}]
+    failure {fd::table::check_grid "cell A to X cell_rise" $holed}
+} -result {FORGEDELAY {cell A to X cell_rise: '' at slew 0.2, load 0.02 is not a number}}
+
+test table-52 "a table without values fails" -body {
+    failure {fd::table::check_grid "cell A to X cell_rise" [dict remove $shaped values]}
+} -result {FORGEDELAY {cell A to X cell_rise: the table has no values}}
+
+test table-53 "a garbled index fails and names its axis" -body {
+    failure {fd::table::check_grid "cell A to X cell_rise" [dict replace $shaped index_2 {0.02 0.01}]}
+} -result {FORGEDELAY {cell A to X cell_rise loads: index is not strictly increasing at 0.01}}
+
+test table-54 "a probe table of one load passes where one point is allowed" -body {
+    fd::table::check_grid "cell A to X cell_rise, loads probes" \
+        [dict create index_1 {0.1 0.2} index_2 {0.015} values {{1} {2}}] {slew load} 1
+} -result {}
+
+test table-55 "a table of one load fails where two points are needed" -body {
+    failure {fd::table::check_grid "cell A to X cell_rise" [dict create index_1 {0.1 0.2} index_2 {0.015} values {{1} {2}}]}
+} -result {FORGEDELAY {cell A to X cell_rise loads: an index needs two or more points}}
+
+test table-56 "a probe table with no load fails" -body {
+    failure {fd::table::check_grid "cell A to X cell_rise, loads probes" \
+        [dict create index_1 {0.1 0.2} index_2 {} values {{} {}}] {slew load} 1}
+} -result {FORGEDELAY {cell A to X cell_rise, loads probes loads: the index is empty}}
+
 test table-45 "integer indices and values interpolate in floating point" -body {
     list [fd::table::interpolate_1d {0 2} {0 1} 1] \
         [fd::table::interpolate {0 2} {0 2} {{0 0} {1 3}} 1 1] \
