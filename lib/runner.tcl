@@ -70,10 +70,10 @@ proc ::fd::runner::start_next {} {
         file mkdir [file dirname $log]
         file delete $log
         # Pass the paths as arguments so that no shell quoting is needed.
-        # The shell must outlive ngspice and hold the pipe until it exits: with
-        # exec, or with ngspice as its last command, the pipe closes at once
-        # and the handler blocks in close until that deck ends, whatever the
-        # other workers do.
+        # The shell must outlive ngspice and hold the pipe until it exits. With
+        # exec, or under a shell that execs the last command of -c itself (bash
+        # does), the pipe closes at once and the handler blocks in close until
+        # that deck ends, whatever the other workers do.
         set command {cd "$1" || exit 1; ngspice -b "$2" > "$3" 2>&1; status=$?; exit $status}
         set channel [open |[list sh -c $command sh $directory $deck $log] r]
         fconfigure $channel -blocking 0
