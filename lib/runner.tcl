@@ -74,7 +74,7 @@ proc ::fd::runner::start_next {} {
         # exec, or under a shell that execs the last command of -c itself (bash
         # does), the pipe closes at once and the handler blocks in close until
         # that deck ends, whatever the other workers do.
-        set command {cd "$1" || exit 1; ngspice -b "$2" > "$3" 2>&1; status=$?; exit $status}
+        set command {cd "$1" || exit 1; ngspice -b "$2" > "$3" 2>&1; exit $?}
         set channel [open |[list sh -c $command sh $directory $deck $log] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list ::fd::runner::finished $channel $job $directory [clock milliseconds]]

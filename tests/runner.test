@@ -172,21 +172,21 @@ proc printed_times {} {
 }
 
 # Judge a stand-in run: the worker that takes the third job, when it starts,
-# and whether each printed time is the job's own
+# the print order, and whether each printed time lies between its deck's sleep
+# and 1 s past it, which a time counted from a blocked handler does not
 proc judge_pool {results} {
     set printed [printed_times]
     set own 1
     dict for {name seconds} $printed {
-        set measured [expr {([dict get $results $name ended] - [dict get $results $name started]) / 1000.0}]
-        if {abs($seconds - $measured) > 0.05} {
+        set sleep [expr {$name eq "long" ? 2.5 : 0.5}]
+        if {$seconds < $sleep || $seconds >= $sleep + 1.0} {
             set own 0
         }
     }
     puts [format "  printed %s" $printed]
     list [expr {[dict get $results next worker] eq [dict get $results short worker]}] \
         [expr {[dict get $results next started] < [dict get $results long ended]}] \
-        [dict keys $printed] $own \
-        [expr {[dict get $printed short] < 1.5}] [expr {[dict get $printed long] >= 2.5}]
+        [dict keys $printed] $own
 }
 
 test runner-11 "a short job's worker takes the next job while a long job started before it runs" -body {
@@ -194,14 +194,14 @@ test runner-11 "a short job's worker takes the next job while a long job started
         set results [sleep_run {long short next} [file join $scratch pool_long_first]]
         judge_pool $results
     }
-} -result {1 1 {short next long} 1 1 1}
+} -result {1 1 {short next long} 1}
 
 test runner-12 "a short job's worker takes the next job while a long job started after it runs" -body {
     with_standin {
         set results [sleep_run {short long next} [file join $scratch pool_short_first]]
         judge_pool $results
     }
-} -result {1 1 {short next long} 1 1 1}
+} -result {1 1 {short next long} 1}
 
 test runner-13 "the stand-in fails a deck that names no sleep, and so does the runner" -body {
     with_standin {
