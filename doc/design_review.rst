@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-17. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, and the review of DR-16 added DR-18 and DR-19. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Dropping ``sa``, ``sb`` and ``sd`` from the CDL moved isobufsrc_8 A to X rise by 7.8 % and a SLEEP to X fall from 26.15 to 7.45 ps, because the combined models use them for the stress effect.
      - serious
      - The converter keeps ``m``, ``w``, ``l``, ``mult``, ``sa``, ``sb`` and ``sd`` and drops only ``topography``, ``area`` and ``perim``. An unknown parameter fails.
-     - ``tests/netlist.test`` compares every converted device line of the six cells with the kit's CDL.
+     - ``tests/netlist.test`` compares every device line of the six committed netlists with the kit's CDL, apart from the four estimated junction values.
    * - DR-2
      - ss_100C_1v60 is not the slow corner: at 1.6 V these hvt cells are slower cold, and ff_100C_1v95 beats ff_n40C_1v95 on some arcs.
      - serious
@@ -87,16 +87,31 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - The time step is set from the point's slew and checked by halving it. Halving a 5 ps step moved the 20 to 80 % slew of 4 ps output edges by 0.75 ps, so the largest step is 2.5 ps. ``max_capacitance`` is derived from the project's own transition tables.
      - ``tests/simulation.test`` (halving, and a deck written by hand at one point), ``tests/characterise.test`` (``max_capacitance`` against a second simulation)
+   * - DR-16
+     - The plain netlists had no junction capacitance. The kit's CDL is an LVS netlist with no ``ad``, ``as``, ``pd`` or ``ps``, so ngspice gave every drain and source none. The two built cells came 21.6 % from the kit's tables at tt_025C_1v80 and 27.4 % at ss_n40C_1v60, above the 25 % bound, every entry faster than the kit's. Found at the first review.
+     - serious
+     - ``forgedelay netlist`` gives each device ``ad``, ``as``, ``pd`` and ``ps`` by the strip rule, from its own ``w``, ``m``, ``sa``, ``sb`` and ``sd`` and nothing of the layout. A device without ``sa``, ``sb`` or ``sd`` fails with its cell and device name. signoff simulates the project's netlists (``netlist`` in ``[library]``) in place of the kit's CDL. The kit median fell to 14.9 % at tt, 22.6 % at ss_n40C_1v60 and 17.4 % at ff_n40C_1v95, every corner's signed median still negative (−14.1, −22.6 and −11.2 %).
+     - ``tests/netlist.test`` (the four values of isobufsrc_8 XMMN1, m = 8, and of inputiso0p_1 XMI8 against a hand calculation to 0.1 %, unequal ``sa`` and ``sb`` on one, two and three fingers, and a device without ``sa``, ``sb`` or ``sd``). The netlist study in ``doc/results.md`` gives the kit median of the plain, strip-rule and extracted netlists at the three SDF corners with its runs
    * - DR-17
      - The runner freed a worker only when every deck started before it had ended. The shell line handed the pipe to ngspice with ``exec``, ngspice wrote to its log, so the pipe closed at once and the handler blocked in ``close`` until that deck ended. With a stand-in ngspice that sleeps, two workers and jobs of 2.5, 0.5 and 0.5 s, the third job started only when the 2.5 s job ended, and the 0.5 s job printed 3.0 s. Found at the first review.
      - moderate
      - The shell stays until ngspice exits and holds the pipe open, so each handler runs when its own deck ends. Each result carries its worker folder and its start and end times. On the two built cells at tt with two workers from an empty cache, run side by side on separate cores, ``forgedelay all`` took 251.4 s before the repair and 245.9 s after, because in these rounds the decks happen to end in the order they start.
      - ``tests/runner.test`` (a stand-in ngspice first on PATH, long and short jobs in both orders on two workers: the short job's worker takes the next job while the long one runs, and each printed time is the deck's own)
+   * - DR-18
+     - Once signoff simulates the project's netlists, a wrong strip rule passes every check. The arcs and logic checks run the characterised netlist, the netlist test leaves out the four estimated values, and a hand calculation checks the code only against the rule's own text. The kit median alone is independent, and it rewards too much capacitance. Found by the review of DR-16.
+     - serious
+     - A test compares, for every cell, the rule's drain and source area and perimeter with Magic's extraction of the kit's layout, summed on each net. Nets are matched by the devices around them, with parallel fingers merged, because Magic names unlabelled nets by position. The cell's totals must lie within 25 % (area) and 35 % (perimeter), and every contacted net within a factor of 1.6. Inner nets of series stacks are listed with their ratios and left out. The report gives the signed kit median, so that a rule that adds too much capacitance shows as entries slower than the kit's. The rule cannot know which strips two devices share, so it runs high where they do. The latch misses the bounds (total area 1.37, perimeter 1.40, net s0 1.74 and 1.88) and stands on the pending list. The rule is not changed to move it.
+     - ``tests/junction.test`` (``signoff extract`` with ``parasitics = "c"`` on all six cells, ``signoff/layout.toml``), ``tests/extracted.test`` (each bound just inside and just past, both ways, a stack's inner net, nets that cannot be told apart, a garbled, missing or unwritten extraction), ``check:junctions:sky130_fd_sc_hd__lpflow_inputisolatch_1``, the junction section of ``doc/results.md``
+   * - DR-19
+     - The pull-down fault no longer applied once the netlists carried junction geometry, and signoff counts a fault that does not apply as not caught. Rebased, it is invisible to every timing check. The arcs check compares the faulty netlist with itself, and the kit median improves, because a longer pull-down is slower, like the kit's tables. Found by the review of DR-16.
+     - serious
+     - The patch is rebased on the new netlists, and its ``[[fault]]`` runs the netlist test (``command``, ``says``) in place of ``fails = "arcs"``. The fault is caught by the comparison of the committed netlists with the kit's CDL and by the comparison of the committed netlists with a fresh conversion. signoff's arcs and reference checks no longer catch it.
+     - ``tests/faults/isobufsrc_8_pulldown_length.patch``, caught in every signoff run by ``netlist-2.6`` and ``netlist-4.1``
    * - R2-1
      - Plain netlists are expected to miss the 25 % kit median at both ss corners, which would leave the SDF with no max field. A run of the two built cells at ss_n40C_1v60, on their refined grids, gave 27.4 % over 1,328 entries (inputiso0p_1 24.0 %, isobufsrc_8 29.5 %), every entry faster than the kit's, while every delay and slew item agreed with signoff's own ngspice runs.
      - serious
-     - Still open. The gap lies between the device models and the kit's tables, and the bound sits in the locked limits, which the project cannot change. The corner will be left out and listed with its median, and the next release's extracted netlists are the planned answer.
-     - ``todo:corner:ss_n40C_1v60``. The run is ``signoff/studies/slow_corner.toml`` with ``--only reference,arcs``
+     - Partly closed by DR-16. With the strip rule's junction geometry the two cells come 22.6 % from the kit's tables at ss_n40C_1v60, under the bound, though isobufsrc_8 alone is at 26.2 % and every entry is still faster than the kit's. The corner is built and judged with the other cells in a later step, and it is left out and listed with its median if it misses then. The method is not changed to move it.
+     - ``todo:corner:ss_n40C_1v60``. The netlist study in ``doc/results.md`` (``signoff/studies/junctions.sh``) gives the figures with their runs
    * - R2-2
      - A negative hold limit written to SDF HOLD and to ``$hold`` is illegal in both formats, and no planned check would see it.
      - serious
@@ -121,7 +136,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - An arc that still missed after the last round dropped its whole cell, other arcs that had passed included, and listed the first failing arc with a share that was not its error.
      - moderate
      - Only the arc is left out, listed as CELL/RELATED-PIN with its worst probe in ps and percent. A cell is left out only when every arc is.
-     - ``tests/characterise.test`` (one round allowed: three arcs left out alone, inputiso0p_1 kept with one arc)
+     - ``tests/characterise.test`` (one round allowed and a probe share of 0.45: three arcs left out alone, inputiso0p_1 kept with one arc, isobufsrc_8 left out whole)
    * - R3-4
      - The reported worst probe covered only the last round's probes against the last table: inputiso0p_1 A to X was given as 0.22 of the bound, while its first-round probe reads 0.50 against the final table.
      - minor

@@ -27,6 +27,9 @@ namespace eval ::fd::char {
 
     # Folder of decks, logs, job lists and run folders (default build/)
     variable work ""
+
+    # Folder of the cell netlists (default netlists/plain/)
+    variable netlists ""
 }
 
 proc ::fd::char::work {} {
@@ -37,8 +40,16 @@ proc ::fd::char::work {} {
     return $work
 }
 
+proc ::fd::char::netlist_folder {} {
+    variable netlists
+    if {$netlists eq ""} {
+        return [file join [::fd::root] netlists plain]
+    }
+    return $netlists
+}
+
 proc ::fd::char::netlist_path {cell} {
-    return [file join [::fd::root] netlists plain $cell.spice]
+    return [file join [netlist_folder] $cell.spice]
 }
 
 # Index grid of one arc, from the kit's tables of the same pin and related pin
@@ -598,7 +609,8 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     ::fd::say [format "%s: %d cells characterised, %d cells or arcs left out, %.1f s" $name [dict size $characterised] [dict size $left_out] $seconds]
     return [dict create corner $corner header $header cells $characterised left_out $left_out \
-        manifest $manifest seconds $seconds workers $workers decks_run $decks_run]
+        manifest $manifest seconds $seconds workers $workers decks_run $decks_run \
+        netlists [::fd::relative [netlist_folder]]]
 }
 
 proc ::fd::char::assemble {cells cell decks results header arcs} {

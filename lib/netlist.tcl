@@ -220,6 +220,56 @@ proc ::fd::netlist::read_cdl {path} {
     return $library
 }
 
+# Estimate a device's drain and source geometry from its strips
+#
+# One row of m fingers has m + 1 diffusion strips: the ends sa and sb long,
+# the inner ones sd long, source and drain in turn from the source end. A
+# strip of length d adds w*d to its terminal's area and 2(w + d) to its
+# perimeter. The totals are divided by m, because ngspice multiplies an
+# instance by m.
+proc ::fd::netlist::junctions {where parameters} {
+    set values [dict create m 1]
+    foreach token $parameters {
+        lassign [split $token =] key value
+        dict set values $key $value
+    }
+    foreach key {w sa sb sd} {
+        if {![dict exists $values $key]} {
+            ::fd::fail "$where: no $key, so its drain and source geometry cannot be estimated"
+        }
+        if {[dict get $values $key] <= 0} {
+            ::fd::fail "$where: $key=[dict get $values $key] is not a positive length"
+        }
+    }
+    set fingers [dict get $values m]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        ::fd::fail "$where: m=$fingers is not a positive whole number of fingers"
+    }
+
+    # Sum the strips of each terminal
+    set width [dict get $values w]
+    set area {source 0.0 drain 0.0}
+    set perimeter {source 0.0 drain 0.0}
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        if {$strip == 0} {
+            set length [dict get $values sa]
+        } elseif {$strip == $fingers} {
+            set length [dict get $values sb]
+        } else {
+            set length [dict get $values sd]
+        }
+        set terminal [expr {$strip % 2 ? "drain" : "source"}]
+        dict set area $terminal [expr {[dict get $area $terminal] + $width * $length}]
+        dict set perimeter $terminal [expr {[dict get $perimeter $terminal] + 2.0 * ($width + $length)}]
+    }
+
+    set estimated {}
+    foreach {key kind terminal} {ad area drain as area source pd perimeter drain ps perimeter source} {
+        lappend estimated $key=[format %.6g [expr {[dict get [set $kind] $terminal] / $fingers}]]
+    }
+    return $estimated
+}
+
 # Convert one CDL subcircuit to ngspice text
 proc ::fd::netlist::convert {cell} {
     variable models
@@ -259,7 +309,7 @@ proc ::fd::netlist::convert {cell} {
         }
 
         lappend lines [join [list X$device_name {*}[dict get $device nodes] \
-            sky130_fd_pr__$model {*}$parameters]]
+            sky130_fd_pr__$model {*}$parameters {*}[junctions $where $parameters]]]
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

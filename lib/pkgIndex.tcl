@@ -3,6 +3,7 @@
 foreach {name file} {
     util        util.tcl
     cells       cells.tcl
+    extracted   extracted.tcl
     kit         kit.tcl
     netlist     netlist.tcl
     measure     measure.tcl

@@ -26,6 +26,16 @@ proc ::fd::root {} {
     return $root
 }
 
+# Name a path from the project's root where it lies inside it
+proc ::fd::relative {path} {
+    set root [file split [::fd::root]]
+    set parts [file split [file normalize $path]]
+    if {[lrange $parts 0 [llength $root]-1] eq $root && [llength $parts] > [llength $root]} {
+        return [file join {*}[lrange $parts [llength $root] end]]
+    }
+    return [file normalize $path]
+}
+
 # Read a whole file, failing with its name
 proc ::fd::slurp {path} {
     if {![file isfile $path]} {

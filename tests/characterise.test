@@ -403,13 +403,16 @@ cs xs 0 ${load}p
 
 # Arc-level leave-out
 #
-# With one round allowed, only inputiso0p_1's SLEEP to X arc settles on the
-# kit's grid at tt. The other arcs are left out one by one, inputiso0p_1 is
-# kept with its one arc, and isobufsrc_8 loses every arc. The round-one decks
-# come from the cache that make leaves, and run in ngspice where it has none.
+# With one round allowed and a probe share of 0.45, only inputiso0p_1's SLEEP
+# to X arc (0.43) settles on the kit's grid at tt. isobufsrc_8 A to X uses
+# 0.50 there. The other arcs are left out one by one, inputiso0p_1 is kept
+# with its one arc, and isobufsrc_8 loses every arc. The round-one decks come
+# from the cache that make leaves, and run in ngspice where it has none.
 test characterise-40 "an arc that misses after the last round is left out alone, with its error" -setup {
     set kept_rounds $::fd::char::rounds
+    set kept_share $::fd::char::probe_share
     set ::fd::char::rounds 1
+    set ::fd::char::probe_share 0.45
     set kept_work $::fd::char::work
     set ::fd::char::work [file join $work rounds]
 } -body {
@@ -420,9 +423,10 @@ test characterise-40 "an arc that misses after the last round is left out alone,
     puts "  $inputiso/A-X: $message"
     list [lsort [dict keys $left]] \
         [lmap arc [dict get $result cells $inputiso arcs] {dict get $arc related}] \
-        [regexp {worst probe uses 0\.[5-9]\d of the bound, above the 0\.50 allowed at a probe \((cell|rise|fall)_\w+ at slew [0-9.e-]+ ns, load [0-9.e-]+ pF: -?[0-9.]+ ps simulated, -?[0-9.]+ ps interpolated, [0-9.]+ %\)} $message]
+        [regexp {worst probe uses 0\.[5-9]\d of the bound, above the 0\.45 allowed at a probe \((cell|rise|fall)_\w+ at slew [0-9.e-]+ ns, load [0-9.e-]+ pF: -?[0-9.]+ ps simulated, -?[0-9.]+ ps interpolated, [0-9.]+ %\)} $message]
 } -cleanup {
     set ::fd::char::rounds $kept_rounds
+    set ::fd::char::probe_share $kept_share
     set ::fd::char::work $kept_work
 } -result [list [lsort [list $inputiso/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_isobufsrc_8/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8/SLEEP-X]] SLEEP 1]
 

@@ -112,8 +112,8 @@ test netlist-1.11 "a missing CDL file fails" -body {
 test netlist-2.1 "a case cell converts with its parameters in order" -body {
     fd::netlist::convert [dict get [fd::netlist::read_cdl [file join $cases netlist_case.cdl]] case_inv]
 } -result {.subckt case_inv A VGND VNB VPB VPWR X
-XMP1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=1.0 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
-XMN1 X A VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
+XMP1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=1.0 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28 ad=0.265 as=0.265 pd=2.53 ps=2.53
+XMN1 X A VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28 ad=0.091 as=0.17225 pd=0.93 ps=1.83
 .ends case_inv
 }
 
@@ -133,15 +133,14 @@ test netlist-2.5 "a device other than a MOSFET fails" -body {
     fd::netlist::convert [dict get [fd::netlist::read_cdl [file join $cases netlist_convert_bad.cdl]] case_resistor]
 } -returnCodes error -match glob -result "*netlist_convert_bad.cdl:16: case_resistor device R1: only MOS devices are converted"
 
-test netlist-2.6 "every converted device of the six cells matches the kit's CDL" -body {
+test netlist-2.6 "every device of the six committed netlists matches the kit's CDL" -body {
     set path [dict get [fd::kit::paths] cdl]
-    set library [fd::netlist::read_cdl $path]
     set problems {}
     foreach cell $six {
-        set converted [split [string trim [fd::netlist::convert [dict get $library $cell]]] \n]
+        set converted [split [string trim [fd::slurp [file join $committed $cell.spice]]] \n]
         set cards [kit_devices $path $cell]
-        set lines [lrange $converted 1 end-1]
-        puts "  $cell: [llength $cards] CDL devices, [llength $lines] converted"
+        set lines [lrange $converted 2 end-1]
+        puts "  $cell: [llength $cards] CDL devices, [llength $lines] in netlists/plain"
         if {[llength $cards] == 0 || [llength $cards] != [llength $lines]} {
             lappend problems "$cell: device count"
             continue
@@ -160,7 +159,7 @@ test netlist-2.6 "every converted device of the six cells matches the kit's CDL"
                 lappend problems "$cell $name: model [lindex $result 5]"
             }
 
-            # Expect every CDL parameter but the three layout ones, in order
+            # Expect every CDL parameter but the three layout ones, in order, then the four estimates
             set expected {}
             foreach token [lrange $source 6 end] {
                 lassign [split $token =] key value
@@ -169,19 +168,25 @@ test netlist-2.6 "every converted device of the six cells matches the kit's CDL"
                 }
             }
             set found {}
-            foreach token [lrange $result 6 end] {
+            foreach token [lrange $result 6 end-4] {
                 lassign [split $token =] key value
                 lappend found $key $value
             }
-            if {$found ne $expected} {
-                lappend problems "$cell $name: parameters $found, CDL $expected"
+            set estimates [lmap token [lrange $result end-3 end] {lindex [split $token =] 0}]
+            if {$estimates ne {ad as pd ps}} {
+                lappend problems "$cell $name: ends with $estimates, not ad as pd ps"
+            }
+            if {[dict keys $found] ne [dict keys $expected]} {
+                lappend problems "$cell $name: parameters [dict keys $found], CDL [dict keys $expected]"
             }
             foreach {key value} $found {
-                if {$key in {topography area perim}} {
+                if {$key in {topography area perim ad as pd ps}} {
                     lappend problems "$cell $name: $key kept"
                 }
-                if {![dict exists $expected $key] || $value != [dict get $expected $key]} {
-                    lappend problems "$cell $name: $key=$value"
+                if {![dict exists $expected $key]} {
+                    lappend problems "$cell $name: $key=$value not in the CDL"
+                } elseif {$value ne [dict get $expected $key]} {
+                    lappend problems "$cell $name: $key=$value, CDL $key=[dict get $expected $key]"
                 }
             }
             foreach key {sa sb sd} {
@@ -193,6 +198,72 @@ test netlist-2.6 "every converted device of the six cells matches the kit's CDL"
     }
     set problems
 } -result {}
+
+# Estimate drain and source geometry by the strip rule
+proc estimates {line} {
+    set values {}
+    foreach token [lrange [regexp -all -inline {\S+} $line] 6 end] {
+        lassign [split $token =] key value
+        dict set values $key $value
+    }
+    return [dict filter $values key ad as pd ps]
+}
+
+# Compare estimates with hand values to 0.1 %
+proc within {found expected} {
+    set problems {}
+    foreach key {ad as pd ps} {
+        set value [dict get $found $key]
+        set hand [dict get $expected $key]
+        if {abs($value - $hand) > 0.001 * $hand} {
+            lappend problems "$key=$value, by hand $hand"
+        }
+    }
+    return $problems
+}
+
+proc committed_line {cell device} {
+    foreach line [split [fd::slurp [file join $::committed $cell.spice]] \n] {
+        if {[lindex $line 0] eq $device} {
+            return $line
+        }
+    }
+    error "$device not found in the committed $cell"
+}
+
+test netlist-2.7 "isobufsrc_8 XMMN1 (m = 8) carries the hand-calculated geometry" -body {
+    # Five source strips (0.265, 3 x 0.28, 0.265) and four drain strips of 0.28, w = 0.65, over 8
+    set line [committed_line sky130_fd_sc_hd__lpflow_isobufsrc_8 XMMN1]
+    within [estimates $line] {as 0.1113125 ad 0.091 ps 1.155 pd 0.93}
+} -result {}
+
+test netlist-2.8 "inputiso0p_1 XMI8 (one finger) carries the hand-calculated geometry" -body {
+    # One source strip of sa and one drain strip of sb, both 0.265, w = 0.42
+    set line [committed_line sky130_fd_sc_hd__lpflow_inputiso0p_1 XMI8]
+    within [estimates $line] {as 0.1113 ad 0.1113 ps 1.37 pd 1.37}
+} -result {}
+
+test netlist-2.9 "unequal ends go to the source (sa) and to the last strip's terminal (sb)" -body {
+    set text [fd::netlist::convert [dict get [fd::netlist::read_cdl [file join $cases netlist_junctions.cdl]] case_ends]]
+    lassign [lrange [split $text \n] 1 3] three one bare
+    # m = 3: source 0.2 + 0.25, drain 0.25 + 0.3, w = 0.5, over 3
+    # m = 1 and no m: source 0.2, drain 0.3
+    list [within [estimates $three] {as 0.075 ad 0.0916667 ps 0.966667 pd 1.033333}] \
+        [within [estimates $one] {as 0.1 ad 0.15 ps 1.4 pd 1.6}] \
+        [within [estimates $bare] {as 0.1 ad 0.15 ps 1.4 pd 1.6}]
+} -result {{} {} {}}
+
+foreach {number cell message} {
+    10 case_no_sa {*netlist_junctions.cdl:10: case_no_sa device MN1: no sa, so its drain and source geometry cannot be estimated}
+    11 case_no_sb {*netlist_junctions.cdl:14: case_no_sb device MN1: no sb, so *}
+    12 case_no_sd {*netlist_junctions.cdl:18: case_no_sd device MN7: no sd, so *}
+    13 case_half_finger {*case_half_finger device MN1: m=1.5 is not a positive whole number of fingers}
+    14 case_no_width {*case_no_width device MN1: w=0 is not a positive length}
+} {
+    test netlist-2.$number "a device that the strip rule cannot estimate fails: $cell" -body {
+        fd::netlist::convert [dict get [fd::netlist::read_cdl [file join $cases netlist_junctions.cdl]] $cell]
+    } -returnCodes error -match glob -result $message
+}
 
 # Read Verilog ports
 test netlist-3.1 "the kit's isobufsrc_8 module with power pins gives its ports" -body {
@@ -255,8 +326,8 @@ test netlist-4.2 "a cell that agrees everywhere is written with its header" -set
     restore_kit
 } -result {1 {* Generated by forgedelay netlist from the kit's CDL (sky130_fd_sc_hd.cdl). Do not edit.
 .subckt case_inv A VGND VNB VPB VPWR X
-XMP1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=1.0 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
-XMN1 X A VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
+XMP1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=1.0 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28 ad=0.265 as=0.265 pd=2.53 ps=2.53
+XMN1 X A VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28 ad=0.091 as=0.17225 pd=0.93 ps=1.83
 .ends case_inv
 }}
 

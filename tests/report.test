@@ -27,6 +27,34 @@ proc report_json {items {figure 15.0}} {
         \"checks\": {\"arcs\": {\"status\": \"pass\", \"items\": \[[join $items {, }]\]}}}"
 }
 
+# Rows of the markdown table whose header begins with the given text
+proc table_rows {text header} {
+    set rows {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            set inside [expr {[string first $header $line] == 0}]
+        } elseif {![string match |* $line]} {
+            break
+        } elseif {![string match |---* $line]} {
+            lappend rows $line
+        }
+    }
+    if {!$inside} {
+        error "no table begins with '$header'"
+    }
+    return $rows
+}
+
+# Reference rows of one cell's A-X rise delays against a kit value of 100 ps, one a signed error in percent
+proc reference_csv {cell errors {table cell_rise}} {
+    set lines [list cell,arc,timing_type,table,index,own_ps,kit_ps]
+    foreach error $errors {
+        lappend lines "$cell,A-X,combinational,$table,0 0,[expr {100 + $error}],100"
+    }
+    return [join $lines \n]\n
+}
+
 # Errors of 10 %, -20 % and 30 % for A-X, and 50 % for SLEEP-X@A
 set csv "cell,arc,timing_type,table,index,own_ps,kit_ps
 $cell,A-X,combinational,cell_rise,0 0,110,100
@@ -62,17 +90,16 @@ test report-6 "per-cell medians and the corner's figure reach the document" -bod
     set folder [run_folder whole [report_json $items] $csv]
     set path [fd::report::write [file join $folder results.md] $folder "| Date | now |"]
     set text [fd::slurp $path]
-    list [regexp {\| tt_025C_1v80 \| all \| 4 \| 15\.0 % \|} $text] \
-        [regexp "\\| tt_025C_1v80 \\| $cell \\| 4 \\| 25\\.0 % \\|" $text] \
-        [regexp {\| clamp cell_fall \|( 0 \|){9} 1 \| 0 \| 1 \| 50\.0 % \|} $text]
-} -result {1 1 1}
+    list [table_rows $text "| Corner | Cell | Entries |"] \
+        [regexp {\| clamp cell_fall \|( 0 \|){9} 1 \| 0 \| 1 \| 50\.0 % \| \+50\.0 % \|} $text]
+} -result {{{| tt_025C_1v80 | all | 4 | 15.0 % | +20.0 % |} {| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | 4 | 25.0 % | +20.0 % |}} 1}
 
 test report-7 "an item is judged against its slowest side state, in either order" -body {
     set items [list [item "$cell/tt_025C_1v80/delay/A-X/rise" 101 {100 90}] \
         [item "$cell/tt_025C_1v80/delay/A-X/rise/between" 99 {90 100}]]
     set folder [run_folder sides [report_json $items] $csv]
     set text [fd::slurp [fd::report::write [file join $folder results.md] $folder ""]]
-    regexp {\| tt_025C_1v80 combinational delay \|( \d+ \|){11} 2 \| 1\.0 % \|} $text
+    regexp {\| tt_025C_1v80 combinational delay \|( \d+ \|){11} 2 \| 1\.0 % \| \+0\.0 % \|} $text
 } -result 1
 
 test report-8 "a missing report fails" -body {
@@ -109,5 +136,250 @@ test report-14 "a corner without signoff's median figure fails" -body {
     set folder [run_folder no_median [string map {kit_median_error_tt_025C_1v80_plain_pct other_pct} [report_json $items]] $csv]
     fd::report::write [file join $folder results.md] $folder ""
 } -returnCodes error -match glob -result {*has no kit median figure for tt_025C_1v80}
+
+
+test report-15 "the signed median is the median of the signed errors, in either order and sign" -body {
+    list [fd::report::medians {-30 -10 20}] [fd::report::medians {20 -10 -30}] \
+        [fd::report::medians {30 10 -20}] [fd::report::medians {-20 10 30}]
+} -result {{20 -10} {20 -10} {20 10} {20 10}}
+
+test report-16 "a cell's signed median differs from its absolute one in size, in either row order and sign" -body {
+    set items [list [item "$cell/tt_025C_1v80/delay/A-X/rise" 101 {100}]]
+    set rows {}
+    foreach {name errors} {forward {-30 -10 20} backward {20 -10 -30} positive {30 10 -20} reversed {-20 10 30}} {
+        set folder [run_folder signed_$name [report_json $items] [reference_csv $cell $errors]]
+        set text [fd::slurp [fd::report::write [file join $folder results.md] $folder ""]]
+        lappend rows [lindex [table_rows $text "| Corner | Cell | Entries |"] 1]
+    }
+    set rows
+} -result [list \
+    "| tt_025C_1v80 | $cell | 3 | 20.0 % | -10.0 % |" "| tt_025C_1v80 | $cell | 3 | 20.0 % | -10.0 % |" \
+    "| tt_025C_1v80 | $cell | 3 | 20.0 % | +10.0 % |" "| tt_025C_1v80 | $cell | 3 | 20.0 % | +10.0 % |"]
+
+test report-17 "each table of each cell has its own medians, and the document says what a negative one means" -body {
+    set items [list [item "$cell/tt_025C_1v80/delay/A-X/rise" 101 {100}]]
+    set folder [run_folder per_table [report_json $items] $csv]
+    set text [fd::slurp [fd::report::write [file join $folder results.md] $folder ""]]
+    list [table_rows $text "| Corner | Cell | Table |"] \
+        [string match "*A negative signed median means that forgedelay's entries are smaller (faster) than the kit's*" $text]
+} -result [list [list \
+    "| tt_025C_1v80 | $cell | cell_rise | 2 | 15.0 % | -5.0 % |" \
+    "| tt_025C_1v80 | $cell | cell_fall | 2 | 40.0 % | +40.0 % |"] 1]
+
+test report-18 "the corner's row covers the delays, not the constraints, with their figure in either order" -body {
+    set items [list [item "$cell/tt_025C_1v80/delay/A-X/rise" 101 {100}]]
+    set reference [reference_csv $cell {10 -20}][string map {cell,arc,timing_type,table,index,own_ps,kit_ps\n ""} \
+        [reference_csv $cell {90 80} rise_constraint]]
+    set rows {}
+    foreach {name figures} {
+        constraints_first {"kit_median_error_tt_025C_1v80_constraints_pct": 85.0, "kit_median_error_tt_025C_1v80_plain_pct": 15.0}
+        delays_first {"kit_median_error_tt_025C_1v80_plain_pct": 15.0, "kit_median_error_tt_025C_1v80_constraints_pct": 85.0}
+    } {
+        set json [string map [list {"kit_median_error_tt_025C_1v80_plain_pct": 15.0} $figures] [report_json $items]]
+        set folder [run_folder $name $json $reference]
+        set text [fd::slurp [fd::report::write [file join $folder results.md] $folder ""]]
+        lappend rows [lindex [table_rows $text "| Corner | Cell | Entries |"] 0] \
+            [lindex [table_rows $text "| Corner | Cell | Table |"] end]
+    }
+    set rows
+} -result [lrepeat 2 {| tt_025C_1v80 | all | 2 | 15.0 % | -5.0 % |} \
+    "| tt_025C_1v80 | $cell | rise_constraint | 2 | 85.0 % | +85.0 % |"]
+
+test report-19 "a corner with figures of both netlist kinds fails" -body {
+    set items [list [item "$cell/tt_025C_1v80/delay/A-X/rise" 101 {100}]]
+    set json [string map {{"kit_median_error_tt_025C_1v80_plain_pct": 15.0} {"kit_median_error_tt_025C_1v80_plain_pct": 15.0, "kit_median_error_tt_025C_1v80_extracted_pct": 25.0}} [report_json $items]]
+    set folder [run_folder both_kinds $json $csv]
+    fd::report::write [file join $folder results.md] $folder ""
+} -returnCodes error -match glob -result {*has kit median figures of both netlist kinds for tt_025C_1v80*}
+
+test report-20 "a garbled figure fails" -body {
+    set items [list [item "$cell/tt_025C_1v80/delay/A-X/rise" 101 {100}]]
+    set folder [run_folder garbled_figure [report_json $items {"15.o"}] $csv]
+    fd::report::write [file join $folder results.md] $folder ""
+} -returnCodes error -match glob -result {*kit_median_error_tt_025C_1v80_plain_pct '15.o' is not a number}
+
+# Write a project folder of studies, each a name, a verdict and a dict of corner to figure and errors by cell
+proc study_root {name studies} {
+    set root [makeDirectory $name]
+    foreach {study verdict corners} $studies {
+        set figures {}
+        dict for {corner data} $corners {
+            lassign $data figure by_cell
+            lappend figures "\"kit_median_error_${corner}_plain_pct\": $figure"
+            set lines [list cell,arc,timing_type,table,index,own_ps,kit_ps]
+            set entries 0
+            dict for {cell errors} $by_cell {
+                foreach error $errors {
+                    lappend lines "$cell,A-X,combinational,cell_rise,0 0,[expr {100 + $error}],100"
+                    incr entries
+                }
+            }
+            fd::write_file [file join $root build signoff $study models reference.$corner.csv] [join $lines \n]\n
+            fd::write_file [file join $root build studies $study char $corner.dict] [dict create \
+                corner [dict create name $corner] cells [dict map {cell errors} $by_cell {list}] \
+                decks_run $entries seconds 8.5 workers 4 netlists netlists/$study]
+        }
+        set report [file join $root build signoff $study report.json]
+        fd::write_file $report "{\"version\": \"1.6c\", \"name\": \"$study\", \"verdict\": \"$verdict\",
+            \"figures\": {[join $figures {, }]}, \"checks\": {}}"
+        file mtime $report 1767225600
+    }
+    return $root
+}
+
+set buffer sky130_fd_sc_hd__lpflow_isobufsrc_8
+set isolator sky130_fd_sc_hd__lpflow_inputiso0p_1
+
+# Two studies whose every median differs, the first without the slow corner
+set studies [list \
+    extracted PASS [dict create tt_025C_1v80 [list 12.0 [dict create $buffer {-30 -10 20} $isolator {5 7}]]] \
+    plain PARTIAL [dict create tt_025C_1v80 [list 21.0 [dict create $buffer {40 60 -50} $isolator {-3 -1}]] \
+        ss_n40C_1v60 [list 34.0 [dict create $buffer {-70 -90} $isolator {8}]]]]
+set descriptions {{extracted "Extracted netlists"} {plain "Plain netlists"}}
+
+test report-21 "each study, cell and corner has its medians, and a corner a study lacks is not run" -body {
+    set root [study_root two_studies $studies]
+    table_rows [fd::report::study $descriptions $root] "| Study | Cell |"
+} -result [list \
+    "| extracted | $buffer | 20.0 % (-10.0 %) | not run |" \
+    "| extracted | $isolator | 6.0 % (+6.0 %) | not run |" \
+    "| extracted | all cells | 12.0 % (+5.0 %) | not run |" \
+    "| plain | $buffer | 50.0 % (+40.0 %) | 80.0 % (-80.0 %) |" \
+    "| plain | $isolator | 2.0 % (-2.0 %) | 8.0 % (+8.0 %) |" \
+    "| plain | all cells | 21.0 % (-1.0 %) | 34.0 % (-70.0 %) |"]
+
+test report-22 "the corners follow the first study, and each figure keeps its study in either order" -body {
+    set root [study_root swapped $studies]
+    set text [fd::report::study [lreverse $descriptions] $root]
+    list [lindex [split $text \n] [lsearch [split $text \n] "| Study | Cell |*"]] [table_rows $text "| Study | Cell |"]
+} -result [list "| Study | Cell | ss_n40C_1v60 | tt_025C_1v80 |" [list \
+    "| plain | $buffer | 80.0 % (-80.0 %) | 50.0 % (+40.0 %) |" \
+    "| plain | $isolator | 8.0 % (+8.0 %) | 2.0 % (-2.0 %) |" \
+    "| plain | all cells | 34.0 % (-70.0 %) | 21.0 % (-1.0 %) |" \
+    "| extracted | $buffer | not run | 20.0 % (-10.0 %) |" \
+    "| extracted | $isolator | not run | 6.0 % (+6.0 %) |" \
+    "| extracted | all cells | not run | 12.0 % (+5.0 %) |"]]
+
+test report-23 "each figure names the run that made it" -body {
+    set root [study_root runs $studies]
+    set text [fd::report::study $descriptions $root]
+    list [string match "## Netlist study\n*" $text] [table_rows $text "| Study | Description |"]
+} -result {1 {{| extracted | Extracted netlists | netlists/extracted | tt_025C_1v80 | 2 | 5 | 8.5 | 4 | 1.6c | PASS | 2026-01-01 00:00 UTC |} {| plain | Plain netlists | netlists/plain | ss_n40C_1v60 | 2 | 3 | 8.5 | 4 | 1.6c | PARTIAL | 2026-01-01 00:00 UTC |} {| plain | Plain netlists | netlists/plain | tt_025C_1v80 | 2 | 5 | 8.5 | 4 | 1.6c | PARTIAL | 2026-01-01 00:00 UTC |}}}
+
+test report-24 "the study section ends the results document" -body {
+    set root [study_root appended $studies]
+    set items [list [item "$cell/tt_025C_1v80/delay/A-X/rise" 101 {100}]]
+    set folder [run_folder appended_run [report_json $items] $csv]
+    set section [fd::report::study $descriptions $root]
+    set text [fd::slurp [fd::report::write [file join $folder results.md] $folder "" {} $section]]
+    expr {[string range $text end-[string length $section] end] eq "$section\n"}
+} -result 1
+
+test report-25 "a study without a signoff report fails, naming its folder and the way out" -body {
+    set root [study_root no_report $studies]
+    file delete [file join $root build signoff plain report.json]
+    fd::report::study $descriptions $root
+} -returnCodes error -match glob -result {study plain has no signoff report in */build/signoff/plain; run the study, or pass -studies "" to leave it out}
+
+test report-26 "a garbled study report fails" -body {
+    set root [study_root garbled_report $studies]
+    fd::write_file [file join $root build signoff plain report.json] "\{\"version\": \"1.6c\", \"name\""
+    fd::report::study $descriptions $root
+} -returnCodes error -match glob -result {cannot read signoff's report */build/signoff/plain/report.json*}
+
+test report-27 "a study report without a corner's figure fails" -body {
+    set root [study_root no_figure $studies]
+    set path [file join $root build signoff plain report.json]
+    fd::write_file $path [string map {kit_median_error_ss_n40C_1v60_plain_pct other_pct} [fd::slurp $path]]
+    fd::report::study $descriptions $root
+} -returnCodes error -match glob -result {*/build/signoff/plain/report.json has no kit median figure for ss_n40C_1v60}
+
+test report-28 "a study without a reference table fails" -body {
+    set root [study_root no_reference $studies]
+    file delete {*}[glob [file join $root build signoff extracted models *.csv]]
+    fd::report::study $descriptions $root
+} -returnCodes error -match glob -result {study extracted has no reference table in */build/signoff/extracted/models; run the study*}
+
+test report-29 "a study without a corner's characterisation fails, naming its folder" -body {
+    set root [study_root no_char $studies]
+    file delete [file join $root build studies plain char ss_n40C_1v60.dict]
+    fd::report::study $descriptions $root
+} -returnCodes error -match glob -result {study plain has no characterisation at ss_n40C_1v60 in */build/studies/plain/char; run the study, or pass -studies "" to leave it out}
+
+test report-30 "a characterisation without its netlists fails, naming the file" -body {
+    set root [study_root no_netlists $studies]
+    set path [file join $root build studies plain char ss_n40C_1v60.dict]
+    fd::write_file $path [dict remove [fd::slurp $path] netlists]
+    fd::report::study $descriptions $root
+} -returnCodes error -match glob -result {*/build/studies/plain/char/ss_n40C_1v60.dict has no key netlists}
+
+test report-31 "a garbled characterisation fails" -body {
+    set root [study_root garbled_char $studies]
+    fd::write_file [file join $root build studies plain char ss_n40C_1v60.dict] "corner \{name ss_n40C_1v60"
+    fd::report::study $descriptions $root
+} -returnCodes error -match glob -result {*/build/studies/plain/char/ss_n40C_1v60.dict is not a Tcl dict}
+
+test report-32 "a characterisation of another corner fails" -body {
+    set root [study_root other_corner $studies]
+    set path [file join $root build studies plain char ss_n40C_1v60.dict]
+    fd::write_file $path [dict replace [fd::slurp $path] corner {name tt_025C_1v80}]
+    fd::report::study $descriptions $root
+} -returnCodes error -match glob -result {*/ss_n40C_1v60.dict is not a characterisation at ss_n40C_1v60}
+
+test report-33 "study configurations are named by their top-level name line, in file order, and described by their first comment" -body {
+    set folder [makeDirectory configurations]
+    fd::write_file [file join $folder b.toml] "# Plain netlists\ninclude = \"x.toml\"\nname = \"plain\"\n\n\[\[corner\]\]\nname = \"tt_025C_1v80\"\n"
+    fd::write_file [file join $folder a.toml] "# Extracted netlists, with wires\nname = \"extracted\"  # the set\n"
+    set configurations [fd::report::study_configurations $folder]
+    list [dict keys $configurations] [lmap path [dict values $configurations] {fd::report::study_description $path}]
+} -result {{extracted plain} {{Extracted netlists, with wires} {Plain netlists}}}
+
+test report-34 "a study configuration whose only name is a corner's fails" -body {
+    set folder [makeDirectory corner_name_only]
+    fd::write_file [file join $folder probe.toml] "# Probe\ninclude = \"x.toml\"\n\n\[\[corner\]\]\nname = \"tt_025C_1v80\"\n"
+    fd::report::study_configurations $folder
+} -returnCodes error -match glob -result {*/probe.toml has no line name = "..." before its first table}
+
+test report-35 "a study configuration that does not begin with a comment fails" -body {
+    set path [makeFile "include = \"x.toml\"\nname = \"probe\"\n" no_comment.toml]
+    fd::report::study_description $path
+} -returnCodes error -match glob -result {*/no_comment.toml does not begin with a comment line that describes the study}
+
+# Junction section
+proc net_row {net kind area perimeter} {
+    dict create net $net kind $kind area_ratio $area perimeter_ratio $perimeter
+}
+
+test report-36 "the furthest contacted net is taken by factor, in either order and either direction" -body {
+    set high [net_row a contacted 1.5 1.0]
+    set low [net_row b contacted 1.0 0.625]
+    set inner [net_row c {stack inner} 2.5 2.5]
+    list [fd::report::worst_net [list $high $low $inner] contacted] \
+        [fd::report::worst_net [list $inner $low $high] contacted] \
+        [fd::report::worst_net [list [net_row d contacted 0.7 1.0] [net_row e contacted 1.0 1.7]] contacted] \
+        [fd::report::worst_net [list [net_row e contacted 1.0 1.7] [net_row d contacted 0.7 1.0]] contacted]
+} -result {{b perimeter 0.625} {b perimeter 0.625} {e perimeter 1.7} {e perimeter 1.7}}
+
+test report-37 "the junction section gives totals, stack inner nets, misses and every net" -body {
+    set met [dict create cell cell_one totals {area_ratio 1.07 perimeter_ratio 1.12} failures {} \
+        nets [list [net_row x contacted 1.14 1.11] [net_row sndpa {stack inner} 2.21 2.08]]]
+    set missed [dict create cell cell_two totals {area_ratio 1.37 perimeter_ratio 1.4} \
+        failures {{cell_two total area ratio 1.370 is more than 25 % from 1}} nets [list [net_row s0 contacted 1.74 1.88]]]
+    set text [fd::report::junctions [list $met $missed] "Run here."]
+    list [regexp {\| cell_one \| 1.07 \| 1.12 \| x, area 1.14 \| sndpa 2.21 \| met \|} $text] \
+        [regexp {\| cell_two \| 1.37 \| 1.40 \| s0, perimeter 1.88 \| none \| missed: cell_two total area ratio 1.370 is more than 25 % from 1 \|} $text] \
+        [regexp {\| cell_one \| sndpa \| stack inner \| 2.21 \| 2.08 \|} $text] [regexp {Run here\.} $text]
+} -result {1 1 1 1}
+
+test report-38 "a study's corners are read in the order of its corner tables" -body {
+    set path [makeFile "# Probe study\nname = \"probe\"\n\n\[\[corner\]\]\nname = \"tt_025C_1v80\"\n\n\[\[corner\]\]\nname = \"ss_n40C_1v60\"\n\n\[library\]\nname = \"other\"\n" corners.toml]
+    fd::report::study_corners $path
+} -result {tt_025C_1v80 ss_n40C_1v60}
+
+test report-39 "a study's own corner order comes before the order of its reference tables" -body {
+    set root [study_root ordered $studies]
+    set text [fd::report::study [list {plain "Plain netlists" {tt_025C_1v80 ss_n40C_1v60}} {extracted "Extracted netlists"}] $root]
+    lindex [split $text \n] [lsearch [split $text \n] "| Study | Cell |*"]
+} -result "| Study | Cell | tt_025C_1v80 | ss_n40C_1v60 |"
 
 cleanupTests

@@ -36,18 +36,21 @@ The command line behind `make` is `bin/forgedelay`:
 
 | Command | What it does |
 |---|---|
-| `forgedelay netlist` | converts the kit's CDL into `netlists/plain/`, after confirming each cell's ports against the kit's Verilog and `cells/cells.tcl` |
+| `forgedelay netlist` | converts the kit's CDL into `netlists/plain/`, after confirming each cell's ports against the kit's Verilog and `cells/cells.tcl`, and gives each device its drain and source geometry |
+| `forgedelay extract` | runs `signoff extract signoff/layout.toml` for the cells and writes each extraction with its parallel fingers merged into `build/netlists/` |
 | `forgedelay characterise` | runs every deck of each corner and keeps the results in `build/char/CORNER.dict` |
 | `forgedelay liberty` | writes `build/lib/CORNER/` from `build/char/` |
 | `forgedelay all` | `characterise`, then `liberty` |
 | `forgedelay publish` | copies `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
-| `forgedelay report` | writes `doc/results.md` from signoff's report of its last run |
+| `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`) and the netlist study |
 
-Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-signoff NAME` and `-quiet`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
+Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-signoff NAME`, `-studies LIST` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
 
 The committed library in `liberty/` lets you use the models without running anything. After a change that moves the tables, run `make publish` and commit `liberty/`.
 
 ## How a library is made
+
+The kit's CDL is an LVS netlist, so its devices carry no drain and source geometry, and ngspice would give them no junction capacitance. `forgedelay netlist` keeps every device and parameter of the CDL apart from `topography`, `area` and `perim`, and estimates `ad`, `as`, `pd` and `ps` from each device's own `w`, `m`, `sa`, `sb` and `sd`. The device is taken as one row of `m` fingers with m + 1 diffusion strips. The end strips are `sa` and `sb` long and the inner ones `sd`, and they alternate between source and drain, starting with source. A strip of length d adds w·d to its terminal's area and 2(w + d) to its perimeter, and the totals are divided by `m`, because ngspice multiplies an instance by `m`. A device without `sa`, `sb` or `sd` fails. The rule reads nothing of the layout, and `tests/junction.test` compares it with Magic's extraction of the kit's layout. signoff simulates the same netlists (`netlist` in `[library]`).
 
 The cell list `cells/cells.tcl` gives each cell's pins, pg_pins, attributes and arcs, with the side state that enables each arc. For each corner the kit's Liberty of the same name gives the units, thresholds, operating conditions, `voltage_map`, driver waveform and each arc's index grid.
 
@@ -59,11 +62,15 @@ Pin capacitance is the charge drawn from the input source over each swing, at th
 
 A measurement that fails or does not parse fails its deck. No value is ever replaced by a default or by a neighbour's value.
 
+## Netlist study
+
+`signoff/studies/junctions.sh` characterises the built cells at the three SDF corners with three sets of netlists: the CDL as converted before junction geometry, `netlists/plain`, and signoff's C-only extraction of the kit's layout with parallel fingers merged. Each set is judged by signoff's kit median alone (`--only reference`), and its libraries stay in `build/studies/`. `forgedelay report` tabulates the study from those runs, and it fails when a study has no run, so that a regenerated `doc/results.md` never drops it silently. Pass `-studies ""` to leave the study out.
+
 ## Checks
 
-`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught.
+`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL.
 
-The project's own tests cover the parsers, the deck builder, the cache, the runner, interpolation, grid refinement and the Liberty writer. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
+The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the cache, the runner, interpolation, grid refinement and the Liberty writer. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
 
 CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the PATH, runs `make test` and prints `signoff/pending`.
 
@@ -76,7 +83,7 @@ CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the
 | `decks/` | SPICE deck templates |
 | `cells/cells.tcl` | the cell list |
 | `netlists/plain/` | netlists converted from the kit's CDL (generated, committed) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list, `layout.toml` (the extraction that `forgedelay extract` and the junction test read) and `studies/` (configurations and the script of the netlist study, which CI does not run) |
 | `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted faults) |
 | `doc/` | the design review table and the results |
 | `liberty/` | the committed Liberty files with their deck manifests |
