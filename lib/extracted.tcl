@@ -1,113 +1,55 @@
 # Extracted netlists and junction geometry
 
 package require forgedelay::util
+package require forgedelay::netlist
 package provide forgedelay::extracted 1.0
 
 namespace eval ::fd::extracted {
-    # Parameters that every MOS device must carry for its junctions
-    variable geometry {ad as pd ps}
-
     # Bounds of the strip rule against the layout, as rule / layout
     variable limits {total_area 0.25 total_perimeter 0.35 node_factor 1.6}
 }
 
 # Read one flat subcircuit of MOS devices, capacitors and resistors
 proc ::fd::extracted::read {path cell} {
-    set cards {}
-    set number 0
-    foreach raw [split [::fd::slurp $path] \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $cards] == 0} {
-                ::fd::fail "$path:$number: continuation line with nothing to continue"
-            }
-            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend cards [list $number $line]
-    }
-
-    set found 0
-    set inside 0
-    set ports {}
-    set devices {}
-    set elements {}
-    foreach card $cards {
-        lassign $card number line
-        set where $path:$number
-        set tokens [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $tokens 0]]
-        if {$first eq ".subckt"} {
-            if {$inside} {
-                ::fd::fail "$where: subcircuit $cell has no .ends before this line"
-            }
-            if {[lindex $tokens 1] eq $cell} {
-                if {$found} {
-                    ::fd::fail "$where: subcircuit $cell is defined twice"
-                }
-                set found 1
-                set inside 1
-                set ports [lrange $tokens 2 end]
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        switch -- [string index $first 0] {
-            x {
-                set fields {}
-                set parameters {}
-                foreach token [lrange $tokens 1 end] {
-                    if {[string first = $token] < 0} {
-                        if {[llength $parameters] > 0} {
-                            ::fd::fail "$where: device [lindex $tokens 0]: '$token' after its parameters"
-                        }
-                        lappend fields $token
-                        continue
-                    }
-                    lassign [split $token =] key value
-                    set key [string tolower $key]
-                    if {$key eq "" || ![::fd::is_number $value]} {
-                        ::fd::fail "$where: device [lindex $tokens 0]: parameter '$token' is not a number"
-                    }
-                    dict set parameters $key $value
-                }
-                if {[llength $fields] != 5} {
-                    ::fd::fail "$where: device [lindex $tokens 0] needs 4 nodes and a model, not '[join $fields]'"
-                }
-                lappend devices [dict create name [lindex $tokens 0] nodes [lrange $fields 0 3] \
-                    model [lindex $fields 4] parameters $parameters line $number]
-            }
-            c - r {
-                if {[llength $tokens] != 4 || ![::fd::is_number [lindex $tokens 3]]} {
-                    ::fd::fail "$where: element '$line' is not NAME NODE NODE VALUE"
-                }
-                lappend elements $line
-            }
-            default {
-                ::fd::fail "$where: cannot read '$line'"
-            }
-        }
-    }
-    if {!$found} {
+    set library [::fd::netlist::read_cdl $path]
+    if {![dict exists $library $cell]} {
         ::fd::fail "$path: no subcircuit $cell"
     }
-    if {$inside} {
-        ::fd::fail "$path: subcircuit $cell has no .ends"
+    set devices {}
+    set elements {}
+    foreach device [dict get $library $cell devices] {
+        set name [dict get $device name]
+        set where "$path:[dict get $device line]: device $name"
+        switch -- [string toupper [string index $name 0]] {
+            X - M {
+                if {[llength [dict get $device nodes]] != 4} {
+                    ::fd::fail "$where needs 4 nodes and a model, not '[dict get $device nodes] [dict get $device model]'"
+                }
+                set parameters {}
+                foreach {key value} [dict get $device parameters] {
+                    if {![::fd::is_number $value]} {
+                        ::fd::fail "$where: parameter $key=$value is not a plain number"
+                    }
+                    dict set parameters [string tolower $key] $value
+                }
+                dict set device parameters $parameters
+                lappend devices $device
+            }
+            C - R {
+                if {![::fd::is_number [dict get $device model]]} {
+                    ::fd::fail "$where: value '[dict get $device model]' is not a plain number"
+                }
+                lappend elements [join [list $name {*}[dict get $device nodes] [dict get $device model]]]
+            }
+            default {
+                ::fd::fail "$where is neither a MOS device nor a capacitor or resistor"
+            }
+        }
     }
     if {[llength $devices] == 0} {
         ::fd::fail "$path: subcircuit $cell has no devices"
     }
-    return [dict create cell $cell path $path ports $ports devices $devices elements $elements]
+    return [dict create cell $cell path $path ports [dict get $library $cell ports] devices $devices elements $elements]
 }
 
 # Fetch a device parameter that must be there

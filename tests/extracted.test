@@ -56,7 +56,7 @@ test extracted-1 "an extraction reads with its ports, devices, continuation line
 
 test extracted-2 "a line that is neither a device nor a capacitor or resistor fails" -body {
     fd::extracted::read [file join $cases extracted_garbled.spice] case_nand
-} -returnCodes error -match glob -result {*extracted_garbled.spice:4: cannot read 'L1 A X 1n'}
+} -returnCodes error -match glob -result {*extracted_garbled.spice:4: device L1 is of an unknown element kind 'L'}
 
 test extracted-3 "a missing extraction fails" -body {
     fd::extracted::read [file join $cases extracted_no_such_file.spice] case_nand
@@ -68,19 +68,31 @@ test extracted-4 "an extraction without the cell fails" -body {
 
 test extracted-5 "a device with a non-numeric parameter fails" -body {
     fd::extracted::read [makeFile ".subckt case_bad A X VGND VNB\nX0 X A VGND VNB nfet ad=big\n.ends\n" bad.spice] case_bad
-} -returnCodes error -match glob -result {*bad.spice:2: device X0: parameter 'ad=big' is not a number}
+} -returnCodes error -match glob -result {*bad.spice:2: device X0: parameter ad has the non-numeric value 'big'}
+
+test extracted-5.1 "a length with a scale factor fails" -body {
+    fd::extracted::read [makeFile ".subckt case_scaled A X VGND VNB\nX0 X A VGND VNB nfet w=0.5u\n.ends\n" scaled.spice] case_scaled
+} -returnCodes error -match glob -result {*scaled.spice:2: device X0: parameter w=0.5u is not a plain number}
+
+test extracted-5.2 "an element that is neither a MOS device nor a capacitor or resistor fails" -body {
+    fd::extracted::read [makeFile ".subckt case_diode A X VGND VNB\nX0 X A VGND VNB nfet ad=1\nD1 A VGND diode\n.ends\n" diode.spice] case_diode
+} -returnCodes error -match glob -result {*diode.spice:3: device D1 is neither a MOS device nor a capacitor or resistor}
+
+test extracted-5.3 "a device without four nodes fails" -body {
+    fd::extracted::read [makeFile ".subckt case_three A X VGND\nX0 X A VGND nfet ad=1\n.ends\n" three.spice] case_three
+} -returnCodes error -match glob -result {*three.spice:2: device X0 needs 4 nodes and a model, not 'X A VGND nfet'}
 
 test extracted-6 "a subcircuit without .ends fails" -body {
     fd::extracted::read [makeFile ".subckt case_open A X VGND VNB\nX0 X A VGND VNB nfet ad=1\n" open.spice] case_open
-} -returnCodes error -match glob -result {*open.spice: subcircuit case_open has no .ends}
+} -returnCodes error -match glob -result {*open.spice:1: .SUBCKT case_open has no .ENDS}
 
 test extracted-6.1 "a subcircuit that another opens before its .ends fails" -body {
     fd::extracted::read [makeFile ".subckt case_open A X VGND VNB\nX0 X A VGND VNB nfet ad=1\n.subckt case_next A\n.ends\n" unclosed.spice] case_open
-} -returnCodes error -match glob -result {*unclosed.spice:3: subcircuit case_open has no .ends before this line}
+} -returnCodes error -match glob -result {*unclosed.spice:1: .SUBCKT case_open has no .ENDS before line 3}
 
 test extracted-6.2 "a subcircuit defined twice fails" -body {
     fd::extracted::read [makeFile ".subckt case_two A X VGND VNB\nX0 X A VGND VNB nfet ad=1\n.ends\n.subckt case_two A\n.ends\n" twice.spice] case_two
-} -returnCodes error -match glob -result {*twice.spice:4: subcircuit case_two is defined twice}
+} -returnCodes error -match glob -result {*twice.spice:4: subcircuit case_two is defined twice (first at line 1)}
 
 test extracted-7 "a device without its junction area fails when the sums are taken" -body {
     fd::extracted::junctions [fd::extracted::read [makeFile ".subckt case_bare A X VGND VNB\nX0 X A VGND VNB nfet w=1 l=0.15\n.ends\n" bare.spice] case_bare]
