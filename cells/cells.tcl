@@ -60,10 +60,8 @@ sky130_fd_sc_hd__lpflow_isobufsrc_8 {
     }
 }
 
-# Ports only below: these cells are not characterised yet, and stand on
-# signoff/pending until their arcs are written here.
-
 sky130_fd_sc_hd__lpflow_inputiso1n_1 {
+    attributes {is_isolation_cell true}
     pg_pins {
         VPWR {pg_type primary_power voltage_name VPWR related_bias_pin VPB}
         VGND {pg_type primary_ground voltage_name VGND related_bias_pin VNB}
@@ -71,25 +69,78 @@ sky130_fd_sc_hd__lpflow_inputiso1n_1 {
         VNB  {pg_type pwell voltage_name VNB}
     }
     pins {
-        A       {direction input}
-        SLEEP_B {direction input}
-        X       {direction output}
+        A {
+            direction input related_power_pin VPWR related_ground_pin VGND
+            attributes {isolation_cell_data_pin true}
+        }
+        SLEEP_B {
+            direction input related_power_pin VPWR related_ground_pin VGND
+            attributes {isolation_cell_enable_pin true}
+        }
+        X {
+            direction output related_power_pin VPWR related_ground_pin VGND
+            function "(A|!SLEEP_B)" power_down_function "(!VPWR+VGND)"
+        }
+    }
+    arcs {
+        {related A pin X sense positive_unate type combinational class combinational side {SLEEP_B 1}}
+        {related SLEEP_B pin X sense negative_unate type combinational class clamp side {A 0} when !A sdf_cond !A}
     }
 }
 
+# Every device of the buffer sits on KAPWR, and VPWR reaches no device
 sky130_fd_sc_hd__lpflow_clkbufkapwr_2 {
+    attributes {always_on true}
     pg_pins {
-        KAPWR {pg_type backup_power voltage_name KAPWR related_bias_pin VPB}
+        KAPWR {pg_type backup_power voltage_name KAPWR}
         VPWR  {pg_type primary_power voltage_name VPWR related_bias_pin VPB}
         VGND  {pg_type primary_ground voltage_name VGND related_bias_pin VNB}
         VPB   {pg_type nwell voltage_name VPB}
         VNB   {pg_type pwell voltage_name VNB}
     }
     pins {
-        A {direction input}
-        X {direction output}
+        A {direction input related_power_pin KAPWR related_ground_pin VGND}
+        X {
+            direction output related_power_pin KAPWR related_ground_pin VGND
+            function "(A)" power_down_function "(!KAPWR+VGND)"
+        }
+    }
+    arcs {
+        {related A pin X sense positive_unate type combinational class always_on_buffer side {}}
     }
 }
+
+# The input stage and its isolated well sit on LOWLVPWR, the output on VPWR
+sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 {
+    bistable true
+    attributes {
+        is_level_shifter true level_shifter_type LH
+        input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1}
+    }
+    pg_pins {
+        LOWLVPWR {pg_type primary_power voltage_name LOWLVPWR}
+        VPWR     {pg_type primary_power voltage_name VPWR related_bias_pin VPB}
+        VGND     {pg_type primary_ground voltage_name VGND related_bias_pin VNB}
+        VPB      {pg_type nwell voltage_name VPB}
+        VNB      {pg_type pwell voltage_name VNB}
+    }
+    pins {
+        A {
+            direction input related_power_pin LOWLVPWR related_ground_pin VGND
+            attributes {input_signal_level LOWLVPWR level_shifter_data_pin true}
+        }
+        X {
+            direction output related_power_pin VPWR related_ground_pin VGND
+            function "(A)" power_down_function "(!LOWLVPWR+!VPWR+VGND)"
+        }
+    }
+    arcs {
+        {related A pin X sense positive_unate type combinational class level_shift side {}}
+    }
+}
+
+# Ports only below: this cell is not characterised yet, and stands on
+# signoff/pending until its arcs are written here.
 
 sky130_fd_sc_hd__lpflow_inputisolatch_1 {
     pg_pins {
@@ -102,19 +153,5 @@ sky130_fd_sc_hd__lpflow_inputisolatch_1 {
         D       {direction input}
         SLEEP_B {direction input}
         Q       {direction output}
-    }
-}
-
-sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 {
-    pg_pins {
-        LOWLVPWR {pg_type primary_power voltage_name LOWLVPWR}
-        VPWR     {pg_type primary_power voltage_name VPWR related_bias_pin VPB}
-        VGND     {pg_type primary_ground voltage_name VGND related_bias_pin VNB}
-        VPB      {pg_type nwell voltage_name VPB}
-        VNB      {pg_type pwell voltage_name VNB}
-    }
-    pins {
-        A {direction input}
-        X {direction output}
     }
 }

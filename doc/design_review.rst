@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, and the review of DR-16 added DR-18 and DR-19. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,16 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - serious
      - The patch is rebased on the new netlists, and its ``[[fault]]`` runs the netlist test (``command``, ``says``) in place of ``fails = "arcs"``. The fault is caught by the comparison of the committed netlists with the kit's CDL and by the comparison of the committed netlists with a fresh conversion. signoff's arcs and reference checks no longer catch it.
      - ``tests/faults/isobufsrc_8_pulldown_length.patch``, caught in every signoff run by ``netlist-2.6`` and ``netlist-4.1``
+   * - DR-20
+     - ngspice 45 aborted a transient with "Timestep too small" when two breakpoints of the input lay an odd number of half steps apart. clkbufkapwr_2 A to X at ss_n40C_1v60 (slew 1.48856775 ns, load 0.149756 pF) held its input flat for 10.46875 ns, 4187.5 steps of 2.5 ps, and its cell was left out. Moving either breakpoint by 10 fs ran clean, and so did every whole number of steps. Found while characterising the five cells.
+     - moderate
+     - Each point's step is moved by 1 % at a time, at most ten times, down from the largest step and up from the smallest, until every interval between the input's breakpoints and the stop is clear of a half step by 5 % of a step. No point is retried and no result is taken from another point.
+     - ``tests/deck.test`` (the aborted point's breakpoints, intervals 0.44, 0.46, 0.54 and 0.56 steps past a whole step, the smallest step moving up, and no clear step within ten tries failing)
+   * - DR-21
+     - The level shifter's leakage, held by transient, and the leakage check's held deck took the average power over long steps. The trapezoidal rule rang by ±3.87 µW there, so isobufsrc_8 A&!SLEEP at tt averaged 13.6 pW at a 10 µs step and 72.6 pW at 1 µs, against 6.94 pW in DC. At ss_n40C_1v60 a 1 ms hold left isobufsrc_8 !A&!SLEEP at 0.291 pW against 0.0701 pW in DC, because an inner node settles slowly at −40 °C. Found by the leakage check's first run.
+     - serious
+     - Held states integrate by gear and are held 100 ms in the characterisation and 1 s in the check. isobufsrc_8 !A&!SLEEP at ss then gave 0.0700 pW (100 ms) and 0.0703 pW (1 s), and inputiso0p_1's four states at tt agree with DC within 0.02 %.
+     - ``tests/leakage.test`` (every state of inputiso0p_1 held 1 s against DC, and the check's bounds), ``tests/deck.test`` (the held deck's integration method, hold and window), the leakage check on every written corner in CI
    * - R2-1
      - Plain netlists are expected to miss the 25 % kit median at both ss corners, which would leave the SDF with no max field. A run of the two built cells at ss_n40C_1v60, on their refined grids, gave 27.4 % over 1,328 entries (inputiso0p_1 24.0 %, isobufsrc_8 29.5 %), every entry faster than the kit's, while every delay and slew item agreed with signoff's own ngspice runs.
      - serious

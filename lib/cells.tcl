@@ -33,9 +33,12 @@ proc ::fd::cells::check {path cell description} {
         ::fd::fail "$path: $cell: description is not a dict"
     }
     foreach key [dict keys $description] {
-        if {$key ni {attributes pg_pins pins arcs}} {
+        if {$key ni {attributes pg_pins pins arcs bistable}} {
             ::fd::fail "$path: $cell: unknown key '$key'"
         }
+    }
+    if {[dict exists $description bistable] && ![string is boolean -strict [dict get $description bistable]]} {
+        ::fd::fail "$path: $cell: bistable must be true or false"
     }
     foreach key {pg_pins pins} {
         if {![dict exists $description $key] || [dict size [dict get $description $key]] == 0} {

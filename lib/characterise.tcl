@@ -12,10 +12,13 @@ package provide forgedelay::characterise 1.0
 
 namespace eval ::fd::char {
     # Cells and corners built so far, the default of `make`
-    variable default_corners {tt_025C_1v80}
+    variable default_corners {ss_n40C_1v60 tt_025C_1v80 ff_n40C_1v95}
     variable default_cells {
         sky130_fd_sc_hd__lpflow_inputiso0p_1
+        sky130_fd_sc_hd__lpflow_inputiso1n_1
         sky130_fd_sc_hd__lpflow_isobufsrc_8
+        sky130_fd_sc_hd__lpflow_clkbufkapwr_2
+        sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
     }
 
     # Share of the rail within which an output must start and finish each edge
@@ -108,7 +111,8 @@ proc ::fd::char::plan_cell {cells cell corner header} {
     dict set deck cell $cell
     lappend decks $deck
 
-    set deck [::fd::deck::leakage $cells $cell $corner $header $netlist]
+    set held [expr {[dict exists $cells $cell bistable] && [dict get $cells $cell bistable]}]
+    set deck [::fd::deck::leakage $cells $cell $corner $header $netlist -held $held]
     dict set deck kind leakage
     dict set deck cell $cell
     lappend decks $deck
@@ -434,9 +438,47 @@ proc ::fd::char::leakages {deck results} {
     return $leakages
 }
 
+# Add a reason to a cell's reasons for being left out
+proc ::fd::char::leave_out {left_outName cell reason} {
+    upvar 1 $left_outName left_out
+    if {[dict exists $left_out $cell]} {
+        dict append left_out $cell "; $reason"
+    } else {
+        dict set left_out $cell $reason
+    }
+}
+
+# Order of two jobs by the place of their decks in the plan
+proc ::fd::char::planned {decks first second} {
+    set names [lmap deck $decks {dict get $deck name}]
+    return [expr {[lsearch -exact $names [dict get $first name]] - [lsearch -exact $names [dict get $second name]]}]
+}
+
+# Order of two jobs by their decks' time steps, most first, then by name
+proc ::fd::char::longer {by_name first second} {
+    set first_steps [dict get $by_name [dict get $first name] steps]
+    set second_steps [dict get $by_name [dict get $second name] steps]
+    if {$first_steps != $second_steps} {
+        return [expr {$first_steps > $second_steps ? -1 : 1}]
+    }
+    return [string compare [dict get $first name] [dict get $second name]]
+}
+
 # Run decks through the cache and the pool, keeping results by deck name
-proc ::fd::char::run_decks {name decks workers resultsName left_outName manifestName} {
+#
+# The optional usage variable gains the CPU seconds of the decks run, and the
+# table points and CPU seconds of the arc decks among them. A CPU time that the
+# shell did not report is kept as missing, never as zero.
+proc ::fd::char::run_decks {name decks workers resultsName left_outName manifestName {usageName ""}} {
     upvar 1 $resultsName results $left_outName left_out $manifestName manifest
+    if {$usageName ne ""} {
+        upvar 1 $usageName usage
+    }
+    foreach key {cpu_seconds arc_cpu_seconds arc_points missing_cpu decks_cached} {
+        if {![info exists usage] || ![dict exists $usage $key]} {
+            dict set usage $key 0
+        }
+    }
     set deck_folder [file join [work] decks $name]
     set log_folder [file join [work] logs $name]
     set jobs {}
@@ -450,7 +492,7 @@ proc ::fd::char::run_decks {name decks workers resultsName left_outName manifest
         ::fd::write_file $path [dict get $deck text]
         lappend manifest [::fd::cache::key [dict get $deck text]] $name/$deck_name.sp
         if {[catch {::fd::cache::lookup [dict get $deck text] [dict get $deck expected]} cached]} {
-            dict set left_out $cell $cached
+            leave_out left_out $cell $cached
             continue
         }
         if {$cached ne ""} {
@@ -461,19 +503,35 @@ proc ::fd::char::run_decks {name decks workers resultsName left_outName manifest
         }
     }
     ::fd::say "$name: [llength $decks] decks, $cached_count from the cache, [llength $jobs] to run"
+    dict incr usage decks_cached $cached_count
+
+    # Start the longest decks first, so that no long one waits for short ones at the end of a round
+    set jobs [lsort -command [list ::fd::char::longer $by_name] $jobs]
 
     ::fd::runner::job_list [file join [work] jobs $name.txt] $jobs
     set runs [::fd::runner::run $jobs $workers [file join [work] runs]]
-    foreach job $jobs {
+
+    # Judge the decks in plan order, so that a cell's reasons read the same whatever ran first
+    foreach job [lsort -command [list ::fd::char::planned $decks] $jobs] {
         set deck [dict get $by_name [dict get $job name]]
         set cell [dict get $deck cell]
         set run [dict get $runs [dict get $job name]]
+        set cpu [dict get $run cpu]
+        if {$cpu eq ""} {
+            dict incr usage missing_cpu
+        } else {
+            dict set usage cpu_seconds [expr {[dict get $usage cpu_seconds] + $cpu}]
+            if {[dict get $deck kind] eq "arc"} {
+                dict set usage arc_cpu_seconds [expr {[dict get $usage arc_cpu_seconds] + $cpu}]
+                dict incr usage arc_points [llength [dict get $deck pairs]]
+            }
+        }
         if {[dict get $run status] ne "ok"} {
-            dict set left_out $cell [dict get $run message]
+            leave_out left_out $cell [dict get $run message]
             continue
         }
         if {[catch {::fd::measure::parse [::fd::slurp [dict get $job log]] [dict get $deck expected] [dict get $job log]} parsed]} {
-            dict set left_out $cell $parsed
+            leave_out left_out $cell $parsed
             continue
         }
         ::fd::cache::store [dict get $deck text] [dict get $deck expected] $parsed
@@ -512,6 +570,7 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
     set results {}
     set manifest {}
     set decks_run 0
+    set usage {}
     set final {}
     for {set round 1} {$round <= $rounds && [llength $arcs] > 0} {incr round} {
         set decks [expr {$round == 1 ? $fixed : {}}]
@@ -530,7 +589,7 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
             break
         }
         ::fd::say "$name: round $round of grid refinement, [expr {[llength $active] / 2}] arcs"
-        incr decks_run [run_decks $name $decks $workers results left_out manifest]
+        incr decks_run [run_decks $name $decks $workers results left_out manifest usage]
 
         set arcs {}
         foreach {arc deck} $active {
@@ -607,9 +666,11 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
         dict set characterised $cell $data
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    ::fd::say [format "%s: %d cells characterised, %d cells or arcs left out, %.1f s" $name [dict size $characterised] [dict size $left_out] $seconds]
+    set cpu [expr {[dict exists $usage cpu_seconds] ? [dict get $usage cpu_seconds] : 0.0}]
+    ::fd::say [format "%s: %d cells characterised, %d cells or arcs left out, %.1f s on %d workers, %.1f CPU-s of ngspice" \
+        $name [dict size $characterised] [dict size $left_out] $seconds $workers $cpu]
     return [dict create corner $corner header $header cells $characterised left_out $left_out \
-        manifest $manifest seconds $seconds workers $workers decks_run $decks_run \
+        manifest $manifest seconds $seconds workers $workers cores [::fd::runner::cores] decks_run $decks_run usage $usage \
         netlists [::fd::relative [netlist_folder]]]
 }
 

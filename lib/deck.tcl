@@ -147,12 +147,48 @@ proc ::fd::deck::schedule {header slew load_pf} {
     set rise $start_ns
     set fall [expr {$rise + $ramp + $settle}]
 
-    # End on a whole number of steps: a stop time between two steps made
-    # ngspice abort its last step with "Timestep too small"
-    set step [step_ns $slew]
-    set stop [expr {$fall + $ramp + $settle}]
-    set stop [expr {ceil($stop / $step - 1e-6) * $step}]
+    # Breakpoints of the input as the deck writes them
+    set breakpoints [list 0.0]
+    foreach edge [list $rise $fall] {
+        foreach {time level} [waveform $header $slew] {
+            lappend breakpoints [format %.6g [expr {$edge + $time}]]
+        }
+    }
+    set step [safe_step $breakpoints [expr {$fall + $ramp + $settle}] [step_ns $slew]]
+    set stop [expr {ceil(($fall + $ramp + $settle) / $step - 1e-6) * $step}]
     return [dict create rise $rise fall $fall stop $stop step $step]
+}
+
+# Largest step from a short list that ngspice can take through every breakpoint
+#
+# ngspice 45 aborts with "Timestep too small" when two breakpoints lie an odd
+# number of half steps apart. A flat input of 10.46875 ns at a 2.5 ps step
+# (4187.5 steps) stopped at the second breakpoint with a step of 3e-24 s,
+# and moving either breakpoint by 10 fs ran clean. The
+# stop is taken as a whole number of steps, because a stop between two steps
+# failed the same way. The step is moved by 1 % at a time, down from the
+# largest step and up from the smallest, until every interval and the stop
+# are clear of a half step by 5 % of a step.
+proc ::fd::deck::safe_step {breakpoints end preferred} {
+    variable step_min_ns
+    set sign [expr {$preferred <= $step_min_ns ? 1 : -1}]
+    for {set attempt 0} {$attempt < 10} {incr attempt} {
+        set step [expr {double([format %.6g [expr {$preferred * (1.0 + $sign * 0.01 * $attempt)}]])}]
+        set stop [expr {ceil($end / $step - 1e-6) * $step}]
+        set times [concat $breakpoints [list $stop]]
+        set clear 1
+        for {set index 1} {$index < [llength $times]} {incr index} {
+            set steps [expr {([lindex $times $index] - [lindex $times $index-1]) / $step}]
+            if {abs($steps - floor($steps) - 0.5) < 0.05} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $step
+        }
+    }
+    ::fd::fail "no time step within 10 % of $preferred ns keeps the breakpoints [join $breakpoints { }] ns clear of half steps"
 }
 
 # Alter lines that set every input source for one point
@@ -268,6 +304,7 @@ proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
     # Hold the side inputs and sweep the points
     set points {}
     set expected {}
+    set steps 0
     set index 0
     foreach pair $pairs {
         lassign $pair slew load
@@ -275,6 +312,7 @@ proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
             ::fd::fail "$cell: arc $related to $output: point '$pair' is not a slew and a load"
         }
         set timing [schedule $header $slew $load]
+        set steps [expr {$steps + [dict get $timing stop] / [dict get $timing step]}]
         set levels {}
         foreach pin [::fd::cells::inputs $cells $cell] {
             if {$pin eq $related} {
@@ -306,7 +344,7 @@ proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
     set what "$related to $output"
     set text [frame arc $what $cells $cell $corner $header $netlist $output [join $points \n] $index]
     return [dict create name "$cell.${related}_$output" text $text expected $expected \
-        pairs $pairs edges $edges in_voltage $in_voltage out_voltage $out_voltage]
+        pairs $pairs edges $edges in_voltage $in_voltage out_voltage $out_voltage steps $steps]
 }
 
 # Deck of every input pin's capacitance, charge over swing at one slew and load
@@ -321,6 +359,7 @@ proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
     set points {}
     set expected {}
     set pins {}
+    set steps 0
     set index 0
     foreach pin [::fd::cells::inputs $cells $cell] {
         # Take the side state of the pin's own arc, so that the output switches
@@ -336,6 +375,7 @@ proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
         }
         set voltage [pin_voltage $cells $cell $pin $header]
         set timing [schedule $header $slew $load]
+        set steps [expr {$steps + [dict get $timing stop] / [dict get $timing step]}]
         set levels {}
         foreach other [::fd::cells::inputs $cells $cell] {
             if {$other eq $pin} {
@@ -354,11 +394,33 @@ proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
         incr index
     }
     set text [frame capacitance "input capacitance" $cells $cell $corner $header $netlist $output [join $points \n] $index]
-    return [dict create name "$cell.capacitance" text $text expected $expected pins $pins slew $slew load $load]
+    return [dict create name "$cell.capacitance" text $text expected $expected pins $pins slew $slew load $load \
+        steps $steps]
 }
 
 # Deck of the leakage power in every input state, every supply and bias source summed
-proc ::fd::deck::leakage {cells cell corner header netlist} {
+#
+# A cell with a cross-coupled pair can hold either state in DC, so with
+# -held each state is written by a transient from the state with every input
+# inverted and the power is averaged over the second half of the hold. The
+# hold integrates by gear, because at its long steps the trapezoidal rule
+# rang by microwatts about a leakage of picowatts. It lasts 100 ms, because an
+# inner node of isobufsrc_8 at ss_n40C_1v60 still drew 4 times its DC leakage
+# after 1 ms.
+proc ::fd::deck::leakage {cells cell corner header netlist args} {
+    variable start_ns
+    set held 0
+    set hold_us 100000.0
+    foreach {option value} $args {
+        switch -- $option {
+            -held { set held $value }
+            -hold_us { set hold_us $value }
+            default { ::fd::fail "unknown leakage deck option $option" }
+        }
+    }
+    if {![::fd::is_number $hold_us] || $hold_us <= 0} {
+        ::fd::fail "$cell: leakage hold '$hold_us' us is not a positive time"
+    }
     set output ""
     dict for {pin info} [dict get $cells $cell pins] {
         if {[dict get $info direction] eq "output"} {
@@ -380,19 +442,40 @@ proc ::fd::deck::leakage {cells cell corner header netlist} {
     for {set index 0} {$index < $count} {incr index} {
         set levels {}
         set state {}
+        set previous {}
         set bit [llength $inputs]
         foreach pin $inputs {
             incr bit -1
             set level [expr {($index >> $bit) & 1}]
-            dict set levels $pin [constant [expr {$level * [pin_voltage $cells $cell $pin $header]}]]
+            set voltage [pin_voltage $cells $cell $pin $header]
+            if {$held} {
+                # Step from the inverted level into the state
+                set edge [expr {$start_ns + 0.01}]
+                dict set levels $pin [list 0 [format %.6g [expr {(1 - $level) * $voltage}]] \
+                    ${start_ns}n [format %.6g [expr {(1 - $level) * $voltage}]] \
+                    ${edge}n [format %.6g [expr {$level * $voltage}]]]
+            } else {
+                dict set levels $pin [constant [expr {$level * $voltage}]]
+            }
             lappend state [expr {$level ? $pin : "!$pin"}]
+            lappend previous [expr {$level ? "!$pin" : $pin}]
         }
         set when [join $state &]
-        lappend points [fill leakage_point.sp [dict create INDEX $index STATE $when \
-            ALTERS [alters $levels] POWER $power]]
+        if {$held} {
+            set hold [expr {$hold_us * 1e-6}]
+            lappend points [fill leakage_held_point.sp [dict create INDEX $index STATE $when \
+                FROM [join $previous &] ALTERS [alters $levels] POWER $power \
+                HOLD [format %.6g $hold] STEP [format %.6g [expr {$hold / 100.0}]] \
+                FROM_TIME [format %.6g [expr {$hold / 2.0}]]]]
+        } else {
+            lappend points [fill leakage_point.sp [dict create INDEX $index STATE $when \
+                ALTERS [alters $levels] POWER $power]]
+        }
         dict set expected $index leakage
         lappend states $when
     }
-    set text [frame leakage "leakage" $cells $cell $corner $header $netlist $output [join $points \n] $count]
-    return [dict create name "$cell.leakage" text $text expected $expected states $states]
+    set what [expr {$held ? "leakage, each state held by transient" : "leakage"}]
+    set text [frame leakage $what $cells $cell $corner $header $netlist $output [join $points \n] $count]
+    set steps [expr {$held ? 100 * $count : $count}]
+    return [dict create name "$cell.leakage" text $text expected $expected states $states steps $steps]
 }

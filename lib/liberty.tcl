@@ -101,11 +101,26 @@ proc ::fd::liberty::header {name header templates} {
     return [join $lines \n]
 }
 
+# Simple and complex attributes as the kit spells them
+#
+# A list of numbers is a complex attribute such as input_voltage_range, a
+# number or a boolean stays bare, and any other value is quoted.
 proc ::fd::liberty::attributes {indent attributes} {
     set pad [string repeat " " $indent]
     set lines {}
     dict for {key value} $attributes {
-        lappend lines "$pad$key : $value;"
+        if {[llength $value] > 1} {
+            foreach number $value {
+                if {![::fd::is_number $number]} {
+                    ::fd::fail "attribute $key: '$value' is neither one value nor a list of numbers"
+                }
+            }
+            lappend lines "$pad$key ([join_numbers $value]);"
+        } elseif {[::fd::is_number $value] || $value in {true false}} {
+            lappend lines "$pad$key : $value;"
+        } else {
+            lappend lines "$pad$key : [quote $value];"
+        }
     }
     return $lines
 }

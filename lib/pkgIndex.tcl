@@ -12,6 +12,7 @@ foreach {name file} {
     runner      runner.tcl
     table       table.tcl
     characterise characterise.tcl
+    leakage     leakage.tcl
     liberty     liberty.tcl
     report      report.tcl
     pending     pending.tcl

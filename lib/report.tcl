@@ -9,6 +9,23 @@ package provide forgedelay::report 1.0
 namespace eval ::fd::report {
     # Upper edges of the histogram bins, in percent of absolute error
     variable bins {1 2 5 10 15 20 25 30 40 50}
+
+    # Arc classes of the cell list, with the names the document gives them
+    variable classes {
+        combinational combinational
+        clamp clamp
+        level_shift {level shift}
+        always_on_buffer {always-on buffer}
+    }
+
+    # Order of the rows within a class
+    variable quantities {delay slew cell_rise cell_fall rise_transition fall_transition}
+
+    # Powers of ten of the prefixes in signoff's units
+    variable prefixes {a -18 f -15 p -12 n -9 u -6 m -3 {} 0}
+
+    # A number as signoff prints it with %.4g
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 # Read one signoff run's report.json and reference tables
@@ -167,19 +184,169 @@ proc ::fd::report::histogram {errors} {
 
 # Arc class of an arc name such as A-X or SLEEP-X@A
 proc ::fd::report::arc_class {cells cell arc} {
+    variable classes
     set related [lindex [split $arc -] 0]
     foreach description [::fd::cells::arcs $cells $cell] {
-        if {[dict get $description related] eq $related} {
-            return [dict get $description class]
+        if {[dict get $description related] ne $related} {
+            continue
         }
+        set class [dict get $description class]
+        if {![dict exists $classes $class]} {
+            ::fd::fail "arc $arc of $cell has class '$class' in the cell list, which is none of [join [dict keys $classes] {, }]"
+        }
+        return $class
     }
     ::fd::fail "no arc of $cell in the cell list starts at $related (from '$arc')"
 }
 
-proc ::fd::report::histogram_table {title groups} {
+proc ::fd::report::class_name {class} {
+    variable classes
+    return [dict get $classes $class]
+}
+
+# Convert a number in a unit such as pF or nW to the target unit, fF or pW
+proc ::fd::report::convert {name value unit target} {
+    variable prefixes
+    set base [string index $target end]
+    if {![regexp {^([a-z]?)([FW])$} $unit -> prefix found] || $found ne $base || ![dict exists $prefixes $prefix]} {
+        ::fd::fail "$name: '$unit' is not a unit of [expr {$base eq "F" ? "capacitance" : "power"}]"
+    }
+    set shift [expr {[dict get $prefixes $prefix] - [dict get $prefixes [string index $target 0]]}]
+    return [expr {double($value) * 10.0 ** $shift}]
+}
+
+# Signed error of a Liberty value against the end of ngspice's range furthest from it
+proc ::fd::report::furthest {name value ends} {
+    # Keep the lower end on a tie, whose relative error is the larger
+    set ends [lsort -real $ends]
+    set reference [lindex $ends 0]
+    foreach end [lrange $ends 1 end] {
+        if {abs($value - $end) > abs($value - $reference)} {
+            set reference $end
+        }
+    }
+    if {$reference == 0} {
+        ::fd::fail "$name: ngspice gives 0, so the item has no relative error"
+    }
+    return [relative $value $reference]
+}
+
+# Signed error of a pin capacitance item, such as "capacitance is 1.067 fF; charge over swing in ngspice is 0.9512 to 1.08 fF"
+proc ::fd::report::capacitance_error {name text} {
+    variable number
+    set pattern "^(?:rise_|fall_)?capacitance is (${number}) (\\w+); charge over swing in ngspice is (${number})(?: to (${number}))? (\\w+)\$"
+    if {![regexp $pattern $text -> value unit low high range_unit]} {
+        ::fd::fail "$name: cannot read the capacitance item '$text'"
+    }
+    return [range_error $name $value $unit [list $low $high] $range_unit fF]
+}
+
+# Signed error of a leakage item against all sources at the configured gmin
+proc ::fd::report::leakage_error {name text} {
+    variable number
+    set gmin_span "(${number})(?: to (${number}))? (\\w+) at the configured gmin"
+    set floor_span "${number}(?: to ${number})? \[a-z\]?W at ${number}"
+    set pattern "^Liberty gives (${number}) (\\w+); all sources in ngspice give $gmin_span and $floor_span\$"
+    if {![regexp $pattern $text -> value unit low high range_unit]} {
+        ::fd::fail "$name: cannot read the leakage item '$text'"
+    }
+    return [range_error $name $value $unit [list $low $high] $range_unit pW]
+}
+
+# Signed error of a value against the furthest end of a range, both converted to the target unit
+proc ::fd::report::range_error {name value unit ends range_unit target} {
+    set converted [lmap end $ends {
+        if {$end eq ""} continue
+        convert $name $end $range_unit $target
+    }]
+    return [furthest $name [convert $name $value $unit $target] $converted]
+}
+
+# Corner, class, quantity and signed error of one arcs item against ngspice, or nothing for an item that is not counted
+proc ::fd::report::ngspice_entry {cells item} {
+    variable number
+    foreach key {name text} {
+        if {![dict exists $item $key]} {
+            ::fd::fail "an item of the arcs check has no $key: $item"
+        }
+    }
+    set name [dict get $item name]
+    set text [dict get $item text]
+    lassign [split $name /] cell corner kind arc
+
+    if {$kind eq "capacitance"} {
+        return [list $corner capacitance "pin capacitance" [capacitance_error $name $text]]
+    }
+    if {$kind eq "leakage"} {
+        if {$arc eq "run"} {
+            ::fd::fail "$name: signoff could not run leakage ($text)"
+        }
+        # Check the mean's text and leave it out, because it compares Liberty with Liberty
+        if {$arc eq "mean"} {
+            if {![regexp "^the cell's figure is ${number} \[a-z\]?W, and its states' are ${number}(?: to ${number})? \[a-z\]?W\$" $text]} {
+                ::fd::fail "$name: cannot read the leakage item '$text'"
+            }
+            return {}
+        }
+        return [list $corner leakage "leakage power" [leakage_error $name $text]]
+    }
+
+    # Skip items with no table figure, such as energy and constraints
+    if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
+        return {}
+    }
+
+    # Judge a delay or slew against the slowest side state
+    set table [dict get $item table_ps]
+    set values [dict get $item ngspice_ps]
+    if {[llength $values] == 0} {
+        ::fd::fail "$name: ngspice_ps is empty"
+    }
+    foreach value [linsert $values 0 $table] {
+        if {![::fd::is_number $value]} {
+            ::fd::fail "$name: '$value' in table_ps or ngspice_ps is not a number"
+        }
+    }
+    set reference [::tcl::mathfunc::max {*}$values]
+    if {$reference == 0} {
+        ::fd::fail "$name: ngspice gives 0 ps, so the item has no relative error"
+    }
+    return [list $corner [class_name [arc_class $cells $cell $arc]] $kind [relative $table $reference]]
+}
+
+proc ::fd::report::rank {order value} {
+    set index [lsearch -exact $order $value]
+    return [expr {$index < 0 ? [llength $order] : $index}]
+}
+
+# Order histogram rows, keyed by class and table or quantity, as the classes are listed
+proc ::fd::report::sorted_rows {groups} {
+    variable classes
+    variable quantities
+    set order [concat [dict values $classes] capacitance leakage]
+    set ranked [lmap key [dict keys $groups] {
+        list [rank $order [lindex $key 0]] [rank $quantities [lindex $key 1]] [lindex $key 1] $key
+    }]
+    # Sort from the last key to the first, relying on lsort being stable
+    set ranked [lsort -index 2 $ranked]
+    set ranked [lsort -integer -index 1 $ranked]
+    set ranked [lsort -integer -index 0 $ranked]
+    set sorted {}
+    foreach entry $ranked {
+        set key [lindex $entry 3]
+        dict set sorted $key [dict get $groups $key]
+    }
+    return $sorted
+}
+
+proc ::fd::report::histogram_table {columns groups} {
     variable bins
-    set header "| $title |"
-    set rule "|---|"
+    set header "|"
+    set rule "|"
+    foreach column $columns {
+        append header " $column |"
+        append rule "---|"
+    }
     set previous 0
     foreach edge $bins {
         append header " $previous–$edge % |"
@@ -189,8 +356,11 @@ proc ::fd::report::histogram_table {title groups} {
     append header " over $previous % | entries | median | signed median |"
     append rule "---:|---:|---:|---:|"
     set lines [list $header $rule]
-    dict for {name errors} $groups {
-        set line "| $name |"
+    dict for {key errors} $groups {
+        set line "|"
+        foreach value $key {
+            append line " $value |"
+        }
         foreach count [histogram $errors] {
             append line " $count |"
         }
@@ -268,48 +438,49 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
     lappend lines ""
 
     # Histograms per arc class against the kit
+    lappend lines "The histograms below count the absolute error of every entry of a corner, constraints included, by arc class and table." ""
     dict for {corner rows} [dict get $run references] {
         set groups {}
         foreach row $rows {
-            set class [arc_class $cells [dict get $row cell] [dict get $row arc]]
-            dict lappend groups "$class [dict get $row table]" [relative [dict get $row own_ps] [dict get $row kit_ps]]
+            set class [class_name [arc_class $cells [dict get $row cell] [dict get $row arc]]]
+            dict lappend groups [list $class [dict get $row table]] [relative [dict get $row own_ps] [dict get $row kit_ps]]
         }
         lappend lines "### Against the kit at $corner" ""
-        lappend lines [histogram_table "Arc class and table" [dict_sorted $groups]] ""
+        lappend lines [histogram_table {"Arc class" Table} [sorted_rows $groups]] ""
     }
 
-    # Histograms per arc class against signoff's own ngspice runs
+    # Histograms per class against signoff's own ngspice runs
     if {![dict exists $report checks arcs items]} {
         ::fd::fail "[dict get $run path] has no items of the arcs check; run signoff whole first"
     }
     set groups {}
     foreach item [dict get $report checks arcs items] {
-        if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
-            continue
+        set entry [ngspice_entry $cells $item]
+        if {[llength $entry] > 0} {
+            lassign $entry corner class quantity error
+            dict lappend groups [list $corner $class $quantity] $error
         }
-        lassign [split [dict get $item name] /] cell corner kind arc
-        set reference [tcl::mathfunc::max {*}[dict get $item ngspice_ps]]
-        dict lappend groups "$corner [arc_class $cells $cell $arc] $kind" [relative [dict get $item table_ps] $reference]
     }
     if {[dict size $groups] == 0} {
-        ::fd::fail "[dict get $run path] holds no delay or slew item of the arcs check"
+        ::fd::fail "[dict get $run path] holds no delay, slew, capacitance or leakage item of the arcs check"
     }
     lappend lines "## Against ngspice" ""
-    lappend lines "Each entry is one delay or slew item of signoff's arcs check, on a grid point or between grid points, against signoff's own ngspice run (the slowest side state where it ran several)." ""
-    lappend lines [histogram_table "Corner, arc class and quantity" [dict_sorted $groups]] ""
+    lappend lines "Each entry compares a value of forgedelay's Liberty with signoff's own ngspice run of the same netlist, and its error is (Liberty − ngspice) / ngspice. A delay or slew entry is one item of signoff's arcs check, on a grid point or between grid points, against the slowest side state where signoff ran several. A capacitance entry is one input pin against its charge over swing. signoff gives that charge as a range over several input changes, and the error is taken against the end of the range furthest from the Liberty value. A leakage entry is one input state against the power of all sources at signoff's configured gmin, taken from the furthest end in the same way where it is a range. signoff also compares the cell's leakage with the range of its states, which is a check of Liberty against Liberty with no ngspice run, so that item is left out. Energy and constraint items are not counted." ""
+    foreach corner [lsort -unique [lmap key [dict keys $groups] {lindex $key 0}]] {
+        set rows {}
+        dict for {key errors} $groups {
+            if {[lindex $key 0] eq $corner} {
+                dict set rows [lrange $key 1 end] $errors
+            }
+        }
+        lappend lines "### Against ngspice at $corner" ""
+        lappend lines [histogram_table {Class Quantity} [sorted_rows $rows]] ""
+    }
     if {$appendix ne ""} {
         lappend lines $appendix ""
     }
     ::fd::write_file $path [join $lines \n]
     return $path
-}
-
-proc ::fd::report::dict_sorted {groups} {
-    set sorted {}
-    foreach key [lsort [dict keys $groups]] {
-        dict set sorted $key [dict get $groups $key]
-    }
-    return $sorted
 }
 
 # Map the name of each study configuration in a folder to its file, in file order
@@ -546,4 +717,43 @@ proc ::fd::report::study_corners {path} {
         }
     }
     return $corners
+}
+
+# Section of the leakage check, from the table that `forgedelay leakage` kept for each corner
+proc ::fd::report::leakage_section {paths} {
+    set lines [list "## Leakage at unseen points" ""]
+    lappend lines "`forgedelay leakage` simulates every leakage state of each written library a second time, holding the state by transient, and compares it with the written value (bound 20 %, error against the simulation). The worst state of each corner is given below from `build/checks/leakage_CORNER.txt` of the last run." ""
+    lappend lines "| Corner | States | Worst state | Written (nW) | Simulated (nW) | Error | Result |" "|---|---:|---|---:|---:|---:|---|"
+    foreach {corner path} $paths {
+        if {![file exists $path]} {
+            ::fd::fail "$path is missing; run 'forgedelay leakage' first"
+        }
+        set text [::fd::slurp $path]
+        if {![regexp -line {^worst: (\S+) (\S+): written (\S+) nW, simulated (\S+) nW, error (\S+) %, (pass|fail)$} $text -> cell state written simulated error verdict]} {
+            ::fd::fail "$path has no worst state"
+        }
+        if {![regexp -line {^result: (pass|fail)$} $text -> result]} {
+            ::fd::fail "$path has no result line"
+        }
+        set states [regexp -all -line {^\S+ +\S+ +\S+ +\S+ +[-+][0-9.]+ +(pass|fail)$} $text]
+        lappend lines "| $corner | $states | $cell $state | $written | $simulated | $error % | $result |"
+    }
+    return [join $lines \n]
+}
+
+# Section of the benchmark, from the benchmark.txt that `forgedelay benchmark` kept
+proc ::fd::report::benchmark_section {path} {
+    if {![file exists $path]} {
+        ::fd::fail "$path is missing; run 'make benchmark' first"
+    }
+    set lines [split [string trim [::fd::slurp $path]] \n]
+    if {![regexp {^# Generated by forgedelay benchmark from \S+ at (.*)$} [lindex $lines 0] -> date]} {
+        ::fd::fail "$path does not begin with the benchmark's header"
+    }
+    set section [list "## Benchmark" ""]
+    lappend section "`make benchmark` characterises the library from an empty cache on 2 workers pinned to 2 cores, and `forgedelay benchmark` reads its times. The run of $date gave:" ""
+    foreach line [lrange $lines 1 end] {
+        lappend section "- $line"
+    }
+    return [join $section \n]
 }

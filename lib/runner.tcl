@@ -5,6 +5,9 @@ package provide forgedelay::runner 1.0
 
 namespace eval ::fd::runner {
     variable state
+
+    # Text that each running job's shell printed, by channel
+    variable outputs
 }
 
 proc ::fd::runner::cores {} {
@@ -49,11 +52,43 @@ proc ::fd::runner::run {jobs {workers 0} {folder ""}} {
         return {}
     }
 
-    start_next
-    while {[dict get $state done] < [dict get $state total]} {
-        vwait ::fd::runner::state
+    # Stop on an error in a handler, which would otherwise leave vwait waiting for ever
+    set previous [interp bgerror {}]
+    interp bgerror {} ::fd::runner::handler_error
+    dict set state error ""
+    try {
+        start_next
+        while {[dict get $state done] < [dict get $state total] && [dict get $state error] eq ""} {
+            vwait ::fd::runner::state
+        }
+    } finally {
+        interp bgerror {} $previous
+    }
+    if {[dict get $state error] ne ""} {
+        ::fd::fail "the runner stopped on an error in its own code: [dict get $state error]"
     }
     return [dict get $state results]
+}
+
+proc ::fd::runner::handler_error {message options} {
+    variable state
+    dict set state error $message
+}
+
+# CPU seconds of the shell's children from the output of times, or "" when it is missing
+#
+# times prints the shell's own user and system time on one line and its
+# children's on the next, each as minutes and seconds (0m13.69s 0m0.56s).
+proc ::fd::runner::cpu_seconds {text} {
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 2} {
+        return ""
+    }
+    set pattern {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$}
+    if {![regexp $pattern [string trim [lindex $lines end]] -> user_minutes user sys_minutes sys]} {
+        return ""
+    }
+    return [expr {60 * $user_minutes + $user + 60 * $sys_minutes + $sys}]
 }
 
 # Start queued jobs while a worker is free
@@ -74,9 +109,11 @@ proc ::fd::runner::start_next {} {
         # exec, or under a shell that execs the last command of -c itself (bash
         # does), the pipe closes at once and the handler blocks in close until
         # that deck ends, whatever the other workers do.
-        set command {cd "$1" || exit 1; ngspice -b "$2" > "$3" 2>&1; exit $?}
+        # The shell's times builtin then prints the CPU time of ngspice on the pipe.
+        set command {cd "$1" || exit 1; ngspice -b "$2" > "$3" 2>&1; status=$?; times; exit $status}
         set channel [open |[list sh -c $command sh $directory $deck $log] r]
         fconfigure $channel -blocking 0
+        set ::fd::runner::outputs($channel) ""
         fileevent $channel readable [list ::fd::runner::finished $channel $job $directory [clock milliseconds]]
         dict incr state running
     }
@@ -84,7 +121,8 @@ proc ::fd::runner::start_next {} {
 
 proc ::fd::runner::finished {channel job directory started} {
     variable state
-    read $channel
+    variable outputs
+    append outputs($channel) [read $channel]
     if {![eof $channel]} {
         return
     }
@@ -97,8 +135,10 @@ proc ::fd::runner::finished {channel job directory started} {
     }
     set ended [clock milliseconds]
     set seconds [expr {($ended - $started) / 1000.0}]
+    set cpu [cpu_seconds $outputs($channel)]
+    unset outputs($channel)
     set name [dict get $job name]
-    dict set state results $name [dict create status $status seconds $seconds message $message \
+    dict set state results $name [dict create status $status seconds $seconds cpu $cpu message $message \
         worker [file tail $directory] started $started ended $ended]
     dict incr state running -1
     dict incr state done

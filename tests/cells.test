@@ -32,4 +32,25 @@ test cells-5 "a missing cell list fails" -body {
     fd::cells::load [file join $cases no_such_cells.tcl]
 } -returnCodes error -match glob -result "file not found*"
 
+test cells-6 "bistable must be a boolean" -setup {
+    set path [file join [temporaryDirectory] cells_bistable.tcl]
+    set text [fd::slurp [file join [fd::root] cells cells.tcl]]
+    fd::write_file $path [string map {"bistable true" "bistable sometimes"} $text]
+} -body {
+    fd::cells::load $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result "*lsbuf_lh_isowell_4: bistable must be true or false"
+
+test cells-7 "each characterised cell's arcs carry a class the report knows" -body {
+    set cells [fd::cells::load]
+    set classes {}
+    foreach cell [dict keys $cells] {
+        foreach arc [fd::cells::arcs $cells $cell] {
+            dict set classes [dict get $arc class] 1
+        }
+    }
+    lsort [dict keys $classes]
+} -result {always_on_buffer clamp combinational level_shift}
+
 cleanupTests

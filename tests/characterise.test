@@ -430,4 +430,26 @@ test characterise-40 "an arc that misses after the last round is left out alone,
     set ::fd::char::work $kept_work
 } -result [list [lsort [list $inputiso/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_isobufsrc_8/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8/SLEEP-X]] SLEEP 1]
 
+# Deck order and reasons
+
+test characterise-44 "the longest deck starts first, and equal decks go by name" -body {
+    set by_name {short {steps 10} long {steps 900} middle_b {steps 50} middle_a {steps 50}}
+    set jobs [lmap name {short middle_b long middle_a} {dict create name $name}]
+    lmap job [lsort -command [list fd::char::longer $by_name] $jobs] {dict get $job name}
+} -result {long middle_a middle_b short}
+
+test characterise-45 "decks are judged in plan order whatever order they ran in" -body {
+    set decks [lmap name {first second third} {dict create name $name}]
+    set jobs [lmap name {third first second} {dict create name $name}]
+    lmap job [lsort -command [list fd::char::planned $decks] $jobs] {dict get $job name}
+} -result {first second third}
+
+test characterise-46 "every reason a cell is left out is kept, in order" -body {
+    set left_out {}
+    fd::char::leave_out left_out cell_a "leakage failed"
+    fd::char::leave_out left_out cell_b "arc failed"
+    fd::char::leave_out left_out cell_a "capacitance failed"
+    set left_out
+} -result {cell_a {leakage failed; capacitance failed} cell_b {arc failed}}
+
 cleanupTests

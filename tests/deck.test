@@ -191,20 +191,63 @@ test deck-15b "the stop is a whole number of steps" -body {
 } -result 1
 
 test deck-16 "schedule step: just above the slew that reaches step_max_ns" -body {
-    value [dict get [fd::deck::schedule $header 0.0251 0.001] step]
+    value [fd::deck::step_ns 0.0251]
 } -result 0.0025
 
 test deck-17 "schedule step: just below the slew that reaches step_max_ns" -body {
-    value [dict get [fd::deck::schedule $header 0.0249 0.001] step]
+    value [fd::deck::step_ns 0.0249]
 } -result 0.00249
 
 test deck-18 "schedule step: just below the slew that reaches step_min_ns" -body {
-    value [dict get [fd::deck::schedule $header 0.0049 0.001] step]
+    value [fd::deck::step_ns 0.0049]
 } -result 0.0005
 
 test deck-19 "schedule step: just above the slew that reaches step_min_ns" -body {
-    value [dict get [fd::deck::schedule $header 0.0051 0.001] step]
+    value [fd::deck::step_ns 0.0051]
 } -result 0.00051
+
+# Steps clear of half-step breakpoints
+#
+# The first case is the input of clkbufkapwr_2 A to X at ss_n40C_1v60, slew
+# 1.48856775 ns and load 0.149756 pF, whose flat part of 10.46875 ns is 4187.5
+# steps of 2.5 ps; ngspice aborted it. At 2.475 ps it is 4229.8 steps.
+set aborted_breakpoints {0 0.1 1.34047 2.58095 13.0497 14.2902 15.5306}
+
+test deck-20b "a flat input an odd number of half steps long moves the step down 1 %" -body {
+    value [fd::deck::safe_step $aborted_breakpoints 25.99 0.0025]
+} -result 0.002475
+
+test deck-20c "breakpoints clear of half steps keep the preferred step" -body {
+    value [fd::deck::safe_step {0 0.1 0.2} 0.3 0.0025]
+} -result 0.0025
+
+test deck-20d "a breakpoint 0.44 steps past a whole step is clear, 0.46 is not" -body {
+    list [value [fd::deck::safe_step {0 0.1011} 0.2 0.0025]] [value [fd::deck::safe_step {0 0.10115} 0.2 0.0025]]
+} -result {0.0025 0.002475}
+
+test deck-20e "a breakpoint 0.56 steps past a whole step is clear, 0.54 is not" -body {
+    list [value [fd::deck::safe_step {0 0.1014} 0.2 0.0025]] [value [fd::deck::safe_step {0 0.10135} 0.2 0.0025]]
+} -result {0.0025 0.002475}
+
+test deck-20f "the smallest step moves up, never below its limit" -body {
+    value [fd::deck::safe_step {0 0.10025} 0.2 $fd::deck::step_min_ns]
+} -result 0.00051
+
+test deck-20h "no step clear of every breakpoint within 10 tries fails" -body {
+    set breakpoints {0}
+    set time 0.0
+    for {set attempt 0} {$attempt < 10} {incr attempt} {
+        set step [expr {double([format %.6g [expr {0.0025 * (1.0 - 0.01 * $attempt)}]])}]
+        set time [expr {$time + 100.5 * $step}]
+        lappend breakpoints $time
+    }
+    lindex [failure {fd::deck::safe_step $breakpoints [expr {$time + 1.0}] 0.0025}] 0
+} -result FORGEDELAY
+
+test deck-20i "the aborted point's schedule avoids the half step" -body {
+    set timing [fd::deck::schedule [fd::kit::header ss_n40C_1v60] 1.48856775 0.149756]
+    list [value [dict get $timing step]] [value [dict get $timing fall]]
+} -result {0.002475 13.0496926}
 
 test deck-20 "schedule step stays within its limits over the kit's slews" -body {
     set bad {}
@@ -316,6 +359,44 @@ test deck-37 "leakage sums the power of every pg_pin source" -body {
 test deck-38 "each leakage point sets the inputs of its state" -body {
     lines_with $leakage_text "alter @v"
 } -result {{alter @va[pwl] = [ 0 0 1 0 ]} {alter @vsleep[pwl] = [ 0 0 1 0 ]} {alter @va[pwl] = [ 0 0 1 0 ]} {alter @vsleep[pwl] = [ 0 1.8 1 1.8 ]} {alter @va[pwl] = [ 0 1.8 1 1.8 ]} {alter @vsleep[pwl] = [ 0 0 1 0 ]} {alter @va[pwl] = [ 0 1.8 1 1.8 ]} {alter @vsleep[pwl] = [ 0 1.8 1 1.8 ]}}
+
+# Held leakage decks
+set shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+set shifter_netlist [fd::slurp [file join [fd::root] netlists plain $shifter.spice]]
+set held_deck [fd::deck::leakage $cells $shifter $corner $header $shifter_netlist -held 1]
+set held_text [dict get $held_deck text]
+
+test deck-41 "a held state is stepped into from the inverted input, 10 ps after 0.1 ns" -body {
+    lines_with $held_text "alter @v"
+} -result {{alter @va[pwl] = [ 0 1.8 0.1n 1.8 0.11n 0 ]} {alter @va[pwl] = [ 0 0 0.1n 0 0.11n 1.8 ]}}
+
+test deck-42 "a held state runs 100 ms by gear and averages the summed power over the second half" -body {
+    list [lsort -unique [lines_with $held_text "option "]] [lsort -unique [lines_with $held_text "tran "]] \
+        [lsort -unique [lines_with $held_text "meas tran leakage"]] [lsort -unique [lines_with $held_text "let power"]]
+} -result {{{option method=gear}} {{tran 0.001 0.1 0 0.001}} {{meas tran leakage avg power from=0.05 to=0.1}} {{let power = -(v(lowlvpwr)*i(vlowlvpwr) + v(vpwr)*i(vvpwr) + v(vgnd)*i(vvgnd) + v(vpb)*i(vvpb) + v(vnb)*i(vvnb))}}}
+
+test deck-43 "a held deck names each state and where it was entered from" -body {
+    list [dict get $held_deck states] [lines_with $held_text "* point"]
+} -result {{!A A} {{* point 0: !A, entered from A and held 0.1} {* point 1: A, entered from !A and held 0.1}}}
+
+test deck-44 "a hold that is not a positive time fails" -body {
+    failure {fd::deck::leakage $cells $shifter $corner $header $shifter_netlist -held 1 -hold_us 0}
+} -result {FORGEDELAY {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: leakage hold '0' us is not a positive time}}
+
+test deck-45 "an unknown leakage option fails" -body {
+    failure {fd::deck::leakage $cells $shifter $corner $header $shifter_netlist -hold 5}
+} -result {FORGEDELAY {unknown leakage deck option -hold}}
+
+test deck-46 "the shifter's arc drives A from LOWLVPWR and measures X against VPWR" -body {
+    set arc [arc_of $cells $shifter A]
+    set low $header
+    dict set low voltage_map LOWLVPWR 1.2
+    set deck [fd::deck::arc_points $cells $shifter $arc $corner $low $shifter_netlist {{0.01 0.005}}]
+    set text [dict get $deck text]
+    list [values [list [dict get $deck in_voltage] [dict get $deck out_voltage]]] \
+        [lines_with $text "vlowlvpwr "] [lines_with $text "vvpwr "] \
+        [regexp -inline {trig v\(a\) val=[0-9.]+} $text] [regexp -inline {targ v\(x\) val=[0-9.]+} $text]
+} -result {{1.2 1.8} {{vlowlvpwr lowlvpwr 0 1.2}} {{vvpwr vpwr 0 1.8}} {{trig v(a) val=0.6}} {{targ v(x) val=0.9}}}
 
 # Templates
 

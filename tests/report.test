@@ -5,6 +5,7 @@ namespace import tcltest::*
 package require forgedelay::report
 
 set cell sky130_fd_sc_hd__lpflow_isobufsrc_8
+set cases [file join [file dirname [file normalize [info script]]] cases]
 
 # Write a signoff run folder with a report and one reference table
 proc run_folder {name report csv} {
@@ -91,7 +92,7 @@ test report-6 "per-cell medians and the corner's figure reach the document" -bod
     set path [fd::report::write [file join $folder results.md] $folder "| Date | now |"]
     set text [fd::slurp $path]
     list [table_rows $text "| Corner | Cell | Entries |"] \
-        [regexp {\| clamp cell_fall \|( 0 \|){9} 1 \| 0 \| 1 \| 50\.0 % \| \+50\.0 % \|} $text]
+        [regexp {\| clamp \| cell_fall \|( 0 \|){9} 1 \| 0 \| 1 \| 50\.0 % \| \+50\.0 % \|} $text]
 } -result {{{| tt_025C_1v80 | all | 4 | 15.0 % | +20.0 % |} {| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | 4 | 25.0 % | +20.0 % |}} 1}
 
 test report-7 "an item is judged against its slowest side state, in either order" -body {
@@ -99,7 +100,7 @@ test report-7 "an item is judged against its slowest side state, in either order
         [item "$cell/tt_025C_1v80/delay/A-X/rise/between" 99 {90 100}]]
     set folder [run_folder sides [report_json $items] $csv]
     set text [fd::slurp [fd::report::write [file join $folder results.md] $folder ""]]
-    regexp {\| tt_025C_1v80 combinational delay \|( \d+ \|){11} 2 \| 1\.0 % \| \+0\.0 % \|} $text
+    regexp {### Against ngspice at tt_025C_1v80\n\n[^#]*\| combinational \| delay \|( \d+ \|){11} 2 \| 1\.0 % \| \+0\.0 % \|} $text
 } -result 1
 
 test report-8 "a missing report fails" -body {
@@ -381,5 +382,167 @@ test report-39 "a study's own corner order comes before the order of its referen
     set text [fd::report::study [list {plain "Plain netlists" {tt_025C_1v80 ss_n40C_1v60}} {extracted "Extracted netlists"}] $root]
     lindex [split $text \n] [lsearch [split $text \n] "| Study | Cell |*"]
 } -result "| Study | Cell | tt_025C_1v80 | ss_n40C_1v60 |"
+
+
+# Capacitance and leakage against ngspice
+set item_name sky130_fd_sc_hd__lpflow_inputiso0p_1/tt_025C_1v80/capacitance/A
+
+# 1.067 against the furthest end 0.9512 is 0.1158 / 0.9512 = +12.174 %, and 2.3 fF against 1.6 fF is 0.7 / 1.6 = +43.75 %
+test report-40 "a capacitance item is judged against the furthest end of its range, in fF and pF" -body {
+    lmap text {
+        "capacitance is 1.067 fF; charge over swing in ngspice is 0.9512 to 1.08 fF"
+        "capacitance is 0.0023 pF; charge over swing in ngspice is 1.6 to 2.5 fF"
+        "rise_capacitance is 1.07 fF; charge over swing in ngspice is 1 fF"
+        "capacitance is 2.3 fF; charge over swing in ngspice is 0.0016 to 0.0025 pF"
+    } {format %.3f [fd::report::capacitance_error $item_name $text]}
+} -result {12.174 43.750 7.000 43.750}
+
+# 1 fF against the upper end 1.3 fF is -0.3 / 1.3 = -23.077 %, and 1.5 fF midway from 1 to 2 fF is +50 % against the lower end
+test report-41 "the furthest end of a capacitance range is found with the range in either order and on either side" -body {
+    lmap text {
+        "capacitance is 1.067 fF; charge over swing in ngspice is 0.9512 to 1.08 fF"
+        "capacitance is 1.067 fF; charge over swing in ngspice is 1.08 to 0.9512 fF"
+        "capacitance is 1 fF; charge over swing in ngspice is 1.05 to 1.3 fF"
+        "capacitance is 1 fF; charge over swing in ngspice is 1.3 to 1.05 fF"
+        "capacitance is 1.5 fF; charge over swing in ngspice is 1 to 2 fF"
+        "capacitance is 1.5 fF; charge over swing in ngspice is 2 to 1 fF"
+    } {format %.3f [fd::report::capacitance_error $item_name $text]}
+} -result {12.174 12.174 -23.077 -23.077 50.000 50.000}
+
+# 1.5 nW against 1250 pW is +20 %, where the 1 nW at 1e-15 would give +50 %; 2.862 against 2.863 pW is -0.035 %
+test report-42 "a leakage item is judged at the configured gmin, in pW, nW and fW" -body {
+    lmap text {
+        "Liberty gives 1.5 nW; all sources in ngspice give 1250 pW at the configured gmin and 1 nW at 1e-15"
+        "Liberty gives 2.862 pW; all sources in ngspice give 2.863 pW at the configured gmin and 2.863 pW at 1e-15"
+        "Liberty gives 920 fW; all sources in ngspice give 0.85 to 1 pW at the configured gmin and 0.7 pW at 1e-15"
+        "Liberty gives 4.4 pW; all sources in ngspice give 4000 fW at the configured gmin and 3.9 to 4.1 pW at 1e-15"
+    } {format %.3f [fd::report::leakage_error $item_name $text]}
+} -result {20.000 -0.035 -8.000 10.000}
+
+test report-43 "a garbled capacitance item fails with its name" -body {
+    lmap text {
+        "capacitance is 1.067 fF; charge over swing in ngspice is 0.9512 to fF"
+        "capacitance is 1.067 fQ; charge over swing in ngspice is 0.9512 to 1.08 fF"
+        "capacitance is 1.067 pW; charge over swing in ngspice is 0.9512 to 1.08 fF"
+        "capacitance is 1,067 fF; charge over swing in ngspice is 0.9512 to 1.08 fF"
+        "capacitance is 1.067 fF; charge over swing in ngspice is 0.9512 to 1.08 fF."
+        "capacitance is 1.067 fF; charge over swing in ngspice is nan fF"
+        "capacitance is 1.067 fF"
+    } {
+        list [catch {fd::report::capacitance_error $item_name $text} message] [string match "$item_name: *" $message]
+    }
+} -result [lrepeat 7 {1 1}]
+
+test report-44 "a garbled leakage item fails with its name" -body {
+    lmap text {
+        "Liberty gives 2.862 pW; all sources in ngspice give 2.863 pW at the configured gmin"
+        "Liberty gives 2.862 pW; all sources in ngspice give 2.863 pF at the configured gmin and 2.863 pW at 1e-15"
+        "Liberty gives 2.862 pW; all sources in ngspice give 2.863 pW at the configured gmin and 2.863 pX at 1e-15"
+        "Liberty gives 2.862; all sources in ngspice give 2.863 pW at the configured gmin and 2.863 pW at 1e-15"
+        "Liberty gives 2.862 pW; all sources in ngspice give inf pW at the configured gmin and 2.863 pW at 1e-15"
+        "Liberty gives 2.862 pW; all sources in ngspice give 0 pW at the configured gmin and 2.863 pW at 1e-15"
+        "the cell's figure is 6.236 pW, and its states' are 2.862 to 8.276 pW"
+    } {
+        list [catch {fd::report::leakage_error $item_name $text} message] [string match "$item_name: *" $message]
+    }
+} -result [lrepeat 7 {1 1}]
+
+test report-45 "an arc class that the report does not know fails" -body {
+    set cells [dict create case_cell {arcs {{related A pin X sense positive_unate type combinational class retention side {}}}}]
+    fd::report::arc_class $cells case_cell A-X
+} -returnCodes error -result {arc A-X of case_cell has class 'retention' in the cell list, which is none of combinational, clamp, level_shift, always_on_buffer}
+
+# Copy the case report and kit table into a run folder, with replacements in the report
+proc case_folder {name {replacements {}}} {
+    set folder [makeDirectory $name]
+    fd::write_file [file join $folder report.json] [string map $replacements [fd::slurp [file join $::cases report_classes.json]]]
+    file mkdir [file join $folder models]
+    file copy [file join $::cases report_classes.csv] [file join $folder models reference.tt_025C_1v80.csv]
+    return $folder
+}
+
+test report-46 "each corner has histograms by arc class, capacitance and leakage against ngspice, and by arc class against the kit" -body {
+    set folder [case_folder classes]
+    set text [fd::slurp [fd::report::write [file join $folder results.md] $folder ""]]
+    set ngspice [regexp -inline -indices {### Against ngspice at ss_n40C_1v60} $text]
+    list [table_rows $text "| Arc class | Table |"] \
+        [table_rows [string range $text [lindex $ngspice 0 0] end] "| Class | Quantity |"] \
+        [table_rows [string range $text [string first "### Against ngspice at tt_025C_1v80" $text] end] "| Class | Quantity |"] \
+        [string match "*end of the range furthest from the Liberty value*" $text] \
+        [string match "*at signoff's configured gmin*so that item is left out*" $text]
+} -result [list [list \
+    "| combinational | cell_rise | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 3.0 % | +3.0 % |" \
+    "| clamp | cell_fall | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 12.0 % | -12.0 % |" \
+    "| level shift | cell_rise | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 29.0 % | -29.0 % |" \
+    "| level shift | fall_transition | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 8.0 % | +8.0 % |" \
+    "| always-on buffer | cell_fall | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 16.0 % | +16.0 % |"] [list \
+    "| combinational | delay | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0.8 % | -0.8 % |" \
+    "| capacitance | pin capacitance | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 7.0 % | +7.0 % |"] [list \
+    "| combinational | delay | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0.5 % | +0.5 % |" \
+    "| combinational | slew | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 3.0 % | -3.0 % |" \
+    "| clamp | delay | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 12.0 % | +12.0 % |" \
+    "| level shift | delay | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 17.0 % | -17.0 % |" \
+    "| level shift | slew | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 60.0 % | +60.0 % |" \
+    "| always-on buffer | delay | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 4.5 % | +4.5 % |" \
+    "| capacitance | pin capacitance | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 2 | 30.9 % | +30.9 % |" \
+    "| leakage | leakage power | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 3 | 12.0 % | +12.0 % |"] 1 1]
+
+test report-47 "a garbled capacitance, leakage or leakage mean item in the report fails the report with its name" -body {
+    lmap {name replacements} {
+        capacitance {{0.0023 pF;} {0.0023 pF,}}
+        leakage {{920 fW;} {920 fW}}
+        mean {{6 pW, and} {6 pW and}}
+    } {
+        set folder [case_folder garbled_$name $replacements]
+        catch {fd::report::write [file join $folder results.md] $folder ""} message
+        list $message [file exists [file join $folder results.md]]
+    }
+} -result [list \
+    [list "sky130_fd_sc_hd__lpflow_inputiso0p_1/tt_025C_1v80/capacitance/SLEEP: cannot read the capacitance item 'capacitance is 0.0023 pF, charge over swing in ngspice is 2.5 to 1.6 fF'" 0] \
+    [list "sky130_fd_sc_hd__lpflow_inputiso0p_1/tt_025C_1v80/leakage/A&SLEEP: cannot read the leakage item 'Liberty gives 920 fW all sources in ngspice give 0.85 to 1 pW at the configured gmin and 0.7 pW at 1e-15'" 0] \
+    [list "sky130_fd_sc_hd__lpflow_inputiso0p_1/tt_025C_1v80/leakage/mean: cannot read the leakage item 'the cell's figure is 6 pW and its states' are 2 to 8 pW'" 0]]
+
+test report-48 "a leakage run that signoff could not make fails the report" -body {
+    fd::report::ngspice_entry {} {name c/tt_025C_1v80/leakage/run status fail text {the operating point did not converge}}
+} -returnCodes error -result {c/tt_025C_1v80/leakage/run: signoff could not run leakage (the operating point did not converge)}
+
+# Leakage check and benchmark sections
+
+set leakage_table {Generated by forgedelay leakage from build/lib/tt_025C_1v80/forgedelay_tt_025C_1v80.lib, each state held 1e+06 us by transient, bound 20 %. Do not edit.
+
+cell                                         state              written_nW   simulated_nW  error_%  result
+sky130_fd_sc_hd__lpflow_inputiso0p_1         !A&!SLEEP          0.00286229     0.00286177     +0.0  pass
+sky130_fd_sc_hd__lpflow_inputiso0p_1         A&SLEEP            0.00691382     0.00576151    +20.0  pass
+
+worst: sky130_fd_sc_hd__lpflow_inputiso0p_1 A&SLEEP: written 0.00691382 nW, simulated 0.00576151 nW, error +20.0 %, pass
+result: pass
+}
+
+test report-49 "the leakage section gives each corner's count of states, worst state and result" -body {
+    set path [makeFile $leakage_table leakage_tt.txt]
+    lrange [split [fd::report::leakage_section [list tt_025C_1v80 $path]] \n] end-2 end
+} -result {{| Corner | States | Worst state | Written (nW) | Simulated (nW) | Error | Result |} |---|---:|---|---:|---:|---:|---| {| tt_025C_1v80 | 2 | sky130_fd_sc_hd__lpflow_inputiso0p_1 A&SLEEP | 0.00691382 | 0.00576151 | +20.0 % | pass |}}
+
+test report-50 "a missing leakage table, one without its worst state and one without a result fail" -body {
+    set no_worst [makeFile [regsub -line {^worst: .*$} $leakage_table ""] leakage_no_worst.txt]
+    set no_result [makeFile [regsub -line {^result: .*$} $leakage_table ""] leakage_no_result.txt]
+    lmap path [list [file join [temporaryDirectory] leakage_none.txt] $no_worst $no_result] {
+        catch {fd::report::leakage_section [list tt_025C_1v80 $path]} message
+        string map [list [temporaryDirectory]/ ""] $message
+    }
+} -result {{leakage_none.txt is missing; run 'forgedelay leakage' first} {leakage_no_worst.txt has no worst state} {leakage_no_result.txt has no result line}}
+
+test report-51 "the benchmark section lists the kept lines with the run's date" -body {
+    set path [makeFile "# Generated by forgedelay benchmark from build/benchmark/char at 2026-12-20 03:10 UTC\ntt_025C_1v80: 120.5 s\ngoal: 20 min\n" benchmark.txt]
+    lrange [split [fd::report::benchmark_section $path] \n] 2 end
+} -result {{`make benchmark` characterises the library from an empty cache on 2 workers pinned to 2 cores, and `forgedelay benchmark` reads its times. The run of 2026-12-20 03:10 UTC gave:} {} {- tt_025C_1v80: 120.5 s} {- goal: 20 min}}
+
+test report-52 "a missing or foreign benchmark file fails" -body {
+    set foreign [makeFile "tt_025C_1v80: 120.5 s\n" foreign_benchmark.txt]
+    lmap path [list [file join [temporaryDirectory] no_benchmark.txt] $foreign] {
+        catch {fd::report::benchmark_section $path} message
+        string map [list [temporaryDirectory]/ ""] $message
+    }
+} -result {{no_benchmark.txt is missing; run 'make benchmark' first} {foreign_benchmark.txt does not begin with the benchmark's header}}
 
 cleanupTests

@@ -212,4 +212,38 @@ test runner-13 "the stand-in fails a deck that names no sleep, and so does the r
 } -result failed
 
 file delete -force $scratch
+# CPU time from the shell
+
+test runner-20 "the CPU time of a real run is a number of seconds" -body {
+    set folder [file join $scratch cpu]
+    set results [fd::runner::run [list [job first $folder]] 1 [file join $folder runs]]
+    set cpu [dict get $results first cpu]
+    list [fd::is_number $cpu] [expr {$cpu >= 0 && $cpu < 60}]
+} -result {1 1}
+
+test runner-21 "cpu_seconds adds the children's user and system time" -body {
+    fd::runner::cpu_seconds "0m0.000000s 0m0.000000s\n1m13.690000s 0m0.560000s\n"
+} -result 74.25
+
+test runner-22 "cpu_seconds reads bash's form too" -body {
+    fd::runner::cpu_seconds "0m0.000s 0m0.002s\n0m0.496s 0m0.045s"
+} -result 0.541
+
+test runner-23 "cpu_seconds gives nothing, never zero, for a missing or garbled line" -body {
+    list [fd::runner::cpu_seconds ""] [fd::runner::cpu_seconds "0m0.0s 0m0.0s"] \
+        [fd::runner::cpu_seconds "0m0.0s 0m0.0s\nuser 1.2 sys 0.3"]
+} -result {{} {} {}}
+
+test runner-24 "an error in the runner's own handler stops the run, never hangs it" -setup {
+    rename fd::runner::cpu_seconds saved_cpu_seconds
+    proc fd::runner::cpu_seconds {text} { error "planted handler error" }
+} -body {
+    set folder [file join $scratch handler]
+    catch {fd::runner::run [list [job first $folder]] 1 [file join $folder runs]} message options
+    list [dict get $options -errorcode] $message
+} -cleanup {
+    rename fd::runner::cpu_seconds {}
+    rename saved_cpu_seconds fd::runner::cpu_seconds
+} -result {FORGEDELAY {the runner stopped on an error in its own code: planted handler error}}
+
 cleanupTests

@@ -140,4 +140,39 @@ cx x 0 ${load}p
         [expr {abs($table_fall / ($value(hand_fall) * 1e9) - 1) < 0.01}]
 } -result {1 1}
 
+test simulation-3 "the level shifter switches across its written input and output voltage ranges" -body {
+    set cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+    set cells [fd::cells::load]
+    set header [fd::kit::header $corner_name]
+    set corner [fd::deck::corner $corner_name $header]
+    set netlist [fd::slurp [fd::char::netlist_path $cell]]
+    set arc [arc_of $cells $cell A]
+    set ranges [dict get $cells $cell attributes]
+
+    # Run one point at each pairing of the ranges' ends that shifts up or across
+    lassign [dict get $ranges input_voltage_range] in_low in_high
+    lassign [dict get $ranges output_voltage_range] out_low out_high
+    set decks {}
+    foreach {low high} [list $in_low $out_low $in_low $out_high $in_high $out_high] {
+        set shifted $header
+        dict set shifted voltage_map LOWLVPWR $low
+        dict set shifted voltage_map VPWR $high
+        dict set shifted voltage_map VPB $high
+        set deck [fd::deck::arc_points $cells $cell $arc $corner $shifted $netlist {{0.1 0.01}}]
+        dict set deck name "lsbuf_${low}_to_$high"
+        lappend decks $deck
+    }
+    set results [run_decks $decks]
+    set summary {}
+    foreach deck $decks {
+        set values [dict get $results [dict get $deck name]]
+        fd::char::check_rails $deck $values
+        puts [format "%s: rise %.1f ps, fall %.1f ps" [dict get $deck name] \
+            [expr {[dict get $values 0 cell_rise] * 1e12}] [expr {[dict get $values 0 cell_fall] * 1e12}]]
+        lappend summary [dict get $deck name] [dict get $deck in_voltage] [dict get $deck out_voltage] \
+            [expr {[dict get $values 0 cell_rise] > 0 && [dict get $values 0 cell_fall] > 0}]
+    }
+    set summary
+} -result {lsbuf_1.2_to_1.2 1.2 1.2 1 lsbuf_1.2_to_2.1 1.2 2.1 1 lsbuf_2.1_to_2.1 2.1 2.1 1}
+
 cleanupTests

@@ -2,7 +2,15 @@
 
 forgedelay characterises the sky130 hd low-power cells that sit on power-domain boundaries: the lpflow isolation cells, the always-on buffer and the level shifter. It converts the kit's transistor netlists, runs generated ngspice decks in batch mode, and writes one Liberty file for each corner. Every number in a written file comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header conventions and its index grids, and as the reference that the finished tables are compared with.
 
-The SDF and Verilog `specify` writers for gate-level sign-off come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
+The library holds five cells at the three corners that fill an SDF triple: ss_n40C_1v60 (max), tt_025C_1v80 (typ) and ff_n40C_1v95 (min). The isolation latch, the SDF and Verilog `specify` writers and the other corners come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
+
+| Cell | Arcs | Supplies |
+|---|---|---|
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X, SLEEP to X when A | VPWR |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A to X, SLEEP_B to X when !A | VPWR |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A to X, SLEEP to X when A | VPWR |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A to X | KAPWR (`backup_power`, every device) |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A to X | LOWLVPWR (input stage), VPWR (output) |
 
 ## Tools
 
@@ -27,10 +35,10 @@ Two commands cover normal work:
 
 ```
 make          # characterise the cells and corners built so far, write build/lib/CORNER/
-make test     # the above, then the test suite, then signoff run signoff/forgedelay.toml
+make test     # the above, then the test suite, the leakage check and signoff run signoff/forgedelay.toml
 ```
 
-`make` writes `build/lib/tt_025C_1v80/forgedelay_tt_025C_1v80.lib`, with `decks.sha256` (the SHA-256 of every deck that made it) and `left_out.txt` (cells left out, with the reason) beside it. Results are cached in `build/cache/` by the SHA-256 of each deck's text, so a second `make` runs no ngspice unless a deck changed. A deck names the ngspice version, the kit's model path and the whole cell netlist, so a change to any of them runs it again.
+`make` writes `build/lib/CORNER/forgedelay_CORNER.lib` for each of the three corners, with `decks.sha256` (the SHA-256 of every deck that made it) and `left_out.txt` (cells left out, with the reason) beside it. Results are cached in `build/cache/` by the SHA-256 of each deck's text, so a second `make` runs no ngspice unless a deck changed. A deck names the ngspice version, the kit's model path and the whole cell netlist, so a change to any of them runs it again.
 
 The command line behind `make` is `bin/forgedelay`:
 
@@ -42,9 +50,11 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay liberty` | writes `build/lib/CORNER/` from `build/char/` |
 | `forgedelay all` | `characterise`, then `liberty` |
 | `forgedelay publish` | copies `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
+| `forgedelay leakage` | compares every leakage state of each written library with a second simulation and writes `build/checks/leakage_CORNER.txt` |
 | `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`) and the netlist study |
+| `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
-Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-signoff NAME`, `-studies LIST` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
+Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
 
 The committed library in `liberty/` lets you use the models without running anything. After a change that moves the tables, run `make publish` and commit `liberty/`.
 
@@ -54,11 +64,13 @@ The kit's CDL is an LVS netlist, so its devices carry no drain and source geomet
 
 The cell list `cells/cells.tcl` gives each cell's pins, pg_pins, attributes and arcs, with the side state that enables each arc. For each corner the kit's Liberty of the same name gives the units, thresholds, operating conditions, `voltage_map`, driver waveform and each arc's index grid.
 
-One deck covers one arc at one corner in one round of grid refinement. It loads the kit's combined models once and sweeps its points with `alter`, measuring both output edges at each point. Results are kept by point, so a point is never simulated twice. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
+One deck covers one arc at one corner in one round of grid refinement. It loads the kit's combined models once and sweeps its points with `alter`, measuring both output edges at each point. Results are kept by point, so a point is never simulated twice. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. Each threshold is a share of the supply of the pin's own domain, which is its `related_power_pin`: the level shifter's input ramps to LOWLVPWR and its output is measured against VPWR, and the always-on buffer's pins against KAPWR. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
+
+The time step of a point is a tenth of its slew, held between 0.5 and 2.5 ps. ngspice 45 aborts a transient ("Timestep too small") when two breakpoints of the input lie an odd number of half steps apart, so the step is moved by 1 % at a time, at most ten times, until every interval is clear of a half step by 5 % of a step.
 
 The kit's grid is a starting point. Each arc's grid then gains points until linear interpolation holds the specification's delay and slew bound between grid points. After each round, probes halfway along one axis and on the grid of the other are compared with the table. An interval whose probe uses more than half of the bound is split. Four rounds are allowed, and an arc that still misses is left out. `doc/results.md` gives each arc's final grid.
 
-Pin capacitance is the charge drawn from the input source over each swing, at the middle slew of the grid and its smallest load. Leakage is found in every input state, with the power of every supply and bias source summed at gmin 1e-15 S. `max_capacitance` is the load at which the worst output transition reaches the kit's `default_max_transition`, never above the largest load characterised.
+Pin capacitance is the charge drawn from the input source over each swing, at the middle slew of the grid and its smallest load. Leakage is found in every input state, with the power of every supply and bias source summed at gmin 1e-15 S. It is the DC operating point, except for a cell marked `bistable` in the cell list (the level shifter, whose cross-coupled pair could settle either way in DC). There each state is written by a transient from the state with every input inverted, held for 100 ms, and the power is averaged over the second half of the hold. The hold integrates by gear, because at its long steps the trapezoidal rule rings by microwatts about a leakage of picowatts, and it is long because an inner node can take milliseconds to settle at −40 °C. `max_capacitance` is the load at which the worst output transition reaches the kit's `default_max_transition`, never above the largest load characterised.
 
 A measurement that fails or does not parse fails its deck. No value is ever replaced by a default or by a neighbour's value.
 
@@ -66,9 +78,17 @@ A measurement that fails or does not parse fails its deck. No value is ever repl
 
 `signoff/studies/junctions.sh` characterises the built cells at the three SDF corners with three sets of netlists: the CDL as converted before junction geometry, `netlists/plain`, and signoff's C-only extraction of the kit's layout with parallel fingers merged. Each set is judged by signoff's kit median alone (`--only reference`), and its libraries stay in `build/studies/`. `forgedelay report` tabulates the study from those runs, and it fails when a study has no run, so that a regenerated `doc/results.md` never drops it silently. Pass `-studies ""` to leave the study out.
 
+## Benchmark
+
+`make benchmark` characterises the library from an empty cache on 2 workers pinned to cores 0 and 1, and `forgedelay benchmark` then prints each corner's wall time, the CPU time of its ngspice runs and the CPU time a table point, and keeps them in `build/benchmark/benchmark.txt`. It refuses a run that took any deck from the cache, left a cell out or lacks a CPU time. CI prints the same figures for its own run, which starts from an empty cache. The performance goal is the three SDF corners of all six cells within 20 minutes on 2 cores, and `doc/results.md` gives where it stands.
+
+The runner starts the decks of a round with the most time steps first, so that no long deck waits behind short ones at the end of the round. Each deck's CPU time comes from the shell that runs it (`times`).
+
 ## Checks
 
-`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`) and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL.
+`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage check below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL.
+
+`make checks` runs `forgedelay leakage`, which measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
 
 The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the cache, the runner, interpolation, grid refinement and the Liberty writer. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
 
