@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - With refined grids CI fits 60 minutes on 2 cores only for the three SDF corners.
      - serious
      - Every corner's Liberty is committed under ``liberty/`` with the SHA-256 of its decks. CI characterises the SDF corners afresh, and ``[[rebuilt]]`` compares them with the committed files.
-     - ``liberty/tt_025C_1v80/decks.sha256`` (written by ``forgedelay liberty``), ``todo:signoff:rebuilt``
+     - The three ``[[rebuilt]]`` entries of ``signoff/forgedelay.toml`` (ss_n40C_1v60, tt_025C_1v80 and ff_n40C_1v95, built in CI against ``liberty/``), ``liberty/CORNER/decks.sha256`` (written by ``forgedelay liberty``). The dominance corners are ``todo:corner:ss_100C_1v60`` and ``todo:corner:ff_100C_1v95``
    * - DR-11
      - One lumped load per output disagreed with OpenSTA, which sums rise capacitance for a rising output and fall capacitance for a falling one, by 8.4 and 6.5 ps.
      - moderate
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The leakage sum left out the well sources (VPB carried 4.52 pA against VPWR's 0.195 pA), and the default gmin added about 3.6 pA.
      - moderate
      - The leakage deck sums the power of every pg_pin source at gmin 1e-15 S, and signoff is configured with the same gmin.
-     - ``tests/deck.test`` (the power expression names every pg_pin source), signoff's leakage items of both cells
+     - ``tests/deck.test`` (the power expression names every pg_pin source), signoff's leakage items of the five cells, and ``forgedelay leakage`` (every state of every written corner against a second simulation, bound 20 %)
    * - DR-14
      - A sum check at 0.001 ps has no margin: ``report_checks`` prints two digits, and OpenSTA's single-precision sums differ by up to 0.00082 ps on a 6 ns path.
      - moderate
@@ -120,8 +120,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R2-1
      - Plain netlists are expected to miss the 25 % kit median at both ss corners, which would leave the SDF with no max field. A run of the two built cells at ss_n40C_1v60, on their refined grids, gave 27.4 % over 1,328 entries (inputiso0p_1 24.0 %, isobufsrc_8 29.5 %), every entry faster than the kit's, while every delay and slew item agreed with signoff's own ngspice runs.
      - serious
-     - Partly closed by DR-16. With the strip rule's junction geometry the two cells come 22.6 % from the kit's tables at ss_n40C_1v60, under the bound, though isobufsrc_8 alone is at 26.2 % and every entry is still faster than the kit's. The corner is built and judged with the other cells in a later step, and it is left out and listed with its median if it misses then. The method is not changed to move it.
-     - ``todo:corner:ss_n40C_1v60``. The netlist study in ``doc/results.md`` (``signoff/studies/junctions.sh``) gives the figures with their runs
+     - Closed by DR-16 for the five combinational cells. With the strip rule's junction geometry they come 21.7 % from the kit's tables at ss_n40C_1v60 over 2,056 entries, under the bound, so the corner is written. Every cell is faster than the kit's tables there, and two cells alone are over 25 % (isobufsrc_8 26.2 %, lsbuf_lh_isowell_4 32.9 %). Only the corner's median is bounded. The method was not changed to move it.
+     - signoff's reference check on every CI run (an accuracy gate, never pending). The per-cell medians and the netlist study are in ``doc/results.md`` with their runs
    * - R2-2
      - A negative hold limit written to SDF HOLD and to ``$hold`` is illegal in both formats, and no planned check would see it.
      - serious
@@ -135,8 +135,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R3-1
      - Refinement and the 2.5 ps step multiply the cost of the delay tables. For the two built cells at three corners, 1,238 CPU-s against 226 CPU-s on the kit's grid, and about 0.145 s a point at tt against 0.091 s at 5 ps. Scaled to six cells, three corners and the latch's searches, CI reaches 56 to 69 minutes on 2 cores.
      - serious
-     - Partly fixed: each round now runs one deck an arc holding only the points not yet simulated (R3-2), so no point runs twice and each round loads the models once an arc. The three-corner run is to be measured when those corners are built, and the committed refined grids can seed CI's characterisation so that it needs one round.
-     - ``todo:benchmark``. The CI run of this step takes the two cells at tt through refinement on 2 cores
+     - Partly fixed: each round now runs one deck an arc holding only the points not yet simulated (R3-2), so no point runs twice and each round loads the models once an arc, and the runner starts the decks with the most time steps first. The committed refined grids could seed CI's characterisation so that it needs one round.
+     - ``make benchmark`` and the benchmark that CI prints for its own run. From an empty cache on 2 cores the five combinational cells took 20.4 minutes for the three SDF corners (36.7 CPU-min of ngspice, 0.47 CPU-s a table point, 0.65 at ss_n40C_1v60), so the 20-minute goal for six cells is missed before the latch is built. It stands as ``goal:benchmark:three_corners``
    * - R3-2
      - Each round re-ran the whole grid deck, whose new text missed the cache: 268 of 365 points of the later grid decks at tt had already been simulated, and each arc loaded the models three times a round.
      - moderate
