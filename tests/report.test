@@ -546,4 +546,12 @@ test report-52 "a missing or foreign benchmark file fails" -body {
     }
 } -result {{no_benchmark.txt is missing; run 'make benchmark' first} {foreign_benchmark.txt does not begin with the benchmark's header}}
 
+test report-53 "the verdict names when signoff wrote its report" -body {
+    set items [list [item "$cell/tt_025C_1v80/delay/A-X/rise" 101 {100 90}]]
+    set folder [run_folder dated [report_json $items] $csv]
+    file mtime [file join $folder report.json] [clock scan "2026-12-19 23:45" -format {%Y-%m-%d %H:%M} -gmt 1]
+    set text [fd::slurp [fd::report::write [file join $folder results.md] $folder ""]]
+    regexp -inline -line {^signoff .* gave the verdict .*$} $text
+} -match glob -result {{signoff * in the run whose report.json was written at 2026-12-19 23:45 UTC.}}
+
 cleanupTests
