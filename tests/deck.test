@@ -229,6 +229,20 @@ test deck-20e "a breakpoint 0.56 steps past a whole step is clear, 0.54 is not" 
     list [value [fd::deck::safe_step {0 0.1014} 0.2 0.0025]] [value [fd::deck::safe_step {0 0.10135} 0.2 0.0025]]
 } -result {0.0025 0.002475}
 
+# Only the stop lies near a half step: the breakpoints are 20.25 steps apart
+# and the stop, 0.2 ns, lies 39.5 steps after the last one. At 2.475 ps the
+# first interval is 20.45 steps, so the step moves on to 2.45 ps.
+test deck-20j "a stop a half step after the last breakpoint moves the step" -body {
+    value [fd::deck::safe_step {0.0 0.050625 0.10125} 0.2 0.0025]
+} -result 0.00245
+
+# The intervals are 10.2 and 30.36 or 30.34 steps of 2.5 ps, and 10.3 and
+# 30.65 steps of 2.475 ps, all clear at either step
+test deck-20k "a stop 39.44 steps after the last breakpoint is clear, 39.46 is not" -body {
+    list [value [fd::deck::safe_step {0.0 0.0255 0.1014} 0.2 0.0025]] \
+        [value [fd::deck::safe_step {0.0 0.0255 0.10135} 0.2 0.0025]]
+} -result {0.0025 0.002475}
+
 test deck-20f "the smallest step moves up, never below its limit" -body {
     value [fd::deck::safe_step {0 0.10025} 0.2 $fd::deck::step_min_ns]
 } -result 0.00051
