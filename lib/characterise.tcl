@@ -105,18 +105,11 @@ proc ::fd::char::plan_cell {cells cell corner header} {
     set slews [dict get [lindex $arcs 0] slews]
     set loads [dict get [lindex $arcs 0] loads]
     set slew [lindex $slews [expr {[llength $slews] / 2}]]
-    set decks {}
-    set deck [::fd::deck::capacitance $cells $cell $corner $header $netlist $slew [lindex $loads 0]]
-    dict set deck kind capacitance
-    dict set deck cell $cell
-    lappend decks $deck
-
     set held [expr {[dict exists $cells $cell bistable] && [dict get $cells $cell bistable]}]
-    set deck [::fd::deck::leakage $cells $cell $corner $header $netlist -held $held]
-    dict set deck kind leakage
+    set deck [::fd::deck::capacitance_leakage $cells $cell $corner $header $netlist $slew [lindex $loads 0] -held $held]
+    dict set deck kind capacitance_leakage
     dict set deck cell $cell
-    lappend decks $deck
-    return [list $decks $arcs]
+    return [list [list $deck] $arcs]
 }
 
 proc ::fd::char::intervals {index} {
@@ -423,10 +416,10 @@ proc ::fd::char::capacitances {deck results} {
     return $capacitances
 }
 
-# Leakage in nW for each input state
-proc ::fd::char::leakages {deck results} {
+# Leakage in nW for each input state, its points numbered from first
+proc ::fd::char::leakages {deck results {first 0}} {
     set leakages {}
-    set index 0
+    set index $first
     foreach when [dict get $deck states] {
         set value [expr {[value $deck $results $index leakage] * 1e9}]
         if {$value <= 0} {
@@ -694,11 +687,9 @@ proc ::fd::char::assemble {cells cell decks results header arcs} {
     foreach deck $decks {
         set deck_results [dict get $results [dict get $deck name]]
         switch -- [dict get $deck kind] {
-            capacitance {
+            capacitance_leakage {
                 dict set data capacitance [capacitances $deck $deck_results]
-            }
-            leakage {
-                dict set data leakage [leakages $deck $deck_results]
+                dict set data leakage [leakages $deck $deck_results [dict get $deck leakage_first]]
             }
             default {
                 ::fd::fail "[dict get $deck name]: deck of unknown kind '[dict get $deck kind]'"

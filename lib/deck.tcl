@@ -347,20 +347,23 @@ proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
         pairs $pairs edges $edges in_voltage $in_voltage out_voltage $out_voltage steps $steps]
 }
 
-# Deck of every input pin's capacitance, charge over swing at one slew and load
-proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
-    set output ""
+# Output pin of a cell
+proc ::fd::deck::output_pin {cells cell} {
     dict for {pin info} [dict get $cells $cell pins] {
         if {[dict get $info direction] eq "output"} {
-            set output $pin
-            break
+            return $pin
         }
     }
+    ::fd::fail "$cell has no output pin in the cell list"
+}
+
+# Points of every input pin's capacitance, charge over swing at one slew and load
+proc ::fd::deck::capacitance_points {cells cell header slew load first} {
     set points {}
     set expected {}
     set pins {}
     set steps 0
-    set index 0
+    set index $first
     foreach pin [::fd::cells::inputs $cells $cell] {
         # Take the side state of the pin's own arc, so that the output switches
         set side ""
@@ -393,12 +396,20 @@ proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
         lappend pins $pin $voltage
         incr index
     }
-    set text [frame capacitance "input capacitance" $cells $cell $corner $header $netlist $output [join $points \n] $index]
-    return [dict create name "$cell.capacitance" text $text expected $expected pins $pins slew $slew load $load \
-        steps $steps]
+    return [dict create points $points expected $expected pins $pins steps $steps]
 }
 
-# Deck of the leakage power in every input state, every supply and bias source summed
+# Deck of every input pin's capacitance
+proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
+    set part [capacitance_points $cells $cell $header $slew $load 0]
+    set count [dict size [dict get $part expected]]
+    set text [frame capacitance "input capacitance" $cells $cell $corner $header $netlist [output_pin $cells $cell] \
+        [join [dict get $part points] \n] $count]
+    return [dict create name "$cell.capacitance" text $text expected [dict get $part expected] \
+        pins [dict get $part pins] slew $slew load $load steps [dict get $part steps]]
+}
+
+# Points of the leakage power in every input state, every supply and bias source summed
 #
 # A cell with a cross-coupled pair can hold either state in DC, so with
 # -held each state is written by a transient from the state with every input
@@ -407,11 +418,11 @@ proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
 # rang by microwatts about a leakage of picowatts. It lasts 100 ms, because an
 # inner node of isobufsrc_8 at ss_n40C_1v60 still drew 4 times its DC leakage
 # after 1 ms.
-proc ::fd::deck::leakage {cells cell corner header netlist args} {
+proc ::fd::deck::leakage_points {cells cell header first options} {
     variable start_ns
     set held 0
     set hold_us 100000.0
-    foreach {option value} $args {
+    foreach {option value} $options {
         switch -- $option {
             -held { set held $value }
             -hold_us { set hold_us $value }
@@ -420,12 +431,6 @@ proc ::fd::deck::leakage {cells cell corner header netlist args} {
     }
     if {![::fd::is_number $hold_us] || $hold_us <= 0} {
         ::fd::fail "$cell: leakage hold '$hold_us' us is not a positive time"
-    }
-    set output ""
-    dict for {pin info} [dict get $cells $cell pins] {
-        if {[dict get $info direction] eq "output"} {
-            set output $pin
-        }
     }
     set terms {}
     foreach pin [dict keys [dict get $cells $cell pg_pins]] {
@@ -439,14 +444,15 @@ proc ::fd::deck::leakage {cells cell corner header netlist args} {
     set points {}
     set expected {}
     set states {}
-    for {set index 0} {$index < $count} {incr index} {
+    for {set state_index 0} {$state_index < $count} {incr state_index} {
+        set index [expr {$first + $state_index}]
         set levels {}
         set state {}
         set previous {}
         set bit [llength $inputs]
         foreach pin $inputs {
             incr bit -1
-            set level [expr {($index >> $bit) & 1}]
+            set level [expr {($state_index >> $bit) & 1}]
             set voltage [pin_voltage $cells $cell $pin $header]
             if {$held} {
                 # Step from the inverted level into the state
@@ -474,8 +480,38 @@ proc ::fd::deck::leakage {cells cell corner header netlist args} {
         dict set expected $index leakage
         lappend states $when
     }
-    set what [expr {$held ? "leakage, each state held by transient" : "leakage"}]
-    set text [frame leakage $what $cells $cell $corner $header $netlist $output [join $points \n] $count]
     set steps [expr {$held ? 100 * $count : $count}]
-    return [dict create name "$cell.leakage" text $text expected $expected states $states steps $steps]
+    return [dict create points $points expected $expected states $states steps $steps held $held]
+}
+
+# Deck of the leakage power in every input state
+proc ::fd::deck::leakage {cells cell corner header netlist args} {
+    set part [leakage_points $cells $cell $header 0 $args]
+    set what [expr {[dict get $part held] ? "leakage, each state held by transient" : "leakage"}]
+    set text [frame leakage $what $cells $cell $corner $header $netlist [output_pin $cells $cell] \
+        [join [dict get $part points] \n] [dict size [dict get $part expected]]]
+    return [dict create name "$cell.leakage" text $text expected [dict get $part expected] \
+        states [dict get $part states] leakage_first 0 steps [dict get $part steps]]
+}
+
+# Deck of a cell's pin capacitance and then its leakage, so that the models load once for both
+#
+# The capacitance points run first, because a held leakage point switches the
+# integration method to gear for the rest of the deck. Any failure fails the
+# whole deck: ngspice writes its errors at once and buffers the results around
+# them, so a failure cannot be traced to one point by its place in the log.
+proc ::fd::deck::capacitance_leakage {cells cell corner header netlist slew load args} {
+    set capacitance [capacitance_points $cells $cell $header $slew $load 0]
+    set first [dict size [dict get $capacitance expected]]
+    set leakage [leakage_points $cells $cell $header $first $args]
+    set what [expr {[dict get $leakage held] ? "input capacitance, then leakage with each state held by transient" \
+        : "input capacitance, then leakage"}]
+    set points [concat [dict get $capacitance points] [dict get $leakage points]]
+    set expected [dict merge [dict get $capacitance expected] [dict get $leakage expected]]
+    set text [frame capacitance_leakage $what $cells $cell $corner $header $netlist [output_pin $cells $cell] \
+        [join $points \n] [dict size $expected]]
+    return [dict create name "$cell.capacitance_leakage" text $text expected $expected \
+        pins [dict get $capacitance pins] slew $slew load $load \
+        states [dict get $leakage states] leakage_first $first \
+        steps [expr {[dict get $capacitance steps] + [dict get $leakage steps]}]]
 }

@@ -175,4 +175,45 @@ test simulation-3 "the level shifter switches across its written input and outpu
     set summary
 } -result {lsbuf_1.2_to_1.2 1.2 1.2 1 lsbuf_1.2_to_2.1 1.2 2.1 1 lsbuf_2.1_to_2.1 2.1 2.1 1}
 
+# One broken leakage point in a capacitance and leakage deck
+#
+# The third leakage point reads the current of a source that does not exist,
+# so ngspice prints an error there. The whole deck must fail, the cell must
+# be left out with the deck's log named, and no capacitance may be kept.
+test simulation-5 "a failing leakage point fails its shared deck whole and names its log" -setup {
+    set kept_work $fd::char::work
+    set kept_cache $fd::cache::folder
+    set fd::char::work [file join $work shared]
+    set fd::cache::folder [file join $work shared cache]
+} -body {
+    set cell sky130_fd_sc_hd__lpflow_inputiso0p_1
+    set cells [fd::cells::load]
+    set header [fd::kit::header $corner_name]
+    set corner [fd::deck::corner $corner_name $header]
+    set netlist [fd::slurp [fd::char::netlist_path $cell]]
+    set deck [fd::deck::capacitance_leakage $cells $cell $corner $header $netlist 0.1224745 0.0005]
+    dict set deck kind capacitance_leakage
+    dict set deck cell $cell
+    set point [expr {[dict get $deck leakage_first] + 2}]
+    set text [dict get $deck text]
+    set start [string first "* point $point:" $text]
+    set term [string first "i(vvpwr)" $text $start]
+    if {$start < 0 || $term < 0} {
+        error "leakage point $point has no VPWR power term to break"
+    }
+    dict set deck text [string replace $text $term [expr {$term + 7}] "i(vnosuch)"]
+    set results {}
+    set left_out {}
+    set manifest {}
+    fd::char::run_decks $corner_name [list $deck] 1 results left_out manifest
+    set log [file join $fd::char::work logs $corner_name $cell.capacitance_leakage.log]
+    set reason [expr {[dict exists $left_out $cell] ? [dict get $left_out $cell] : ""}]
+    puts "  left out: $reason"
+    list [dict exists $results [dict get $deck name]] [dict keys $left_out] \
+        [expr {[string first $log $reason] >= 0}]
+} -cleanup {
+    set fd::char::work $kept_work
+    set fd::cache::folder $kept_cache
+} -result {0 sky130_fd_sc_hd__lpflow_inputiso0p_1 1}
+
 cleanupTests

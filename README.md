@@ -64,7 +64,7 @@ The kit's CDL is an LVS netlist, so its devices carry no drain and source geomet
 
 The cell list `cells/cells.tcl` gives each cell's pins, pg_pins, attributes and arcs, with the side state that enables each arc. For each corner the kit's Liberty of the same name gives the units, thresholds, operating conditions, `voltage_map`, driver waveform and each arc's index grid.
 
-One deck covers one arc at one corner in one round of grid refinement. It loads the kit's combined models once and sweeps its points with `alter`, measuring both output edges at each point. Results are kept by point, so a point is never simulated twice. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. Each threshold is a share of the supply of the pin's own domain, which is its `related_power_pin`: the level shifter's input ramps to LOWLVPWR and its output is measured against VPWR, and the always-on buffer's pins against KAPWR. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
+One deck covers one arc at one corner in one round of grid refinement. It loads the kit's combined models once and sweeps its points with `alter`, measuring both output edges at each point. A cell's pin capacitance and leakage at a corner share one further deck, so that the models are loaded once for both. Its capacitance points run first, because a held leakage state switches the integration method to gear for the rest of the deck. A failure anywhere in that deck fails it whole, and the cell is left out with the deck's log named, because ngspice prints its errors ahead of the buffered results around them. Results are kept by point, so a point is never simulated twice. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. Each threshold is a share of the supply of the pin's own domain, which is its `related_power_pin`: the level shifter's input ramps to LOWLVPWR and its output is measured against VPWR, and the always-on buffer's pins against KAPWR. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
 
 The time step of a point is a tenth of its slew, held between 0.5 and 2.5 ps. ngspice 45 aborts a transient ("Timestep too small") when two breakpoints of the input lie an odd number of half steps apart, so the step is moved by 1 % at a time, at most ten times, until every interval is clear of a half step by 5 % of a step.
 
