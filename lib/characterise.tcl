@@ -281,6 +281,28 @@ proc ::fd::char::final_worst {arc tables} {
     return $worst
 }
 
+# Worst end level of every stored point, as a share of the band that the rail check allows
+#
+# The end level is read just before the stop, after the shortened settling
+# time of the second edge, so this figure shows how close a point came to
+# failing its rail check.
+proc ::fd::char::end_worst {arc} {
+    variable rail_share
+    set voltage [dict get $arc out_voltage]
+    set rail [expr {[lindex [dict get $arc edges] 0] eq "rise" ? 0.0 : $voltage}]
+    set worst [dict create share 0.0 slew "" load ""]
+    dict for {key values} [dict get $arc store] {
+        if {![dict exists $values end_level] || ![::fd::is_number [dict get $values end_level]]} {
+            ::fd::fail "[arc_title $arc]: no end level at slew [lindex $key 0] ns, load [lindex $key 1] pF"
+        }
+        set share [expr {abs([dict get $values end_level] - $rail) / ($rail_share * $voltage)}]
+        if {$share > [dict get $worst share]} {
+            set worst [dict create share $share slew [lindex $key 0] load [lindex $key 1]]
+        }
+    }
+    return $worst
+}
+
 # Split each interval whose probe row or column misses a share of the bound
 #
 # A probe sits halfway along one axis and on the grid of the other, so that
@@ -607,11 +629,13 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
                 dict set tables derate [dict get $header slew_derate_from_library]
                 set probed [final_worst $arc $tables]
                 dict unset tables derate
-                ::fd::say [format "%s: %s done on a %dx%d grid after round %d; against it the worst of %d probes uses %.2f of the bound" \
+                set ending [end_worst $arc]
+                ::fd::say [format "%s: %s done on a %dx%d grid after round %d; against it the worst of %d probes uses %.2f of the bound, and the worst end level %.3f of the rail band" \
                     $name $what [llength [dict get $arc slews]] [llength [dict get $arc loads]] $round \
-                    [dict get $probed points] [dict get $probed share]]
+                    [dict get $probed points] [dict get $probed share] [dict get $ending share]]
                 lappend final [dict create cell $cell arc $description tables $tables loads [dict get $arc loads] \
-                    refinement [dict create rounds $round probes [dict get $probed points] worst_share [dict get $probed share]]]
+                    refinement [dict create rounds $round probes [dict get $probed points] worst_share [dict get $probed share] \
+                        end_share [dict get $ending share] end_slew [dict get $ending slew] end_load [dict get $ending load]]]
             } elseif {$round == $rounds} {
                 # Leave out the arc alone, with its worst probe
                 set key "$cell/[dict get $description related]-[dict get $description pin]"

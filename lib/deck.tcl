@@ -14,6 +14,15 @@ namespace eval ::fd::deck {
     variable settle_fixed_ns 0.5
     variable settle_kohm 50.0
 
+    # Share of the ramp and load parts of that allowance after the second
+    # edge. The slowest output found (inputiso0p_1 SLEEP to X rising at
+    # ss_n40C_1v60, 5 ns slew, 0.28 pF) used 41 % of the whole allowance there.
+    # The fixed part stays whole, because at ss_n40C_1v60 the falling delay
+    # of inputiso1n_1 A to X at the smallest load is 0.30 ns, more than half
+    # of the allowance. The first edge keeps all of it, because halving it
+    # moved cell_fall by up to 5.9 ps.
+    variable second_settle_share 0.5
+
     # Largest and smallest time step, and steps a slew. At 5 ps the fastest
     # output edges (4 ps slews at the smallest load) moved by 0.75 ps when the
     # step was halved, and at 2.5 ps by 0.13 ps at most.
@@ -141,11 +150,13 @@ proc ::fd::deck::step_ns {slew} {
 proc ::fd::deck::schedule {header slew load_pf} {
     variable settle_fixed_ns
     variable settle_kohm
+    variable second_settle_share
     variable start_ns
     set ramp [ramp_ns $header $slew]
     set settle [expr {$settle_fixed_ns + $ramp + $settle_kohm * $load_pf}]
     set rise $start_ns
     set fall [expr {$rise + $ramp + $settle}]
+    set end [expr {$fall + $ramp + $settle_fixed_ns + $second_settle_share * ($settle - $settle_fixed_ns)}]
 
     # Breakpoints of the input as the deck writes them
     set breakpoints [list 0.0]
@@ -154,8 +165,8 @@ proc ::fd::deck::schedule {header slew load_pf} {
             lappend breakpoints [format %.6g [expr {$edge + $time}]]
         }
     }
-    set step [safe_step $breakpoints [expr {$fall + $ramp + $settle}] [step_ns $slew]]
-    set stop [expr {ceil(($fall + $ramp + $settle) / $step - 1e-6) * $step}]
+    set step [safe_step $breakpoints $end [step_ns $slew]]
+    set stop [expr {ceil($end / $step - 1e-6) * $step}]
     return [dict create rise $rise fall $fall stop $stop step $step]
 }
 

@@ -373,18 +373,21 @@ proc ::fd::report::histogram_table {columns groups} {
 
 # Table of each arc's final grid after refinement
 proc ::fd::report::grids {characterisations} {
-    set lines [list "| Corner | Cell | Arc | Grid (slews × loads) | Rounds | Probes | Worst probe against the final table, share of the bound |" \
-        "|---|---|---|---:|---:|---:|---:|"]
+    set lines [list "| Corner | Cell | Arc | Grid (slews × loads) | Rounds | Probes | Worst probe against the final table, share of the bound | Worst end level, share of the rail band |" \
+        "|---|---|---|---:|---:|---:|---:|---:|"]
     foreach characterisation $characterisations {
         set corner [dict get $characterisation corner name]
         dict for {cell data} [dict get $characterisation cells] {
             foreach arc [dict get $data arcs] {
                 set table [dict get $arc tables cell_rise]
-                lappend lines [format "| %s | %s | %s to %s | %d × %d | %d | %d | %.2f |" $corner $cell \
+                if {![dict exists $arc refinement end_share]} {
+                    ::fd::fail "$corner $cell [dict get $arc related] to [dict get $arc pin]: the characterisation has no end level figure; run 'forgedelay all' again"
+                }
+                lappend lines [format "| %s | %s | %s to %s | %d × %d | %d | %d | %.2f | %.3f |" $corner $cell \
                     [dict get $arc related] [dict get $arc pin] \
                     [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
                     [dict get $arc refinement rounds] [dict get $arc refinement probes] \
-                    [dict get $arc refinement worst_share]]
+                    [dict get $arc refinement worst_share] [dict get $arc refinement end_share]]
             }
         }
     }
@@ -407,7 +410,7 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
     # Final grids of the characterisation
     if {[llength $characterisations] > 0} {
         lappend lines "## Grids" ""
-        lappend lines "Each arc starts on the kit's grid and gains points until a probe halfway along each interval stays within half of the specification's delay and slew bound. The last column compares every probe point of every round that is not on the final grid with the final table's interpolation. It is a figure at the probes, not a bound at every point between them." ""
+        lappend lines "Each arc starts on the kit's grid and gains points until a probe halfway along each interval stays within half of the specification's delay and slew bound. The next to last column compares every probe point of every round that is not on the final grid with the final table's interpolation. It is a figure at the probes, not a bound at every point between them. The last column gives the output level just before each point's stop, over every grid and probe point, as a share of the 10 % of the supply within which the rail check requires it. A share near 1 means that the settling time after the second input edge is nearly too short for some point." ""
         lappend lines [grids $characterisations] ""
     }
 

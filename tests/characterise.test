@@ -430,6 +430,30 @@ test characterise-40 "an arc that misses after the last round is left out alone,
     set ::fd::char::work $kept_work
 } -result [list [lsort [list $inputiso/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_isobufsrc_8/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8/SLEEP-X]] SLEEP 1]
 
+# End levels against the rail band
+#
+# At 1.8 V the band is 0.18 V. An arc whose first output edge rises ends at
+# 0 V, so end levels of 0.009 and 0.027 V use 0.05 and 0.15 of the band, and
+# the worst is 0.15 in either order. One whose first edge falls ends at 1.8 V,
+# where 1.773 V uses 0.15.
+proc end_arc {edges store} {
+    return [dict create cell cell_x arc {related A pin X} edges $edges out_voltage 1.8 store $store]
+}
+
+test characterise-46 "the worst end level is found in both orders, for either first edge" -body {
+    set low {end_level 0.009}
+    set high {end_level 0.027}
+    set first [fd::char::end_worst [end_arc {rise fall} [dict create {0.1 0.01} $low {0.5 0.05} $high]]]
+    set second [fd::char::end_worst [end_arc {rise fall} [dict create {0.5 0.05} $high {0.1 0.01} $low]]]
+    set falling [fd::char::end_worst [end_arc {fall rise} [dict create {0.1 0.01} {end_level 1.791} {0.5 0.05} {end_level 1.773}]]]
+    lmap worst [list $first $second $falling] {list [value [dict get $worst share]] [dict get $worst slew] [dict get $worst load]}
+} -result {{0.15 0.5 0.05} {0.15 0.5 0.05} {0.15 0.5 0.05}}
+
+test characterise-47 "a missing or garbled end level fails and names the point" -body {
+    list [failure_message {fd::char::end_worst [end_arc {rise fall} {{0.1 0.01} {start_level 0}}]}] \
+        [failure_message {fd::char::end_worst [end_arc {rise fall} {{0.1 0.01} {end_level 9mV}}]}]
+} -result {{cell_x A to X: no end level at slew 0.1 ns, load 0.01 pF} {cell_x A to X: no end level at slew 0.1 ns, load 0.01 pF}}
+
 # Deck order and reasons
 
 test characterise-44 "the longest deck starts first, and equal decks go by name" -body {
