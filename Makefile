@@ -7,7 +7,7 @@ FORGEDELAY = $(TCLSH) bin/forgedelay
 # error and exits 0, so the check exits 1 itself.
 TCLLIB_CHECK = echo 'exit [catch {package require sha256; package require json; package require csv}]' | $(TCLSH) >/dev/null 2>&1
 
-.PHONY: all setup lib test unit checks signoff netlists publish report benchmark clean
+.PHONY: all setup lib test unit checks signoff netlists publish report benchmark benchmark-pair clean
 
 all: lib
 
@@ -48,8 +48,25 @@ clean:
 report: setup
 	$(FORGEDELAY) report
 
-# Every deck afresh on 2 workers pinned to 2 cores, the figure of the performance goal
+# Cores of the benchmark, one worker each
+CORES ?= 0,1
+comma := ,
+CORE_LIST = $(subst $(comma), ,$(CORES))
+BENCHMARK_WORKERS = $(words $(CORE_LIST))
+
+# Every deck afresh, pinned to CORES, the figure of the performance goal.
+# The side-by-side pairs in build/benchmark/pairs are kept.
 benchmark: setup
-	rm -rf build/benchmark
-	taskset -c 0,1 $(FORGEDELAY) all -workers 2 -out build/benchmark -cache build/benchmark/cache
-	$(FORGEDELAY) benchmark -out build/benchmark
+	@echo "$(CORES)" | grep -Eqx '[0-9]+(,[0-9]+)*' || { echo "make: CORES must list cores by number, such as 0,1, not '$(CORES)'"; exit 1; }
+	@test $(words $(sort $(CORE_LIST))) -eq $(BENCHMARK_WORKERS) || { echo "make: CORES names a core twice ('$(CORES)')"; exit 1; }
+	rm -rf $(filter-out build/benchmark/pairs,$(wildcard build/benchmark/*))
+	taskset -c $(CORES) $(FORGEDELAY) all -workers $(BENCHMARK_WORKERS) -out build/benchmark -cache build/benchmark/cache
+	taskset -c $(CORES) $(FORGEDELAY) benchmark -out build/benchmark
+
+# An earlier revision and this tree side by side on disjoint cores, then with the cores swapped
+BEFORE ?=
+CORES_A ?= 0,1
+CORES_B ?= 2,3
+
+benchmark-pair: setup
+	TCLSH="$(TCLSH)" bin/benchmark-pair "$(BEFORE)" "$(CORES_A)" "$(CORES_B)"

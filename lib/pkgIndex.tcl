@@ -16,6 +16,7 @@ foreach {name file} {
     liberty     liberty.tcl
     report      report.tcl
     pending     pending.tcl
+    benchmark   benchmark.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }

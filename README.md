@@ -52,7 +52,7 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay publish` | copies `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
 | `forgedelay leakage` | compares every leakage state of each written library with a second simulation and writes `build/checks/leakage_CORNER.txt` |
 | `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`) and the netlist study |
-| `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
+| `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs split into model loading and analysis, and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
 Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
 
@@ -82,9 +82,19 @@ A measurement that fails or does not parse fails its deck. No value is ever repl
 
 ## Benchmark
 
-`make benchmark` characterises the library from an empty cache on 2 workers pinned to cores 0 and 1, and `forgedelay benchmark` then prints each corner's wall time, the CPU time of its ngspice runs and the CPU time a table point, and keeps them in `build/benchmark/benchmark.txt`. It refuses a run that took any deck from the cache, left a cell out or lacks a CPU time. CI prints the same figures for its own run, which starts from an empty cache. The performance goal is the three SDF corners of all six cells within 20 minutes on 2 cores, and `doc/results.md` gives where it stands.
+`make benchmark` characterises the library from an empty cache with one worker on each core of `CORES`, which is `0,1` unless you set it (`make benchmark CORES=2,3`). Both `forgedelay all` and `forgedelay benchmark` are pinned to those cores with `taskset`. `forgedelay benchmark` then prints each corner's wall time, the CPU time of its ngspice runs and the CPU time a table point, and keeps them in `build/benchmark/benchmark.txt`. It refuses a run that took any deck from the cache, left a cell out or lacks a CPU time. CI prints the same figures for its own run, which starts from an empty cache. The performance goal is the three SDF corners of all six cells within 20 minutes on 2 cores, and `doc/results.md` gives where it stands.
+
+The CPU time of each corner is split into model loading and analysis. ngspice's own `rusage` gives elapsed time on this OpenMP build, not CPU time, so `forgedelay benchmark` runs one load-only deck for each corner (`decks/load_only.sp`, the corner's models and one `op`) on the worker count of the characterisation and reads its CPU time from the shell's `times`. Loading is that figure times the decks that the corner ran, and analysis is the rest. Each corner's split is printed on a line of its own, and a line after the `all N corners:` line sums them. A load-only deck that fails or gives no CPU time fails the command with the corner named, and so does an analysis share below zero.
 
 The runner starts the decks of a round with the most time steps first, so that no long deck waits behind short ones at the end of the round. Each deck's CPU time comes from the shell that runs it (`times`).
+
+Absolute times move from run to run on these machines, so a change is judged against an earlier revision run side by side in one session:
+
+```
+make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then the cores swapped
+```
+
+`bin/benchmark-pair` checks out REV with `git worktree add --detach` in `build/pair/before` and runs its benchmark on `CORES_A` (default `0,1`) while this tree runs its own on `CORES_B` (default `2,3`). Both runs start at once, each from an empty output folder inside its own tree, and the pair is then repeated with the cores swapped. The two lists must hold the same number of cores and share none. Each run's `benchmark.txt` is kept as `before.txt` or `after.txt` in `build/benchmark/pairs/1/` and `2/`, under a line that names the tree's revision, its cores and the start time, and the logs are kept in `build/pair/logs/`. A new set of pairs replaces the last one only when both pairs have run. The script fails when either run fails, which includes an older tree's `forgedelay all` leaving a cell out. An older tree prints no split, which is expected. `make benchmark` leaves `build/benchmark/pairs/` in place, and `forgedelay report` gives each pair's ratios after/before of ngspice CPU time and of wall time, read from the `all N corners:` lines.
 
 ## Checks
 
