@@ -15,6 +15,7 @@ foreach {name file} {
     leakage     leakage.tcl
     liberty     liberty.tcl
     report      report.tcl
+    compare     compare.tcl
     pending     pending.tcl
     benchmark   benchmark.tcl
 } {

@@ -51,10 +51,10 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay all` | `characterise`, then `liberty` |
 | `forgedelay publish` | copies `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
 | `forgedelay leakage` | compares every leakage state of each written library with a second simulation and writes `build/checks/leakage_CORNER.txt` |
-| `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`) and the netlist study |
+| `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`), the netlist study, and each written library's change against `liberty/` (or `liberty/` at the git revision given by `-previous REV`) |
 | `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs split into model loading and analysis, and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
-Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
+Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST`, `-previous REV` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
 
 The committed library in `liberty/` lets you use the models without running anything. After a change that moves the tables, run `make publish` and commit `liberty/`.
 
