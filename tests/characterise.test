@@ -42,6 +42,19 @@ proc characterisation {} {
     return [fd::slurp $path]
 }
 
+# One cell of that characterisation, or an error that names the cell and why it is missing
+proc characterised {cell} {
+    set result [characterisation]
+    if {![dict exists $result cells $cell]} {
+        set reason "it is not in the cell list of the run"
+        if {[dict exists $result left_out $cell]} {
+            set reason "it was left out: [dict get $result left_out $cell]"
+        }
+        error "$cell is missing from build/char/$::corner_name.dict: $reason"
+    }
+    return [dict get $result cells $cell]
+}
+
 # Output rails
 #
 # A rising first edge puts the rail at 0 V before and after the edges and at
@@ -327,7 +340,7 @@ test characterise-32 "a cell whose output never switches is left out with the fa
 # tables' worst. The two rising edges lie within 1 ps of each other there, so
 # only the edge is compared.
 test characterise-33 "max_capacitance of inputiso0p_1 X against a second simulation" -body {
-    set data [dict get [characterisation] cells $inputiso]
+    set data [characterised $inputiso]
     set header [dict get [characterisation] header]
     set load [dict get $data max_capacitance X]
     set limit [dict get $header default_max_transition]
@@ -419,10 +432,14 @@ test characterise-40 "an arc that misses after the last round is left out alone,
     set isobuf sky130_fd_sc_hd__lpflow_isobufsrc_8
     set result [fd::char::corner $corner_name [list $inputiso $isobuf]]
     set left [dict get $result left_out]
+    if {![dict exists $left $inputiso/A-X]} {
+        error "$inputiso A to X was not left out; left out: [join [dict keys $left] {, }]"
+    }
     set message [dict get $left $inputiso/A-X]
     puts "  $inputiso/A-X: $message"
     list [lsort [dict keys $left]] \
-        [lmap arc [dict get $result cells $inputiso arcs] {dict get $arc related}] \
+        [expr {[dict exists $result cells $inputiso] ? [lmap arc [dict get $result cells $inputiso arcs] {dict get $arc related}] \
+            : "$inputiso was left out whole: [dict get $left $inputiso]"}] \
         [regexp {worst probe uses 0\.[5-9]\d of the bound, above the 0\.45 allowed at a probe \((cell|rise|fall)_\w+ at slew [0-9.e-]+ ns, load [0-9.e-]+ pF: -?[0-9.]+ ps simulated, -?[0-9.]+ ps interpolated, [0-9.]+ %\)} $message]
 } -cleanup {
     set ::fd::char::rounds $kept_rounds

@@ -211,7 +211,6 @@ test runner-13 "the stand-in fails a deck that names no sleep, and so does the r
     }
 } -result failed
 
-file delete -force $scratch
 # CPU time from the shell
 
 test runner-20 "the CPU time of a real run is a number of seconds" -body {
@@ -246,4 +245,5 @@ test runner-24 "an error in the runner's own handler stops the run, never hangs 
     rename saved_cpu_seconds fd::runner::cpu_seconds
 } -result {FORGEDELAY {the runner stopped on an error in its own code: planted handler error}}
 
+file delete -force $scratch
 cleanupTests

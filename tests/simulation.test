@@ -17,6 +17,19 @@ proc characterisation {} {
     return [fd::slurp $path]
 }
 
+# One cell of that characterisation, or an error that names the cell and why it is missing
+proc characterised {cell} {
+    set result [characterisation]
+    if {![dict exists $result cells $cell]} {
+        set reason "it is not in the cell list of the run"
+        if {[dict exists $result left_out $cell]} {
+            set reason "it was left out: [dict get $result left_out $cell]"
+        }
+        error "$cell is missing from build/char/$::corner_name.dict: $reason"
+    }
+    return [dict get $result cells $cell]
+}
+
 proc arc_of {cells cell related} {
     foreach arc [fd::cells::arcs $cells $cell] {
         if {[dict get $arc related] eq $related} {
@@ -96,8 +109,10 @@ test simulation-1 "halving the time step moves delays and slews by less than 0.5
 
 test simulation-2 "a deck written by hand gives the table's isobufsrc_8 A to X delays within 1%" -body {
     set cell sky130_fd_sc_hd__lpflow_isobufsrc_8
-    set table [characterisation]
-    set arc [lsearch -inline -index 1 [dict get $table cells $cell arcs] A]
+    set arc [lsearch -inline -index 1 [dict get [characterised $cell] arcs] A]
+    if {$arc eq ""} {
+        error "$cell has no A to X arc in build/char/$corner_name.dict"
+    }
     set slew [lindex [dict get $arc tables cell_rise index_1] 2]
     set load [lindex [dict get $arc tables cell_rise index_2] 3]
 
@@ -174,6 +189,56 @@ test simulation-3 "the level shifter switches across its written input and outpu
     }
     set summary
 } -result {lsbuf_1.2_to_1.2 1.2 1.2 1 lsbuf_1.2_to_2.1 1.2 2.1 1 lsbuf_2.1_to_2.1 2.1 2.1 1}
+
+# Stop between two steps
+#
+# R3-5's point, isobufsrc_8 SLEEP to X at tt with slew 0.01 ns and the kit's
+# load 0.136796 pF, ran at a 1 ps step and stopped at 14.8463 ns, between two
+# steps, where ngspice 45 aborted with "Timestep too small". The first deck
+# puts that step and stop back into the deck that the builder writes today.
+test simulation-4 "R3-5's point aborts with its stop between two steps and runs clean as the builder writes it" -body {
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_8
+    set cells [fd::cells::load]
+    set header [fd::kit::header $corner_name]
+    set corner [fd::deck::corner $corner_name $header]
+    set netlist [fd::slurp [fd::char::netlist_path $cell]]
+    set built [fd::deck::arc_points $cells $cell [arc_of $cells $cell SLEEP] $corner $header $netlist {{0.01 0.136796}}]
+    dict set built name r35_built
+    set stopped $built
+    dict set stopped name r35_between_steps
+    set count [regsub -line {^tran \S+ \S+ 0 \S+$} [dict get $built text] {tran 0.001n 14.8463n 0 0.001n} text]
+    if {$count != 1} {
+        error "the built deck has $count tran lines, 1 expected"
+    }
+    dict set stopped text $text
+    regexp -line {^tran .*$} [dict get $built text] built_line
+    puts "  as built: $built_line"
+
+    # Run both and judge each as the flow does
+    set decks [list $stopped $built]
+    set jobs {}
+    foreach deck $decks {
+        set path [file join $work [dict get $deck name].sp]
+        fd::write_file $path [dict get $deck text]
+        lappend jobs [dict create name [dict get $deck name] deck $path log [file join $work [dict get $deck name].log]]
+    }
+    set runs [fd::runner::run $jobs 2 [file join $work runs]]
+    set verdicts {}
+    foreach deck $decks job $jobs {
+        set log [dict get $job log]
+        if {[catch {fd::measure::parse [fd::slurp $log] [dict get $deck expected] $log} parsed]} {
+            puts "  [dict get $deck name]: $parsed"
+            lappend verdicts [dict get $deck name] [dict get $runs [dict get $deck name] status] \
+                [regexp {ngspice aborted an analysis: '.*[Tt]imestep too small} $parsed]
+        } else {
+            fd::char::check_rails $deck $parsed
+            puts [format "  %s: cell_fall %.2f ps, cell_rise %.2f ps" [dict get $deck name] \
+                [expr {[dict get $parsed 0 cell_fall] * 1e12}] [expr {[dict get $parsed 0 cell_rise] * 1e12}]]
+            lappend verdicts [dict get $deck name] [dict get $runs [dict get $deck name] status] parsed
+        }
+    }
+    set verdicts
+} -result {r35_between_steps failed 1 r35_built ok parsed}
 
 # One broken leakage point in a capacitance and leakage deck
 #
