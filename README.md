@@ -38,6 +38,8 @@ make          # characterise the cells and corners built so far, write build/lib
 make test     # the above, then the test suite, the leakage check and signoff run signoff/forgedelay.toml
 ```
 
+On a fresh machine `make` first installs the Debian package `tcllib` when tclsh cannot load it (`make setup`), and stops with a message if that fails, for example when you are not root.
+
 `make` writes `build/lib/CORNER/forgedelay_CORNER.lib` for each of the three corners, with `decks.sha256` (the SHA-256 of every deck that made it) and `left_out.txt` (cells left out, with the reason) beside it. Results are cached in `build/cache/` by the SHA-256 of each deck's text, so a second `make` runs no ngspice unless a deck changed. A deck names the ngspice version, the kit's model path and the whole cell netlist, so a change to any of them runs it again.
 
 The command line behind `make` is `bin/forgedelay`:
@@ -98,7 +100,7 @@ make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then 
 
 ## Checks
 
-`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage check below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL.
+`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage check below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`.
 
 `make checks` runs `forgedelay leakage`, which measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
 
