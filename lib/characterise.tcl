@@ -380,18 +380,31 @@ proc ::fd::char::value {deck results point name} {
 
 # Check that the output sits at its rails before, between and after the edges
 proc ::fd::char::check_rails {deck results} {
+    dict for {point values} $results {
+        check_point_rails $deck $results $point [lindex [dict get $deck edges] 0] [dict get $deck out_voltage]
+    }
+}
+
+# Check one point's output levels, given its first output edge and supply
+proc ::fd::char::check_point_rails {deck results point first voltage} {
     variable rail_share
-    set voltage [dict get $deck out_voltage]
-    set first [lindex [dict get $deck edges] 0]
     set start [expr {$first eq "rise" ? 0.0 : $voltage}]
     set middle [expr {$voltage - $start}]
-    dict for {point values} $results {
-        foreach {name rail} [list start_level $start middle_level $middle end_level $start] {
-            set level [value $deck $results $point $name]
-            if {abs($level - $rail) > $rail_share * $voltage} {
-                ::fd::fail "[dict get $deck name] point $point: $name is $level V, not within [expr {round($rail_share * 100)}]% of $rail V"
-            }
+    foreach {name rail} [list start_level $start middle_level $middle end_level $start] {
+        set level [value $deck $results $point $name]
+        if {abs($level - $rail) > $rail_share * $voltage} {
+            ::fd::fail "[dict get $deck name] point $point: $name is $level V, not within [expr {round($rail_share * 100)}]% of $rail V"
         }
+    }
+}
+
+# Check the output rails of every capacitance point
+#
+# The falling charge is integrated up to the stop, so an output still
+# switching there would cut it short without this check.
+proc ::fd::char::capacitance_rails {deck results} {
+    dict for {point rail} [dict get $deck rails] {
+        check_point_rails $deck $results $point [dict get $rail first] [dict get $rail voltage]
     }
 }
 
@@ -712,6 +725,7 @@ proc ::fd::char::assemble {cells cell decks results header arcs} {
         set deck_results [dict get $results [dict get $deck name]]
         switch -- [dict get $deck kind] {
             capacitance_leakage {
+                capacitance_rails $deck $deck_results
                 dict set data capacitance [capacitances $deck $deck_results]
                 dict set data leakage [leakages $deck $deck_results [dict get $deck leakage_first]]
             }

@@ -370,23 +370,27 @@ proc ::fd::deck::output_pin {cells cell} {
 
 # Points of every input pin's capacitance, charge over swing at one slew and load
 proc ::fd::deck::capacitance_points {cells cell header slew load first} {
+    set output [output_pin $cells $cell]
+    set out_voltage [pin_voltage $cells $cell $output $header]
     set points {}
     set expected {}
     set pins {}
+    set rails {}
     set steps 0
     set index $first
     foreach pin [::fd::cells::inputs $cells $cell] {
         # Take the side state of the pin's own arc, so that the output switches
-        set side ""
+        set own ""
         foreach arc [::fd::cells::arcs $cells $cell] {
             if {[dict get $arc related] eq $pin} {
-                set side [dict get $arc side]
+                set own $arc
                 break
             }
         }
-        if {$side eq "" && [llength [::fd::cells::inputs $cells $cell]] > 1} {
-            ::fd::fail "$cell: input $pin has no arc to give its side state"
+        if {$own eq ""} {
+            ::fd::fail "$cell: input $pin has no arc to give its side state and output edges"
         }
+        set side [dict get $own side]
         set voltage [pin_voltage $cells $cell $pin $header]
         set timing [schedule $header $slew $load]
         set steps [expr {$steps + [dict get $timing stop] / [dict get $timing step]}]
@@ -399,15 +403,19 @@ proc ::fd::deck::capacitance_points {cells cell header slew load first} {
             }
         }
         lappend points [fill capacitance_point.sp [dict create \
-            INDEX $index IN [string tolower $pin] SLEW $slew LOAD $load \
+            INDEX $index IN [string tolower $pin] OUT [string tolower $output] SLEW $slew LOAD $load \
             ALTERS [alters $levels] CAPACITANCE [format %.6gp $load] \
             STEP [format %.6gn [dict get $timing step]] STOP [format %.6gn [dict get $timing stop]] \
-            T_START [format %.6gn [dict get $timing rise]] T_MIDDLE [format %.6gn [dict get $timing fall]]]]
-        dict set expected $index {charge_rise charge_fall}
+            T_START [format %.6gn [dict get $timing rise]] T_MIDDLE [format %.6gn [dict get $timing fall]] \
+            T_START_LEVEL [format %.6gn [expr {[dict get $timing rise] * 0.5}]] \
+            T_MIDDLE_LEVEL [format %.6gn [expr {[dict get $timing fall] - 0.001}]] \
+            T_END_LEVEL [format %.6gn [expr {[dict get $timing stop] - 0.001}]]]]
+        dict set expected $index {charge_rise charge_fall start_level middle_level end_level}
+        dict set rails $index [dict create pin $pin first [lindex [edges $cell $own] 0] voltage $out_voltage]
         lappend pins $pin $voltage
         incr index
     }
-    return [dict create points $points expected $expected pins $pins steps $steps]
+    return [dict create points $points expected $expected pins $pins rails $rails steps $steps]
 }
 
 # Deck of every input pin's capacitance
@@ -417,7 +425,7 @@ proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
     set text [frame capacitance "input capacitance" $cells $cell $corner $header $netlist [output_pin $cells $cell] \
         [join [dict get $part points] \n] $count]
     return [dict create name "$cell.capacitance" text $text expected [dict get $part expected] \
-        pins [dict get $part pins] slew $slew load $load steps [dict get $part steps]]
+        pins [dict get $part pins] rails [dict get $part rails] slew $slew load $load steps [dict get $part steps]]
 }
 
 # Points of the leakage power in every input state, every supply and bias source summed
@@ -522,7 +530,7 @@ proc ::fd::deck::capacitance_leakage {cells cell corner header netlist slew load
     set text [frame capacitance_leakage $what $cells $cell $corner $header $netlist [output_pin $cells $cell] \
         [join $points \n] [dict size $expected]]
     return [dict create name "$cell.capacitance_leakage" text $text expected $expected \
-        pins [dict get $capacitance pins] slew $slew load $load \
+        pins [dict get $capacitance pins] rails [dict get $capacitance rails] slew $slew load $load \
         states [dict get $leakage states] leakage_first $first \
         steps [expr {[dict get $capacitance steps] + [dict get $leakage steps]}]]
 }

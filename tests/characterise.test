@@ -447,6 +447,39 @@ test characterise-40 "an arc that misses after the last round is left out alone,
     set ::fd::char::work $kept_work
 } -result [list [lsort [list $inputiso/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_isobufsrc_8/A-X sky130_fd_sc_hd__lpflow_isobufsrc_8/SLEEP-X]] SLEEP 1]
 
+# Output rails of capacitance points
+#
+# Pin A's arc is positive unate, so X rises first and ends low. Pin SLEEP's
+# is negative unate, so X falls first and ends high. The band at 1.8 V is
+# 0.18 V.
+set rails_deck {name capacitance_case rails {0 {pin A first rise voltage 1.8} 1 {pin SLEEP first fall voltage 1.8}}}
+
+test characterise-48 "capacitance rails: levels inside the band pass for either first edge" -body {
+    fd::char::capacitance_rails $rails_deck {
+        0 {start_level 0.17 middle_level 1.63 end_level 0.179}
+        1 {start_level 1.63 middle_level 0.17 end_level 1.621}
+    }
+} -result {}
+
+test characterise-49 "capacitance rails: an end level just past the band fails and names the point" -body {
+    failure {fd::char::capacitance_rails $rails_deck {
+        0 {start_level 0 middle_level 1.8 end_level 0}
+        1 {start_level 1.8 middle_level 0 end_level 1.619}
+    }}
+} -result {FORGEDELAY {capacitance_case point 1: end_level is 1.619 V, not within 10% of 1.8 V}}
+
+test characterise-50 "capacitance rails: a point whose output moves the other way fails" -body {
+    failure {fd::char::capacitance_rails $rails_deck {
+        0 {start_level 1.8 middle_level 0 end_level 1.8}
+        1 {start_level 1.8 middle_level 0 end_level 1.8}
+    }}
+} -result {FORGEDELAY {capacitance_case point 0: start_level is 1.8 V, not within 10% of 0.0 V}}
+
+test characterise-51 "capacitance rails: a missing or garbled level fails and names it" -body {
+    list [failure_message {fd::char::capacitance_rails $rails_deck {0 {start_level 0 middle_level 1.8} 1 {start_level 1.8 middle_level 0 end_level 1.8}}}] \
+        [failure_message {fd::char::capacitance_rails $rails_deck {0 {start_level 0 middle_level 1.8 end_level 0} 1 {start_level 1.8 middle_level 0V end_level 1.8}}}]
+} -result {{capacitance_case point 0: no end_level} {capacitance_case point 1: middle_level is '0V', not a number}}
+
 # End levels against the rail band
 #
 # At 1.8 V the band is 0.18 V. An arc whose first output edge rises ends at

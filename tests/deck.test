@@ -359,6 +359,24 @@ test deck-35 "a non-unate arc fails" -body {
     failure {fd::deck::arc $cells $isobuf $arc $corner $header $netlist $slews $loads}
 } -result {FORGEDELAY {sky130_fd_sc_hd__lpflow_isobufsrc_8: arc A to X: only unate arcs have a two-edge deck}}
 
+# Capacitance and leakage in one deck
+set shared_deck [fd::deck::capacitance_leakage $cells $isobuf $corner $header $netlist 0.1224745 0.0005]
+set shared_text [dict get $shared_deck text]
+
+test deck-47 "the shared deck runs both capacitance points before the four leakage points" -body {
+    list [dict get $shared_deck expected] [dict get $shared_deck leakage_first] \
+        [lmap line [lines_with $shared_text "* point"] {lrange $line 0 3}] [lines_with $shared_text "echo \"fd end"]
+} -result {{0 {charge_rise charge_fall start_level middle_level end_level} 1 {charge_rise charge_fall start_level middle_level end_level} 2 leakage 3 leakage 4 leakage 5 leakage} 2 {{* point 0: pin} {* point 1: pin} {* point 2: !A&!SLEEP} {* point 3: !A&SLEEP} {* point 4: A&!SLEEP} {* point 5: A&SLEEP}} {{echo "fd end 6"}}}
+
+test deck-48 "each capacitance point reads the output's rails, first edge from its pin's arc" -body {
+    set rails [dict map {point rail} [dict get $shared_deck rails] {dict replace $rail voltage [value [dict get $rail voltage]]}]
+    list $rails [llength [lines_with $shared_text "meas tran end_level find v(x)"]]
+} -result {{0 {pin A first rise voltage 1.8} 1 {pin SLEEP first fall voltage 1.8}} 2}
+
+test deck-49 "the shared deck loads the models once" -body {
+    llength [lines_with $shared_text ".lib "]
+} -result 1
+
 # Leakage decks
 set leakage_deck [fd::deck::leakage $cells $isobuf $corner $header $netlist]
 set leakage_text [dict get $leakage_deck text]

@@ -74,7 +74,7 @@ The time step of a point is a tenth of its slew, held between 0.5 and 2.5 ps. ng
 
 The kit's grid is a starting point. Each arc's grid then gains points until linear interpolation holds the specification's delay and slew bound between grid points. After each round, probes halfway along one axis and on the grid of the other are compared with the table. An interval whose probe uses more than half of the bound is split. Four rounds are allowed, and an arc that still misses is left out. `doc/results.md` gives each arc's final grid.
 
-Pin capacitance is the charge drawn from the input source over each swing, at the middle slew of the grid and its smallest load. Leakage is found in every input state, with the power of every supply and bias source summed at gmin 1e-15 S. It is the DC operating point, except for a cell marked `bistable` in the cell list (the level shifter, whose cross-coupled pair could settle either way in DC). There each state is written by a transient from the state with every input inverted, held for 100 ms, and the power is averaged over the second half of the hold. The hold integrates by gear, because at its long steps the trapezoidal rule rings by microwatts about a leakage of picowatts, and it is long because an inner node can take milliseconds to settle at −40 °C. `max_capacitance` is the load at which the worst output transition reaches the kit's `default_max_transition`, never above the largest load characterised.
+Pin capacitance is the charge drawn from the input source over each swing, at the middle slew of the grid and its smallest load. The falling swing's charge is taken up to the stop, so each capacitance point checks the output's rails like an arc point and fails if the output has not settled. Leakage is found in every input state, with the power of every supply and bias source summed at gmin 1e-15 S. It is the DC operating point, except for a cell marked `bistable` in the cell list (the level shifter, whose cross-coupled pair could settle either way in DC). There each state is written by a transient from the state with every input inverted, held for 100 ms, and the power is averaged over the second half of the hold. The hold integrates by gear, because at its long steps the trapezoidal rule rings by microwatts about a leakage of picowatts, and it is long because an inner node can take milliseconds to settle at −40 °C. `max_capacitance` is the load at which the worst output transition reaches the kit's `default_max_transition`, never above the largest load characterised.
 
 A measurement that fails or does not parse fails its deck. No value is ever replaced by a default or by a neighbour's value.
 
