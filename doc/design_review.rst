@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,42 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Every probe point of every round that is not on the final grid is compared with the final table, and the report calls it a figure at the probes.
      - ``tests/refine.test`` (the final figure skips grid points and takes the worst probe), ``doc/results.md``
    * - R3-5
-     - One tt point of isobufsrc_8 (slew 0.01 ns, load 0.137 pF) aborted its transient with "Timestep too small" at its stop time, 14.8463 ns, between two steps. Its values were right, and the parser let the aborted analysis through.
+     - One tt point of isobufsrc_8 SLEEP to X (slew 0.01 ns, load 0.137 pF) aborted its transient with "Timestep too small" at its stop time, 14.8463 ns, between two steps. Its values were right, and the parser let the aborted analysis through.
      - moderate
      - Each transient stops on a whole number of steps (14.847 ns there ran clean), and the parser refuses any log in which an analysis aborted.
-     - ``tests/deck.test`` (the stop is a whole number of steps), ``tests/measure.test`` (an aborted analysis fails the log)
+     - ``tests/deck.test`` (the stop is a whole number of steps, and a stop a half step after the last breakpoint moves the step), ``tests/measure.test`` (an aborted analysis fails the log), ``tests/simulation.test`` simulation-4, which runs the point on SLEEP to X twice. With R3-5's step of 1 ps and stop of 14.8463 ns put back into today's deck, ngspice aborts at the stop and the parser refuses the log. The deck as the builder writes it (0.97 ps, 11.41884 ns) runs clean. On this machine A to X aborted too with that step and stop put back
+   * - R4-1
+     - A planted fault that leaves the stop out of the times that ``fd::deck::safe_step`` checks passed the build, the test suite and signoff. With it, 8 of the 18 round-1 decks of each corner kept the preferred step and table entries moved by up to 0.49 %. ``safe_step {0.0 0.050625 0.10125} 0.2 0.0025`` returns 0.00245 and gave 0.0025 with the fault, because only the stop lies a half step (39.5 steps) from the last breakpoint. No test placed the stop there.
+     - moderate
+     - Tests place only the stop within 5 % of a step of a half step after the last breakpoint, and just either side of that margin. The fault is planted in every signoff run.
+     - ``tests/deck.test`` deck-20j and deck-20k, and the ``[[fault]]`` ``tests/faults/safe_step_stop_unchecked.patch``, which signoff plants and which both tests catch
+   * - DR-22
+     - A deck shared by a cell's capacitance and leakage cannot trace a failure to its point. ngspice writes errors at once and buffers its other output, so in a run of inputiso0p_1 at ss with a broken fourth leakage point the error lines landed above the second capacitance point's results. A parser going by position would have blamed SLEEP's capacitance.
+     - moderate
+     - The shared deck fails whole, and the cell is left out with the deck's log named. Either failure would leave the cell out anyway, so nothing is lost.
+     - ``tests/simulation.test`` simulation-5 (one broken leakage point of inputiso0p_1 at tt: the deck keeps no result, and the cell is left out with the log's path)
+   * - DR-23
+     - ngspice 45 on this machine is built with OpenMP, and its ``rusage`` times are elapsed time, not CPU. After ``shell sleep 2`` it reported 2.002 s, and two decks sharing one core reported a 7.55 s load against 3.86 CPU-s for the whole deck from the shell's ``times``. A deck of no points exits with status 1.
+     - moderate
+     - The benchmark runs one load-only deck for each corner, the models and one trivial ``op`` so that ngspice exits 0, and reads its CPU from the shell's ``times`` like every deck's. Loading is that figure times the decks run, and analysis is the rest.
+     - ``tests/benchmark.test`` (the split of a recorded run against a hand calculation, a load-only deck that fails, a missing CPU time, and one real load-only run)
+   * - DR-24
+     - ``make benchmark`` pinned its run to cores 0 and 1, so the trees before and after a change ran on the same two cores when started side by side. A deck sharing a core took 16 to 29 % more CPU, which turns a true ratio of 0.80 into a measured 0.84.
+     - moderate
+     - The benchmark target takes its cores as a variable (``CORES``). ``make benchmark-pair`` runs the two trees on disjoint cores, then again with the cores swapped, and both ratios are reported. The goal row of ``signoff/pending`` is updated only from a run on cores of its own.
+     - The side-by-side runs in the benchmark section of ``doc/results.md``
+   * - DR-25
+     - R3-5's aborted point (isobufsrc_8 at tt, slew 0.01 ns, load 0.1368 pF, stop at 14.8463 ns) aborts on SLEEP to X. A to X at the same stop was reported to run clean, so a test on A to X might show nothing.
+     - minor
+     - The simulation test of the stop uses SLEEP to X, and the R3-5 row names that arc. On this machine, with R3-5's step and stop put back into today's deck, A to X aborted as well.
+     - ``tests/simulation.test`` simulation-4
+   * - DR-26
+     - Halving the whole settling time after the second input edge left two cells out at ss_n40C_1v60. inputiso1n_1 A to X at slew 0.01 ns and 0.5 fF falls in 0.30 ns, but only 0.27 ns was left after the second edge, so ``cell_fall`` found no crossing and the end level was 1.28 V of 1.6 V. lsbuf_lh_isowell_4 A to X (0.29 ns) failed the same way. At the smallest loads the fixed 0.5 ns of the allowance is close to the delay itself, and the review's figure of 41 % had been taken at a 5 ns slew. Found while characterising the change.
+     - serious
+     - The second edge keeps the fixed 0.5 ns whole. Its ramp and load parts are cut to three quarters, not half (DR-27).
+     - ``tests/deck.test`` deck-15 (the stop by hand), and the Grids section of ``doc/results.md`` (the worst end level of every arc at every corner)
+   * - DR-27
+     - With the fixed part whole and the ramp and load parts halved, every point of the three SDF corners passed, but with little margin. On inputiso0p_1 SLEEP to X at ss_n40C_1v60 (0.01 ns, 282 fF) the output reached 90 % of its swing after 0.90 of the time left after the second edge, 0.92 at −55 °C, and 1.14 on the C-only extraction of the netlist study, which then left the cell out at that corner (end level 1.37 V of 1.6 V at 98 fF). The level shifter with LOWLVPWR at 1.2 V at ss_n40C_1v60 failed 3 points that the whole allowance passed, and 5 points with either, because its fall of 0.71 to 0.81 ns at small loads is longer than the fixed 0.5 ns. The capacitance points had no rail check, so a stop before the output settled cut the falling charge short with nothing failing (−1.35 % on inputiso1n_1 A at ss_n40C_1v28, a corner that the project does not build). Wherever a delay or slew was measured with both allowances, it was the same to every printed digit. Found by the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance.
+     - moderate
+     - The ramp and load parts are cut to three quarters. On the same point the measured 90 % times then use 0.62 of what is left on the plain netlist and 0.78 on the C-only extraction, and the worst end level of the three SDF corners is 0.058 of the rail band. Each capacitance point now reads the output's start, middle and end levels and fails outside the 10 % band, like an arc point, with its first edge taken from its pin's arc. The level shifter's 1.2 V library needs an allowance of its own and stands on ``signoff/pending`` with these figures.
+     - ``tests/characterise.test`` characterise-48 to characterise-51 (capacitance rails for either first edge, an end level just past the band, an output moving the other way, a missing or garbled level), ``tests/deck.test`` deck-15, deck-47 and deck-48, the Grids and netlist study sections of ``doc/results.md``, ``todo:corner:lsbuf_lv1v20``

@@ -15,13 +15,14 @@ namespace eval ::fd::deck {
     variable settle_kohm 50.0
 
     # Share of the ramp and load parts of that allowance after the second
-    # edge. The slowest output found (inputiso0p_1 SLEEP to X rising at
-    # ss_n40C_1v60, 5 ns slew, 0.28 pF) used 41 % of the whole allowance there.
-    # The fixed part stays whole, because at ss_n40C_1v60 the falling delay
-    # of inputiso1n_1 A to X at the smallest load is 0.30 ns, more than half
-    # of the allowance. The first edge keeps all of it, because halving it
-    # moved cell_fall by up to 5.9 ps.
-    variable second_settle_share 0.5
+    # edge. The fixed part stays whole, because at ss_n40C_1v60 the falling
+    # delay of inputiso1n_1 A to X at the smallest load is 0.30 ns. Half was
+    # too little: inputiso0p_1 SLEEP to X rising at ss_n40C_1v60 (0.01 ns,
+    # 0.28 pF) reached 90 % of its swing after 0.90 of it on the plain
+    # netlist and 1.14 on the C-only extraction. At three quarters these are
+    # 0.62 and 0.78. The first edge keeps the whole allowance, because halving
+    # it moved cell_fall by up to 5.9 ps.
+    variable second_settle_share 0.75
 
     # Largest and smallest time step, and steps a slew. At 5 ps the fastest
     # output edges (4 ps slews at the smallest load) moved by 0.75 ps when the
@@ -416,16 +417,6 @@ proc ::fd::deck::capacitance_points {cells cell header slew load first} {
         incr index
     }
     return [dict create points $points expected $expected pins $pins rails $rails steps $steps]
-}
-
-# Deck of every input pin's capacitance
-proc ::fd::deck::capacitance {cells cell corner header netlist slew load} {
-    set part [capacitance_points $cells $cell $header $slew $load 0]
-    set count [dict size [dict get $part expected]]
-    set text [frame capacitance "input capacitance" $cells $cell $corner $header $netlist [output_pin $cells $cell] \
-        [join [dict get $part points] \n] $count]
-    return [dict create name "$cell.capacitance" text $text expected [dict get $part expected] \
-        pins [dict get $part pins] rails [dict get $part rails] slew $slew load $load steps [dict get $part steps]]
 }
 
 # Points of the leakage power in every input state, every supply and bias source summed

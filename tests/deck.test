@@ -175,15 +175,15 @@ test deck-14 "with the kit's header each edge spans slew/0.6, on and off the gri
 # At the kit's 0.1224745 ns slew the ramp is 0.20412415 ns, so with a 0.01 pF
 # load the settling time is 0.5 + 0.20412415 + 50 * 0.01 = 1.20412415 ns, the
 # fall edge starts at 0.1 + 0.20412415 + 1.20412415 = 1.5082483 ns. After the
-# falling ramp the run keeps the fixed 0.5 ns and half of the rest, 0.5 +
-# 0.70412415 / 2 = 0.852062075 ns, so it ends at 1.5082483 + 0.20412415 +
-# 0.852062075 = 2.5644345 ns. The step, slew/10 = 0.01224745 ns, is held at
-# step_max_ns, and the stop is rounded up to 1026 steps of 2.5 ps.
+# falling ramp the run keeps the fixed 0.5 ns and three quarters of the rest,
+# 0.5 + 0.75 * 0.70412415 = 1.0280931 ns, so it ends at 1.5082483 +
+# 0.20412415 + 1.0280931 = 2.7404656 ns. The step, slew/10 = 0.01224745 ns,
+# is held at step_max_ns, and the stop is rounded up to 1097 steps of 2.5 ps.
 test deck-15 "schedule of one point by hand" -body {
     set timing [fd::deck::schedule $header 0.1224745 0.01]
     list [value [dict get $timing rise]] [value [dict get $timing fall]] \
         [value [dict get $timing stop]] [value [dict get $timing step]]
-} -result {0.1 1.5082483 2.565 0.0025}
+} -result {0.1 1.5082483 2.7425 0.0025}
 
 test deck-15b "the stop is a whole number of steps" -body {
     set timing [fd::deck::schedule $header 0.1224745 0.01]

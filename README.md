@@ -68,7 +68,7 @@ The cell list `cells/cells.tcl` gives each cell's pins, pg_pins, attributes and 
 
 One deck covers one arc at one corner in one round of grid refinement. It loads the kit's combined models once and sweeps its points with `alter`, measuring both output edges at each point. A cell's pin capacitance and leakage at a corner share one further deck, so that the models are loaded once for both. Its capacitance points run first, because a held leakage state switches the integration method to gear for the rest of the deck. A failure anywhere in that deck fails it whole, and the cell is left out with the deck's log named, because ngspice prints its errors ahead of the buffered results around them. Results are kept by point, so a point is never simulated twice. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. Each threshold is a share of the supply of the pin's own domain, which is its `related_power_pin`: the level shifter's input ramps to LOWLVPWR and its output is measured against VPWR, and the always-on buffer's pins against KAPWR. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
 
-Each point gives its first output edge a settling time of 0.5 ns, the input ramp and 50 kΩ times the load. Its second edge keeps the fixed 0.5 ns and half of the rest, because the slowest outputs use well under half of the time that the ramp and the load add, while at the smallest loads the fixed part is close to the delay itself (inputiso1n_1 A to X falls in 0.30 ns at ss_n40C_1v60 and 0.5 fF). The rail checks catch an edge that needs longer, so it fails its point instead of passing short, and the Grids section of `doc/results.md` gives how close each arc's end levels came to that check.
+Each point gives its first output edge a settling time of 0.5 ns, the input ramp and 50 kΩ times the load. Its second edge keeps the fixed 0.5 ns and three quarters of the rest. At the smallest loads the fixed part is close to the delay itself (inputiso1n_1 A to X falls in 0.30 ns at ss_n40C_1v60 and 0.5 fF), and half of the rest was too little for the slow rising outputs of the clamp arcs at the largest loads. The rail checks catch an edge that needs longer, so it fails its point instead of passing short, and the Grids section of `doc/results.md` gives how close each arc's end levels came to that check.
 
 The time step of a point is a tenth of its slew, held between 0.5 and 2.5 ps. ngspice 45 aborts a transient ("Timestep too small") when two breakpoints of the input lie an odd number of half steps apart, and when the stop lies between two steps. The stop is therefore a whole number of steps, and the step is moved by 1 % at a time, at most ten times, until every interval between breakpoints, and the last one to the stop, is clear of a half step by 5 % of a step.
 
