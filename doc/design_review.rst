@@ -171,12 +171,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - ngspice 45 on this machine is built with OpenMP, and its ``rusage`` times are elapsed time, not CPU. After ``shell sleep 2`` it reported 2.002 s, and two decks sharing one core reported a 7.55 s load against 3.86 CPU-s for the whole deck from the shell's ``times``. A deck of no points exits with status 1.
      - moderate
      - The benchmark runs one load-only deck for each corner, the models and one trivial ``op`` so that ngspice exits 0, and reads its CPU from the shell's ``times`` like every deck's. Loading is that figure times the decks run, and analysis is the rest.
-     - ``tests/benchmark.test`` (the split of a recorded run against a hand calculation, a load-only deck that fails, a missing CPU time, and one real load-only run)
+     - ``tests/benchmark.test`` (the split of a recorded run against a hand calculation, a load-only deck that fails, a missing CPU time, and one real load-only run). The split is only as steady as the machine: in four runs of this tree on 2026-12-20 (the two side-by-side runs, ``make benchmark`` and a CI check) the load-only deck took 5.5 to 7.6 CPU-s, and loading came to 15.8 to 23.6 % of the ngspice CPU, because the load-only decks run after the characterisation under whatever else the machine does then
    * - DR-24
      - ``make benchmark`` pinned its run to cores 0 and 1, so the trees before and after a change ran on the same two cores when started side by side. A deck sharing a core took 16 to 29 % more CPU, which turns a true ratio of 0.80 into a measured 0.84.
      - moderate
      - The benchmark target takes its cores as a variable (``CORES``). ``make benchmark-pair`` runs the two trees on disjoint cores, then again with the cores swapped, and both ratios are reported. The goal row of ``signoff/pending`` is updated only from a run on cores of its own.
-     - The side-by-side runs in the benchmark section of ``doc/results.md``
+     - The side-by-side runs in the benchmark section of ``doc/results.md``. With 9cf7ad2 as the tree before and f85f265 as the tree after, on cores 0 and 1 against 2 and 3 and then swapped, the ratio after/before was 0.879 and 0.864 for the ngspice CPU and 0.890 and 0.863 for the wall time. Other runs used the other four cores during both pairs (a CI check and the netlist study, then ``make benchmark``)
    * - DR-25
      - R3-5's aborted point (isobufsrc_8 at tt, slew 0.01 ns, load 0.1368 pF, stop at 14.8463 ns) aborts on SLEEP to X. A to X at the same stop was reported to run clean, so a test on A to X might show nothing.
      - minor
