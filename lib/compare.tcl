@@ -252,8 +252,8 @@ proc ::fd::compare::section {comparisons} {
     set bound "[dict get $limits arc_error_pct] % or [dict get $limits arc_error_ps] ps"
     set lines [list "## Change against the previous library" ""]
     lappend lines "Each delay and slew entry of the written library is compared with the library named in the table, at the same slew and load. Where the point is not on the previous grid, the previous table is interpolated there, and such entries are counted apart because the interpolation adds its own error. A change is given as a share of the specification's bound of $bound, taken on the previous value. Every entry that moves by more than $listed_share of the bound is listed below the table." ""
-    lappend lines "| Corner | Previous library | Entries on its grid | Largest change, share of the bound | Where | Entries off its grid | Largest change off its grid |" \
-        "|---|---|---:|---:|---|---:|---:|"
+    lappend lines "| Corner | Previous library | Entries on its grid | Entries changed | Largest change, share of the bound | Where | Entries off its grid | Largest change off its grid |" \
+        "|---|---|---:|---:|---:|---|---:|---:|"
     set listed {}
     foreach {corner name result} $comparisons {
         set rows [dict get $result rows]
@@ -261,18 +261,21 @@ proc ::fd::compare::section {comparisons} {
         set off [lmap row $rows {if {[dict get $row on_grid]} continue; set row}]
         set top [largest $rows 1]
         set top_off [largest $rows 0]
+        set changed [llength [lmap row $on {if {[dict get $row share] == 0} continue; set row}]]
         set share none
         set where none
         set share_off none
         if {$top ne ""} {
             set share [format %.3f [dict get $top share]]
+        }
+        if {$top ne "" && $changed > 0} {
             set where [format "%s %s at %.6g ns, %.6g pF" [dict get $top cell] [describe [dict get $top key]] \
                 [dict get $top slew] [dict get $top load]]
         }
         if {$top_off ne ""} {
             set share_off [format %.3f [dict get $top_off share]]
         }
-        lappend lines [format "| %s | %s | %d | %s | %s | %d | %s |" $corner $name [llength $on] \
+        lappend lines [format "| %s | %s | %d | %d | %s | %s | %d | %s |" $corner $name [llength $on] $changed \
             $share $where [llength $off] $share_off]
         foreach row $rows {
             if {[dict get $row share] > $listed_share} {

@@ -68,15 +68,17 @@ test compare-4 "pin capacitance and leakage give their largest relative change" 
 test compare-5 "the section lists entries just past 0.1 of the bound and not one just inside" -body {
     set text [fd::compare::section [list tt_025C_1v80 test [fd::compare::libraries $previous $current]]]
     set listed [regexp -all -line {^\| tt_025C_1v80 \| cmp_buf \|} $text]
-    list $listed [regexp -line {^\| tt_025C_1v80 \| test \| 8 \| 0\.107 \| cmp_buf A to X cell_rise at 0\.5 ns, 0\.01 pF \| 2 \| 0\.110 \|$} $text] \
+    list $listed [regexp -line {^\| tt_025C_1v80 \| test \| 8 \| 4 \| 0\.107 \| cmp_buf A to X cell_rise at 0\.5 ns, 0\.01 pF \| 2 \| 0\.110 \|$} $text] \
         [regexp {\| 0\.3 ns, 0\.01 pF \| 200\.000 \| 201\.100 \| \+1\.100 \| 0\.11 \| interpolation \|} $text] \
         [regexp {0\.5 ns, 0\.05 pF} $text] [regexp {in the previous library only: cmp_gone} $text]
 } -result {3 1 1 0 1}
 
-test compare-6 "a section with no change says that no entry moves" -body {
+# Both cells of the previous library are compared with themselves, 12 entries
+test compare-6 "a section with no change counts no entry changed and names no place" -body {
     set text [fd::compare::section [list tt_025C_1v80 same [fd::compare::libraries $previous $previous]]]
-    regexp {No entry moves by more than 0\.1 of the bound\.} $text
-} -result 1
+    list [regexp {No entry moves by more than 0\.1 of the bound\.} $text] \
+        [regexp -line {^\| tt_025C_1v80 \| same \| 12 \| 0 \| 0\.000 \| none \| 0 \| none \|$} $text]
+} -result {1 1}
 
 # Missing and garbled input
 test compare-7 "a missing library fails and names it" -body {
