@@ -292,8 +292,12 @@ proc ::fd::char::end_worst {arc} {
     set rail [expr {[lindex [dict get $arc edges] 0] eq "rise" ? 0.0 : $voltage}]
     set worst [dict create share 0.0 slew "" load ""]
     dict for {key values} [dict get $arc store] {
-        if {![dict exists $values end_level] || ![::fd::is_number [dict get $values end_level]]} {
-            ::fd::fail "[arc_title $arc]: no end level at slew [lindex $key 0] ns, load [lindex $key 1] pF"
+        set where "slew [lindex $key 0] ns, load [lindex $key 1] pF"
+        if {![dict exists $values end_level]} {
+            ::fd::fail "[arc_title $arc]: no end level at $where"
+        }
+        if {![::fd::is_number [dict get $values end_level]]} {
+            ::fd::fail "[arc_title $arc]: the end level at $where is '[dict get $values end_level]', not a number"
         }
         set share [expr {abs([dict get $values end_level] - $rail) / ($rail_share * $voltage)}]
         if {$share > [dict get $worst share]} {

@@ -502,7 +502,7 @@ test characterise-46 "the worst end level is found in both orders, for either fi
 test characterise-47 "a missing or garbled end level fails and names the point" -body {
     list [failure_message {fd::char::end_worst [end_arc {rise fall} {{0.1 0.01} {start_level 0}}]}] \
         [failure_message {fd::char::end_worst [end_arc {rise fall} {{0.1 0.01} {end_level 9mV}}]}]
-} -result {{cell_x A to X: no end level at slew 0.1 ns, load 0.01 pF} {cell_x A to X: no end level at slew 0.1 ns, load 0.01 pF}}
+} -result {{cell_x A to X: no end level at slew 0.1 ns, load 0.01 pF} {cell_x A to X: the end level at slew 0.1 ns, load 0.01 pF is '9mV', not a number}}
 
 # Deck order and reasons
 
