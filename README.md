@@ -113,6 +113,7 @@ CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the
 | Path | Contents |
 |---|---|
 | `bin/forgedelay` | the command line |
+| `bin/benchmark-pair` | the side-by-side benchmark of an earlier revision and this tree (`make benchmark-pair`) |
 | `lib/` | Tcl packages, one a step |
 | `decks/` | SPICE deck templates |
 | `cells/cells.tcl` | the cell list |
