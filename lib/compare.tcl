@@ -4,6 +4,7 @@ package require forgedelay::util
 package require forgedelay::kit
 package require forgedelay::table
 package require forgedelay::characterise
+package require forgedelay::leakage
 package provide forgedelay::compare 1.0
 
 namespace eval ::fd::compare {
@@ -18,8 +19,7 @@ proc ::fd::compare::cells {path} {
     if {![file isfile $path]} {
         ::fd::fail "Liberty file $path not found"
     }
-    ::fd::kit::load_liberty $path
-    set names [dict keys $::fd::kit::cell_index($path)]
+    set names [::fd::kit::cell_names $path]
     if {[llength $names] == 0} {
         ::fd::fail "$path has no cell group"
     }
@@ -88,6 +88,9 @@ proc ::fd::compare::read_table {body where} {
 }
 
 # Pin capacitances in pF and leakage in nW of one cell, keyed by a readable name
+#
+# The leakage states are read as the leakage check reads them, so a cell
+# without leakage_power groups, or with a state twice, fails here too.
 proc ::fd::compare::scalars {path cell} {
     set values {}
     foreach statement [::fd::kit::cell_body $path $cell] {
@@ -104,10 +107,10 @@ proc ::fd::compare::scalars {path cell} {
                         [::fd::kit::single_number $attributes $attribute $context]
                 }
             }
-        } elseif {$name eq "leakage_power"} {
-            set when [::fd::kit::single $attributes when $context]
-            dict set values "leakage when $when" [::fd::kit::single_number $attributes value "$context ($when)"]
         }
+    }
+    dict for {when value} [::fd::leakage::written $path $cell] {
+        dict set values "leakage when $when" $value
     }
     return $values
 }

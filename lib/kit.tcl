@@ -475,6 +475,13 @@ proc ::fd::kit::degrade_pct {path} {
     ::fd::fail "$path: $name is declared but no timing group sets it"
 }
 
+# Cell names of a Liberty file in file order
+proc ::fd::kit::cell_names {path} {
+    variable cell_index
+    load_liberty $path
+    return [dict keys $cell_index($path)]
+}
+
 # Parse one cell's group, found by brace matching
 proc ::fd::kit::cell_body {path cell} {
     variable texts

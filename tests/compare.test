@@ -101,4 +101,11 @@ test compare-11 "a revision that holds no published library fails" -body {
     failure_message {fd::compare::published tt_025C_1v80 no_such_revision [makeDirectory compare]}
 } -match glob -result {cannot read liberty/tt_025C_1v80/forgedelay_tt_025C_1v80.lib at revision no_such_revision:*}
 
+test compare-12 "a cell without leakage_power groups fails and names the cell" -body {
+    set text [fd::slurp $current]
+    regsub {leakage_power \(\) \{[^\}]*\}} $text {} stripped
+    set path [makeFile $stripped compare_no_leakage.lib]
+    failure_message {fd::compare::libraries $previous $path}
+} -match glob -result {*compare_no_leakage.lib: cell cmp_buf has no leakage_power groups}
+
 cleanupTests

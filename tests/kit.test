@@ -305,4 +305,9 @@ test kit-45 "a missing LEF fails" -body {
     fd::kit::area case_buffer [case kit_missing.lef]
 } -returnCodes error -match glob -result "file not found: */kit_missing.lef"
 
+test kit-46 "cell names come in file order, and a missing file fails" -body {
+    list [fd::kit::cell_names [case kit_good.lib]] \
+        [catch {fd::kit::cell_names [case kit_missing.lib]} message] [string match "file not found: *kit_missing.lib" $message]
+} -result {{case_buffer case_latch} 1 1}
+
 cleanupTests

@@ -32,6 +32,10 @@ library ("compare_previous") {
         }
     }
     cell ("cmp_gone") {
+        leakage_power () {
+            when : "A";
+            value : 0.001;
+        }
         pin ("X") {
             direction : output;
             timing () {
