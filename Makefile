@@ -32,6 +32,7 @@ unit: setup
 
 checks: setup
 	$(FORGEDELAY) leakage
+	$(FORGEDELAY) constraints
 
 signoff:
 	signoff run signoff/forgedelay.toml

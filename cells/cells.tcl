@@ -139,10 +139,10 @@ sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 {
     }
 }
 
-# Ports only below: this cell is not characterised yet, and stands on
-# signoff/pending until its arcs are written here.
-
+# The latch is open while SLEEP_B is high and holds IQ while it is low
 sky130_fd_sc_hd__lpflow_inputisolatch_1 {
+    attributes {is_isolation_cell true}
+    latch {names {IQ IQ_N} data_in D enable SLEEP_B}
     pg_pins {
         VPWR {pg_type primary_power voltage_name VPWR related_bias_pin VPB}
         VGND {pg_type primary_ground voltage_name VGND related_bias_pin VNB}
@@ -150,8 +150,26 @@ sky130_fd_sc_hd__lpflow_inputisolatch_1 {
         VNB  {pg_type pwell voltage_name VNB}
     }
     pins {
-        D       {direction input}
-        SLEEP_B {direction input}
-        Q       {direction output}
+        D {
+            direction input related_power_pin VPWR related_ground_pin VGND
+            attributes {isolation_cell_data_pin true}
+        }
+        SLEEP_B {
+            direction input related_power_pin VPWR related_ground_pin VGND
+            attributes {clock true isolation_cell_enable_pin true}
+        }
+        Q {
+            direction output related_power_pin VPWR related_ground_pin VGND
+            function "IQ" power_down_function "(!VPWR+VGND)"
+        }
+    }
+    arcs {
+        {related D pin Q sense positive_unate type combinational class latch_data side {SLEEP_B 1}}
+        {related SLEEP_B pin Q sense non_unate type rising_edge class latch_enable side {}}
+    }
+    constraints {
+        {pin D related SLEEP_B type setup_falling class setup}
+        {pin D related SLEEP_B type hold_falling class hold}
+        {pin SLEEP_B related SLEEP_B type min_pulse_width class pulse_width related_output_pin Q}
     }
 }

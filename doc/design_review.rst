@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,33 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - The ramp and load parts are cut to three quarters. On the same point the measured 90 % times then use 0.62 of what is left on the plain netlist and 0.78 on the C-only extraction, and the worst end level of the three SDF corners is 0.058 of the rail band. Each capacitance point now reads the output's start, middle and end levels and fails outside the 10 % band, like an arc point, with its first edge taken from its pin's arc. The level shifter's 1.2 V library needs an allowance of its own and stands on ``signoff/pending`` with these figures.
      - ``tests/characterise.test`` characterise-48 to characterise-51 (capacitance rails for either first edge, an end level just past the band, an output moving the other way, a missing or garbled level), ``tests/deck.test`` deck-15, deck-47 and deck-48, the Grids and netlist study sections of ``doc/results.md``, ``todo:corner:lsbuf_lv1v20``
+   * - DR-28
+     - A closed latch has no D to Q delay, so the plan's pass rule (Q holds the captured value, delay pushed out by no more than 10 %) gives hold nothing to push out. A hold search on the delay alone would pass every point.
+     - moderate
+     - Hold passes when Q never leaves the stored level by more than 10 % of the supply after the latch closes, the rail share of every other check. Setup and the pulse width keep the delay rule, and their output must also end within 10 % of the new level. At tt with both slews 0.01 ns, hold of D rising is −0.8 ps and setup 14.2 ps. The review of the latch ran hold of D rising at ss_n40C_1v60 (both slews 0.01 ns, searched 2.50 ps) at values about it: the state was kept down to −5 ps and lost by −10 ps, so the rule lies 7.5 to 12.5 ps on the safe side there, and no case was found where it passed while the state was lost.
+     - ``tests/constraint_check.test`` constraint_check-20 (a plain transient at the searched setup ±1 ps), signoff's arcs check at every corner, ``forgedelay constraints``
+   * - DR-29
+     - The kit's min_pulse_width of SLEEP_B is the full ramp (0.833 ns at 0.5 ns slew, 8.33 ns at 5 ns), so it never tests a pulse narrower than its ramp. A search over full-swing pulses alone would write the same, and a pulse 30 % shorter, whose peak still passes half the supply, opens the latch and writes it anyway.
+     - moderate
+     - A pulse narrower than its ramp is cut to a triangle (the two straight ramps meet at their crossing), which the straight driver ramp of every corner allows, and a waveform that is not straight fails the search. At tt the pulse width at 0.5 ns slew is 0.16 ns. A width below 1 ps is tested as 1 ps, so that the triangle keeps rising PWL times.
+     - ``tests/constraint.test`` (the triangle and the check of a straight ramp), signoff's arcs check of the pulse width at every corner
+   * - DR-30
+     - ngspice substitutes a vector into a command with six digits, so a PWL time of 12.3457 ns built by ``$&`` is 0.1 ps off and a stop so built can fall between two steps, which aborts the transient (R3-5). Searched times must resolve 0.5 ps.
+     - serious
+     - The search builds each PWL in a vector (``let fd_data_wave = vector(N)``) and alters the source with the vector, which keeps full precision. Its stop is a whole number of 2.5 or 5 ps steps, which six digits print exactly below 100 ns, and one step is added so that the last measurement lies inside it. The searched edge times cannot go through the step chooser of the arc decks, so a transient could still abort on a breakpoint an odd number of half steps from another. The review placed a data edge 44.5 steps from the start and the deck ran clean. An abort fails the whole deck through the log parser, never a point alone.
+     - ``tests/constraint.test`` (the vectors, the steps and the stops of a setup and a pulse deck)
+   * - DR-31
+     - The constraint searches at the arcs' time step (1 ps at 0.01 ns slew) and with every probe searched to 0.4 ps took 1055 CPU-s for the latch at tt and more than 2500 CPU-s at ss_n40C_1v60, where the tables reached 10×8 slews after four rounds. Three corners would not fit CI's 60 minutes on 2 cores beside the five other cells.
+     - serious
+     - A search takes 2.5 ps steps, or 5 ps when both slews are 0.1 ns or more (at tt the 27 values of three tables moved by 0.2 ps at most from 1 ps to 2.5 ps, and at ss 5 ps moved setup by 0.52 ps at 0.01 ns slews and by 0.06 ps at most with a slew of 1.25 ns or more). The reference transient is shared by the points of a deck with the same edge and slew, and a search does not run again a value already known to fail. A probe only tests the two ends of a bracket about its neighbours' mean, which decides a split exactly as a search would, in two transients. With a bracket of half the bound (±5 ps) the tables at ss_n40C_1v60 still needed five rounds and reached 10×9 slews (2218 CPU-s), and two were left out. With the whole bound (±10 ps), as the grid rule reads, they took 1088 CPU-s in four rounds, and the searches at unseen points held 10 ps at tt and ff_n40C_1v95 (4.66 and 7.43 ps at worst). Four rounds are allowed, as for the delay tables.
+     - The benchmark of every CI run, ``signoff/pending`` goal row
+   * - DR-32
+     - Found by the review of the latch. ``refine`` kept only the halves of the intervals that missed, so a slew added on one axis was never probed along the other axis's intervals that had passed. In the tt setup_falling fall_constraint table the pairs (0.255, 0.255) and (1.0, 0.255) ns and the whole new line at 0.1325 ns were never probed, and the table was written as done.
+     - moderate
+     - Each round also probes halfway along every interval of the other axis on each line that the last round added. The delay tables have the same gap, which stands on ``signoff/pending`` as ``todo:method:arc_new_lines``, and signoff's arcs check still compares one point between grid lines of every delay table.
+     - ``tests/constraint.test`` constraint-41, ``tests/refine.test`` refine-22 (the listed miss of the delay tables)
+   * - DR-33
+     - At ff_n40C_1v95 and 1.5 ns slew, a SLEEP_B pulse whose triangle just reaches 50 % of the supply already writes the latch, because the enable's own threshold lies below 50 %. The pulse width search widened its bracket downward through negative widths until it ran out of transients, and a width below zero made the PWL times non-increasing ("voltage source vsleep_b has non-increasing PWL time points").
+     - moderate
+     - The pulse width search has a floor of 1 ps. A width below it is tested as 1 ps, and when the floor passes the search stops and writes 1 ps, so the table says that any pulse that crosses 50 % is wide enough at that slew.
+     - ``tests/constraint.test`` (the floor lines of a pulse deck), the ff_n40C_1v95 pulse width table in ``liberty/``

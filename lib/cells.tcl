@@ -33,7 +33,7 @@ proc ::fd::cells::check {path cell description} {
         ::fd::fail "$path: $cell: description is not a dict"
     }
     foreach key [dict keys $description] {
-        if {$key ni {attributes pg_pins pins arcs bistable}} {
+        if {$key ni {attributes pg_pins pins arcs bistable latch constraints}} {
             ::fd::fail "$path: $cell: unknown key '$key'"
         }
     }
@@ -58,6 +58,40 @@ proc ::fd::cells::check {path cell description} {
         }
     }
     set pins [dict get $description pins]
+    if {[dict exists $description latch]} {
+        set latch [dict get $description latch]
+        foreach key {names data_in enable} {
+            if {[catch {dict exists $latch $key} present] || !$present} {
+                ::fd::fail "$path: $cell: the latch has no $key"
+            }
+        }
+        foreach key {data_in enable} {
+            set pin [dict get $latch $key]
+            if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input"} {
+                ::fd::fail "$path: $cell: the latch's $key $pin is not an input"
+            }
+        }
+    }
+    set constraints [expr {[dict exists $description constraints] ? [dict get $description constraints] : {}}]
+    foreach constraint $constraints {
+        foreach key {pin related type class} {
+            if {[catch {dict exists $constraint $key} present] || !$present} {
+                ::fd::fail "$path: $cell: constraint '$constraint' has no $key"
+            }
+        }
+        if {[dict get $constraint type] ni {setup_falling hold_falling min_pulse_width}} {
+            ::fd::fail "$path: $cell: constraint type '[dict get $constraint type]' is not setup_falling, hold_falling or min_pulse_width"
+        }
+        if {![dict exists $description latch]} {
+            ::fd::fail "$path: $cell: constraints need a latch"
+        }
+        foreach key {pin related} {
+            set pin [dict get $constraint $key]
+            if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input"} {
+                ::fd::fail "$path: $cell: constraint [dict get $constraint type] on $pin, which is not an input"
+            }
+        }
+    }
     set arcs [expr {[dict exists $description arcs] ? [dict get $description arcs] : {}}]
     foreach arc $arcs {
         foreach key {related pin sense type class side} {
@@ -108,6 +142,13 @@ proc ::fd::cells::inputs {cells cell} {
         }
     }
     return $inputs
+}
+
+proc ::fd::cells::constraints {cells cell} {
+    if {[dict exists $cells $cell constraints]} {
+        return [dict get $cells $cell constraints]
+    }
+    return {}
 }
 
 proc ::fd::cells::arcs {cells cell} {

@@ -8,6 +8,7 @@ package require forgedelay::cache
 package require forgedelay::measure
 package require forgedelay::runner
 package require forgedelay::table
+package require forgedelay::constraint
 package provide forgedelay::characterise 1.0
 
 namespace eval ::fd::char {
@@ -18,6 +19,7 @@ namespace eval ::fd::char {
         sky130_fd_sc_hd__lpflow_inputiso1n_1
         sky130_fd_sc_hd__lpflow_isobufsrc_8
         sky130_fd_sc_hd__lpflow_clkbufkapwr_2
+        sky130_fd_sc_hd__lpflow_inputisolatch_1
         sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
     }
 
@@ -61,7 +63,7 @@ proc ::fd::char::arc_grid {grids cell arc} {
     set related [dict get $arc related]
     set found {}
     foreach table {cell_rise cell_fall rise_transition fall_transition} {
-        set choices [dict keys $grids [list $pin $related $table *]]
+        set choices [dict keys $grids [list $pin $related $table * *]]
         if {[llength $choices] == 0} {
             ::fd::fail "$cell: the kit has no $table table from $related to $pin to take a grid from"
         }
@@ -93,13 +95,16 @@ proc ::fd::char::plan_cell {cells cell corner header} {
         lassign [arc_grid $grids $cell $arc] slews loads
         set edges [::fd::deck::edges $cell $arc]
         set voltage [::fd::deck::pin_voltage $cells $cell [dict get $arc pin] $header]
-        lappend arcs [dict create cell $cell arc $arc netlist $netlist slews $slews loads $loads \
+        lappend arcs [dict create kind arc cell $cell arc $arc netlist $netlist slews $slews loads $loads \
             slew_intervals [intervals $slews] load_intervals [intervals $loads] \
             edges $edges out_voltage $voltage store {} done 0]
     }
     if {[llength $arcs] == 0} {
         ::fd::fail "$cell has no arcs in the cell list, so it cannot be characterised yet"
     }
+
+    # Search constraints at the smallest load of the first arc
+    lappend arcs {*}[::fd::constraint::plan $cells $cell $grids $netlist [lindex [dict get [lindex $arcs 0] loads] 0]]
 
     # Take pin capacitance at the middle slew of the grid and its smallest load
     set slews [dict get [lindex $arcs 0] slews]
@@ -390,11 +395,18 @@ proc ::fd::char::check_rails {deck results} {
 }
 
 # Check one point's output levels, given its first output edge and supply
+#
+# A steady output is high after the first input edge, and its start is not
+# checked, because that edge writes the state.
 proc ::fd::char::check_point_rails {deck results point first voltage} {
     variable rail_share
     set start [expr {$first eq "rise" ? 0.0 : $voltage}]
     set middle [expr {$voltage - $start}]
-    foreach {name rail} [list start_level $start middle_level $middle end_level $start] {
+    set rails [list start_level $start middle_level $middle end_level $start]
+    if {$first eq "steady"} {
+        set rails [list middle_level $voltage end_level $voltage]
+    }
+    foreach {name rail} $rails {
         set level [value $deck $results $point $name]
         if {abs($level - $rail) > $rail_share * $voltage} {
             ::fd::fail "[dict get $deck name] point $point: $name is $level V, not within [expr {round($rail_share * 100)}]% of $rail V"
@@ -576,6 +588,7 @@ proc ::fd::char::run_decks {name decks workers resultsName left_outName manifest
 proc ::fd::char::corner {name cell_names {workers 0}} {
     variable rounds
     variable probe_share
+    variable rail_share
     set started [clock milliseconds]
     if {$workers < 1} {
         set workers [::fd::runner::cores]
@@ -604,14 +617,19 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
     set decks_run 0
     set usage {}
     set final {}
-    for {set round 1} {$round <= $rounds && [llength $arcs] > 0} {incr round} {
+    set rounds_all [expr {max($rounds, $::fd::constraint::rounds)}]
+    for {set round 1} {$round <= $rounds_all && [llength $arcs] > 0} {incr round} {
         set decks [expr {$round == 1 ? $fixed : {}}]
         set active {}
         foreach arc $arcs {
             if {[dict exists $left_out [dict get $arc cell]]} {
                 continue
             }
-            set deck [round_deck $cells $arc $corner $header $round]
+            if {[dict get $arc kind] eq "constraint"} {
+                set deck [::fd::constraint::round_deck $cells $arc $corner $header $round $rail_share]
+            } else {
+                set deck [round_deck $cells $arc $corner $header $round]
+            }
             if {$deck ne ""} {
                 lappend decks $deck
             }
@@ -627,6 +645,43 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
         foreach {arc deck} $active {
             set cell [dict get $arc cell]
             if {[dict exists $left_out $cell]} {
+                continue
+            }
+            if {[dict get $arc kind] eq "constraint"} {
+                if {[catch {
+                    if {$deck ne ""} {
+                        set arc [::fd::constraint::keep $arc $deck [dict get $results [dict get $deck name]] $rail_share]
+                    }
+                    set refined [::fd::constraint::refine $arc]
+                } message]} {
+                    dict set left_out $cell $message
+                    continue
+                }
+                set what [::fd::constraint::title $arc]
+                set worst [dict get $refined worst]
+                if {[dict get $refined done]} {
+                    set table [::fd::constraint::table $arc]
+                    set shape [llength [dict get $arc related_slews]]
+                    if {[llength [dict get $arc constrained_slews]] > 0} {
+                        append shape x[llength [dict get $arc constrained_slews]]
+                    }
+                    ::fd::say [format "%s: %s done on %s slews after round %d; its last %d probes lie within %.2f of the %g ps bound" \
+                        $name $what $shape $round [dict get $worst probes] $::fd::constraint::probe_share $::fd::constraint::bound_ps]
+                    dict set arc final $table
+                    dict set arc refinement [dict create rounds $round probes [dict get $worst probes] \
+                        probe_share $::fd::constraint::probe_share related_slews [llength [dict get $arc related_slews]] \
+                        constrained_slews [llength [dict get $arc constrained_slews]]]
+                    lappend final $arc
+                } elseif {$round == $::fd::constraint::rounds} {
+                    set key "$cell/[dict get $arc name]"
+                    dict set left_out $key [format \
+                        "%s: after round %d, %d of its %d probes lie outside %.2f of the %g ps bound" \
+                        $what $round [dict get $worst missed] [dict get $worst probes] \
+                        $::fd::constraint::probe_share $::fd::constraint::bound_ps]
+                    ::fd::say "$name: $key left out: [dict get $left_out $key]"
+                } else {
+                    lappend arcs $refined
+                }
                 continue
             }
             set description [dict get $arc arc]
@@ -711,7 +766,12 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
 proc ::fd::char::assemble {cells cell decks results header arcs} {
     set data [dict create area [::fd::kit::area $cell] arcs {} capacitance {} leakage {} max_capacitance {}]
     set limit [dict get $header default_max_transition]
+    set constraints {}
     foreach arc $arcs {
+        if {[dict exists $arc kind] && [dict get $arc kind] eq "constraint"} {
+            lappend constraints $arc
+            continue
+        }
         set description [dict get $arc arc]
         set tables [dict get $arc tables]
         check_tables $arc $tables
@@ -724,6 +784,9 @@ proc ::fd::char::assemble {cells cell decks results header arcs} {
         if {![dict exists $data max_capacitance $pin] || $capacitance < [dict get $data max_capacitance $pin]} {
             dict set data max_capacitance $pin $capacitance
         }
+    }
+    if {[llength $constraints] > 0} {
+        dict set data constraints [::fd::constraint::assemble $constraints]
     }
     foreach deck $decks {
         set deck_results [dict get $results [dict get $deck name]]

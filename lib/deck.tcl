@@ -171,6 +171,70 @@ proc ::fd::deck::schedule {header slew load_pf} {
     return [dict create rise $rise fall $fall stop $stop step $step]
 }
 
+# Slew of the edges that only write a state: the smallest of the driver waveform's table
+proc ::fd::deck::fast_slew {header} {
+    return [lindex [dict get $header driver_waveform index_1] 0]
+}
+
+# Timing and inputs of one enable point: two rising enable edges, one a Q edge
+#
+# The latch starts open with its data input low, so the operating point is
+# unique. Each measured edge follows a closing edge and a data edge at the
+# fast slew, so that the stored state is written by the transient and the
+# point does not depend on the DC solution of a closed latch.
+proc ::fd::deck::enable_schedule {cells cell header slew fast load_pf voltage} {
+    variable settle_fixed_ns
+    variable settle_kohm
+    variable second_settle_share
+    variable start_ns
+    if {![dict exists $cells $cell latch data_in]} {
+        ::fd::fail "$cell: an enable arc needs the latch's data_in in the cell list"
+    }
+    set data [dict get $cells $cell latch data_in]
+    set enable [dict get $cells $cell latch enable]
+    set ramp [ramp_ns $header $slew]
+    set fast_ramp [ramp_ns $header $fast]
+    set pause [expr {$fast_ramp + $settle_fixed_ns}]
+    set settle [expr {$settle_fixed_ns + $ramp + $settle_kohm * $load_pf}]
+
+    # Close, set the data high, open; close, set it low, open
+    set close_1 $start_ns
+    set data_1 [expr {$close_1 + $pause}]
+    set open_1 [expr {$data_1 + $pause}]
+    set close_2 [expr {$open_1 + $ramp + $settle}]
+    set data_2 [expr {$close_2 + $pause}]
+    set open_2 [expr {$data_2 + $pause}]
+    set end [expr {$open_2 + $ramp + $settle_fixed_ns + $second_settle_share * ($settle - $settle_fixed_ns)}]
+
+    set enable_wave [list 0 [format %.6g $voltage]]
+    set data_wave [list 0 0]
+    set breakpoints [list 0.0]
+    foreach {edge time edge_slew} [list fall $close_1 $fast rise $open_1 $slew fall $close_2 $fast rise $open_2 $slew] {
+        foreach {offset level} [waveform $header $edge_slew] {
+            set value [expr {$edge eq "rise" ? $level : 1.0 - $level}]
+            lappend enable_wave [format %.6gn [expr {$time + $offset}]] [format %.6g [expr {$value * $voltage}]]
+            lappend breakpoints [format %.6g [expr {$time + $offset}]]
+        }
+    }
+    foreach {edge time} [list rise $data_1 fall $data_2] {
+        foreach {offset level} [waveform $header $fast] {
+            set value [expr {$edge eq "rise" ? $level : 1.0 - $level}]
+            lappend data_wave [format %.6gn [expr {$time + $offset}]] [format %.6g [expr {$value * $voltage}]]
+            lappend breakpoints [format %.6g [expr {$time + $offset}]]
+        }
+    }
+    set breakpoints [lsort -real -unique $breakpoints]
+    set step [safe_step $breakpoints $end [step_ns [expr {min($slew, $fast)}]]]
+    set stop [expr {ceil($end / $step - 1e-6) * $step}]
+    set levels [dict create $enable $enable_wave $data $data_wave]
+    foreach pin [::fd::cells::inputs $cells $cell] {
+        if {![dict exists $levels $pin]} {
+            ::fd::fail "$cell: the enable arc does not set input $pin"
+        }
+    }
+    return [dict create levels $levels first $open_1 second $open_2 stop $stop step $step]
+}
+
 # Largest step from a short list that ngspice can take through every breakpoint
 #
 # ngspice 45 aborts with "Timestep too small" when two breakpoints lie an odd
@@ -250,7 +314,13 @@ proc ::fd::deck::frame {kind what cells cell corner header netlist output points
 }
 
 # Output edges of a two-edge deck in order, from the arc's sense
+#
+# An enable arc of a latch opens it twice a point, first onto a high and then
+# onto a low data input, so its output rises and then falls.
 proc ::fd::deck::edges {cell arc} {
+    if {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"} {
+        return {rise fall}
+    }
     switch -- [dict get $arc sense] {
         positive_unate { return {rise fall} }
         negative_unate { return {fall rise} }
@@ -314,6 +384,8 @@ proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
     }
 
     # Hold the side inputs and sweep the points
+    set enable [expr {[dict exists $arc type] && [dict get $arc type] eq "rising_edge"}]
+    set fast [fast_slew $header]
     set points {}
     set expected {}
     set steps 0
@@ -323,18 +395,30 @@ proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
         if {![::fd::is_number $slew] || ![::fd::is_number $load] || $slew <= 0 || $load < 0} {
             ::fd::fail "$cell: arc $related to $output: point '$pair' is not a slew and a load"
         }
-        set timing [schedule $header $slew $load]
-        set steps [expr {$steps + [dict get $timing stop] / [dict get $timing step]}]
-        set levels {}
-        foreach pin [::fd::cells::inputs $cells $cell] {
-            if {$pin eq $related} {
-                dict set levels $pin [edges_pwl $header $slew $in_voltage [dict get $timing rise] [dict get $timing fall]]
-            } elseif {[dict exists $arc side $pin]} {
-                dict set levels $pin [constant [expr {[dict get $arc side $pin] * [pin_voltage $cells $cell $pin $header]}]]
-            } else {
-                ::fd::fail "$cell: arc $related to $output does not set input $pin"
+        # Open a latch twice, or ramp the related input up and down with the side inputs held
+        if {$enable} {
+            set timing [enable_schedule $cells $cell $header $slew $fast $load $in_voltage]
+            set levels [dict get $timing levels]
+            set template enable_point.sp
+            set start [expr {[dict get $timing first] - 0.001}]
+            set middle [expr {[dict get $timing second] - 0.001}]
+        } else {
+            set timing [schedule $header $slew $load]
+            set levels {}
+            foreach pin [::fd::cells::inputs $cells $cell] {
+                if {$pin eq $related} {
+                    dict set levels $pin [edges_pwl $header $slew $in_voltage [dict get $timing rise] [dict get $timing fall]]
+                } elseif {[dict exists $arc side $pin]} {
+                    dict set levels $pin [constant [expr {[dict get $arc side $pin] * [pin_voltage $cells $cell $pin $header]}]]
+                } else {
+                    ::fd::fail "$cell: arc $related to $output does not set input $pin"
+                }
             }
+            set template arc_point.sp
+            set start [expr {[dict get $timing rise] * 0.5}]
+            set middle [expr {[dict get $timing fall] - 0.001}]
         }
+        set steps [expr {$steps + [dict get $timing stop] / [dict get $timing step]}]
         set point $mapping
         dict set point INDEX $index
         dict set point SLEW $slew
@@ -343,10 +427,10 @@ proc ::fd::deck::arc_points {cells cell arc corner header netlist pairs} {
         dict set point CAPACITANCE [format %.6gp $load]
         dict set point STEP [format %.6gn [dict get $timing step]]
         dict set point STOP [format %.10gn [dict get $timing stop]]
-        dict set point T_START [format %.6gn [expr {[dict get $timing rise] * 0.5}]]
-        dict set point T_MIDDLE [format %.6gn [expr {[dict get $timing fall] - 0.001}]]
+        dict set point T_START [format %.6gn $start]
+        dict set point T_MIDDLE [format %.6gn $middle]
         dict set point T_END [format %.6gn [expr {[dict get $timing stop] - 0.001}]]
-        lappend points [fill arc_point.sp $point]
+        lappend points [fill $template $point]
         dict set expected $index [list start_level middle_level end_level \
             [dict get $mapping DELAY_1] [dict get $mapping TRANSITION_1] \
             [dict get $mapping DELAY_2] [dict get $mapping TRANSITION_2]]
@@ -391,7 +475,19 @@ proc ::fd::deck::capacitance_points {cells cell header slew load first} {
         if {$own eq ""} {
             ::fd::fail "$cell: input $pin has no arc to give its side state and output edges"
         }
+        # Hold a latch's data input high while its enable pin toggles, so that
+        # the output stays high once the first opening has written it
+        set first [lindex [edges $cell $own] 0]
         set side [dict get $own side]
+        if {[dict get $own type] eq "rising_edge"} {
+            set first steady
+            set side {}
+            foreach other [::fd::cells::inputs $cells $cell] {
+                if {$other ne $pin} {
+                    dict set side $other 1
+                }
+            }
+        }
         set voltage [pin_voltage $cells $cell $pin $header]
         set timing [schedule $header $slew $load]
         set steps [expr {$steps + [dict get $timing stop] / [dict get $timing step]}]
@@ -412,7 +508,7 @@ proc ::fd::deck::capacitance_points {cells cell header slew load first} {
             T_MIDDLE_LEVEL [format %.6gn [expr {[dict get $timing fall] - 0.001}]] \
             T_END_LEVEL [format %.6gn [expr {[dict get $timing stop] - 0.001}]]]]
         dict set expected $index {charge_rise charge_fall start_level middle_level end_level}
-        dict set rails $index [dict create pin $pin first [lindex [edges $cell $own] 0] voltage $out_voltage]
+        dict set rails $index [dict create pin $pin first $first voltage $out_voltage]
         lappend pins $pin $voltage
         incr index
     }
@@ -450,6 +546,9 @@ proc ::fd::deck::leakage_points {cells cell header first options} {
     set power "-([join $terms { + }])"
 
     set inputs [::fd::cells::inputs $cells $cell]
+    if {[dict exists $cells $cell latch]} {
+        return [latch_leakage_points $cells $cell $header $first $hold_us $power]
+    }
     set count [expr {1 << [llength $inputs]}]
     set points {}
     set expected {}
@@ -492,6 +591,62 @@ proc ::fd::deck::leakage_points {cells cell header first options} {
     }
     set steps [expr {$held ? 100 * $count : $count}]
     return [dict create points $points expected $expected states $states steps $steps held $held]
+}
+
+# Leakage points of a latch in every state of its inputs and stored output
+#
+# Each state is written by transient: the latch starts open with its data
+# input at the stored level, then closes, and then the data input takes its
+# own level. An open latch stores its data input, so it has two states and a
+# closed one four.
+proc ::fd::deck::latch_leakage_points {cells cell header first hold_us power} {
+    variable start_ns
+    set data [dict get $cells $cell latch data_in]
+    set enable [dict get $cells $cell latch enable]
+    set inputs [::fd::cells::inputs $cells $cell]
+    if {[lsort $inputs] ne [lsort [list $data $enable]]} {
+        ::fd::fail "$cell: a latch's leakage deck needs exactly its data and enable inputs, not [join $inputs {, }]"
+    }
+    set output [output_pin $cells $cell]
+    set data_voltage [pin_voltage $cells $cell $data $header]
+    set enable_voltage [pin_voltage $cells $cell $enable $header]
+    set close [expr {$start_ns + 0.01}]
+    set change [expr {$close + 2.0}]
+    set hold [expr {$hold_us * 1e-6}]
+    set points {}
+    set expected {}
+    set states {}
+    set index $first
+    foreach data_level {0 1} {
+        foreach enable_level {0 1} {
+            foreach stored {0 1} {
+                if {$enable_level && $stored != $data_level} {
+                    continue
+                }
+                set enable_wave [list 0 [format %.6g $enable_voltage] ${start_ns}n [format %.6g $enable_voltage] \
+                    ${close}n [format %.6g [expr {$enable_level * $enable_voltage}]]]
+                set data_wave [list 0 [format %.6g [expr {$stored * $data_voltage}]] \
+                    ${change}n [format %.6g [expr {$stored * $data_voltage}]] \
+                    [format %.6gn [expr {$change + 0.01}]] [format %.6g [expr {$data_level * $data_voltage}]]]
+                set levels [dict create $data $data_wave $enable $enable_wave]
+                set state {}
+                foreach pin $inputs {
+                    set level [expr {$pin eq $data ? $data_level : $enable_level}]
+                    lappend state [expr {$level ? $pin : "!$pin"}]
+                }
+                lappend state [expr {$stored ? $output : "!$output"}]
+                set when [join $state &]
+                lappend points [fill leakage_held_point.sp [dict create INDEX $index STATE $when \
+                    FROM "an open latch with $data [expr {$stored ? "high" : "low"}]" ALTERS [alters $levels] POWER $power \
+                    HOLD [format %.6g $hold] STEP [format %.6g [expr {$hold / 100.0}]] \
+                    FROM_TIME [format %.6g [expr {$hold / 2.0}]]]]
+                dict set expected $index leakage
+                lappend states $when
+                incr index
+            }
+        }
+    }
+    return [dict create points $points expected $expected states $states steps [expr {100 * [llength $states]}] held 1]
 }
 
 # Deck of the leakage power in every input state

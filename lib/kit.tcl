@@ -518,11 +518,11 @@ proc ::fd::kit::cell_body {path cell} {
 
 # Index vectors of a cell's timing tables
 #
-# Keys are Tcl lists {PIN RELATED TABLE WHEN}. When two timing groups give
-# the same key (setup and hold both write rise_constraint) their vectors
-# must agree, and timing_type lists every type in file order. A table on
-# the scalar template has empty vectors, and any other table without its
-# own index_1 fails.
+# Keys are Tcl lists {PIN RELATED TABLE WHEN TIMING_TYPE}, so the latch's
+# setup_falling and hold_falling tables keep keys of their own. Two timing
+# groups that give the same key must agree on their vectors. A table on the
+# scalar template has empty vectors, and any other table without its own
+# index_1 fails.
 proc ::fd::kit::grids {corner cell} {
     variable grid_cache
     set path [liberty_path $corner]
@@ -606,20 +606,17 @@ proc ::fd::kit::timing_grids {result timing context pin} {
         }
 
         foreach one $related {
-            set key [list $pin $one $table $when]
+            set key [list $pin $one $table $when $type]
             if {![dict exists $result $key]} {
-                dict set result $key [dict merge $vectors [dict create timing_type $type]]
+                dict set result $key $vectors
                 continue
             }
             set earlier [dict get $result $key]
             foreach name {index_1 index_2} {
                 if {[dict get $earlier $name] ne [dict get $vectors $name]} {
-                    ::fd::fail "$where: $type and [dict get $earlier timing_type] give different $name for the same table"
+                    set condition [expr {$when eq "" ? "" : " when $when"}]
+                    ::fd::fail "$where: two $type groups$condition give different $name for the same table"
                 }
-            }
-            set types [dict get $earlier timing_type]
-            if {$type ni $types} {
-                dict set result $key timing_type [linsert $types end $type]
             }
         }
     }

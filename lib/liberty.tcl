@@ -36,8 +36,40 @@ proc ::fd::liberty::table {indent name template table} {
     return [join $lines \n]
 }
 
+# One-dimensional table group, such as a pulse width limit
+proc ::fd::liberty::vector_table {indent name template table} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name ($template) \{"]
+    lappend lines "$pad    index_1 (\"[join_numbers [dict get $table index_1]]\");"
+    lappend lines "$pad    values (\"[join_numbers [dict get $table values]]\");"
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
 proc ::fd::liberty::template_name {table} {
     return "delay_[llength [dict get $table index_1]]x[llength [dict get $table index_2]]"
+}
+
+proc ::fd::liberty::constraint_template_name {table} {
+    set name "constraint_[llength [dict get $table index_1]]"
+    if {[llength [dict get $table index_2]] > 0} {
+        append name "x[llength [dict get $table index_2]]"
+    }
+    return $name
+}
+
+# Variables and sizes of a template, as variable -> index length
+proc ::fd::liberty::delay_template {table} {
+    return [list input_net_transition [llength [dict get $table index_1]] \
+        total_output_net_capacitance [llength [dict get $table index_2]]]
+}
+
+proc ::fd::liberty::constraint_template {table} {
+    set template [list related_pin_transition [llength [dict get $table index_1]]]
+    if {[llength [dict get $table index_2]] > 0} {
+        lappend template constrained_pin_transition [llength [dict get $table index_2]]
+    }
+    return $template
 }
 
 # Library header restated from the kit's header for the corner
@@ -85,17 +117,19 @@ proc ::fd::liberty::header {name header templates} {
     lappend lines "        values ([join $rows ", \\\n            "]);"
     lappend lines "    \}"
 
-    dict for {template size} $templates {
-        lassign $size count_1 count_2
-        set first {}
-        for {set i 1} {$i <= $count_1} {incr i} { lappend first $i }
-        set second {}
-        for {set i 1} {$i <= $count_2} {incr i} { lappend second $i }
+    # Write each template with placeholder indices
+    dict for {template variables} $templates {
         lappend lines "    lu_table_template ($template) \{"
-        lappend lines "        variable_1 : input_net_transition;"
-        lappend lines "        variable_2 : total_output_net_capacitance;"
-        lappend lines "        index_1 (\"[join $first {, }]\");"
-        lappend lines "        index_2 (\"[join $second {, }]\");"
+        set axis 0
+        foreach {variable count} $variables {
+            lappend lines "        variable_[incr axis] : $variable;"
+        }
+        set axis 0
+        foreach {variable count} $variables {
+            set points {}
+            for {set i 1} {$i <= $count} {incr i} { lappend points $i }
+            lappend lines "        index_[incr axis] (\"[join $points {, }]\");"
+        }
         lappend lines "    \}"
     }
     return [join $lines \n]
@@ -144,6 +178,93 @@ proc ::fd::liberty::timing {cell arc} {
     return [join $lines \n]
 }
 
+# Check one constraint table, a grid or a vector along index_1
+proc ::fd::liberty::check_constraint_table {what table} {
+    foreach key {index_1 index_2 values} {
+        if {![dict exists $table $key]} {
+            ::fd::fail "$what: the table has no $key"
+        }
+    }
+    if {[llength [dict get $table index_2]] > 0} {
+        ::fd::table::check_grid $what $table {{related slew} {constrained slew}}
+        return
+    }
+    set index_1 [dict get $table index_1]
+    set values [dict get $table values]
+    ::fd::table::check_index $index_1 "$what related slews"
+    if {[llength $values] != [llength $index_1]} {
+        ::fd::fail "$what: [llength $values] values for [llength $index_1] related slews"
+    }
+    foreach x $index_1 value $values {
+        if {![::fd::is_number $value]} {
+            ::fd::fail "$what: '$value' at related slew $x is not a number"
+        }
+    }
+}
+
+# Checked tables of one constraint, as name -> table in writing order
+proc ::fd::liberty::constraint_tables {cell constraint} {
+    foreach key {pin related type tables} {
+        if {![dict exists $constraint $key]} {
+            ::fd::fail "$cell: a constraint has no $key"
+        }
+    }
+    set what "$cell pin [dict get $constraint pin] related [dict get $constraint related] [dict get $constraint type]"
+    set tables [dict get $constraint tables]
+    foreach name [dict keys $tables] {
+        if {$name ni {rise_constraint fall_constraint}} {
+            ::fd::fail "$what: $name is not a constraint table"
+        }
+    }
+    set result {}
+    foreach name {rise_constraint fall_constraint} {
+        if {[dict exists $tables $name]} {
+            check_constraint_table "$what $name" [dict get $tables $name]
+            dict set result $name [dict get $tables $name]
+        }
+    }
+    if {[dict size $result] == 0} {
+        ::fd::fail "$what: the constraint has no table"
+    }
+    return $result
+}
+
+# One timing group of a setup, hold or pulse width constraint
+proc ::fd::liberty::constraint {cell constraint} {
+    set tables [constraint_tables $cell $constraint]
+    set lines [list "            timing () \{"]
+    lappend lines "                related_pin : [quote [dict get $constraint related]];"
+    lappend lines "                timing_type : [dict get $constraint type];"
+    if {[dict exists $constraint related_output_pin]} {
+        lappend lines "                related_output_pin : [quote [dict get $constraint related_output_pin]];"
+    }
+    dict for {name table} $tables {
+        set template [constraint_template_name $table]
+        if {[llength [dict get $table index_2]] > 0} {
+            lappend lines [table 16 $name $template $table]
+        } else {
+            lappend lines [vector_table 16 $name $template $table]
+        }
+    }
+    lappend lines "            \}"
+    return [join $lines \n]
+}
+
+# Latch group of a cell with state
+proc ::fd::liberty::latch {cell latch} {
+    foreach key {names data_in enable} {
+        if {![dict exists $latch $key]} {
+            ::fd::fail "$cell: the latch has no $key"
+        }
+    }
+    set names [lmap name [dict get $latch names] {quote $name}]
+    set lines [list "        latch ([join $names ,]) \{"]
+    lappend lines "            data_in : [quote [dict get $latch data_in]];"
+    lappend lines "            enable : [quote [dict get $latch enable]];"
+    lappend lines "        \}"
+    return $lines
+}
+
 # One cell group
 proc ::fd::liberty::cell {cells cell data} {
     set description [dict get $cells $cell]
@@ -151,6 +272,21 @@ proc ::fd::liberty::cell {cells cell data} {
     lappend lines "        area : [::fd::num [dict get $data area]];"
     if {[dict exists $description attributes]} {
         lappend lines {*}[attributes 8 [dict get $description attributes]]
+    }
+    if {[dict exists $description latch]} {
+        lappend lines {*}[latch $cell [dict get $description latch]]
+    }
+
+    # Check the constraints and their pins
+    set constraints {}
+    if {[dict exists $data constraints]} {
+        set constraints [dict get $data constraints]
+    }
+    foreach constraint $constraints {
+        constraint_tables $cell $constraint
+        if {![dict exists $description pins [dict get $constraint pin]]} {
+            ::fd::fail "$cell: a [dict get $constraint type] constraint names pin [dict get $constraint pin], which the cell list does not give"
+        }
     }
 
     # Write leakage in every state and their mean
@@ -219,6 +355,11 @@ proc ::fd::liberty::cell {cells cell data} {
                 lappend lines [timing $cell $arc]
             }
         }
+        foreach constraint $constraints {
+            if {[dict get $constraint pin] eq $pin} {
+                lappend lines [constraint $cell $constraint]
+            }
+        }
         lappend lines "        \}"
     }
     lappend lines "    \}"
@@ -233,13 +374,26 @@ proc ::fd::liberty::library {characterisation {cells ""}} {
     set corner [dict get $characterisation corner]
     set name "forgedelay_[dict get $corner name]"
 
+    # Write the cells first, so that a garbled table fails with its own
+    # message before its template is sized.
+    set cell_parts {}
+    dict for {cell data} [dict get $characterisation cells] {
+        lappend cell_parts [cell $cells $cell $data]
+    }
+
     # Collect one template for each table size
     set templates {}
     dict for {cell data} [dict get $characterisation cells] {
         foreach arc [dict get $data arcs] {
             dict for {table_name table} [dict get $arc tables] {
-                dict set templates [template_name $table] \
-                    [list [llength [dict get $table index_1]] [llength [dict get $table index_2]]]
+                dict set templates [template_name $table] [delay_template $table]
+            }
+        }
+        if {[dict exists $data constraints]} {
+            foreach constraint [dict get $data constraints] {
+                dict for {table_name table} [dict get $constraint tables] {
+                    dict set templates [constraint_template_name $table] [constraint_template $table]
+                }
             }
         }
     }
@@ -247,9 +401,7 @@ proc ::fd::liberty::library {characterisation {cells ""}} {
     set parts {}
     lappend parts "/* Generated by `forgedelay liberty` from [::fd::deck::simulator] runs on the kit's [dict get [::fd::kit::paths] kit] models. Do not edit. */"
     lappend parts [header $name [dict get $characterisation header] $templates]
-    dict for {cell data} [dict get $characterisation cells] {
-        lappend parts [cell $cells $cell $data]
-    }
+    lappend parts {*}$cell_parts
     lappend parts "\}"
     return [join $parts \n\n]\n
 }

@@ -53,3 +53,34 @@ proc ::fd::pending::accuracy_rows {rows} {
     }
     return $found
 }
+
+# Reason of a part left out of a corner's library, listed as left_out:CORNER:ITEM
+#
+# The item is a cell, or CELL/TABLE as the characterisation names a left-out
+# table. An empty result means that the part is not listed.
+proc ::fd::pending::left_out {corner item {path ""}} {
+    if {$path eq ""} {
+        set path [file join [::fd::root] signoff pending]
+    }
+    foreach row [read $path] {
+        if {[lindex $row 0] eq "left_out:$corner:$item"} {
+            return [lindex $row 1]
+        }
+    }
+    return ""
+}
+
+# Listed left-out parts of a corner, item to reason
+proc ::fd::pending::left_out_items {corner {path ""}} {
+    if {$path eq ""} {
+        set path [file join [::fd::root] signoff pending]
+    }
+    set items {}
+    foreach row [read $path] {
+        if {[string match "left_out:$corner:*" [lindex $row 0]]} {
+            dict set items [string range [lindex $row 0] [string length "left_out:$corner:"] end] [lindex $row 1]
+        }
+    }
+    return $items
+}
+

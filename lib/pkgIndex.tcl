@@ -11,8 +11,10 @@ foreach {name file} {
     deck        deck.tcl
     runner      runner.tcl
     table       table.tcl
+    constraint  constraint.tcl
     characterise characterise.tcl
     leakage     leakage.tcl
+    constraint_check constraint_check.tcl
     liberty     liberty.tcl
     report      report.tcl
     compare     compare.tcl

@@ -10,16 +10,27 @@ namespace eval ::fd::report {
     # Upper edges of the histogram bins, in percent of absolute error
     variable bins {1 2 5 10 15 20 25 30 40 50}
 
-    # Arc classes of the cell list, with the names the document gives them
+    # Upper edges of the bins of constraints, in ps of absolute error
+    variable ps_bins {1 2 5 10 20 50 100 200 500 1000}
+
+    # Arc and constraint classes of the cell list, with the names the document gives them
     variable classes {
         combinational combinational
         clamp clamp
         level_shift {level shift}
         always_on_buffer {always-on buffer}
+        latch_data {latch data}
+        latch_enable {latch enable}
+        setup setup
+        hold hold
+        pulse_width {pulse width}
     }
 
+    # Timing types of the constraints, by the kind that names them in signoff's items
+    variable constraint_types {setup setup_falling hold hold_falling pulse min_pulse_width}
+
     # Order of the rows within a class
-    variable quantities {delay slew cell_rise cell_fall rise_transition fall_transition}
+    variable quantities {delay slew cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint}
 
     # Powers of ten of the prefixes in signoff's units
     variable prefixes {a -18 f -15 p -12 n -9 u -6 m -3 {} 0}
@@ -51,7 +62,7 @@ proc ::fd::report::read_run {folder} {
 proc ::fd::report::read_reference {path} {
     set lines [split [string trim [::fd::slurp $path]] \n]
     set columns [::csv::split [lindex $lines 0]]
-    foreach needed {cell arc table own_ps kit_ps} {
+    foreach needed {cell arc table own_ps kit_ps timing_type} {
         if {$needed ni $columns} {
             ::fd::fail "$path has no column $needed"
         }
@@ -73,7 +84,8 @@ proc ::fd::report::read_reference {path} {
                 ::fd::fail "$path line $number: $key '[dict get $row $key]' is not a number"
             }
         }
-        if {[dict get $row kit_ps] == 0} {
+        # Allow a zero kit value in a constraint, whose error is taken in ps
+        if {[dict get $row kit_ps] == 0 && ![constraint_row $row]} {
             ::fd::fail "$path line $number: the kit's value is zero, so it has no relative error"
         }
         lappend rows $row
@@ -107,8 +119,31 @@ proc ::fd::report::medians {errors} {
     return [list [median [lmap error $errors {expr {abs($error)}}]] [median $errors]]
 }
 
+# Relative errors in percent of reference rows
 proc ::fd::report::errors {rows} {
-    return [lmap row $rows {relative [dict get $row own_ps] [dict get $row kit_ps]}]
+    return [lmap row $rows {
+        if {[dict get $row kit_ps] == 0} {
+            ::fd::fail "[dict get $row cell] [dict get $row arc] [dict get $row table]: the kit's value is zero, so it has no relative error"
+        }
+        relative [dict get $row own_ps] [dict get $row kit_ps]
+    }]
+}
+
+# Whether a reference row is a setup, hold or pulse width entry
+proc ::fd::report::constraint_row {row} {
+    variable constraint_types
+    return [expr {[dict get $row timing_type] in [dict values $constraint_types]}]
+}
+
+# Error of a reference row against the kit with its unit: ps for a constraint, else percent
+#
+# A constraint can lie close to zero (the kit's setup can be 0.8 ps), where
+# a relative error means nothing.
+proc ::fd::report::kit_error {row} {
+    if {[constraint_row $row]} {
+        return [list [expr {double([dict get $row own_ps]) - double([dict get $row kit_ps])}] ps]
+    }
+    return [list [relative [dict get $row own_ps] [dict get $row kit_ps]] %]
 }
 
 # Group rows by their values under the given columns, in the order they first appear
@@ -157,17 +192,19 @@ proc ::fd::report::kit_figure {run corner} {
     return $value
 }
 
-proc ::fd::report::percent {value} {
-    return "[format %.1f $value] %"
+proc ::fd::report::percent {value {unit %}} {
+    return "[format %.1f $value] $unit"
 }
 
-proc ::fd::report::signed {value} {
-    return "[format %+.1f $value] %"
+proc ::fd::report::signed {value {unit %}} {
+    return "[format %+.1f $value] $unit"
 }
 
-# Count absolute errors in percent into the bins
-proc ::fd::report::histogram {errors} {
-    variable bins
+# Count absolute errors into the bins, by default those in percent
+proc ::fd::report::histogram {errors {bins ""}} {
+    if {$bins eq ""} {
+        set bins $::fd::report::bins
+    }
     set counts [lrepeat [expr {[llength $bins] + 1}] 0]
     foreach error $errors {
         set slot [llength $bins]
@@ -182,21 +219,47 @@ proc ::fd::report::histogram {errors} {
     return $counts
 }
 
-# Arc class of an arc name such as A-X or SLEEP-X@A
-proc ::fd::report::arc_class {cells cell arc} {
-    variable classes
-    set related [lindex [split $arc -] 0]
-    foreach description [::fd::cells::arcs $cells $cell] {
-        if {[dict get $description related] ne $related} {
-            continue
-        }
-        set class [dict get $description class]
-        if {![dict exists $classes $class]} {
-            ::fd::fail "arc $arc of $cell has class '$class' in the cell list, which is none of [join [dict keys $classes] {, }]"
-        }
-        return $class
+# Class in the cell list of an arc, such as A-X or SLEEP-X@A, or of a constraint, such as SLEEP_B-D
+#
+# A delay's arc runs from its related pin to its output, and a constraint's
+# from its related pin to its constrained pin. A timing type, where one is
+# given, must match as well.
+proc ::fd::report::arc_class {cells cell arc {type ""}} {
+    variable constraint_types
+    set ends [split $arc -]
+    if {[llength $ends] != 2} {
+        ::fd::fail "$cell: '$arc' is not an arc of two pins"
     }
-    ::fd::fail "no arc of $cell in the cell list starts at $related (from '$arc')"
+    lassign $ends related pin
+    if {$type in [dict values $constraint_types]} {
+        foreach constraint [::fd::cells::constraints $cells $cell] {
+            if {[dict get $constraint related] eq $related && [dict get $constraint pin] eq $pin
+                    && [dict get $constraint type] eq $type} {
+                return [known_class $cell $arc [dict get $constraint class]]
+            }
+        }
+        ::fd::fail "no constraint of $cell in the cell list is a $type of $pin related to $related (from '$arc')"
+    }
+
+    # Drop the side condition of a clamp arc
+    set pin [lindex [split $pin @] 0]
+    foreach description [::fd::cells::arcs $cells $cell] {
+        if {[dict get $description related] eq $related && [dict get $description pin] eq $pin
+                && ($type eq "" || [dict get $description type] eq $type)} {
+            return [known_class $cell $arc [dict get $description class]]
+        }
+    }
+    set typed [expr {$type eq "" ? "" : " with timing type $type"}]
+    ::fd::fail "no arc of $cell in the cell list starts at $related and ends at $pin$typed (from '$arc')"
+}
+
+# Check that the report has a name for a class of the cell list
+proc ::fd::report::known_class {cell arc class} {
+    variable classes
+    if {![dict exists $classes $class]} {
+        ::fd::fail "arc $arc of $cell has class '$class' in the cell list, which is none of [join [dict keys $classes] {, }]"
+    }
+    return $class
 }
 
 proc ::fd::report::class_name {class} {
@@ -314,6 +377,25 @@ proc ::fd::report::ngspice_entry {cells item} {
     return [list $corner [class_name [arc_class $cells $cell $arc]] $kind [relative $table $reference]]
 }
 
+# Cell, corner, class, item, status and text of a setup, hold or pulse width item, or nothing for another item
+#
+# signoff gives these items as text only, with no table or ngspice figure.
+proc ::fd::report::constraint_entry {cells item} {
+    variable constraint_types
+    foreach key {name status text} {
+        if {![dict exists $item $key]} {
+            ::fd::fail "an item of the arcs check has no $key: $item"
+        }
+    }
+    set parts [split [dict get $item name] /]
+    lassign $parts cell corner kind arc
+    if {![dict exists $constraint_types $kind]} {
+        return {}
+    }
+    set class [arc_class $cells $cell $arc [dict get $constraint_types $kind]]
+    return [list $cell $corner [class_name $class] [join [lrange $parts 2 end] /] [dict get $item status] [dict get $item text]]
+}
+
 proc ::fd::report::rank {order value} {
     set index [lsearch -exact $order $value]
     return [expr {$index < 0 ? [llength $order] : $index}]
@@ -339,8 +421,11 @@ proc ::fd::report::sorted_rows {groups} {
     return $sorted
 }
 
-proc ::fd::report::histogram_table {columns groups} {
-    variable bins
+# Histogram of each group of signed errors, by default in percent
+proc ::fd::report::histogram_table {columns groups {bins ""} {unit %}} {
+    if {$bins eq ""} {
+        set bins $::fd::report::bins
+    }
     set header "|"
     set rule "|"
     foreach column $columns {
@@ -349,11 +434,11 @@ proc ::fd::report::histogram_table {columns groups} {
     }
     set previous 0
     foreach edge $bins {
-        append header " $previous–$edge % |"
+        append header " $previous–$edge $unit |"
         append rule "---:|"
         set previous $edge
     }
-    append header " over $previous % | entries | median | signed median |"
+    append header " over $previous $unit | entries | median | signed median |"
     append rule "---:|---:|---:|---:|"
     set lines [list $header $rule]
     dict for {key errors} $groups {
@@ -361,12 +446,47 @@ proc ::fd::report::histogram_table {columns groups} {
         foreach value $key {
             append line " $value |"
         }
-        foreach count [histogram $errors] {
+        foreach count [histogram $errors $bins] {
             append line " $count |"
         }
         lassign [medians $errors] absolute middle
-        append line " [llength $errors] | [percent $absolute] | [signed $middle] |"
+        append line " [llength $errors] | [percent $absolute $unit] | [signed $middle $unit] |"
         lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Table of each constraint table's final grid after refinement
+proc ::fd::report::constraint_grids {characterisations} {
+    set lines [list "| Corner | Cell | Constraint | Table | Grid (related × constrained slews) | Rounds | Probes of the last round |" \
+        "|---|---|---|---|---:|---:|---:|"]
+    set count 0
+    foreach characterisation $characterisations {
+        set corner [dict get $characterisation corner name]
+        dict for {cell data} [dict get $characterisation cells] {
+            if {![dict exists $data constraints]} {
+                continue
+            }
+            foreach constraint [dict get $data constraints] {
+                dict for {name table} [dict get $constraint tables] {
+                    if {![dict exists $constraint refinement $name rounds]} {
+                        ::fd::fail "$corner $cell [dict get $constraint type] $name: the characterisation has no refinement figures; run 'forgedelay all' again"
+                    }
+                    set refinement [dict get $constraint refinement $name]
+                    set shape [llength [dict get $table index_1]]
+                    if {[llength [dict get $table index_2]] > 0} {
+                        append shape " × [llength [dict get $table index_2]]"
+                    }
+                    lappend lines [format "| %s | %s | %s of %s against %s | %s | %s | %d | %d |" $corner $cell \
+                        [dict get $constraint type] [dict get $constraint pin] [dict get $constraint related] $name $shape \
+                        [dict get $refinement rounds] [dict get $refinement probes]]
+                    incr count
+                }
+            }
+        }
+    }
+    if {$count == 0} {
+        return ""
     }
     return [join $lines \n]
 }
@@ -396,6 +516,7 @@ proc ::fd::report::grids {characterisations} {
 
 # Write the results document for one signoff run, with any further sections at its end
 proc ::fd::report::write {path folder run_text {characterisations {}} {appendix ""}} {
+    variable ps_bins
     set cells [::fd::cells::load]
     set run [read_run $folder]
     set report [dict get $run report]
@@ -412,12 +533,18 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
         lappend lines "## Grids" ""
         lappend lines "Each arc starts on the kit's grid and gains points until a probe halfway along each interval stays within half of the specification's delay and slew bound. The next to last column compares every probe point of every round that is not on the final grid with the final table's interpolation. It is a figure at the probes, not a bound at every point between them. The last column gives the output level just before each point's stop, over every grid and probe point, as a share of the 10 % of the supply within which the rail check requires it. A share near 1 means that the settling time after the second input edge is nearly too short for some point." ""
         lappend lines [grids $characterisations] ""
+        set constraint_table [constraint_grids $characterisations]
+        if {$constraint_table ne ""} {
+            lappend lines "The setup, hold and pulse width tables start on the kit's 3×3 grid and gain slews until every probe of a round lies within ±5 ps, half the specification's 10 ps bound, of the table's interpolation. A probe runs only the two ends of that bracket, so it gives no figure of its own, and the section on unseen points gives the searched error between grid points." ""
+            lappend lines $constraint_table ""
+        }
     }
 
     # Kit median of each corner, as signoff computed it
     lappend lines "## Distance from the kit's tables" ""
     lappend lines "The error of an entry is (own − kit) / kit, over the entries that signoff compares with the kit's tables of the same corner (models/reference.CORNER.csv of its run). The absolute median of a whole corner is signoff's figure, and every other median is computed here from that table by the same definition. Like signoff's figure, the first table leaves out constraint entries at a corner that has delay and slew entries." ""
     lappend lines "The signed median is the median of the signed errors. A negative signed median means that forgedelay's entries are smaller (faster) than the kit's, and too much added capacitance would show as a positive one." ""
+    lappend lines "A setup, hold or pulse width entry can lie close to zero (the kit's setup can be 0.8 ps), where a relative error means nothing. Outside the first table, the error of these entries is therefore given in ps, as own − kit. The second table names each of their tables with its timing type, because setup, hold and pulse width share the table names rise_constraint and fall_constraint." ""
     lappend lines "| Corner | Cell | Entries | Median absolute error | Median signed error |" "|---|---|---:|---:|---:|"
     dict for {corner rows} [dict get $run references] {
         set rows [judged $rows]
@@ -433,24 +560,44 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
     # List the medians of each table of each cell
     lappend lines "| Corner | Cell | Table | Entries | Median absolute error | Median signed error |" "|---|---|---|---:|---:|---:|"
     dict for {corner rows} [dict get $run references] {
-        dict for {key table_rows} [grouped $rows {cell table}] {
-            lassign $key cell table
-            lassign [medians [errors $table_rows]] absolute middle
-            lappend lines "| $corner | $cell | $table | [llength $table_rows] | [percent $absolute] | [signed $middle] |"
+        set groups {}
+        foreach row $rows {
+            set table [dict get $row table]
+            if {[constraint_row $row]} {
+                set table "[dict get $row timing_type] $table"
+            }
+            lassign [kit_error $row] error unit
+            dict lappend groups [list [dict get $row cell] $table $unit] $error
+        }
+        dict for {key table_errors} $groups {
+            lassign $key cell table unit
+            lassign [medians $table_errors] absolute middle
+            lappend lines "| $corner | $cell | $table | [llength $table_errors] | [percent $absolute $unit] | [signed $middle $unit] |"
         }
     }
     lappend lines ""
 
-    # Histograms per arc class against the kit
-    lappend lines "The histograms below count the absolute error of every entry of a corner, constraints included, by arc class and table." ""
+    # Histograms per class against the kit, constraints in ps
+    lappend lines "The histograms below count the absolute error of every entry of a corner by class and table. The setup, hold and pulse width classes follow in a table of their own with bins in ps." ""
     dict for {corner rows} [dict get $run references] {
         set groups {}
+        set constraint_groups {}
         foreach row $rows {
-            set class [class_name [arc_class $cells [dict get $row cell] [dict get $row arc]]]
-            dict lappend groups [list $class [dict get $row table]] [relative [dict get $row own_ps] [dict get $row kit_ps]]
+            set class [class_name [arc_class $cells [dict get $row cell] [dict get $row arc] [dict get $row timing_type]]]
+            lassign [kit_error $row] error unit
+            if {$unit eq "ps"} {
+                dict lappend constraint_groups [list $class [dict get $row table]] $error
+            } else {
+                dict lappend groups [list $class [dict get $row table]] $error
+            }
         }
         lappend lines "### Against the kit at $corner" ""
-        lappend lines [histogram_table {"Arc class" Table} [sorted_rows $groups]] ""
+        if {[dict size $groups] > 0} {
+            lappend lines [histogram_table {"Arc class" Table} [sorted_rows $groups]] ""
+        }
+        if {[dict size $constraint_groups] > 0} {
+            lappend lines [histogram_table {"Arc class" Table} [sorted_rows $constraint_groups] $ps_bins ps] ""
+        }
     }
 
     # Histograms per class against signoff's own ngspice runs
@@ -458,7 +605,13 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
         ::fd::fail "[dict get $run path] has no items of the arcs check; run signoff whole first"
     }
     set groups {}
+    set constraint_items {}
     foreach item [dict get $report checks arcs items] {
+        set entry [constraint_entry $cells $item]
+        if {[llength $entry] > 0} {
+            lappend constraint_items $entry
+            continue
+        }
         set entry [ngspice_entry $cells $item]
         if {[llength $entry] > 0} {
             lassign $entry corner class quantity error
@@ -469,7 +622,7 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
         ::fd::fail "[dict get $run path] holds no delay, slew, capacitance or leakage item of the arcs check"
     }
     lappend lines "## Against ngspice" ""
-    lappend lines "Each entry compares a value of forgedelay's Liberty with signoff's own ngspice run of the same netlist, and its error is (Liberty − ngspice) / ngspice. A delay or slew entry is one item of signoff's arcs check, on a grid point or between grid points, against the slowest side state where signoff ran several. A capacitance entry is one input pin against its charge over swing. signoff gives that charge as a range over several input changes, and the error is taken against the end of the range furthest from the Liberty value. A leakage entry is one input state against the power of all sources at signoff's configured gmin, taken from the furthest end in the same way where it is a range. signoff also compares the cell's leakage with the range of its states, which is a check of Liberty against Liberty with no ngspice run, so that item is left out. Energy and constraint items are not counted." ""
+    lappend lines "Each entry compares a value of forgedelay's Liberty with signoff's own ngspice run of the same netlist, and its error is (Liberty − ngspice) / ngspice. A delay or slew entry is one item of signoff's arcs check, on a grid point or between grid points, against the slowest side state where signoff ran several. A capacitance entry is one input pin against its charge over swing. signoff gives that charge as a range over several input changes, and the error is taken against the end of the range furthest from the Liberty value. A leakage entry is one input state against the power of all sources at signoff's configured gmin, taken from the furthest end in the same way where it is a range. signoff also compares the cell's leakage with the range of its states, which is a check of Liberty against Liberty with no ngspice run, so that item is left out. Energy items are not counted, and setup, hold and pulse width items are listed after the histograms." ""
     foreach corner [lsort -unique [lmap key [dict keys $groups] {lindex $key 0}]] {
         set rows {}
         dict for {key errors} $groups {
@@ -479,6 +632,17 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
         }
         lappend lines "### Against ngspice at $corner" ""
         lappend lines [histogram_table {Class Quantity} [sorted_rows $rows]] ""
+    }
+
+    # List the constraint items, which have no figure to count
+    if {[llength $constraint_items] > 0} {
+        lappend lines "### Setup, hold and pulse width against ngspice" ""
+        lappend lines "signoff judges a setup, hold or pulse width entry by its own simulations and gives the result as text with no figure to count, so these items are listed as signoff wrote them. The item names the kind, the related and constrained pins and the edge of the constrained pin." ""
+        lappend lines "| Cell | Corner | Class | Item | Result | signoff's text |" "|---|---|---|---|---|---|"
+        foreach entry $constraint_items {
+            lappend lines "| [join [lmap field $entry {string map {| \\|} $field}] { | }] |"
+        }
+        lappend lines ""
     }
     if {$appendix ne ""} {
         lappend lines $appendix ""
@@ -744,6 +908,83 @@ proc ::fd::report::leakage_section {paths} {
         }
         set states [regexp -all -line {^\S+ +\S+ +\S+ +\S+ +[-+][0-9.]+ +(pass|fail)$} $text]
         lappend lines "| $corner | $states | $cell $state | $written | $simulated | $error % | $result | $date |"
+    }
+    return [join $lines \n]
+}
+
+# Section of the constraint check, from the report that `forgedelay constraints` kept for each corner
+proc ::fd::report::constraint_section {paths} {
+    package require forgedelay::constraint_check
+    set lines [list "## Setup and hold at unseen points" ""]
+    lappend lines "`forgedelay constraints` searches every setup, hold and pulse width table of each written library again at slews off its grid and off every midpoint, and compares the search with the table's interpolation. The error is searched − written in ps, and a point passes within the bound. Each table's worst point is given below with its slews (related, then constrained) from `build/checks/constraints_CORNER.txt`. The second table names the Liberty that each check read and when it ran, from the first line of its file. The commit is the one given under Run." ""
+
+    # Read each corner's report, and note the corners that have none
+    set checks {}
+    set missing {}
+    foreach {corner path} $paths {
+        if {![file exists $path]} {
+            lappend missing $corner $path
+            continue
+        }
+        set check [::fd::constraint_check::read_report $path]
+        if {[dict get $check corner] ne $corner} {
+            ::fd::fail "$path is the constraint check of [dict get $check corner], not of $corner"
+        }
+        dict set checks $corner $check
+    }
+
+    # Give the worst point of each table
+    if {[dict size $checks] > 0} {
+        lappend lines "| Corner | Cell | Table | Points | Worst error (ps) | Worst at slews (ns) | Bound (ps) | Result |" \
+            "|---|---|---|---:|---:|---|---:|---|"
+    }
+    dict for {corner check} $checks {
+        set bound [dict get $check bound]
+        dict for {key rows} [grouped [dict get $check rows] {cell table}] {
+            lassign $key cell table
+            set worst [::fd::constraint_check::worst $rows]
+            set slews [format %.6g [dict get $worst related]]
+            if {[dict get $worst constrained] ne ""} {
+                append slews ", [format %.6g [dict get $worst constrained]]"
+            }
+            set result pass
+            foreach row $rows {
+                if {![dict get $row pass]} {
+                    set result fail
+                }
+            }
+            lappend lines [format "| %s | %s | %s | %d | %+.2f | %s | %g | %s |" $corner $cell $table [llength $rows] \
+                [dict get $worst error] $slews $bound $result]
+        }
+        lappend lines ""
+    }
+
+    # Name each check's run and its verdict
+    lappend lines "| Corner | Liberty | Checked at | Points | Result |" "|---|---|---|---:|---|"
+    dict for {corner check} $checks {
+        lappend lines "| $corner | [dict get $check path] | [dict get $check date] UTC | [llength [dict get $check rows]] | [dict get $check result] |"
+    }
+    foreach {corner path} $missing {
+        lappend lines "| $corner | none | none | 0 | missing |"
+    }
+
+    # Say why a check failed or is missing, and which tables were not written
+    dict for {corner check} $checks {
+        if {[dict exists $check listed] && [llength [dict get $check listed]] > 0} {
+            lappend lines "" "At $corner these tables were left out of the library, stand on \`signoff/pending\`, and were not checked:" ""
+            foreach item [dict get $check listed] {
+                lappend lines "- $item"
+            }
+        }
+        if {[llength [dict get $check failures]] > 0} {
+            lappend lines "" "The check at $corner reported these failures:" ""
+            foreach failure [dict get $check failures] {
+                lappend lines "- $failure"
+            }
+        }
+    }
+    foreach {corner path} $missing {
+        lappend lines "" "No constraint check was found for $corner, because [::fd::relative $path] is missing, so its setup, hold and pulse width tables are not checked here. Run `forgedelay constraints` to write it."
     }
     return [join $lines \n]
 }

@@ -51,6 +51,35 @@ test cells-7 "each characterised cell's arcs carry a class the report knows" -bo
         }
     }
     lsort [dict keys $classes]
-} -result {always_on_buffer clamp combinational level_shift}
+} -result {always_on_buffer clamp combinational latch_data latch_enable level_shift}
+
+# Read the latch's entry with its three constraints
+test cells-8 "the shipped latch names its data and enable inputs and three constraints" -body {
+    set cells [fd::cells::load]
+    set cell sky130_fd_sc_hd__lpflow_inputisolatch_1
+    list [dict get $cells $cell latch] \
+        [lmap constraint [fd::cells::constraints $cells $cell] {dict get $constraint type}] \
+        [fd::cells::constraints $cells sky130_fd_sc_hd__lpflow_isobufsrc_8]
+} -result {{names {IQ IQ_N} data_in D enable SLEEP_B} {setup_falling hold_falling min_pulse_width} {}}
+
+# Refuse a latch that names no data input
+test cells-9 "a latch without data_in fails" -body {
+    fd::cells::load [file join $cases cells_latch_no_data_in.tcl]
+} -returnCodes error -match glob -result "*cells_latch_no_data_in.tcl: sky130_fd_sc_hd__lpflow_inputisolatch_1: the latch has no data_in"
+
+# Refuse a constraint type without a search
+test cells-10 "a constraint of an unknown type fails and names the known ones" -body {
+    fd::cells::load [file join $cases cells_latch_unknown_constraint.tcl]
+} -returnCodes error -match glob -result "*: constraint type 'recovery_rising' is not setup_falling, hold_falling or min_pulse_width"
+
+# Refuse a constraint on the output
+test cells-11 "a constraint on a pin that is not an input fails" -body {
+    fd::cells::load [file join $cases cells_latch_output_constraint.tcl]
+} -returnCodes error -match glob -result "*: constraint setup_falling on Q, which is not an input"
+
+# Refuse constraints on a cell without a latch
+test cells-12 "constraints on a cell without a latch fail" -body {
+    fd::cells::load [file join $cases cells_latch_missing.tcl]
+} -returnCodes error -match glob -result "*cells_latch_missing.tcl: sky130_fd_sc_hd__lpflow_inputiso0p_1: constraints need a latch"
 
 cleanupTests

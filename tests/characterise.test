@@ -526,4 +526,24 @@ test characterise-46 "every reason a cell is left out is kept, in order" -body {
     set left_out
 } -result {cell_a {leakage failed; capacitance failed} cell_b {arc failed}}
 
+# Steady output rails
+#
+# A steady point (the latch's enable pin) is high after its first input
+# edge writes the state, so only its middle and end levels are checked
+# against 1.8 V, with the same band of 0.18 V.
+set steady_deck {name steady_case rails {0 {pin SLEEP_B first steady voltage 1.8}}}
+
+# Pass a steady point whatever its start level
+test characterise-52 "steady rails: any start level, or none, passes with middle and end inside the band" -body {
+    fd::char::check_point_rails $steady_deck {0 {start_level 0.9 middle_level 1.621 end_level 1.979}} 0 steady 1.8
+    fd::char::check_point_rails $steady_deck {0 {start_level -5 middle_level 1.8 end_level 1.8}} 0 steady 1.8
+    fd::char::capacitance_rails $steady_deck {0 {middle_level 1.8 end_level 1.621}}
+} -result {}
+
+# Refuse a steady point whose end level is just past the band
+test characterise-53 "steady rails: an end level just past 10% fails, and so does a middle level" -body {
+    list [failure {fd::char::check_point_rails $steady_deck {0 {start_level 0 middle_level 1.8 end_level 1.619}} 0 steady 1.8}] \
+        [failure {fd::char::capacitance_rails $steady_deck {0 {start_level 1.8 middle_level 1.619 end_level 1.8}}}]
+} -result {{FORGEDELAY {steady_case point 0: end_level is 1.619 V, not within 10% of 1.8 V}} {FORGEDELAY {steady_case point 0: middle_level is 1.619 V, not within 10% of 1.8 V}}}
+
 cleanupTests

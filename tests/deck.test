@@ -431,6 +431,98 @@ test deck-46 "the shifter's arc drives A from LOWLVPWR and measures X against VP
         [regexp -inline {trig v\(a\) val=[0-9.]+} $text] [regexp -inline {targ v\(x\) val=[0-9.]+} $text]
 } -result {{1.2 1.8} {{vlowlvpwr lowlvpwr 0 1.2}} {{vvpwr vpwr 0 1.8}} {{trig v(a) val=0.6}} {{targ v(x) val=0.9}}}
 
+# Latch decks
+set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+set latch_netlist [fd::slurp [file join [fd::root] netlists plain $latch.spice]]
+
+# Edge starts of a PWL in ns, each named by the level it goes to
+proc edge_starts {pwl low_name high_name} {
+    set starts {}
+    set pairs {}
+    foreach {time level} [lrange $pwl 2 end] {
+        lappend pairs [string trimright $time n] $level
+    }
+    foreach {start start_level middle middle_level end end_level} $pairs {
+        lappend starts [list $start [expr {$end_level == 0 ? $low_name : $high_name}]]
+    }
+    return $starts
+}
+
+# Time an enable point by hand
+#
+# At 0.5 ns the ramp lasts 0.83333333 ns, and at the fast 0.01 ns it lasts
+# 0.01666667 ns, so each pause after a fast edge is 0.51666667 ns. The
+# settling time is 0.5 + 0.83333333 + 50 * 0.0005 = 1.35833333 ns. SLEEP_B
+# closes at 0.1 ns, D rises at 0.61666667, SLEEP_B opens at 1.13333333 and
+# closes at 1.13333333 + 0.83333333 + 1.35833333 = 3.325, D falls at
+# 3.84166667 and SLEEP_B opens at 4.35833333. The run ends 0.83333333 + 0.5
+# + 0.75 * 0.85833333 = 1.97708333 ns later, at 6.33541667 ns, and the 1 ps
+# step of the fast slew rounds the stop up to 6.336 ns.
+set enable_timing [fd::deck::enable_schedule $cells $latch $header 0.5 0.01 0.0005 1.8]
+
+# Order the enable and data edges of one point
+test deck-50 "an enable point closes, sets D high, opens, closes, sets D low and opens" -body {
+    set levels [dict get $enable_timing levels]
+    set edges [concat [edge_starts [dict get $levels SLEEP_B] close open] [edge_starts [dict get $levels D] low high]]
+    list [lsort -real -index 0 $edges] [lrange [dict get $levels SLEEP_B] 0 1] [lrange [dict get $levels D] 0 1]
+} -result {{{0.1 close} {0.616667 high} {1.13333 open} {3.325 close} {3.84167 low} {4.35833 open}} {0 1.8} {0 0}}
+
+# Compare the measured openings and the stop with the hand calculation
+test deck-51 "an enable point measures at both openings and stops on a whole step" -body {
+    set steps [expr {[dict get $enable_timing stop] / [dict get $enable_timing step]}]
+    list [value [dict get $enable_timing first]] [value [dict get $enable_timing second]] \
+        [value [dict get $enable_timing stop]] [value [dict get $enable_timing step]] \
+        [expr {abs($steps - round($steps)) < 1e-6}]
+} -result {1.13333333 4.35833333 6.336 0.001 1}
+
+# Refuse an enable arc on a latch without a data input
+test deck-52 "an enable point of a latch without data_in fails" -body {
+    set changed $cells
+    dict unset changed $latch latch data_in
+    failure {fd::deck::enable_schedule $changed $latch $header 0.5 0.01 0.0005 1.8}
+} -result [list FORGEDELAY "$latch: an enable arc needs the latch's data_in in the cell list"]
+
+# Fill the enable template and measure both openings
+test deck-53 "the enable arc fills enable_point.sp, Q rising at the first opening and falling at the second" -body {
+    set deck [fd::deck::arc_points $cells $latch [arc_of $cells $latch SLEEP_B] $corner $header $latch_netlist \
+        {{0.01 0.0005} {0.5 0.0005}}]
+    set text [dict get $deck text]
+    list [dict get $deck edges] [dict get $deck expected 1] [lsort -unique [lines_with $text "meas tran cell_"]] \
+        [lines_with $text "meas tran middle_level"] [lindex [lines_with $text "* point"] 0]
+} -result {{rise fall} {start_level middle_level end_level cell_rise rise_transition cell_fall fall_transition} {{meas tran cell_fall trig v(sleep_b) val=0.9 rise=2 targ v(q) val=0.9 fall=1} {meas tran cell_rise trig v(sleep_b) val=0.9 rise=1 targ v(q) val=0.9 rise=1}} {{meas tran middle_level find v(q) at=2.724n} {meas tran middle_level find v(q) at=4.35733n}} {* point 0: slew 0.01 ns, load 0.0005 pF, sleep_b opening onto a high and then a low data input}}
+
+# List the latch's six leakage states
+set latch_leakage [fd::deck::leakage $cells $latch $corner $header $latch_netlist]
+
+test deck-54 "a latch has two open and four closed leakage states, each held by transient" -body {
+    list [dict get $latch_leakage states] [dict size [dict get $latch_leakage expected]] \
+        [lines_with [dict get $latch_leakage text] "echo \"fd end"]
+} -result {{!D&!SLEEP_B&!Q !D&!SLEEP_B&Q !D&SLEEP_B&!Q D&!SLEEP_B&!Q D&!SLEEP_B&Q D&SLEEP_B&Q} 6 {{echo "fd end 6"}}}
+
+# Write each stored state before D takes its own level
+test deck-55 "each leakage state opens onto the stored level, closes at 0.11 ns and moves D 2 ns later" -body {
+    set text [dict get $latch_leakage text]
+    list [lines_with $text "alter @vd"] [lsort -unique [lines_with $text "alter @vsleep_b"]]
+} -result {{{alter @vd[pwl] = [ 0 0 2.11n 0 2.12n 0 ]} {alter @vd[pwl] = [ 0 1.8 2.11n 1.8 2.12n 0 ]} {alter @vd[pwl] = [ 0 0 2.11n 0 2.12n 0 ]} {alter @vd[pwl] = [ 0 0 2.11n 0 2.12n 1.8 ]} {alter @vd[pwl] = [ 0 1.8 2.11n 1.8 2.12n 1.8 ]} {alter @vd[pwl] = [ 0 1.8 2.11n 1.8 2.12n 1.8 ]}} {{alter @vsleep_b[pwl] = [ 0 1.8 0.1n 1.8 0.11n 0 ]} {alter @vsleep_b[pwl] = [ 0 1.8 0.1n 1.8 0.11n 1.8 ]}}}
+
+# Refuse a latch with a third input
+test deck-56 "a latch with a third input fails its leakage deck" -body {
+    set changed $cells
+    dict set changed $latch pins EXTRA {direction input}
+    failure {fd::deck::leakage $changed $latch $corner $header $latch_netlist}
+} -result [list FORGEDELAY "$latch: a latch's leakage deck needs exactly its data and enable inputs, not D, SLEEP_B, EXTRA"]
+
+# Hold D high while SLEEP_B toggles, and check only the held levels
+test deck-57 "the SLEEP_B capacitance point is steady with D at 1.8 V, the D point rises with the latch open" -body {
+    set part [fd::deck::capacitance_points $cells $latch $header 0.1224745 0.0005 0]
+    set rails [dict map {point rail} [dict get $part rails] {dict replace $rail voltage [value [dict get $rail voltage]]}]
+    set holds {}
+    foreach point [dict get $part points] {
+        lappend holds [lsearch -all -inline -regexp [split $point \n] {^alter @v\w+\[pwl\] = \[ 0 \S+ 1 \S+ \]$}]
+    }
+    list $rails $holds
+} -result {{0 {pin D first rise voltage 1.8} 1 {pin SLEEP_B first steady voltage 1.8}} {{{alter @vsleep_b[pwl] = [ 0 1.8 1 1.8 ]}} {{alter @vd[pwl] = [ 0 1.8 1 1.8 ]}}}}
+
 # Templates
 
 test deck-39 "a template placeholder left unfilled fails" -body {

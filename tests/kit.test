@@ -114,8 +114,10 @@ test kit-7 "tt violation_delay_degrade_pct comes from the timing groups" -body {
 test kit-8 "isobufsrc_8 tt grids hold the delay and transition tables of both arcs" -body {
     lsort [dict keys [fd::kit::grids $corner $isobuf]]
 } -result [lsort {
-    {X A cell_rise {}} {X A cell_fall {}} {X A rise_transition {}} {X A fall_transition {}}
-    {X SLEEP cell_rise {}} {X SLEEP cell_fall {}} {X SLEEP rise_transition {}} {X SLEEP fall_transition {}}
+    {X A cell_rise {} combinational} {X A cell_fall {} combinational}
+    {X A rise_transition {} combinational} {X A fall_transition {} combinational}
+    {X SLEEP cell_rise {} combinational} {X SLEEP cell_fall {} combinational}
+    {X SLEEP rise_transition {} combinational} {X SLEEP fall_transition {} combinational}
 }]
 
 test kit-9 "isobufsrc_8 tt vectors have 7 rising entries from 0.01 to 1.5 ns" -body {
@@ -131,19 +133,21 @@ test kit-9 "isobufsrc_8 tt vectors have 7 rising entries from 0.01 to 1.5 ns" -b
         if {[lindex $slews 0] != 0.01 || [lindex $slews end] != 1.5} {
             lappend bad "$key ends"
         }
-        if {[dict get $grid timing_type] ne "combinational"} {
+        if {[lindex $key 4] ne "combinational" || [dict keys $grid] ne {index_1 index_2}} {
             lappend bad "$key type"
         }
     }
     set bad
 } -result {}
 
-test kit-10 "the latch's setup and hold share one constraint grid" -body {
+test kit-10 "the latch's setup, hold and pulse width tables keep keys of their own" -body {
     set grids [fd::kit::grids $corner $latch]
-    set grid [dict get $grids {D SLEEP_B rise_constraint {}}]
-    list [dict get $grid timing_type] [llength [dict get $grid index_1]] \
-        [dict get [dict get $grids {SLEEP_B SLEEP_B rise_constraint {}}] index_2]
-} -result {{setup_falling hold_falling} 3 {}}
+    set setup [dict get $grids {D SLEEP_B rise_constraint {} setup_falling}]
+    set hold [dict get $grids {D SLEEP_B rise_constraint {} hold_falling}]
+    list [lsort [dict keys $grids {D SLEEP_B *}]] [llength [dict get $setup index_1]] \
+        [llength [dict get $setup index_2]] [expr {$setup eq $hold}] \
+        [dict get [dict get $grids {SLEEP_B SLEEP_B rise_constraint {} min_pulse_width}] index_2]
+} -result {{{D SLEEP_B fall_constraint {} hold_falling} {D SLEEP_B fall_constraint {} setup_falling} {D SLEEP_B rise_constraint {} hold_falling} {D SLEEP_B rise_constraint {} setup_falling}} 3 3 1 {}}
 
 test kit-11 "isobufsrc_8 area from the LEF" -body {
     expr {[fd::kit::area $isobuf] == 8.74 * 2.72}
@@ -179,11 +183,11 @@ test kit-15 "case voltage map and driver waveform" -body {
 
 test kit-16 "case grids join continued lines and ignore internal power" -body {
     fd::kit::grids [case kit_good.lib] case_buffer
-} -result {{X A cell_rise {}} {index_1 {0.0100000000 1.2500000000} index_2 {0.0005000000 0.0100000000 0.2000000000} timing_type combinational} {X A cell_fall {}} {index_1 {0.0200000000 1.0000000000} index_2 {0.0010000000 0.0200000000 0.3000000000} timing_type combinational} {X B rise_transition !A} {index_1 {0.0300000000 0.3000000000 3.0000000000} index_2 {} timing_type combinational}}
+} -result {{X A cell_rise {} combinational} {index_1 {0.0100000000 1.2500000000} index_2 {0.0005000000 0.0100000000 0.2000000000}} {X A cell_fall {} combinational} {index_1 {0.0200000000 1.0000000000} index_2 {0.0010000000 0.0200000000 0.3000000000}} {X B rise_transition !A combinational} {index_1 {0.0300000000 0.3000000000 3.0000000000} index_2 {}}}
 
-test kit-17 "case latch grids merge setup and hold and split two related pins" -body {
+test kit-17 "case latch grids keep setup and hold apart and split two related pins" -body {
     fd::kit::grids [case kit_good.lib] case_latch
-} -result {{D EN rise_constraint {}} {index_1 {0.0100000000 1.5000000000} index_2 {0.0100000000 1.5000000000} timing_type {setup_falling hold_falling}} {EN EN rise_constraint {}} {index_1 {0.0100000000 1.5000000000} index_2 {} timing_type min_pulse_width} {Q D cell_rise {}} {index_1 {0.0100000000 1.5000000000} index_2 {} timing_type combinational} {Q EN cell_rise {}} {index_1 {0.0100000000 1.5000000000} index_2 {} timing_type combinational} {Q D fall_transition {}} {index_1 {} index_2 {} timing_type combinational} {Q EN fall_transition {}} {index_1 {} index_2 {} timing_type combinational}}
+} -result {{D EN rise_constraint {} setup_falling} {index_1 {0.0100000000 1.5000000000} index_2 {0.0100000000 1.5000000000}} {D EN rise_constraint {} hold_falling} {index_1 {0.0100000000 1.5000000000} index_2 {0.0100000000 1.5000000000}} {EN EN rise_constraint {} min_pulse_width} {index_1 {0.0100000000 1.5000000000} index_2 {}} {Q D cell_rise {} combinational} {index_1 {0.0100000000 1.5000000000} index_2 {}} {Q EN cell_rise {} combinational} {index_1 {0.0100000000 1.5000000000} index_2 {}} {Q D fall_transition {} combinational} {index_1 {} index_2 {}} {Q EN fall_transition {} combinational} {index_1 {} index_2 {}}}
 
 test kit-18 "case area takes the exact macro, not one sharing its prefix" -body {
     list [expr {[fd::kit::area case_buffer [case kit_good.lef]] == 1.38 * 2.72}] \
@@ -249,9 +253,9 @@ test kit-31 "an extra closing brace in a cell fails" -body {
     fd::kit::grids [case kit_bad_cells.lib] case_extra_brace
 } -returnCodes error -match glob -result "*kit_bad_cells.lib: cell case_extra_brace: unbalanced braces, text follows the cell group's closing brace"
 
-test kit-32 "setup and hold with different grids under one key fail" -body {
-    fd::kit::grids [case kit_bad_cells.lib] case_clash
-} -returnCodes error -match glob -result "*cell case_clash pin D related EN rise_constraint: hold_falling and setup_falling give different index_1 for the same table"
+test kit-32 "two setup groups with different grids under one key fail" -body {
+    fd::kit::grids [case kit_clash.lib] case_setup_twice
+} -returnCodes error -match glob -result "*kit_clash.lib: cell case_setup_twice pin D related EN rise_constraint: two setup_falling groups give different index_1 for the same table"
 
 test kit-33 "an index with a repeated value fails" -body {
     fd::kit::grids [case kit_bad_cells.lib] case_flat_index
@@ -309,5 +313,15 @@ test kit-46 "cell names come in file order, and a missing file fails" -body {
     list [fd::kit::cell_names [case kit_good.lib]] \
         [catch {fd::kit::cell_names [case kit_missing.lib]} message] [string match "file not found: *kit_missing.lib" $message]
 } -result {{case_buffer case_latch} 1 1}
+
+# Timing types in the grid keys
+
+test kit-47 "setup and hold with different grids keep their own keys" -body {
+    fd::kit::grids [case kit_bad_cells.lib] case_clash
+} -result {{D EN rise_constraint {} setup_falling} {index_1 {0.0100000000 1.5000000000} index_2 {0.0100000000 1.5000000000}} {D EN rise_constraint {} hold_falling} {index_1 {0.0100000000 1.2500000000} index_2 {0.0100000000 1.5000000000}}}
+
+test kit-48 "two conditional groups that disagree fail naming the condition" -body {
+    fd::kit::grids [case kit_clash.lib] case_when_twice
+} -returnCodes error -match glob -result "*kit_clash.lib: cell case_when_twice pin X related A cell_rise: two combinational groups when !B give different index_2 for the same table"
 
 cleanupTests

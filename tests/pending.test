@@ -62,4 +62,52 @@ test pending-9 "a missing pending list fails" -body {
     fd::pending::read [file join [temporaryDirectory] no_such.pending]
 } -returnCodes error -match glob -result {file not found*}
 
+# Left-out parts
+
+set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+set left_out_rows [join [list \
+    "todo:sdf:writer  not built" \
+    "left_out:tt_025C_1v80:$latch/hold_falling_fall_constraint  misses 2 of 12 probes after round 4" \
+    "left_out:tt_025C_1v80:sky130_fd_sc_hd__lpflow_isobufsrc_8  the deck fails" \
+    "left_out:ss_n40C_1v60:$latch/min_pulse_width  misses 1 of 3 probes after round 4" \
+] \n]\n
+
+# Read the reason of a listed table, named CELL/TABLE
+test pending-10 "a listed table of a corner gives its reason" -body {
+    set path [makeFile $left_out_rows left_out.pending]
+    list [fd::pending::left_out tt_025C_1v80 $latch/hold_falling_fall_constraint $path] \
+        [fd::pending::left_out tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_8 $path]
+} -result {{misses 2 of 12 probes after round 4} {the deck fails}}
+
+# Give nothing for an unlisted part, and for a part listed at another corner
+test pending-11 "an unlisted part, a table of the listed cell and a row of another corner give no reason" -body {
+    set path [makeFile $left_out_rows left_out.pending]
+    list [fd::pending::left_out tt_025C_1v80 $latch/hold_falling_rise_constraint $path] \
+        [fd::pending::left_out tt_025C_1v80 $latch $path] \
+        [fd::pending::left_out tt_025C_1v80 $latch/min_pulse_width $path] \
+        [fd::pending::left_out ss_n40C_1v60 sky130_fd_sc_hd__lpflow_isobufsrc_8 $path]
+} -result {{} {} {} {}}
+
+# Collect every left-out row of one corner, and none of another
+test pending-12 "the listed parts of a corner are read item to reason, tables with their slash" -body {
+    set path [makeFile $left_out_rows left_out.pending]
+    list [fd::pending::left_out_items tt_025C_1v80 $path] [fd::pending::left_out_items ss_n40C_1v60 $path] \
+        [fd::pending::left_out_items ff_n40C_1v95 $path]
+} -result [list [list $latch/hold_falling_fall_constraint {misses 2 of 12 probes after round 4} \
+    sky130_fd_sc_hd__lpflow_isobufsrc_8 {the deck fails}] \
+    [list $latch/min_pulse_width {misses 1 of 3 probes after round 4}] {}]
+
+# Fail on a garbled list rather than read it as empty
+test pending-13 "a garbled pending list fails both readers" -body {
+    set path [makeFile "left_out:tt_025C_1v80:$latch/min_pulse_width\n" left_out_garbled.pending]
+    lmap script {
+        {fd::pending::left_out tt_025C_1v80 $latch/min_pulse_width $path}
+        {fd::pending::left_out_items tt_025C_1v80 $path}
+    } {
+        catch $script message
+        string map [list $path PATH] $message
+    }
+} -result [list "PATH line 1: a row needs a key and a reason: 'left_out:tt_025C_1v80:$latch/min_pulse_width'" \
+    "PATH line 1: a row needs a key and a reason: 'left_out:tt_025C_1v80:$latch/min_pulse_width'"]
+
 cleanupTests

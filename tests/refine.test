@@ -240,4 +240,47 @@ test refine-22 "the final figure refuses a table with its rows along the load ax
     fd::char::final_worst [stored_arc] $tables
 } -returnCodes error -result {sample A to X cell_rise: 2 rows for 3 slews, none at slew 0.3}
 
+# A slew row added by a split is never probed along the load intervals that
+# passed the round before, so a pair of the new row and an old interval goes
+# unchecked. The constraint tables probe new lines; the delay tables do not
+# yet, and the miss stands on signoff/pending as todo:method:arc_new_lines.
+test refine-22 "a new slew row is probed along every load interval next round, or the miss is listed" -setup {
+    package require forgedelay::pending
+    set listed [expr {"todo:method:arc_new_lines" in [lmap row [fd::pending::read [file join [fd::root] signoff pending]] {lindex $row 0}]}]
+} -body {
+    set arc [dict create cell sample arc {related A pin X} slews {0.1 0.2 0.3} loads {0.01 0.02 0.03} \
+        slew_intervals {{0.1 0.2} {0.2 0.3}} load_intervals {{0.01 0.02} {0.02 0.03}} done 0]
+    set values {{0.010 0.011 0.012} {0.012 0.013 0.014} {0.014 0.016 0.018}}
+    set tables {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        dict set tables $name [dict create index_1 {0.1 0.2 0.3} index_2 {0.01 0.02 0.03} values $values]
+    }
+
+    # Miss on the second slew interval, agree along the loads
+    set on_slews [list {0.011 0.012 0.013} [list 0.013 [expr {0.0145 + 0.002}] 0.016]]
+    set on_loads {{0.0105 0.0115} {0.0125 0.0135} {0.015 0.017}}
+    set probes [concat [probe slews {0.15 0.25} {0.01 0.02 0.03} $on_slews] [probe loads {0.1 0.2 0.3} {0.015 0.025} $on_loads]]
+    set refined [fd::char::refine $arc $tables $probes $header]
+    set probed {}
+    foreach {kind slews loads} [fd::char::round_sets $refined] {
+        if {$kind eq "loads"} {
+            foreach slew $slews {
+                foreach load $loads {
+                    lappend probed [list $slew $load]
+                }
+            }
+        }
+    }
+    set missing [lmap load {0.015 0.025} {expr {[list 0.25 $load] in $probed ? [continue] : [list 0.25 $load]}}]
+    puts "  refined slews [dict get $refined slews], load probes next round: $probed"
+    if {$listed} {
+        if {[llength $missing] == 0} {
+            return "listed on signoff/pending, but it holds: remove the row"
+        }
+        puts "  listed miss: no load probe at [join $missing {, }]"
+        return {}
+    }
+    return $missing
+} -result {}
+
 cleanupTests

@@ -1,0 +1,987 @@
+# Constraint search
+
+package require forgedelay::util
+package require forgedelay::cells
+package require forgedelay::kit
+package require forgedelay::deck
+package require forgedelay::table
+package provide forgedelay::constraint 1.0
+
+namespace eval ::fd::constraint {
+    # A search stops when its passing and failing values lie closer than
+    # this, so that the written value is within 0.4 ps of the boundary
+    variable resolution_ns 0.0004
+
+    # Transients a point may take, reference included
+    variable search_limit 32
+
+    # Half width of the first bracket, unseeded and seeded. The odd digits
+    # keep the first values off round multiples of the time step.
+    variable first_width_ns 0.0503
+    variable seeded_width_ns 0.00517
+
+    # Time step of a search, and the smaller slew from which the long one is
+    # taken. The arcs' rule gives 1 ps at the smallest slew, and at tt the 27
+    # values of three 3x3 tables moved by 0.2 ps at most at 2.5 ps, for two
+    # thirds of the CPU. At ss_n40C_1v60, 5 ps moved setup by 0.52 ps with
+    # both slews at 0.01 ns and by 0.06 ps at most with either slew at 1.25 ns
+    # or more. The stop is a whole number of steps, which ngspice prints
+    # exactly in its six digits below 100 ns.
+    variable step_ns 0.0025
+    variable long_step_ns 0.005
+    variable long_step_slew_ns 0.1
+
+    # Bound between points, and the share of it a probe may use. A probe
+    # takes the whole bound, as the grid rule reads. At half of it the tables
+    # at ss_n40C_1v60 reached 10x9 slews and 2220 CPU-s, against 7x7 and 1090
+    # CPU-s, and the unseen points at tt and ff_n40C_1v95 still held 10 ps
+    # with the whole bound (4.7 and 7.4 ps at worst).
+    variable bound_ps 10.0
+    variable probe_share 1.0
+    variable rounds 4
+}
+
+# Kind of search for a timing type
+proc ::fd::constraint::kind {type} {
+    switch -- $type {
+        setup_falling { return setup }
+        hold_falling { return hold }
+        min_pulse_width { return pulse }
+        default { ::fd::fail "no search for timing type '$type'" }
+    }
+}
+
+# Liberty table that one search edge fills
+#
+# Setup and hold take the edge of the constrained data input. A pulse width
+# is the wider of the searches that open the latch onto a high and onto a
+# low data input, both written as the enable's rise_constraint.
+proc ::fd::constraint::table_name {type edge} {
+    if {[kind $type] eq "pulse"} {
+        return rise_constraint
+    }
+    return ${edge}_constraint
+}
+
+# Offsets and levels of the driver waveform at one slew, with its crossing of a threshold
+proc ::fd::constraint::edge_shape {header slew threshold} {
+    set points [::fd::deck::waveform $header $slew]
+    set crossing ""
+    foreach {time level} $points {
+        if {[info exists previous_time] && $level >= $threshold && $previous_level < $threshold} {
+            set crossing [expr {$previous_time + ($threshold - $previous_level) / ($level - $previous_level) * ($time - $previous_time)}]
+        }
+        if {$level == $threshold && $crossing eq ""} {
+            set crossing $time
+        }
+        set previous_time $time
+        set previous_level $level
+    }
+    if {$crossing eq ""} {
+        ::fd::fail "the driver waveform at slew $slew ns never crosses [expr {$threshold * 100}] %"
+    }
+    return [dict create points $points crossing $crossing ramp [expr {[lindex $points end-1] - [lindex $points 0]}]]
+}
+
+# Check that the driver waveform is one straight ramp, which the pulse search needs
+proc ::fd::constraint::check_linear {shape slew} {
+    set points [dict get $shape points]
+    set ramp [dict get $shape ramp]
+    set start [lindex $points 0]
+    foreach {time level} $points {
+        if {abs(($time - $start) / $ramp - $level) > 1e-4} {
+            ::fd::fail "the pulse width search needs a straight driver ramp, and at slew $slew ns the waveform bends at level $level"
+        }
+    }
+}
+
+# Control lines that fill vector NAME with a PWL of edges, times from control expressions
+#
+# Each edge is {expression rise|fall shape}: its waveform starts at the time
+# the expression gives, in seconds. The vector keeps full precision, where a
+# substituted value would keep six digits.
+proc ::fd::constraint::wave_lines {name initial voltage edges} {
+    set values [list 0 [format %.6g $initial]]
+    foreach edge $edges {
+        lassign $edge start direction shape
+        foreach {offset level} [dict get $shape points] {
+            set value [expr {$direction eq "rise" ? $level : 1.0 - $level}]
+            lappend values "$start + [format %.10g [expr {$offset * 1e-9}]]" [format %.6g [expr {$value * $voltage}]]
+        }
+    }
+    set lines [list "let $name = vector([llength $values])"]
+    set index 0
+    foreach value $values {
+        lappend lines "let $name\[$index\] = $value"
+        incr index
+    }
+    return $lines
+}
+
+# Control lines of one search point
+#
+# The point first runs a reference transient, which gives the delay that the
+# pass rule pushes out and the output level before the measured edge. The
+# search then keeps a passing and a failing value and moves between them by
+# regula falsi with the Illinois halving, falling back to the midpoint near
+# either end. A pass has a margin of zero or more: the output is past half
+# its swing at the deadline and ends within the rail share of its level, or
+# for hold, never leaves the stored level by more than the rail share.
+proc ::fd::constraint::point_lines {context index} {
+    variable resolution_ns
+    variable search_limit
+    dict with context {}
+    set lines [list "* point $index: $what" "alter cload = [format %.6gp $load]"]
+
+    # Reference with the latch left open, or the pulse left high, once a slot
+    if {$reference_new} {
+        lappend lines {*}$reference_lines
+        set reference_stop [expr {ceil($reference_stop / $step - 1e-6) * $step}]
+        lappend lines "tran [format %gn $step] [format %.10gn $reference_stop] 0 [format %gn $step]"
+        lappend lines "meas tran reference trig v($trigger) val=[format %.6g $half] ${trigger_edge}=1 targ v($output) val=[format %.6g $half] ${output_edge}=1"
+        lappend lines "meas tran reference_start find v($output) at=[format %.6gn $reference_check]"
+        lappend lines "let fd_reference_$reference_slot = reference" "let fd_start_$reference_slot = reference_start" "destroy all"
+    }
+    lappend lines "let fd_reference = fd_reference_$reference_slot" "let fd_start = fd_start_$reference_slot"
+
+    # Bracket, then regula falsi
+    lappend lines "let fd_seed = [seed_expression $seed $index]"
+    set limit [expr {$mode eq "probe" ? 3 : $search_limit}]
+    set floor_lines {}
+    if {$floor ne ""} {
+        set floor_text [format %.10g [expr {$floor * 1e-9}]]
+        set floor_lines [list "if fd_low lt $floor_text" "let fd_low = $floor_text" "end"]
+    }
+    lappend lines \
+        "let fd_width = [format %.10g [expr {$width * 1e-9}]]" \
+        "let fd_low = fd_seed - fd_width" "let fd_high = fd_seed + fd_width" \
+        {*}$floor_lines \
+        "let fd_low_margin = -1" "let fd_high_margin = 1" \
+        "let fd_phase = 0" "let fd_side = 0" "let fd_count = 1" "let fd_found = 0" "let fd_low_known = 0" \
+        "while fd_count lt $limit" \
+        "if fd_phase eq 0" "let fd_value = fd_high" "end" \
+        "if fd_phase eq 1" "let fd_value = fd_low" "end" \
+        "if fd_phase eq 2" \
+        "let fd_value = fd_high - fd_high_margin * (fd_high - fd_low) / (fd_high_margin - fd_low_margin)" \
+        "let fd_span = fd_high - fd_low" \
+        "if fd_value lt fd_low + 0.05 * fd_span | fd_value gt fd_high - 0.05 * fd_span" \
+        "let fd_value = (fd_low + fd_high) / 2" "end" \
+        "end"
+    lappend lines {*}$stimulus_lines
+    lappend lines \
+        "let fd_stop = (ceil(fd_end / [format %.10g [expr {$step * 1e-9}]]) + 1) * [format %.10g [expr {$step * 1e-9}]]" \
+        "tran [format %gn $step] \$&fd_stop 0 [format %gn $step]"
+    lappend lines {*}$margin_lines
+    lappend lines "destroy all" \
+        "echo \"search $index step \$&fd_count value \$&fd_value margin \$&fd_margin\"" \
+        "let fd_count = fd_count + 1" \
+        "if fd_phase eq 2" \
+        "if fd_margin ge 0" \
+        "let fd_high = fd_value" "let fd_high_margin = fd_margin" \
+        "if fd_side eq 1" "let fd_low_margin = fd_low_margin / 2" "end" \
+        "let fd_side = 1" \
+        "else" \
+        "let fd_low = fd_value" "let fd_low_margin = fd_margin" \
+        "if fd_side eq -1" "let fd_high_margin = fd_high_margin / 2" "end" \
+        "let fd_side = -1" \
+        "end" \
+        "if fd_high - fd_low lt [format %.10g [expr {$resolution_ns * 1e-9}]]" \
+        "let fd_found = 1" "break" "end" \
+        "end" \
+        "if fd_phase eq 1" \
+        "if fd_margin ge 0" \
+        "let fd_high = fd_low" "let fd_high_margin = fd_margin" \
+        "let fd_width = 3 * fd_width" "let fd_low = fd_low - fd_width" \
+        {*}[expr {$floor eq "" ? "" : [list "if fd_high le $floor_text" "let fd_found = 1" "break" "end" {*}$floor_lines]}] \
+        "else" \
+        "let fd_low_margin = fd_margin" "let fd_phase = 2" \
+        "end" \
+        "end" \
+        "if fd_phase eq 0" \
+        "if fd_margin ge 0" \
+        "let fd_high_margin = fd_margin" "let fd_phase = 1 + fd_low_known" \
+        "else" \
+        "let fd_low = fd_high" "let fd_low_margin = fd_margin" "let fd_low_known = 1" \
+        "let fd_width = 3 * fd_width" "let fd_high = fd_high + fd_width" \
+        {*}[expr {$mode eq "probe" ? "break" : ""}] \
+        "end" \
+        "end" \
+        "end" \
+        "let fd_last = fd_high" "let fd_result_$index = fd_high" \
+        "echo \"fd $index reference = \$&fd_reference\"" \
+        "echo \"fd $index start_level = \$&fd_start\"" \
+        "echo \"fd $index converged = \$&fd_found\"" \
+        "echo \"fd $index transients = \$&fd_count\"" \
+        "echo \"fd $index passing = \$&fd_high\"" \
+        "echo \"fd $index failing = \$&fd_low\"" \
+        "echo \"fd $index phase = \$&fd_phase\""
+    return $lines
+}
+
+# Control expression of a seed in seconds
+#
+# A seed is "last" (the previous point's result), a number in ns, or a list
+# of terms to average, each a number in ns, "point N" for the result of an
+# earlier point of the same deck, or "larger N M" for the larger of two.
+proc ::fd::constraint::seed_expression {seed index} {
+    if {$seed eq "last"} {
+        return fd_last
+    }
+    if {[llength $seed] == 0} {
+        ::fd::fail "point $index: an empty seed"
+    }
+    set terms {}
+    foreach term $seed {
+        if {[llength $term] >= 2 && [lindex $term 0] in {point larger}} {
+            set names {}
+            foreach other [lrange $term 1 end] {
+                if {![string is integer -strict $other] || $other < 0 || $other >= $index} {
+                    ::fd::fail "point $index: seed term '$term' names no earlier point"
+                }
+                lappend names fd_result_$other
+            }
+            if {[lindex $term 0] eq "point" && [llength $names] != 1} {
+                ::fd::fail "point $index: seed term '$term' names more than one point"
+            }
+            if {[lindex $term 0] eq "larger" && [llength $names] != 2} {
+                ::fd::fail "point $index: seed term '$term' does not name two points"
+            }
+            if {[llength $names] == 1} {
+                lappend terms [lindex $names 0]
+            } else {
+                lassign $names first second
+                lappend terms "(($first gt $second) * $first + ($first le $second) * $second)"
+            }
+        } elseif {[::fd::is_number $term]} {
+            lappend terms [format %.10g [expr {$term * 1e-9}]]
+        } else {
+            ::fd::fail "point $index: seed term '$term' is neither a number nor an earlier point"
+        }
+    }
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
+    }
+    return "([join $terms { + }]) / [llength $terms]"
+}
+
+# Stimulus, stop and margin of one point of a setup or hold search
+#
+# The value searched is the time from the data edge to the closing edge for
+# setup, and from the closing edge to the data edge for hold, both at 50 %.
+# Both edges start no earlier than the deck's start time.
+proc ::fd::constraint::setup_hold_context {kind edge header voltage data enable output related_slew constrained_slew settle rail_share} {
+    set output [string tolower $output]
+    variable ::fd::deck::start_ns
+    set threshold [expr {[dict get $header input_threshold_pct_rise] / 100.0}]
+    set data_shape [edge_shape $header $constrained_slew $threshold]
+    set enable_shape [edge_shape $header $related_slew $threshold]
+    set half [expr {$threshold * $voltage}]
+    set degrade [expr {1.0 + [dict get $header violation_delay_degrade_pct] / 100.0}]
+    set data_offset [dict get $data_shape crossing]
+    set enable_offset [dict get $enable_shape crossing]
+    set anchor [expr {($start_ns + max($data_offset, $enable_offset)) * 1e-9}]
+    set before [expr {$edge eq "rise" ? 0.0 : $voltage}]
+    set after [expr {$voltage - $before}]
+    set back [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set data_start "fd_data_half - [format %.10g [expr {$data_offset * 1e-9}]]"
+    set enable_start "fd_enable_half - [format %.10g [expr {$enable_offset * 1e-9}]]"
+    set data_ramp [expr {[dict get $data_shape ramp] * 1e-9}]
+    set enable_ramp [expr {[dict get $enable_shape ramp] * 1e-9}]
+    set tail [format %.10g [expr {$settle * 1e-9}]]
+
+    # Reference: the data edge through the open latch
+    set reference_lines [list "let fd_data_half = [format %.10g $anchor]"]
+    lappend reference_lines {*}[wave_lines fd_data_wave $before $voltage [list [list $data_start $edge $data_shape]]]
+    lappend reference_lines "alter @v[string tolower $data]\[pwl\] = fd_data_wave" \
+        "alter @v[string tolower $enable]\[pwl\] = \[ 0 [format %.6g $voltage] 1 [format %.6g $voltage] \]"
+    set reference_stop [expr {($anchor + $data_ramp) * 1e9 + 2.0 * $settle + [dict get $data_shape ramp]}]
+    set reference_check [expr {$start_ns * 0.5}]
+
+    # Search: setup moves the data edge earlier, hold moves it later
+    if {$kind eq "setup"} {
+        set lines [list \
+            "let fd_data_half = [format %.10g $anchor] + (fd_value lt 0) * (-fd_value)" \
+            "let fd_enable_half = [format %.10g $anchor] + (fd_value gt 0) * fd_value"]
+    } else {
+        set lines [list \
+            "let fd_enable_half = [format %.10g $anchor] + (fd_value lt 0) * (-fd_value)" \
+            "let fd_data_half = [format %.10g $anchor] + (fd_value gt 0) * fd_value"]
+    }
+    lappend lines {*}[wave_lines fd_data_wave $before $voltage [list [list $data_start $edge $data_shape]]]
+    lappend lines {*}[wave_lines fd_enable_wave $voltage $voltage [list [list $enable_start fall $enable_shape]]]
+    lappend lines "alter @v[string tolower $data]\[pwl\] = fd_data_wave" \
+        "alter @v[string tolower $enable]\[pwl\] = fd_enable_wave"
+    set last_edge "(fd_data_half - [format %.10g [expr {$data_offset * 1e-9}]] + [format %.10g $data_ramp])"
+    set enable_end "(fd_enable_half - [format %.10g [expr {$enable_offset * 1e-9}]] + [format %.10g $enable_ramp])"
+    if {$kind eq "setup"} {
+        lappend lines \
+            "let fd_deadline = fd_data_half + [format %.6g $degrade] * fd_reference" \
+            "let fd_end = fd_deadline + $tail" \
+            "if fd_end lt $enable_end + $tail" "let fd_end = $enable_end + $tail" "end"
+        set sign [expr {$edge eq "rise" ? 1 : -1}]
+        set margin [list \
+            "meas tran fd_at_deadline find v($output) at=\$&fd_deadline" \
+            "meas tran fd_at_end find v($output) at=\$&fd_end" \
+            "let fd_margin = $sign * (fd_at_deadline - [format %.6g $half]) / [format %.6g $voltage]" \
+            "let fd_end_margin = [format %.6g $rail_share] - abs(fd_at_end - [format %.6g $after]) / [format %.6g $voltage]" \
+            "if fd_end_margin lt 0 & fd_margin ge 0" "let fd_margin = fd_end_margin" "end"]
+    } else {
+        lappend lines \
+            "let fd_end = $last_edge + $tail" \
+            "if fd_end lt $enable_end + $tail" "let fd_end = $enable_end + $tail" "end"
+        set extreme [expr {$before == 0.0 ? "max" : "min"}]
+        set margin [list \
+            "meas tran fd_extreme $extreme v($output) from=[format %.6gn [expr {$start_ns * 0.5}]] to=\$&fd_end" \
+            "let fd_margin = [format %.6g $rail_share] - abs(fd_extreme - [format %.6g $before]) / [format %.6g $voltage]"]
+    }
+    return [dict create reference_lines $reference_lines reference_stop $reference_stop reference_check $reference_check \
+        trigger [string tolower $data] trigger_edge $edge output_edge $edge half $half floor "" \
+        stimulus_lines $lines margin_lines $margin]
+}
+
+# Stimulus, stop and margin of one point of a pulse width search
+#
+# The latch starts open with the data input at the output's old level, closes
+# at the fast slew, and the data input then moves to the new level. The value
+# searched is the width of the enable's high pulse at 50 %. A pulse narrower
+# than its ramp is cut to a triangle, which a straight ramp allows. At slow
+# slews a triangle that just reaches 50 % can write the latch, so the search
+# stops at a floor of 1 ps and writes it when that width passes.
+proc ::fd::constraint::pulse_context {edge header voltage data enable output related_slew fast settle rail_share} {
+    set output [string tolower $output]
+    variable ::fd::deck::start_ns
+    variable ::fd::deck::settle_fixed_ns
+    set threshold [expr {[dict get $header input_threshold_pct_rise] / 100.0}]
+    set shape [edge_shape $header $related_slew $threshold]
+    check_linear $shape $related_slew
+    set fast_shape [edge_shape $header $fast $threshold]
+    set half [expr {$threshold * $voltage}]
+    set degrade [expr {1.0 + [dict get $header violation_delay_degrade_pct] / 100.0}]
+    set after [expr {$edge eq "rise" ? $voltage : 0.0}]
+    set before [expr {$voltage - $after}]
+    set pause [expr {[dict get $fast_shape ramp] + $settle_fixed_ns}]
+    set close $start_ns
+    set change [expr {$close + $pause}]
+    set open [expr {($change + $pause) * 1e-9}]
+    set ramp [expr {[dict get $shape ramp] * 1e-9}]
+    set crossing [expr {[dict get $shape crossing] * 1e-9}]
+    set tail [format %.10g [expr {$settle * 1e-9}]]
+    set closing [list [format %.10g [expr {$close * 1e-9}]] fall $fast_shape]
+    set data_lines [wave_lines fd_data_wave $before $voltage \
+        [list [list [format %.10g [expr {$change * 1e-9}]] $edge $fast_shape]]]
+
+    # Reference: the enable opens and stays high
+    set reference_lines $data_lines
+    lappend reference_lines {*}[wave_lines fd_enable_wave $voltage $voltage \
+        [list $closing [list [format %.10g $open] rise $shape]]]
+    lappend reference_lines "alter @v[string tolower $data]\[pwl\] = fd_data_wave" \
+        "alter @v[string tolower $enable]\[pwl\] = fd_enable_wave"
+    set reference_stop [expr {($open + $ramp) * 1e9 + 2.0 * $settle}]
+    set reference_check [expr {$open * 1e9 - 0.001}]
+
+    # Search: a trapezoid at or above the ramp, a triangle below it
+    set fixed [list 0 [format %.6g $voltage]]
+    foreach {offset level} [dict get $fast_shape points] {
+        lappend fixed [format %.10g [expr {$close * 1e-9 + $offset * 1e-9}]] [format %.6g [expr {(1.0 - $level) * $voltage}]]
+    }
+    set lines $data_lines
+    lappend lines "let fd_enable_wave = vector([expr {[llength $fixed] + 12}])"
+    set position 0
+    foreach value $fixed {
+        lappend lines "let fd_enable_wave\[$position\] = $value"
+        incr position
+    }
+    set open_text [format %.10g $open]
+    set ramp_text [format %.10g $ramp]
+    set half_ramp [format %.10g [expr {$ramp / 2}]]
+    set fall_start "($open_text + fd_width_tested)"
+    set peak_time "($open_text + ($ramp_text + fd_width_tested) / 2)"
+    set peak_level "([format %.6g $voltage] * ($ramp_text + fd_width_tested) / (2 * $ramp_text))"
+    set high [format %.6g $voltage]
+    set middle [format %.6g [expr {$voltage / 2}]]
+    set trapezoid [list $open_text 0 "$open_text + $half_ramp" $middle "$open_text + $ramp_text" $high \
+        $fall_start $high "$fall_start + $half_ramp" $middle "$fall_start + $ramp_text" 0]
+    set triangle [list $open_text 0 "($open_text + $peak_time) / 2" "$peak_level / 2" $peak_time $peak_level \
+        "$peak_time + 1e-15" $peak_level "($peak_time + $fall_start + $ramp_text) / 2" "$peak_level / 2" "$fall_start + $ramp_text" 0]
+    # Test no width below the floor, so that the triangle keeps rising times
+    set floor_ns 0.001
+    set floor_text [format %.10g [expr {$floor_ns * 1e-9}]]
+    lappend lines "let fd_width_tested = fd_value" "if fd_width_tested lt $floor_text" "let fd_width_tested = $floor_text" "end"
+    lappend lines "if fd_width_tested gt $ramp_text"
+    set slot $position
+    foreach value $trapezoid {
+        lappend lines "let fd_enable_wave\[$slot\] = $value"
+        incr slot
+    }
+    lappend lines "else"
+    set slot $position
+    foreach value $triangle {
+        lappend lines "let fd_enable_wave\[$slot\] = $value"
+        incr slot
+    }
+    lappend lines "end"
+    lappend lines "alter @v[string tolower $data]\[pwl\] = fd_data_wave" \
+        "alter @v[string tolower $enable]\[pwl\] = fd_enable_wave" \
+        "let fd_deadline = [format %.10g [expr {$open + $crossing}]] + [format %.6g $degrade] * fd_reference" \
+        "let fd_end = fd_deadline + $tail" \
+        "if fd_end lt $fall_start + $ramp_text + $tail" "let fd_end = $fall_start + $ramp_text + $tail" "end"
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    set margin [list \
+        "meas tran fd_at_deadline find v($output) at=\$&fd_deadline" \
+        "meas tran fd_at_end find v($output) at=\$&fd_end" \
+        "let fd_margin = $sign * (fd_at_deadline - [format %.6g $half]) / [format %.6g $voltage]" \
+        "let fd_end_margin = [format %.6g $rail_share] - abs(fd_at_end - [format %.6g $after]) / [format %.6g $voltage]" \
+        "if fd_end_margin lt 0 & fd_margin ge 0" "let fd_margin = fd_end_margin" "end"]
+    return [dict create reference_lines $reference_lines reference_stop $reference_stop reference_check $reference_check \
+        trigger [string tolower $enable] trigger_edge rise output_edge $edge half $half floor $floor_ns \
+        stimulus_lines $lines margin_lines $margin]
+}
+
+# Deck of one search table
+#
+# Each point is a dict of edge (the data edge for setup and hold, the output
+# edge for a pulse width), related_slew, constrained_slew (empty for a pulse
+# width), seed (ns, or "last" for the previous point's result) and width (ns).
+proc ::fd::constraint::deck {cells cell constraint name corner header netlist points load rail_share} {
+    variable step_ns
+    variable long_step_ns
+    variable long_step_slew_ns
+    variable ::fd::deck::settle_fixed_ns
+    variable ::fd::deck::settle_kohm
+    set type [dict get $constraint type]
+    set kind [kind $type]
+    if {![dict exists $cells $cell latch]} {
+        ::fd::fail "$cell: a constraint search needs the latch in the cell list"
+    }
+    if {[llength $points] == 0} {
+        ::fd::fail "$cell $type: a search deck needs one point or more"
+    }
+    set data [dict get $cells $cell latch data_in]
+    set enable [dict get $cells $cell latch enable]
+    set output [::fd::deck::output_pin $cells $cell]
+    set voltage [::fd::deck::pin_voltage $cells $cell $output $header]
+    set settle [expr {$settle_fixed_ns + $settle_kohm * $load}]
+    set fast [::fd::deck::fast_slew $header]
+    foreach point $points {
+        foreach key {edge related_slew constrained_slew seed width} {
+            if {![dict exists $point $key]} {
+                ::fd::fail "$cell $type: search point '$point' has no $key"
+            }
+        }
+        set related_slew [dict get $point related_slew]
+        if {![::fd::is_number $related_slew] || $related_slew <= 0} {
+            ::fd::fail "$cell $type: related slew '$related_slew' of a search point is not a positive number"
+        }
+    }
+    set lines {}
+    set expected {}
+    set slots {}
+    set steps 0
+    set index 0
+    foreach point $points {
+        set edge [dict get $point edge]
+        if {$edge ni {rise fall}} {
+            ::fd::fail "$cell $type: edge '$edge' is not rise or fall"
+        }
+        set related_slew [dict get $point related_slew]
+        set constrained_slew [dict get $point constrained_slew]
+        if {$kind eq "pulse"} {
+            set context [pulse_context $edge $header $voltage $data $enable $output $related_slew $fast $settle $rail_share]
+            set what "$type of $enable, output [expr {$edge eq "rise" ? "rising" : "falling"}], slew $related_slew ns"
+        } else {
+            if {![::fd::is_number $constrained_slew] || $constrained_slew <= 0} {
+                ::fd::fail "$cell $type: constrained slew '$constrained_slew' of a search point is not a positive number"
+            }
+            set context [setup_hold_context $kind $edge $header $voltage $data $enable $output \
+                $related_slew $constrained_slew $settle $rail_share]
+            set what "$type of $data ${edge} against $enable, slews $related_slew and $constrained_slew ns"
+        }
+        set smaller [expr {$kind eq "pulse" ? $related_slew : min($related_slew, $constrained_slew)}]
+        set step [expr {$smaller >= $long_step_slew_ns ? $long_step_ns : $step_ns}]
+        dict set context step $step
+        dict set context output [string tolower $output]
+        dict set context load $load
+        dict set context what $what
+        dict set context seed [dict get $point seed]
+        dict set context width [dict get $point width]
+        dict set context mode [expr {[dict exists $point mode] ? [dict get $point mode] : "search"}]
+        if {[dict get $context mode] ni {search probe}} {
+            ::fd::fail "$cell $type: mode '[dict get $context mode]' of a search point is not search or probe"
+        }
+
+        # Share the reference between points whose reference stimulus is the same
+        set reference_key [list $edge [expr {$kind eq "pulse" ? $related_slew : $constrained_slew}]]
+        dict set context reference_new [expr {![dict exists $slots $reference_key]}]
+        if {![dict exists $slots $reference_key]} {
+            dict set slots $reference_key [dict size $slots]
+        }
+        dict set context reference_slot [dict get $slots $reference_key]
+        lappend lines {*}[point_lines $context $index]
+        dict set expected $index {reference start_level converged transients passing failing phase}
+        set steps [expr {$steps + 12 * [dict get $context reference_stop] / $step}]
+        incr index
+    }
+
+    # Make the vectors that outlive a transient's plot in the constant plot first
+    set first_seed [dict get [lindex $points 0] seed]
+    if {$first_seed eq "last"} {
+        set first_seed 0.0
+    }
+    set body [list "let fd_last = [format %.10g [expr {$first_seed * 1e-9}]]"]
+    foreach vector {fd_reference fd_start fd_margin fd_end_margin} {
+        lappend body "let $vector = 0"
+    }
+    for {set point 0} {$point < $index} {incr point} {
+        lappend body "let fd_result_$point = 0"
+    }
+    foreach slot [dict values $slots] {
+        lappend body "let fd_reference_$slot = 0" "let fd_start_$slot = 0"
+    }
+    lappend body {*}$lines
+    set text [::fd::deck::frame search "$type of $data against $enable" $cells $cell $corner $header $netlist \
+        $output [join $body \n] $index]
+    return [dict create name "$cell.$name" text $text expected $expected points $points \
+        constraint $constraint load $load voltage $voltage steps $steps]
+}
+
+# Searched values of a deck in ns, failing on a search that did not converge or a wrong start
+#
+# A probe point gives where the boundary lies against its bracket instead:
+# within, above or below.
+proc ::fd::constraint::values {deck results rail_share} {
+    set values {}
+    set voltage [dict get $deck voltage]
+    set index 0
+    foreach point [dict get $deck points] {
+        set where "[dict get $deck name] point $index"
+        foreach name {start_level converged transients passing failing} {
+            if {![dict exists $results $index $name] || ![::fd::is_number [dict get $results $index $name]]} {
+                ::fd::fail "$where: no number for $name"
+            }
+        }
+        set start [expr {[dict get $point edge] eq "rise" ? 0.0 : $voltage}]
+        set level [dict get $results $index start_level]
+        if {abs($level - $start) > $rail_share * $voltage} {
+            ::fd::fail "$where: the output starts at $level V, not within [expr {round($rail_share * 100)}]% of $start V"
+        }
+        if {[dict exists $point mode] && [dict get $point mode] eq "probe"} {
+            if {![dict exists $results $index phase]} {
+                ::fd::fail "$where: no number for phase"
+            }
+            switch -- [dict get $results $index phase] {
+                0 { lappend values above }
+                1 { lappend values below }
+                2 { lappend values within }
+                default { ::fd::fail "$where: phase '[dict get $results $index phase]' is not 0, 1 or 2" }
+            }
+            incr index
+            continue
+        }
+        if {[dict get $results $index converged] != 1} {
+            ::fd::fail [format "%s: the search did not converge in %d transients (passing %.4f ns, failing %.4f ns)" \
+                $where [dict get $results $index transients] [expr {[dict get $results $index passing] * 1e9}] \
+                [expr {[dict get $results $index failing] * 1e9}]]
+        }
+        lappend values [expr {[dict get $results $index passing] * 1e9}]
+        incr index
+    }
+    return $values
+}
+
+proc ::fd::constraint::point_key {related constrained} {
+    if {$constrained eq ""} {
+        return [format %.10g $related]
+    }
+    return [format "%.10g %.10g" $related $constrained]
+}
+
+proc ::fd::constraint::intervals {index} {
+    set pairs {}
+    for {set position 0} {$position < [llength $index] - 1} {incr position} {
+        lappend pairs [list [lindex $index $position] [lindex $index $position+1]]
+    }
+    return $pairs
+}
+
+proc ::fd::constraint::midpoints {pairs} {
+    return [lmap pair $pairs {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
+}
+
+# Search tables of one cell on the kit's grids of the corner
+#
+# Setup and hold give one table a data edge. A pulse width is one table whose
+# points search both output edges and keep the wider pulse.
+proc ::fd::constraint::plan {cells cell grids netlist load} {
+    set entries {}
+    foreach constraint [::fd::cells::constraints $cells $cell] {
+        set type [dict get $constraint type]
+        set pin [dict get $constraint pin]
+        set related [dict get $constraint related]
+        if {[kind $type] eq "pulse"} {
+            set tables [list rise_constraint {rise fall}]
+        } else {
+            set tables [list rise_constraint rise fall_constraint fall]
+        }
+        foreach {table edges} $tables {
+            set key [list $pin $related $table "" $type]
+            if {![dict exists $grids $key]} {
+                ::fd::fail "$cell: the kit has no $type $table table of $pin against $related to take a grid from"
+            }
+            set related_slews [dict get $grids $key index_1]
+            set constrained_slews [dict get $grids $key index_2]
+            ::fd::table::check_index $related_slews "$cell $type $table related slews"
+            if {[kind $type] eq "pulse"} {
+                if {[llength $constrained_slews] != 0} {
+                    ::fd::fail "$cell: the kit's $type table has a second index"
+                }
+            } else {
+                ::fd::table::check_index $constrained_slews "$cell $type $table constrained slews"
+            }
+            set name [expr {[kind $type] eq "pulse" ? $type : "${type}_$table"}]
+            lappend entries [dict create kind constraint cell $cell constraint $constraint table $table \
+                edges $edges name $name netlist $netlist load $load \
+                related_slews $related_slews constrained_slews $constrained_slews \
+                related_intervals [intervals $related_slews] constrained_intervals [intervals $constrained_slews] \
+                store {} probes {} hints {} seed_table {} new_related {} new_constrained {} done 0]
+        }
+    }
+    return $entries
+}
+
+# Slew pairs of a grid, one slew alone for a pulse width
+proc ::fd::constraint::pairs {related_slews constrained_slews} {
+    set pairs {}
+    foreach related $related_slews {
+        if {[llength $constrained_slews] == 0} {
+            lappend pairs [list $related ""]
+            continue
+        }
+        foreach constrained $constrained_slews {
+            lappend pairs [list $related $constrained]
+        }
+    }
+    return $pairs
+}
+
+# Grid and probes of one round
+#
+# Probes sit halfway along each new interval, on every grid line of the
+# other axis, and halfway along every interval on each grid line that the
+# last round added, so that no pair of a new line and an old interval goes
+# unprobed.
+proc ::fd::constraint::round_sets {entry} {
+    set related_slews [dict get $entry related_slews]
+    set constrained_slews [dict get $entry constrained_slews]
+    set sets [list grid [pairs $related_slews $constrained_slews]]
+    set related {}
+    if {[llength [dict get $entry related_intervals]] > 0} {
+        set related [pairs [midpoints [dict get $entry related_intervals]] $constrained_slews]
+    }
+    if {[llength [dict get $entry new_constrained]] > 0} {
+        lappend related {*}[pairs [midpoints [intervals $related_slews]] [dict get $entry new_constrained]]
+    }
+    lappend sets related [unique_pairs $related]
+    if {[llength $constrained_slews] > 0} {
+        set constrained {}
+        if {[llength [dict get $entry constrained_intervals]] > 0} {
+            set constrained [pairs $related_slews [midpoints [dict get $entry constrained_intervals]]]
+        }
+        if {[llength [dict get $entry new_related]] > 0} {
+            lappend constrained {*}[pairs [dict get $entry new_related] [midpoints [intervals $constrained_slews]]]
+        }
+        lappend sets constrained [unique_pairs $constrained]
+    }
+    return $sets
+}
+
+# Pairs in their first order, each once
+proc ::fd::constraint::unique_pairs {pairs} {
+    set seen {}
+    set kept {}
+    foreach pair $pairs {
+        set key [point_key {*}$pair]
+        if {![dict exists $seen $key]} {
+            dict set seen $key 1
+            lappend kept $pair
+        }
+    }
+    return $kept
+}
+
+# Interval of an axis whose midpoint is a probe's slew
+proc ::fd::constraint::probed_interval {entry axis value} {
+    foreach interval [intervals [dict get $entry ${axis}_slews]] {
+        lassign $interval low high
+        if {[format %.10g [expr {($low + $high) / 2.0}]] eq [format %.10g $value]} {
+            return $interval
+        }
+    }
+    ::fd::fail "[title $entry]: probe slew $value is no midpoint of a $axis interval"
+}
+
+# Interpolated value of a table at one pair
+proc ::fd::constraint::lookup {table related constrained} {
+    if {[llength [dict get $table index_2]] == 0} {
+        return [::fd::table::interpolate_1d [dict get $table index_1] [dict get $table values] $related]
+    }
+    return [::fd::table::interpolate [dict get $table index_1] [dict get $table index_2] \
+        [dict get $table values] $related $constrained]
+}
+
+# One deck a round: the new grid points, searched, then the probes
+#
+# Grid points run in rows along the constrained slew, every other row
+# reversed, so that a point seeded by the previous one starts near it. After
+# the first round a point is seeded from the last round's table, or from its
+# own probe's outcome. A probe only tests the two ends of a bracket of the
+# probe share about the value halfway between its neighbours, so it costs two
+# transients where a search costs about ten.
+proc ::fd::constraint::round_deck {cells entry corner header round rail_share} {
+    variable first_width_ns
+    variable seeded_width_ns
+    variable bound_ps
+    variable probe_share
+    set edges [dict get $entry edges]
+    set probe_width [expr {$probe_share * $bound_ps / 1000.0}]
+
+    # Order the grid points still to search
+    set needed {}
+    foreach pair [pairs [dict get $entry related_slews] [dict get $entry constrained_slews]] {
+        set key [point_key {*}$pair]
+        if {![dict exists $entry store $key]} {
+            dict set needed $key $pair
+        }
+    }
+    set ordered {}
+    set row 0
+    foreach related [lsort -real -unique [lmap pair [dict values $needed] {lindex $pair 0}]] {
+        set row_pairs {}
+        dict for {key pair} $needed {
+            if {[lindex $pair 0] == $related} {
+                lappend row_pairs $pair
+            }
+        }
+        if {[lindex $row_pairs 0 1] ne ""} {
+            set row_pairs [lsort -real -index 1 $row_pairs]
+            if {$row % 2} {
+                set row_pairs [lreverse $row_pairs]
+            }
+        }
+        lappend ordered {*}$row_pairs
+        incr row
+    }
+
+    # Search the grid points
+    set points {}
+    set indices {}
+    set first 1
+    foreach pair $ordered {
+        lassign $pair related constrained
+        set key [point_key {*}$pair]
+        set found {}
+        foreach edge $edges {
+            if {[dict exists $entry hints $key]} {
+                lassign [dict get $entry hints $key] seed width
+            } elseif {[dict get $entry seed_table] ne ""} {
+                set seed [lookup [dict get $entry seed_table] $related $constrained]
+                set width $seeded_width_ns
+            } elseif {$first} {
+                set seed 0.0
+                set width $first_width_ns
+            } else {
+                set seed last
+                set width $seeded_width_ns
+            }
+            set first 0
+            lappend found [llength $points]
+            lappend points [dict create mode search edge $edge related_slew $related constrained_slew $constrained \
+                seed $seed width $width]
+        }
+        dict set indices $key $found
+    }
+
+    # Probe halfway along each new interval, seeded from both neighbours
+    foreach {kind pairs} [round_sets $entry] {
+        if {$kind eq "grid"} {
+            continue
+        }
+        foreach pair $pairs {
+            lassign $pair related constrained
+            set neighbours [neighbours $entry $kind $related $constrained]
+            set seed {}
+            foreach neighbour $neighbours {
+                set key [point_key {*}$neighbour]
+                if {[dict exists $entry store $key]} {
+                    lappend seed [dict get $entry store $key]
+                } else {
+                    lappend seed [list [expr {[llength $edges] > 1 ? "larger" : "point"}] {*}[dict get $indices $key]]
+                }
+            }
+            foreach edge $edges {
+                lappend points [dict create mode probe edge $edge related_slew $related constrained_slew $constrained \
+                    seed $seed width $probe_width]
+            }
+        }
+    }
+    if {[llength $points] == 0} {
+        return ""
+    }
+    set cell [dict get $entry cell]
+    set deck [deck $cells $cell [dict get $entry constraint] "[dict get $entry name].round$round" $corner $header \
+        [dict get $entry netlist] $points [dict get $entry load] $rail_share]
+    dict set deck kind search
+    dict set deck cell $cell
+    return $deck
+}
+
+# Grid neighbours of a probe along its own axis
+proc ::fd::constraint::neighbours {entry kind related constrained} {
+    set value [expr {$kind eq "related" ? $related : $constrained}]
+    lassign [probed_interval $entry $kind $value] low high
+    if {$kind eq "related"} {
+        return [list [list $low $constrained] [list $high $constrained]]
+    }
+    return [list [list $related $low] [list $related $high]]
+}
+
+# Keep a round deck's searched values by pair, the widest of a pair's searches,
+# and each probe's outcome
+#
+# A pulse width is the larger of its edges' searches, so its probe lies
+# above when either edge lies above, and below only when both do.
+proc ::fd::constraint::keep {entry deck results rail_share} {
+    set outcomes [values $deck $results $rail_share]
+    set kept {}
+    set probed {}
+    foreach point [dict get $deck points] outcome $outcomes {
+        set key [point_key [dict get $point related_slew] [dict get $point constrained_slew]]
+        if {[dict exists $point mode] && [dict get $point mode] eq "probe"} {
+            dict lappend probed $key $outcome
+            continue
+        }
+        if {![dict exists $kept $key] || $outcome > [dict get $kept $key]} {
+            dict set kept $key $outcome
+        }
+    }
+    dict for {key value} $kept {
+        dict set entry store $key $value
+    }
+    dict for {key found} $probed {
+        if {"above" in $found} {
+            set outcome above
+        } elseif {"within" in $found} {
+            set outcome within
+        } else {
+            set outcome below
+        }
+        dict set entry probes $key $outcome
+    }
+    return $entry
+}
+
+# Split each interval whose probes lie outside their bracket
+#
+# The next round seeds a missed probe's pair two bracket widths past the
+# interpolated value, on the side where it lay.
+proc ::fd::constraint::refine {entry} {
+    variable probe_share
+    variable bound_ps
+    set width [expr {$probe_share * $bound_ps / 1000.0}]
+    set table [table $entry]
+    set split [dict create related {} constrained {}]
+    set count 0
+    set missed 0
+    dict set entry hints {}
+    foreach {kind pairs} [round_sets $entry] {
+        if {$kind eq "grid"} {
+            continue
+        }
+        foreach pair $pairs {
+            lassign $pair related constrained
+            set key [point_key {*}$pair]
+            if {![dict exists $entry probes $key]} {
+                ::fd::fail "[title $entry]: no probe outcome at slews $pair"
+            }
+            incr count
+            set outcome [dict get $entry probes $key]
+            if {$outcome eq "within"} {
+                continue
+            }
+            incr missed
+            set interpolated [lookup $table $related $constrained]
+            set sign [expr {$outcome eq "above" ? 1 : -1}]
+            dict set entry hints $key [list [expr {$interpolated + 2 * $sign * $width}] $width]
+            set slew [expr {$kind eq "related" ? $related : $constrained}]
+            dict set split $kind [point_key {*}[probed_interval $entry $kind $slew]] [probed_interval $entry $kind $slew]
+        }
+    }
+
+    # Halve the intervals that missed, and probe the halves and the new lines next round
+    set done 1
+    foreach axis {related constrained} {
+        set halves {}
+        set middles {}
+        set index [dict get $entry ${axis}_slews]
+        foreach interval [dict values [dict get $split $axis]] {
+            lassign $interval low high
+            set middle [expr {($low + $high) / 2.0}]
+            lappend halves [list $low $middle] [list $middle $high]
+            lappend middles $middle
+            lappend index $middle
+            set done 0
+        }
+        dict set entry ${axis}_slews [lsort -real $index]
+        dict set entry ${axis}_intervals [lsort -real -index 0 $halves]
+        dict set entry new_$axis [lsort -real $middles]
+    }
+    dict set entry seed_table $table
+    dict set entry worst [dict create probes $count missed $missed]
+    dict set entry done $done
+    return $entry
+}
+
+# Table of the current grid from the store, in ns
+proc ::fd::constraint::table {entry} {
+    set related_slews [dict get $entry related_slews]
+    set constrained_slews [dict get $entry constrained_slews]
+    set rows {}
+    foreach related $related_slews {
+        set row {}
+        foreach pair [pairs [list $related] $constrained_slews] {
+            set key [point_key {*}$pair]
+            if {![dict exists $entry store $key]} {
+                ::fd::fail "[title $entry]: no searched value at slews $pair"
+            }
+            lappend row [dict get $entry store $key]
+        }
+        if {[llength $constrained_slews] == 0} {
+            lappend rows {*}$row
+        } else {
+            lappend rows $row
+        }
+    }
+    return [dict create index_1 $related_slews index_2 $constrained_slews values $rows]
+}
+
+# Cell and table as messages name them
+proc ::fd::constraint::title {entry} {
+    set constraint [dict get $entry constraint]
+    return "[dict get $entry cell] [dict get $constraint type] [dict get $constraint pin] against [dict get $constraint related] [dict get $entry table]"
+}
+
+# Constraints of one cell for Liberty, each with its tables
+proc ::fd::constraint::assemble {entries} {
+    set constraints {}
+    set order {}
+    foreach entry $entries {
+        set constraint [dict get $entry constraint]
+        set key [dict get $constraint type]
+        if {![dict exists $constraints $key]} {
+            dict set constraints $key [dict merge $constraint [dict create tables {} refinement {}]]
+            lappend order $key
+        }
+        dict set constraints $key tables [dict get $entry table] [dict get $entry final]
+        dict set constraints $key refinement [dict get $entry table] [dict get $entry refinement]
+    }
+    return [lmap key $order {dict get $constraints $key}]
+}

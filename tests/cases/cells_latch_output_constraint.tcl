@@ -1,0 +1,7 @@
+# a setup constraint on the latch's output
+sky130_fd_sc_hd__lpflow_inputisolatch_1 {
+    latch {names {IQ IQ_N} data_in D enable SLEEP_B}
+    pg_pins {VPWR {pg_type primary_power voltage_name VPWR}}
+    pins {D {direction input} SLEEP_B {direction input} Q {direction output}}
+    constraints {{pin Q related SLEEP_B type setup_falling class setup}}
+}

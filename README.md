@@ -2,7 +2,7 @@
 
 forgedelay characterises the sky130 hd low-power cells that sit on power-domain boundaries: the lpflow isolation cells, the always-on buffer and the level shifter. It converts the kit's transistor netlists, runs generated ngspice decks in batch mode, and writes one Liberty file for each corner. Every number in a written file comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header conventions and its index grids, and as the reference that the finished tables are compared with.
 
-The library holds five cells at the three corners that fill an SDF triple: ss_n40C_1v60 (max), tt_025C_1v80 (typ) and ff_n40C_1v95 (min). The isolation latch, the SDF and Verilog `specify` writers and the other corners come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
+The library holds six cells at the three corners that fill an SDF triple: ss_n40C_1v60 (max), tt_025C_1v80 (typ) and ff_n40C_1v95 (min). The SDF and Verilog `specify` writers and the other corners come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
 
 | Cell | Arcs | Supplies |
 |---|---|---|
@@ -10,6 +10,7 @@ The library holds five cells at the three corners that fill an SDF triple: ss_n4
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A to X, SLEEP_B to X when !A | VPWR |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A to X, SLEEP to X when A | VPWR |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A to X | KAPWR (`backup_power`, every device) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q, SLEEP_B to Q (rising edge), setup and hold of D against SLEEP_B falling, minimum SLEEP_B pulse width | VPWR |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | A to X | LOWLVPWR (input stage), VPWR (output) |
 
 ## Tools
@@ -53,10 +54,11 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay all` | `characterise`, then `liberty` |
 | `forgedelay publish` | copies `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
 | `forgedelay leakage` | compares every leakage state of each written library with a second simulation and writes `build/checks/leakage_CORNER.txt` |
+| `forgedelay constraints` | searches the latch's setup, hold and pulse width again at slews between the written grid points and writes `build/checks/constraints_CORNER.txt` |
 | `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`), the netlist study, and each written library's change against `liberty/` (or `liberty/` at the git revision given by `-previous REV`) |
 | `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs split into model loading and analysis, and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
-Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST`, `-previous REV` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell is left out of the written library and printed with its reason, and the command then exits with status 1.
+Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST`, `-previous REV` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell, or a failing table of a cell, is left out of the written library and printed with its reason. The command then exits with status 1, unless the part stands on `signoff/pending` as `left_out:CORNER:ITEM` (ITEM is the cell, or CELL/TABLE as the message names it), which makes it a listed miss. A listed part that was characterised also fails the command, so that its row is removed.
 
 The committed library in `liberty/` lets you use the models without running anything. After a change that moves the tables, run `make publish` and commit `liberty/`.
 
@@ -77,6 +79,26 @@ The kit's grid is a starting point. Each arc's grid then gains points until line
 Pin capacitance is the charge drawn from the input source over each swing, at the middle slew of the grid and its smallest load. The falling swing's charge is taken up to the stop, so each capacitance point checks the output's rails like an arc point and fails if the output has not settled. Leakage is found in every input state, with the power of every supply and bias source summed at gmin 1e-15 S. It is the DC operating point, except for a cell marked `bistable` in the cell list (the level shifter, whose cross-coupled pair could settle either way in DC). There each state is written by a transient from the state with every input inverted, held for 100 ms, and the power is averaged over the second half of the hold. The hold integrates by gear, because at its long steps the trapezoidal rule rings by microwatts about a leakage of picowatts, and it is long because an inner node can take milliseconds to settle at −40 °C. `max_capacitance` is the load at which the worst output transition reaches the kit's `default_max_transition`, never above the largest load characterised.
 
 A measurement that fails or does not parse fails its deck. No value is ever replaced by a default or by a neighbour's value.
+
+## The isolation latch
+
+The latch (`latch ("IQ","IQ_N")`, data_in D, enable SLEEP_B) is open while SLEEP_B is high. Its DC operating point is not unique while it is closed, so every latch deck starts with the latch open, where the output follows D, and writes any stored state by transient.
+
+| Table | How a point is found |
+|---|---|
+| D to Q | a two-edge point with SLEEP_B held high |
+| SLEEP_B to Q, rising_edge | the latch closes, D rises and SLEEP_B opens it (Q rises), then it closes, D falls and SLEEP_B opens it again (Q falls). The closing and data edges use the corner's smallest driver slew. Q must sit within 10 % of its rail before each measured edge |
+| setup_falling, rise and fall | the smallest time from the D edge to SLEEP_B falling (both at 50 %) at which Q passes half its swing by the open-latch D to Q delay plus 10 % (the kit's `violation_delay_degrade_pct`), and ends within 10 % of the new level |
+| hold_falling, rise and fall | the smallest time from SLEEP_B falling to the D edge at which Q never leaves the stored level by more than 10 % of the supply. A closed latch has no D to Q delay, so the output's excursion is the pass rule |
+| min_pulse_width of SLEEP_B | the narrowest high pulse, 50 % to 50 %, that opens the closed latch onto the other level with the same delay rule, the wider of a rising and a falling Q. A pulse narrower than its ramp is cut to a triangle. At slow slews a triangle that just reaches 50 % can already write the latch, so the search stops at 1 ps and writes 1 ps there |
+
+The searches run inside the deck's control block, one deck a table, so that the tables of a corner run in parallel. Each point first runs its reference transient (shared by the points of a deck with the same data or enable edge), then keeps a passing and a failing value and moves between them by regula falsi with the Illinois halving, falling back to the midpoint near either end. The first point starts from a bracket of ±50 ps about 0, every later point of the first round from the previous point's result, and later rounds from the last round's table, with a bracket of ±5 ps that grows threefold until it holds both a pass and a fail. A value already known to fail is not run again. A search stops when the two values lie within 0.4 ps, and fails its deck when it takes more than 32 transients. PWL times are built in ngspice vectors, because a substituted value keeps only six digits.
+
+A search transient uses 2.5 ps steps, or 5 ps when both slews are 0.1 ns or more. The stop is a whole number of steps. The search load is the smallest load of the D to Q table.
+
+The setup, hold and pulse width grids start from the kit's 3×3 grid of the corner (3 slews for the pulse width) and gain slews like the delay tables, against the specification's 10 ps bound for setup and hold. Each round searches the new grid points, then probes halfway along each new interval, and along every interval on each grid line that the last round added. A probe does not search: it runs only the two ends of a bracket of ±10 ps (the bound) about the mean of its two neighbours, which is the table's own interpolation there, and the interval is split when the boundary lies outside. That costs two transients where a search costs about ten. A missed probe's pair is searched next round from two bracket widths past the interpolation, on the side where it lay. Four rounds are allowed, and a table that still misses is left out with its count of missed probes. Between grid points the bound is checked by `forgedelay constraints` (see Checks).
+
+Leakage is found in the six states of D, SLEEP_B and the stored Q (an open latch stores D). Each is written by transient: the latch starts open with D at the stored level, closes, and D then takes its own level 2 ns later. The state is held 100 ms by gear integration, as for a bistable cell.
 
 ## Netlist study
 
@@ -103,6 +125,8 @@ make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then 
 `make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage check below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`.
 
 `make checks` runs `forgedelay leakage`, which measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
+
+`make checks` also runs `forgedelay constraints`, which checks the specification's 10 ps bound on setup and hold at points that the characterisation never saw. For every constraint table of each written library it reads the grid and runs the same search at four slew pairs off the grid and off every midpoint (0.3 of the way along the last interval of both axes, 0.7 along the first of both, and the two mixed pairs), or at two slews for the pulse width, with the search load read back from the D to Q table. A point fails when the searched value lies more than 10 ps from the written table's interpolation, and a missing or garbled table fails the command. The points, the worst and the verdict are in `build/checks/constraints_CORNER.txt`.
 
 The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the cache, the runner, interpolation, grid refinement and the Liberty writer. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
 
