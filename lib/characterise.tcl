@@ -763,6 +763,42 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
         netlists [::fd::relative [netlist_folder]]]
 }
 
+# Row of a check with the largest error, the first of equals, or "" for no rows
+proc ::fd::char::worst_row {rows} {
+    set worst ""
+    foreach row $rows {
+        if {$worst eq "" || abs([dict get $row error]) > abs([dict get $worst error])} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
+# A check passes when it compared some row, every row passed and nothing failed
+proc ::fd::char::check_passed {result} {
+    if {[llength [dict get $result failures]] > 0 || [llength [dict get $result rows]] == 0} {
+        return 0
+    }
+    foreach row [dict get $result rows] {
+        if {![dict get $row pass]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Cell list, kit header and corner of a check of one corner's written Liberty
+proc ::fd::char::check_inputs {corner_name path cell_names} {
+    if {![file isfile $path]} {
+        ::fd::fail "the Liberty $path is not written; run 'forgedelay all' first"
+    }
+    if {[llength $cell_names] == 0} {
+        ::fd::fail "no cell to check"
+    }
+    set header [::fd::kit::header $corner_name]
+    return [list [::fd::cells::load] $header [::fd::deck::corner $corner_name $header]]
+}
+
 proc ::fd::char::assemble {cells cell decks results header arcs} {
     set data [dict create area [::fd::kit::area $cell] arcs {} capacitance {} leakage {} max_capacitance {}]
     set limit [dict get $header default_max_transition]

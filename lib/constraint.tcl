@@ -264,6 +264,20 @@ proc ::fd::constraint::seed_expression {seed index} {
     return "([join $terms { + }]) / [llength $terms]"
 }
 
+# Margin lines of the delay rule: past half the swing at the deadline
+#
+# An output that passes half its swing in time but does not end within the
+# rail share of its new level fails by its end margin.
+proc ::fd::constraint::delay_margin_lines {edge output half after voltage rail_share} {
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    return [list \
+        "meas tran fd_at_deadline find v($output) at=\$&fd_deadline" \
+        "meas tran fd_at_end find v($output) at=\$&fd_end" \
+        "let fd_margin = $sign * (fd_at_deadline - [format %.6g $half]) / [format %.6g $voltage]" \
+        "let fd_end_margin = [format %.6g $rail_share] - abs(fd_at_end - [format %.6g $after]) / [format %.6g $voltage]" \
+        "if fd_end_margin lt 0 & fd_margin ge 0" "let fd_margin = fd_end_margin" "end"]
+}
+
 # Stimulus, stop and margin of one point of a setup or hold search
 #
 # The value searched is the time from the data edge to the closing edge for
@@ -318,13 +332,7 @@ proc ::fd::constraint::setup_hold_context {kind edge header voltage data enable 
             "let fd_deadline = fd_data_half + [format %.6g $degrade] * fd_reference" \
             "let fd_end = fd_deadline + $tail" \
             "if fd_end lt $enable_end + $tail" "let fd_end = $enable_end + $tail" "end"
-        set sign [expr {$edge eq "rise" ? 1 : -1}]
-        set margin [list \
-            "meas tran fd_at_deadline find v($output) at=\$&fd_deadline" \
-            "meas tran fd_at_end find v($output) at=\$&fd_end" \
-            "let fd_margin = $sign * (fd_at_deadline - [format %.6g $half]) / [format %.6g $voltage]" \
-            "let fd_end_margin = [format %.6g $rail_share] - abs(fd_at_end - [format %.6g $after]) / [format %.6g $voltage]" \
-            "if fd_end_margin lt 0 & fd_margin ge 0" "let fd_margin = fd_end_margin" "end"]
+        set margin [delay_margin_lines $edge $output $half $after $voltage $rail_share]
     } else {
         lappend lines \
             "let fd_end = $last_edge + $tail" \
@@ -425,13 +433,7 @@ proc ::fd::constraint::pulse_context {edge header voltage data enable output rel
         "let fd_deadline = [format %.10g [expr {$open + $crossing}]] + [format %.6g $degrade] * fd_reference" \
         "let fd_end = fd_deadline + $tail" \
         "if fd_end lt $fall_start + $ramp_text + $tail" "let fd_end = $fall_start + $ramp_text + $tail" "end"
-    set sign [expr {$edge eq "rise" ? 1 : -1}]
-    set margin [list \
-        "meas tran fd_at_deadline find v($output) at=\$&fd_deadline" \
-        "meas tran fd_at_end find v($output) at=\$&fd_end" \
-        "let fd_margin = $sign * (fd_at_deadline - [format %.6g $half]) / [format %.6g $voltage]" \
-        "let fd_end_margin = [format %.6g $rail_share] - abs(fd_at_end - [format %.6g $after]) / [format %.6g $voltage]" \
-        "if fd_end_margin lt 0 & fd_margin ge 0" "let fd_margin = fd_end_margin" "end"]
+    set margin [delay_margin_lines $edge $output $half $after $voltage $rail_share]
     return [dict create reference_lines $reference_lines reference_stop $reference_stop reference_check $reference_check \
         trigger [string tolower $enable] trigger_edge rise output_edge $edge half $half floor $floor_ns \
         stimulus_lines $lines margin_lines $margin]

@@ -269,13 +269,7 @@ proc ::fd::constraint_check::searched {deck results} {
 
 # Row of the largest error, the first of equals, or "" for no rows
 proc ::fd::constraint_check::worst {rows} {
-    set worst ""
-    foreach row $rows {
-        if {$worst eq "" || abs([dict get $row error]) > abs([dict get $worst error])} {
-            set worst $row
-        }
-    }
-    return $worst
+    return [::fd::char::worst_row $rows]
 }
 
 # Compare searched and written values, both in ns, with the error in ps
@@ -328,15 +322,7 @@ proc ::fd::constraint_check::cells_to_check {path requested {cells ""}} {
 # A cell or table that cannot be checked is listed in failures with its
 # reason, and its rows are left out.
 proc ::fd::constraint_check::check {corner_name path cell_names {workers 0}} {
-    if {![file isfile $path]} {
-        ::fd::fail "the Liberty $path is not written; run 'forgedelay all' first"
-    }
-    if {[llength $cell_names] == 0} {
-        ::fd::fail "no cell to check"
-    }
-    set cells [::fd::cells::load]
-    set header [::fd::kit::header $corner_name]
-    set corner [::fd::deck::corner $corner_name $header]
+    lassign [::fd::char::check_inputs $corner_name $path $cell_names] cells header corner
 
     # Read the written tables and build one deck a table
     set decks {}
@@ -400,15 +386,7 @@ proc ::fd::constraint_check::check {corner_name path cell_names {workers 0}} {
 
 # A check passes when it compared some point, every point passed and nothing failed
 proc ::fd::constraint_check::passed {result} {
-    if {[llength [dict get $result failures]] > 0 || [llength [dict get $result rows]] == 0} {
-        return 0
-    }
-    foreach row [dict get $result rows] {
-        if {![dict get $row pass]} {
-            return 0
-        }
-    }
-    return 1
+    return [::fd::char::check_passed $result]
 }
 
 # One point as a line of text

@@ -59,13 +59,7 @@ proc ::fd::leakage::deck {cells cell corner header} {
 
 # Row of the largest error, the first of equals, or "" for no rows
 proc ::fd::leakage::worst {rows} {
-    set worst ""
-    foreach row $rows {
-        if {$worst eq "" || abs([dict get $row error]) > abs([dict get $worst error])} {
-            set worst $row
-        }
-    }
-    return $worst
+    return [::fd::char::worst_row $rows]
 }
 
 # Compare written and simulated leakage state by state
@@ -113,15 +107,7 @@ proc ::fd::leakage::compare {written simulated} {
 # A cell that cannot be checked is listed in failures with its reason, and
 # its states are left out of the rows.
 proc ::fd::leakage::check {corner_name path cell_names {workers 0}} {
-    if {![file isfile $path]} {
-        ::fd::fail "the Liberty $path is not written; run 'forgedelay all' first"
-    }
-    if {[llength $cell_names] == 0} {
-        ::fd::fail "no cell to check"
-    }
-    set cells [::fd::cells::load]
-    set header [::fd::kit::header $corner_name]
-    set corner [::fd::deck::corner $corner_name $header]
+    lassign [::fd::char::check_inputs $corner_name $path $cell_names] cells header corner
 
     # Read the written values and build one deck a cell
     set written {}
@@ -171,15 +157,7 @@ proc ::fd::leakage::check {corner_name path cell_names {workers 0}} {
 
 # A check passes when it compared some state, every state passed and nothing failed
 proc ::fd::leakage::passed {result} {
-    if {[llength [dict get $result failures]] > 0 || [llength [dict get $result rows]] == 0} {
-        return 0
-    }
-    foreach row [dict get $result rows] {
-        if {![dict get $row pass]} {
-            return 0
-        }
-    }
-    return 1
+    return [::fd::char::check_passed $result]
 }
 
 # One state as a line of text
