@@ -210,7 +210,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - DR-31
      - The constraint searches at the arcs' time step (1 ps at 0.01 ns slew) and with every probe searched to 0.4 ps took 1055 CPU-s for the latch at tt and more than 2500 CPU-s at ss_n40C_1v60, where the tables reached 10×8 slews after four rounds. Three corners would not fit CI's 60 minutes on 2 cores beside the five other cells.
      - serious
-     - A search takes 2.5 ps steps, or 5 ps when both slews are 0.1 ns or more (at tt the 27 values of three tables moved by 0.2 ps at most from 1 ps to 2.5 ps, and at ss 5 ps moved setup by 0.52 ps at 0.01 ns slews and by 0.06 ps at most with a slew of 1.25 ns or more). The reference transient is shared by the points of a deck with the same edge and slew, and a search does not run again a value already known to fail. A probe only tests the two ends of a bracket about its neighbours' mean, which decides a split exactly as a search would, in two transients. With a bracket of half the bound (±5 ps) the tables at ss_n40C_1v60 still needed five rounds and reached 10×9 slews (2218 CPU-s), and two were left out. With the whole bound (±10 ps), as the grid rule reads, they took 1088 CPU-s in four rounds, and the searches at unseen points held 10 ps at tt and ff_n40C_1v95 (4.66 and 7.43 ps at worst). Four rounds are allowed, as for the delay tables.
+     - A search takes 2.5 ps steps, or 5 ps when both slews are 0.1 ns or more (at tt the 27 values of three tables moved by 0.2 ps at most from 1 ps to 2.5 ps, and at ss 5 ps moved setup by 0.52 ps at 0.01 ns slews and by 0.06 ps at most with a slew of 1.25 ns or more). The reference transient is shared by the points of a deck with the same edge and slew, a search does not run again a value already known to fail, and a first-round point starts from a bilinear or straight estimate from the points searched before it (at ss_n40C_1v60 the nine grid searches of the setup of D rising took 106 transients in place of 137). A table whose missed probes have not fallen for two rounds is left out at once: the setup of D falling at ss_n40C_1v60 missed 8, 12, 15 and 14 probes in four rounds and is now stopped after the third. A probe only tests the two ends of a bracket about its neighbours' mean, which decides a split exactly as a search would, in two transients. With a bracket of half the bound (±5 ps) the tables at ss_n40C_1v60 still needed five rounds and reached 10×9 slews (2218 CPU-s), and two were left out. With the whole bound (±10 ps), as the grid rule reads, they took 1088 CPU-s in four rounds, and the searches at unseen points held 10 ps at tt and ff_n40C_1v95 (4.66 and 7.43 ps at worst). Four rounds are allowed, as for the delay tables.
      - The benchmark of every CI run, ``signoff/pending`` goal row
    * - DR-32
      - Found by the review of the latch. ``refine`` kept only the halves of the intervals that missed, so a slew added on one axis was never probed along the other axis's intervals that had passed. In the tt setup_falling fall_constraint table the pairs (0.255, 0.255) and (1.0, 0.255) ns and the whole new line at 0.1325 ns were never probed, and the table was written as done.

@@ -672,12 +672,12 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
                         probe_share $::fd::constraint::probe_share related_slews [llength [dict get $arc related_slews]] \
                         constrained_slews [llength [dict get $arc constrained_slews]]]
                     lappend final $arc
-                } elseif {$round == $::fd::constraint::rounds} {
+                } elseif {$round == $::fd::constraint::rounds || [::fd::constraint::stalled $refined]} {
                     set key "$cell/[dict get $arc name]"
                     dict set left_out $key [format \
-                        "%s: after round %d, %d of its %d probes lie outside %.2f of the %g ps bound" \
+                        "%s: after round %d, %d of its %d probes lie outside %.2f of the %g ps bound (missed probes by round: %s)" \
                         $what $round [dict get $worst missed] [dict get $worst probes] \
-                        $::fd::constraint::probe_share $::fd::constraint::bound_ps]
+                        $::fd::constraint::probe_share $::fd::constraint::bound_ps [join [dict get $refined missed_history] {, }]]
                     ::fd::say "$name: $key left out: [dict get $left_out $key]"
                 } else {
                     lappend arcs $refined

@@ -230,6 +230,9 @@ proc ::fd::constraint::seed_expression {seed index} {
     if {[llength $seed] == 0} {
         ::fd::fail "point $index: an empty seed"
     }
+    if {[lindex $seed 0] eq "weighted"} {
+        return [weighted_expression [lrange $seed 1 end] $index]
+    }
     set terms {}
     foreach term $seed {
         if {[llength $term] >= 2 && [lindex $term 0] in {point larger}} {
@@ -276,6 +279,119 @@ proc ::fd::constraint::delay_margin_lines {edge output half after voltage rail_s
         "let fd_margin = $sign * (fd_at_deadline - [format %.6g $half]) / [format %.6g $voltage]" \
         "let fd_end_margin = [format %.6g $rail_share] - abs(fd_at_end - [format %.6g $after]) / [format %.6g $voltage]" \
         "if fd_end_margin lt 0 & fd_margin ge 0" "let fd_margin = fd_end_margin" "end"]
+}
+
+# Control expression of a weighted sum of earlier points' results
+proc ::fd::constraint::weighted_expression {terms index} {
+    if {[llength $terms] == 0 || [llength $terms] % 2} {
+        ::fd::fail "point $index: a weighted seed needs weight and point pairs, not '$terms'"
+    }
+    set parts {}
+    foreach {weight term} $terms {
+        if {![::fd::is_number $weight]} {
+            ::fd::fail "point $index: seed weight '$weight' is not a number"
+        }
+        if {[llength $term] != 2 || [lindex $term 0] ne "point"
+                || ![string is integer -strict [lindex $term 1]] || [lindex $term 1] < 0 || [lindex $term 1] >= $index} {
+            ::fd::fail "point $index: seed term '$term' names no earlier point"
+        }
+        lappend parts "[format %.10g $weight] * fd_result_[lindex $term 1]"
+    }
+    return "([join $parts { + }])"
+}
+
+# Seed of a first-round point from the points searched before it in the deck
+#
+# A point in the first row is extrapolated along the row from the two before
+# it, and a point in a later row takes the bilinear estimate from its row's
+# previous point and the two points of the row before. The first point of a
+# later row is extrapolated along its column. Each term is the result of the
+# same edge, so that the two edges of a pulse width seed apart.
+proc ::fd::constraint::first_round_seed {ordered position indices edge_index} {
+    lassign [lindex $ordered $position] related constrained
+    set index_of [lambda_index $indices $edge_index]
+    set done [lrange $ordered 0 $position-1]
+
+    # Points of the same row before this one, nearest last
+    set row {}
+    set before_rows {}
+    foreach pair $done {
+        if {[lindex $pair 0] == $related} {
+            lappend row $pair
+        } else {
+            dict lappend before_rows [lindex $pair 0] $pair
+        }
+    }
+    set one_dimensional [expr {$constrained eq ""}]
+    if {$one_dimensional} {
+        set row $done
+        set before_rows {}
+    }
+    set last_row ""
+    if {[dict size $before_rows] > 0} {
+        set last_row [lindex [dict keys $before_rows] end]
+    }
+    set at [expr {$one_dimensional ? 0 : 1}]
+
+    # Bilinear from the row before, where it holds both columns
+    if {[llength $row] > 0 && $last_row ne ""} {
+        set previous [lindex $row end]
+        set above [find_pair [dict get $before_rows $last_row] $constrained]
+        set above_previous [find_pair [dict get $before_rows $last_row] [lindex $previous 1]]
+        if {$above ne "" && $above_previous ne ""} {
+            return [list weighted 1 [list point [{*}$index_of $previous]] 1 [list point [{*}$index_of $above]] \
+                -1 [list point [{*}$index_of $above_previous]]]
+        }
+    }
+
+    # Extrapolate along the row, or along the column for a row's first point
+    if {[llength $row] >= 2} {
+        lassign [lrange $row end-1 end] second first
+        set x [lindex [list $related $constrained] $at]
+        set x1 [lindex $first $at]
+        set x2 [lindex $second $at]
+    } elseif {[llength $row] == 0 && [dict size $before_rows] >= 2} {
+        set rows [dict keys $before_rows]
+        set first [find_pair [dict get $before_rows [lindex $rows end]] $constrained]
+        set second [find_pair [dict get $before_rows [lindex $rows end-1]] $constrained]
+        if {$first eq "" || $second eq ""} {
+            return ""
+        }
+        set x $related
+        set x1 [lindex $first 0]
+        set x2 [lindex $second 0]
+    } else {
+        set neighbour ""
+        if {[llength $row] == 1} {
+            set neighbour [lindex $row 0]
+        } elseif {$last_row ne ""} {
+            set neighbour [find_pair [dict get $before_rows $last_row] $constrained]
+        }
+        if {$neighbour eq ""} {
+            return ""
+        }
+        return [list weighted 1 [list point [{*}$index_of $neighbour]]]
+    }
+    set fraction [expr {($x - $x1) / ($x1 - $x2)}]
+    return [list weighted [format %.10g [expr {1.0 + $fraction}]] [list point [{*}$index_of $first]] \
+        [format %.10g [expr {-$fraction}]] [list point [{*}$index_of $second]]]
+}
+
+# Command prefix that gives a pair's point index for one edge
+proc ::fd::constraint::lambda_index {indices edge_index} {
+    return [list apply {{indices edge_index pair} {
+        lindex [dict get $indices [::fd::constraint::point_key {*}$pair]] $edge_index
+    }} $indices $edge_index]
+}
+
+# Pair of a list with a given constrained slew, or ""
+proc ::fd::constraint::find_pair {pairs constrained} {
+    foreach pair $pairs {
+        if {[lindex $pair 1] == $constrained} {
+            return $pair
+        }
+    }
+    return ""
 }
 
 # Stimulus, stop and margin of one point of a setup or hold search
@@ -776,30 +892,34 @@ proc ::fd::constraint::round_deck {cells entry corner header round rail_share} {
     # Search the grid points
     set points {}
     set indices {}
-    set first 1
+    set position 0
     foreach pair $ordered {
         lassign $pair related constrained
         set key [point_key {*}$pair]
         set found {}
+        set edge_index 0
         foreach edge $edges {
+            set width $seeded_width_ns
             if {[dict exists $entry hints $key]} {
                 lassign [dict get $entry hints $key] seed width
             } elseif {[dict get $entry seed_table] ne ""} {
                 set seed [lookup [dict get $entry seed_table] $related $constrained]
-                set width $seeded_width_ns
-            } elseif {$first} {
+            } elseif {$position == 0} {
                 set seed 0.0
                 set width $first_width_ns
             } else {
-                set seed last
-                set width $seeded_width_ns
+                set seed [first_round_seed $ordered $position $indices $edge_index]
+                if {$seed eq ""} {
+                    set seed last
+                }
             }
-            set first 0
+            incr edge_index
             lappend found [llength $points]
             lappend points [dict create mode search edge $edge related_slew $related constrained_slew $constrained \
                 seed $seed width $width]
         }
         dict set indices $key $found
+        incr position
     }
 
     # Probe halfway along each new interval, seeded from both neighbours
@@ -938,8 +1058,23 @@ proc ::fd::constraint::refine {entry} {
     }
     dict set entry seed_table $table
     dict set entry worst [dict create probes $count missed $missed]
+    dict lappend entry missed_history $missed
     dict set entry done $done
     return $entry
+}
+
+# True when a table's count of missed probes has not fallen for two rounds
+#
+# Such a table does not converge on halved intervals (at ss_n40C_1v60 the
+# setup of D falling missed 8, 12, 15 and 14 probes in four rounds), so it
+# is left out at once instead of spending the remaining rounds.
+proc ::fd::constraint::stalled {entry} {
+    set history [expr {[dict exists $entry missed_history] ? [dict get $entry missed_history] : {}}]
+    if {[llength $history] < 3} {
+        return 0
+    }
+    lassign [lrange $history end-2 end] first second third
+    return [expr {$second >= $first && $third >= $second}]
 }
 
 # Table of the current grid from the store, in ns

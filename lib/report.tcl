@@ -4,6 +4,7 @@ package require json
 package require csv
 package require forgedelay::util
 package require forgedelay::cells
+package require forgedelay::constraint
 package provide forgedelay::report 1.0
 
 namespace eval ::fd::report {
@@ -535,7 +536,8 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
         lappend lines [grids $characterisations] ""
         set constraint_table [constraint_grids $characterisations]
         if {$constraint_table ne ""} {
-            lappend lines "The setup, hold and pulse width tables start on the kit's 3×3 grid and gain slews until every probe of a round lies within ±5 ps, half the specification's 10 ps bound, of the table's interpolation. A probe runs only the two ends of that bracket, so it gives no figure of its own, and the section on unseen points gives the searched error between grid points." ""
+            lappend lines [format "The setup, hold and pulse width tables start on the kit's 3×3 grid and gain slews until every probe of a round lies within ±%g ps of the table's interpolation (%g of the specification's %g ps bound). A probe runs only the two ends of that bracket, so it gives no figure of its own, and the section on unseen points gives the searched error between grid points." \
+                [expr {$::fd::constraint::probe_share * $::fd::constraint::bound_ps}] $::fd::constraint::probe_share $::fd::constraint::bound_ps] ""
             lappend lines $constraint_table ""
         }
     }
@@ -956,6 +958,8 @@ proc ::fd::report::constraint_section {paths} {
             lappend lines [format "| %s | %s | %s | %d | %+.2f | %s | %g | %s |" $corner $cell $table [llength $rows] \
                 [dict get $worst error] $slews $bound $result]
         }
+    }
+    if {[dict size $checks] > 0} {
         lappend lines ""
     }
 

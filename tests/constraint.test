@@ -637,12 +637,12 @@ proc round_of {entry round} {
 # The grid runs 0 to 8 in rows along the constrained slew, the row at 0.3
 # reversed. Probes seed from their two grid neighbours by index: the related
 # ones first, then the constrained ones.
-test constraint-32 "a first round searches the grid in snaking rows, then probes every interval from its neighbours" -body {
+test constraint-32 "a first round searches the grid in snaking rows seeded from the points before, then probes every interval from its neighbours" -body {
     set deck [round_of [planned setup_falling_rise_constraint] 1]
     list [dict get $deck name] [lmap point [dict get $deck points] {
         dict with point {list $mode $related_slew $constrained_slew $seed $width}
     }]
-} -result [list $latch.setup_falling_rise_constraint.round1 {{search 0.1 0.1 0.0 0.0503} {search 0.1 0.3 last 0.00517} {search 0.1 0.5 last 0.00517} {search 0.3 0.5 last 0.00517} {search 0.3 0.3 last 0.00517} {search 0.3 0.1 last 0.00517} {search 0.5 0.1 last 0.00517} {search 0.5 0.3 last 0.00517} {search 0.5 0.5 last 0.00517} {probe 0.2 0.1 {{point 0} {point 5}} 0.005} {probe 0.2 0.3 {{point 1} {point 4}} 0.005} {probe 0.2 0.5 {{point 2} {point 3}} 0.005} {probe 0.4 0.1 {{point 5} {point 6}} 0.005} {probe 0.4 0.3 {{point 4} {point 7}} 0.005} {probe 0.4 0.5 {{point 3} {point 8}} 0.005} {probe 0.1 0.2 {{point 0} {point 1}} 0.005} {probe 0.1 0.4 {{point 1} {point 2}} 0.005} {probe 0.3 0.2 {{point 5} {point 4}} 0.005} {probe 0.3 0.4 {{point 4} {point 3}} 0.005} {probe 0.5 0.2 {{point 6} {point 7}} 0.005} {probe 0.5 0.4 {{point 7} {point 8}} 0.005}}]
+} -result [list $latch.setup_falling_rise_constraint.round1 {{search 0.1 0.1 0.0 0.0503} {search 0.1 0.3 {weighted 1 {point 0}} 0.00517} {search 0.1 0.5 {weighted 2 {point 1} -1 {point 0}} 0.00517} {search 0.3 0.5 {weighted 1 {point 2}} 0.00517} {search 0.3 0.3 {weighted 1 {point 3} 1 {point 1} -1 {point 2}} 0.00517} {search 0.3 0.1 {weighted 1 {point 4} 1 {point 0} -1 {point 1}} 0.00517} {search 0.5 0.1 {weighted 2 {point 5} -1 {point 0}} 0.00517} {search 0.5 0.3 {weighted 1 {point 6} 1 {point 4} -1 {point 5}} 0.00517} {search 0.5 0.5 {weighted 1 {point 7} 1 {point 3} -1 {point 4}} 0.00517} {probe 0.2 0.1 {{point 0} {point 5}} 0.005} {probe 0.2 0.3 {{point 1} {point 4}} 0.005} {probe 0.2 0.5 {{point 2} {point 3}} 0.005} {probe 0.4 0.1 {{point 5} {point 6}} 0.005} {probe 0.4 0.3 {{point 4} {point 7}} 0.005} {probe 0.4 0.5 {{point 3} {point 8}} 0.005} {probe 0.1 0.2 {{point 0} {point 1}} 0.005} {probe 0.1 0.4 {{point 1} {point 2}} 0.005} {probe 0.3 0.2 {{point 5} {point 4}} 0.005} {probe 0.3 0.4 {{point 4} {point 3}} 0.005} {probe 0.5 0.2 {{point 6} {point 7}} 0.005} {probe 0.5 0.4 {{point 7} {point 8}} 0.005}}]
 
 # Name both grid neighbours of a probe along its own axis
 test constraint-39 "a related and a constrained probe find their neighbours, and a slew off the midpoints fails" -body {
@@ -663,7 +663,7 @@ test constraint-40 "first round probes average the in-deck results of their neig
     set seeds [lmap block [point_blocks [dict get $deck text]] {lsearch -inline -glob $block "let fd_seed = *"}]
     list [deck_faults $deck $sources] [deck_faults $pulse_deck $sources] [lrange $seeds 0 1] [lrange $seeds 9 end] \
         [lsearch -inline -glob [lindex [point_blocks [dict get $pulse_deck text]] 6] "let fd_seed = *"]
-} -result {{} {} {{let fd_seed = 0} {let fd_seed = fd_last}} {{let fd_seed = (fd_result_0 + fd_result_5) / 2} {let fd_seed = (fd_result_1 + fd_result_4) / 2} {let fd_seed = (fd_result_2 + fd_result_3) / 2} {let fd_seed = (fd_result_5 + fd_result_6) / 2} {let fd_seed = (fd_result_4 + fd_result_7) / 2} {let fd_seed = (fd_result_3 + fd_result_8) / 2} {let fd_seed = (fd_result_0 + fd_result_1) / 2} {let fd_seed = (fd_result_1 + fd_result_2) / 2} {let fd_seed = (fd_result_5 + fd_result_4) / 2} {let fd_seed = (fd_result_4 + fd_result_3) / 2} {let fd_seed = (fd_result_6 + fd_result_7) / 2} {let fd_seed = (fd_result_7 + fd_result_8) / 2}} {let fd_seed = (((fd_result_0 gt fd_result_1) * fd_result_0 + (fd_result_0 le fd_result_1) * fd_result_1) + ((fd_result_2 gt fd_result_3) * fd_result_2 + (fd_result_2 le fd_result_3) * fd_result_3)) / 2}}
+} -result {{} {} {{let fd_seed = 0} {let fd_seed = (1 * fd_result_0)}} {{let fd_seed = (fd_result_0 + fd_result_5) / 2} {let fd_seed = (fd_result_1 + fd_result_4) / 2} {let fd_seed = (fd_result_2 + fd_result_3) / 2} {let fd_seed = (fd_result_5 + fd_result_6) / 2} {let fd_seed = (fd_result_4 + fd_result_7) / 2} {let fd_seed = (fd_result_3 + fd_result_8) / 2} {let fd_seed = (fd_result_0 + fd_result_1) / 2} {let fd_seed = (fd_result_1 + fd_result_2) / 2} {let fd_seed = (fd_result_5 + fd_result_4) / 2} {let fd_seed = (fd_result_4 + fd_result_3) / 2} {let fd_seed = (fd_result_6 + fd_result_7) / 2} {let fd_seed = (fd_result_7 + fd_result_8) / 2}} {let fd_seed = (((fd_result_0 gt fd_result_1) * fd_result_0 + (fd_result_0 le fd_result_1) * fd_result_1) + ((fd_result_2 gt fd_result_3) * fd_result_2 + (fd_result_2 le fd_result_3) * fd_result_3)) / 2}}
 
 # Seed a second round from the hint, the table and both kinds of neighbour
 #
@@ -697,5 +697,32 @@ test constraint-43 "a search marks a failed high end as a known low end and skip
     list [lrange $block $at-3 $at+4] [expr {[llength $cleared] == 1 && $cleared < $loop}] \
         [llength [lsearch -all -glob $block "*fd_low_known*"]]
 } -result {{{if fd_phase eq 0} {if fd_margin ge 0} {let fd_high_margin = fd_margin} {let fd_phase = 1 + fd_low_known} else {let fd_low = fd_high} {let fd_low_margin = fd_margin} {let fd_low_known = 1}} 1 3}
+
+# Seed a first round's pulse width searches edge by edge, extrapolating the
+# third slew from the two before it (0.1, 0.3 and 0.5 ns: weights 2 and -1)
+test constraint-44 "a first-round pulse width seeds each edge from its own edge's points" -body {
+    set deck [round_of [planned min_pulse_width] 1]
+    lmap point [dict get $deck points] {
+        if {[dict get $point mode] ne "search"} {
+            continue
+        }
+        list [dict get $point edge] [dict get $point related_slew] [dict get $point seed]
+    }
+} -result {{rise 0.1 0.0} {fall 0.1 0.0} {rise 0.3 {weighted 1 {point 0}}} {fall 0.3 {weighted 1 {point 1}}} {rise 0.5 {weighted 2 {point 2} -1 {point 0}}} {fall 0.5 {weighted 2 {point 3} -1 {point 1}}}}
+
+# Refuse a weighted seed with an odd list, a word for a weight or a later point
+test constraint-45 "a weighted seed needs pairs, numeric weights and earlier points" -body {
+    list [fd::constraint::seed_expression {weighted 2 {point 1} -1 {point 0}} 3] \
+        [lindex [failure {fd::constraint::seed_expression {weighted 2 {point 1} -1} 3}] 1] \
+        [lindex [failure {fd::constraint::seed_expression {weighted two {point 1}} 3}] 1] \
+        [lindex [failure {fd::constraint::seed_expression {weighted 1 {point 3}} 3}] 1]
+} -result {{(2 * fd_result_1 + -1 * fd_result_0)} {point 3: a weighted seed needs weight and point pairs, not '2 {point 1} -1'} {point 3: seed weight 'two' is not a number} {point 3: seed term 'point 3' names no earlier point}}
+
+# Stop a table whose missed probes have not fallen for two rounds, and no other
+test constraint-46 "a table stalls when its missed probes do not fall for two rounds" -body {
+    lmap history {{} {8 12} {8 12 15} {9 9 6} {12 14 0} {9 9 9} {15 12 12} {3 2 1 1}} {
+        fd::constraint::stalled [dict create missed_history $history]
+    }
+} -result {0 0 1 0 0 1 0 0}
 
 cleanupTests

@@ -36,7 +36,7 @@ Two commands cover normal work:
 
 ```
 make          # characterise the cells and corners built so far, write build/lib/CORNER/
-make test     # the above, then the test suite, the leakage check and signoff run signoff/forgedelay.toml
+make test     # the above, then the test suite, the leakage and constraint checks and signoff run signoff/forgedelay.toml
 ```
 
 On a fresh machine `make` first installs the Debian package `tcllib` when tclsh cannot load it (`make setup`), and stops with a message if that fails, for example when you are not root.
@@ -92,11 +92,11 @@ The latch (`latch ("IQ","IQ_N")`, data_in D, enable SLEEP_B) is open while SLEEP
 | hold_falling, rise and fall | the smallest time from SLEEP_B falling to the D edge at which Q never leaves the stored level by more than 10 % of the supply. A closed latch has no D to Q delay, so the output's excursion is the pass rule |
 | min_pulse_width of SLEEP_B | the narrowest high pulse, 50 % to 50 %, that opens the closed latch onto the other level with the same delay rule, the wider of a rising and a falling Q. A pulse narrower than its ramp is cut to a triangle. At slow slews a triangle that just reaches 50 % can already write the latch, so the search stops at 1 ps and writes 1 ps there |
 
-The searches run inside the deck's control block, one deck a table, so that the tables of a corner run in parallel. Each point first runs its reference transient (shared by the points of a deck with the same data or enable edge), then keeps a passing and a failing value and moves between them by regula falsi with the Illinois halving, falling back to the midpoint near either end. The first point starts from a bracket of ±50 ps about 0, every later point of the first round from the previous point's result, and later rounds from the last round's table, with a bracket of ±5 ps that grows threefold until it holds both a pass and a fail. A value already known to fail is not run again. A search stops when the two values lie within 0.4 ps, and fails its deck when it takes more than 32 transients. PWL times are built in ngspice vectors, because a substituted value keeps only six digits.
+The searches run inside the deck's control block, one deck a table, so that the tables of a corner run in parallel. Each point first runs its reference transient (shared by the points of a deck with the same data or enable edge), then keeps a passing and a failing value and moves between them by regula falsi with the Illinois halving, falling back to the midpoint near either end. The first point starts from a bracket of ±50 ps about 0. Every later point of the first round starts from the points searched before it in the deck: a bilinear estimate from its row's previous point and the row before, or a straight extrapolation along its row or column where that row is missing. Later rounds start from the last round's table. Each of these brackets is ±5 ps and grows threefold until it holds both a pass and a fail, and a value already known to fail is not run again. A search stops when the two values lie within 0.4 ps, and fails its deck when it takes more than 32 transients. PWL times are built in ngspice vectors, because a substituted value keeps only six digits.
 
 A search transient uses 2.5 ps steps, or 5 ps when both slews are 0.1 ns or more. The stop is a whole number of steps. The search load is the smallest load of the D to Q table.
 
-The setup, hold and pulse width grids start from the kit's 3×3 grid of the corner (3 slews for the pulse width) and gain slews like the delay tables, against the specification's 10 ps bound for setup and hold. Each round searches the new grid points, then probes halfway along each new interval, and along every interval on each grid line that the last round added. A probe does not search: it runs only the two ends of a bracket of ±10 ps (the bound) about the mean of its two neighbours, which is the table's own interpolation there, and the interval is split when the boundary lies outside. That costs two transients where a search costs about ten. A missed probe's pair is searched next round from two bracket widths past the interpolation, on the side where it lay. Four rounds are allowed, and a table that still misses is left out with its count of missed probes. Between grid points the bound is checked by `forgedelay constraints` (see Checks).
+The setup, hold and pulse width grids start from the kit's 3×3 grid of the corner (3 slews for the pulse width) and gain slews like the delay tables, against the specification's 10 ps bound for setup and hold. Each round searches the new grid points, then probes halfway along each new interval, and along every interval on each grid line that the last round added. A probe does not search: it runs only the two ends of a bracket of ±10 ps (the bound) about the mean of its two neighbours, which is the table's own interpolation there, and the interval is split when the boundary lies outside. That costs two transients where a search costs about ten. A missed probe's pair is searched next round from two bracket widths past the interpolation, on the side where it lay. Four rounds are allowed. A table that still misses is left out with its count of missed probes, and so is a table whose count of missed probes has not fallen for two rounds, because halving its intervals is not converging. Between grid points the bound is checked by `forgedelay constraints` (see Checks).
 
 Leakage is found in the six states of D, SLEEP_B and the stored Q (an open latch stores D). Each is written by transient: the latch starts open with D at the stored level, closes, and D then takes its own level 2 ns later. The state is held 100 ms by gear integration, as for a bistable cell.
 
@@ -122,13 +122,13 @@ make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then 
 
 ## Checks
 
-`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage check below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`.
+`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage and constraint checks below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, checks that the latch works at each setup, hold and pulse width and is disturbed 30 % short of it at one grid point, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`.
 
 `make checks` runs `forgedelay leakage`, which measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
 
 `make checks` also runs `forgedelay constraints`, which checks the specification's 10 ps bound on setup and hold at points that the characterisation never saw. For every constraint table of each written library it reads the grid and runs the same search at four slew pairs off the grid and off every midpoint (0.3 of the way along the last interval of both axes, 0.7 along the first of both, and the two mixed pairs), or at two slews for the pulse width, with the search load read back from the D to Q table. A point fails when the searched value lies more than 10 ps from the written table's interpolation, and a missing or garbled table fails the command. The points, the worst and the verdict are in `build/checks/constraints_CORNER.txt`.
 
-The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the cache, the runner, interpolation, grid refinement and the Liberty writer. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
+The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the constraint searches and their refinement, the cache, the runner, interpolation, grid refinement, the Liberty writer and both checks. One of them runs a searched setup of the latch again as a plain transient 1 ps either side of it. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
 
 CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the PATH, runs `make test` and prints `signoff/pending`.
 
