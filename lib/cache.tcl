@@ -17,7 +17,17 @@ proc ::fd::cache::folder {} {
     return $folder
 }
 
+# SHA-256 of a deck's text, the cache key
+#
+# tcllib's sha256 runs in pure Tcl here and takes about 2 s for a 320 kB
+# search deck, so an ASCII text, which every deck is, goes through coreutils'
+# sha256sum. Both give the same digest of the same bytes.
 proc ::fd::cache::key {deck} {
+    if {[string is ascii $deck] && [auto_execok sha256sum] ne ""} {
+        if {![catch {exec sha256sum << $deck} output] && [regexp {^([0-9a-f]{64})\s} $output -> digest]} {
+            return $digest
+        }
+    }
     return [::sha2::sha256 -hex $deck]
 }
 

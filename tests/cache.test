@@ -78,5 +78,15 @@ test cache-10 "results with an empty value are not stored" -body {
     list $outcome [file exists [fd::cache::path [fd::cache::key $other]]]
 } -result {{FORGEDELAY {results to cache: .measure cell_rise failed at point 0}} 0}
 
+# The key of an ASCII deck comes from sha256sum and must equal tcllib's, so
+# that a change of route leaves every cache entry in place. A text that is not
+# ASCII takes tcllib's route.
+test cache-11 "the key equals tcllib's SHA-256 on ASCII and on other text, and the known digest of abc" -body {
+    set deck [string repeat "tran 0.0025n 1.2n 0 0.0025n\n" 4000]
+    list [expr {[fd::cache::key $deck] eq [sha2::sha256 -hex $deck]}] \
+        [expr {[fd::cache::key "caf\u00e9"] eq [sha2::sha256 -hex "caf\u00e9"]}] \
+        [fd::cache::key abc]
+} -result {1 1 ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad}
+
 file delete -force $scratch
 cleanupTests
