@@ -18,7 +18,8 @@ The library holds six cells at the three corners that fill an SDF triple: ss_n40
 | Tool | Version used | Needed for |
 |---|---|---|
 | Tcl with tcltest | 8.6.16 | everything (`tclsh`) |
-| tcllib | 2.0 (Debian package `tcllib`) | SHA-256 of decks, JSON and CSV of reports |
+| tcllib | 2.0 (Debian package `tcllib`) | JSON and CSV of reports, SHA-256 of a deck that is not ASCII |
+| coreutils `sha256sum` | 9.7 | SHA-256 of decks, about 150 times faster than tcllib's pure Tcl |
 | ngspice | 45 | every deck, in batch mode |
 | OpenSTA | 3.1.0 (`sta`) | reading the Liberty files, through `signoff` |
 | Yosys | 0.69 | reading the Liberty files, through `signoff` |
