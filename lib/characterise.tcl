@@ -96,7 +96,7 @@ proc ::fd::char::plan_cell {cells cell corner header} {
         set edges [::fd::deck::edges $cell $arc]
         set voltage [::fd::deck::pin_voltage $cells $cell [dict get $arc pin] $header]
         lappend arcs [dict create kind arc cell $cell arc $arc netlist $netlist slews $slews loads $loads \
-            slew_intervals [intervals $slews] load_intervals [intervals $loads] \
+            slew_intervals [::fd::table::intervals $slews] load_intervals [::fd::table::intervals $loads] \
             edges $edges out_voltage $voltage store {} done 0]
     }
     if {[llength $arcs] == 0} {
@@ -115,18 +115,6 @@ proc ::fd::char::plan_cell {cells cell corner header} {
     dict set deck kind capacitance_leakage
     dict set deck cell $cell
     return [list [list $deck] $arcs]
-}
-
-proc ::fd::char::intervals {index} {
-    set pairs {}
-    for {set position 0} {$position < [llength $index] - 1} {incr position} {
-        lappend pairs [list [lindex $index $position] [lindex $index $position+1]]
-    }
-    return $pairs
-}
-
-proc ::fd::char::midpoints {pairs} {
-    return [lmap pair $pairs {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
 }
 
 # Bounds of the specification on delay and slew tables
@@ -161,8 +149,8 @@ proc ::fd::char::point_key {slew load} {
 proc ::fd::char::round_sets {arc} {
     return [list \
         grid [dict get $arc slews] [dict get $arc loads] \
-        slews [midpoints [dict get $arc slew_intervals]] [dict get $arc loads] \
-        loads [dict get $arc slews] [midpoints [dict get $arc load_intervals]]]
+        slews [::fd::table::midpoints [dict get $arc slew_intervals]] [dict get $arc loads] \
+        loads [dict get $arc slews] [::fd::table::midpoints [dict get $arc load_intervals]]]
 }
 
 # One deck a round: every point of the round that the arc's store lacks

@@ -713,18 +713,6 @@ proc ::fd::constraint::point_key {related constrained} {
     return [format "%.10g %.10g" $related $constrained]
 }
 
-proc ::fd::constraint::intervals {index} {
-    set pairs {}
-    for {set position 0} {$position < [llength $index] - 1} {incr position} {
-        lappend pairs [list [lindex $index $position] [lindex $index $position+1]]
-    }
-    return $pairs
-}
-
-proc ::fd::constraint::midpoints {pairs} {
-    return [lmap pair $pairs {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
-}
-
 # Search tables of one cell on the kit's grids of the corner
 #
 # Setup and hold give one table a data edge. A pulse width is one table whose
@@ -759,7 +747,7 @@ proc ::fd::constraint::plan {cells cell grids netlist load} {
             lappend entries [dict create kind constraint cell $cell constraint $constraint table $table \
                 edges $edges name $name netlist $netlist load $load \
                 related_slews $related_slews constrained_slews $constrained_slews \
-                related_intervals [intervals $related_slews] constrained_intervals [intervals $constrained_slews] \
+                related_intervals [::fd::table::intervals $related_slews] constrained_intervals [::fd::table::intervals $constrained_slews] \
                 store {} probes {} hints {} seed_table {} new_related {} new_constrained {} done 0]
         }
     }
@@ -793,19 +781,19 @@ proc ::fd::constraint::round_sets {entry} {
     set sets [list grid [pairs $related_slews $constrained_slews]]
     set related {}
     if {[llength [dict get $entry related_intervals]] > 0} {
-        set related [pairs [midpoints [dict get $entry related_intervals]] $constrained_slews]
+        set related [pairs [::fd::table::midpoints [dict get $entry related_intervals]] $constrained_slews]
     }
     if {[llength [dict get $entry new_constrained]] > 0} {
-        lappend related {*}[pairs [midpoints [intervals $related_slews]] [dict get $entry new_constrained]]
+        lappend related {*}[pairs [::fd::table::midpoints [::fd::table::intervals $related_slews]] [dict get $entry new_constrained]]
     }
     lappend sets related [unique_pairs $related]
     if {[llength $constrained_slews] > 0} {
         set constrained {}
         if {[llength [dict get $entry constrained_intervals]] > 0} {
-            set constrained [pairs $related_slews [midpoints [dict get $entry constrained_intervals]]]
+            set constrained [pairs $related_slews [::fd::table::midpoints [dict get $entry constrained_intervals]]]
         }
         if {[llength [dict get $entry new_related]] > 0} {
-            lappend constrained {*}[pairs [dict get $entry new_related] [midpoints [intervals $constrained_slews]]]
+            lappend constrained {*}[pairs [dict get $entry new_related] [::fd::table::midpoints [::fd::table::intervals $constrained_slews]]]
         }
         lappend sets constrained [unique_pairs $constrained]
     }
@@ -828,7 +816,7 @@ proc ::fd::constraint::unique_pairs {pairs} {
 
 # Interval of an axis whose midpoint is a probe's slew
 proc ::fd::constraint::probed_interval {entry axis value} {
-    foreach interval [intervals [dict get $entry ${axis}_slews]] {
+    foreach interval [::fd::table::intervals [dict get $entry ${axis}_slews]] {
         lassign $interval low high
         if {[format %.10g [expr {($low + $high) / 2.0}]] eq [format %.10g $value]} {
             return $interval

@@ -5,6 +5,19 @@ package provide forgedelay::table 1.0
 
 namespace eval ::fd::table {}
 
+# Each pair of neighbouring index values
+proc ::fd::table::intervals {index} {
+    set pairs {}
+    for {set position 0} {$position < [llength $index] - 1} {incr position} {
+        lappend pairs [list [lindex $index $position] [lindex $index $position+1]]
+    }
+    return $pairs
+}
+
+proc ::fd::table::midpoints {pairs} {
+    return [lmap pair $pairs {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
+}
+
 # Check that an index vector is numeric and strictly increasing
 proc ::fd::table::check_index {index what {least 2}} {
     if {[llength $index] < $least} {

@@ -51,7 +51,7 @@ proc table_of {type name} {
 # Faults of one axis of chosen points: on the grid, at a midpoint, or missing the last interval
 proc axis_faults {what index values} {
     set faults {}
-    set midpoints [fd::constraint::midpoints [fd::constraint::intervals $index]]
+    set midpoints [fd::table::midpoints [fd::table::intervals $index]]
     foreach value $values {
         foreach grid $index {
             if {abs($value - $grid) < 1e-9} {
