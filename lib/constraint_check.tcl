@@ -223,15 +223,6 @@ proc ::fd::constraint_check::points {table} {
         [list $related_first $constrained_last]]
 }
 
-# Written value of a table at one pair, interpolated as a timer would
-proc ::fd::constraint_check::interpolated {table related constrained} {
-    if {[llength [dict get $table index_2]] == 0} {
-        return [::fd::table::interpolate_1d [dict get $table index_1] [dict get $table values] $related]
-    }
-    return [::fd::table::interpolate [dict get $table index_1] [dict get $table index_2] \
-        [dict get $table values] $related $constrained]
-}
-
 # Search deck of one table at its check points, each seeded from the table
 proc ::fd::constraint_check::deck {cells entry corner header netlist load} {
     set table [dict get $entry table]
@@ -239,7 +230,7 @@ proc ::fd::constraint_check::deck {cells entry corner header netlist load} {
     set search_points {}
     foreach pair $pairs {
         lassign $pair related constrained
-        set seed [interpolated $table $related $constrained]
+        set seed [::fd::constraint::lookup $table $related $constrained]
         foreach edge [dict get $entry edges] {
             lappend search_points [dict create edge $edge related_slew $related constrained_slew $constrained \
                 seed $seed width $::fd::constraint::seeded_width_ns]
@@ -372,7 +363,7 @@ proc ::fd::constraint_check::check {corner_name path cell_names {workers 0}} {
             foreach pair [dict get $deck pairs] value $values {
                 lassign $pair related constrained
                 lappend compared [dict create cell $cell table $title related $related constrained $constrained \
-                    searched $value written [interpolated [dict get $entry table] $related $constrained]]
+                    searched $value written [::fd::constraint::lookup [dict get $entry table] $related $constrained]]
             }
             set compared [compare $compared]
         } trap {FORGEDELAY} {message} {

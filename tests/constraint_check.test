@@ -103,7 +103,7 @@ test constraint_check-3 "each table's points are off the grid and every midpoint
         if {[llength [dict get $table index_2]] > 0} {
             lappend faults {*}[axis_faults constrained [dict get $table index_2] $constrained]
         }
-        set written [lmap pair $pairs {value [fd::constraint_check::interpolated $table {*}$pair]}]
+        set written [lmap pair $pairs {value [fd::constraint::lookup $table {*}$pair]}]
         if {[llength [lsort -unique $written]] != [llength $written]} {
             lappend faults "[dict get $entry type] [dict get $entry name]: two points read the same value"
         }
@@ -134,8 +134,8 @@ test constraint_check-5 "a table with a single point on either index fails" -bod
 
 # Interpolate the written table at an off-grid point
 test constraint_check-6 "the written value at an off-grid point matches a hand calculation" -body {
-    list [format %.6f [fd::constraint_check::interpolated [table_of setup_falling rise_constraint] 0.8 0.87]] \
-        [format %.6f [fd::constraint_check::interpolated [table_of min_pulse_width rise_constraint] 0.213 ""]]
+    list [format %.6f [fd::constraint::lookup [table_of setup_falling rise_constraint] 0.8 0.87]] \
+        [format %.6f [fd::constraint::lookup [table_of min_pulse_width rise_constraint] 0.213 ""]]
 } -result {0.172234 0.344500}
 
 # The error is searched minus written, so 0.10999 ns searched against
