@@ -31,6 +31,11 @@ namespace eval ::fd::deck {
     variable step_min_ns 0.0005
     variable steps_per_slew 10.0
 
+    # Steps of 1 % that the step chooser tries. Ten were too few for the
+    # enable deck of the latch at ss_100C_1v60 (slew 0.01 ns, 19 breakpoints),
+    # where the eleventh, 0.9 of the preferred step, was the first clear one.
+    variable step_tries 20
+
     # Start of the first input edge
     variable start_ns 0.1
 }
@@ -247,8 +252,9 @@ proc ::fd::deck::enable_schedule {cells cell header slew fast load_pf voltage} {
 # are clear of a half step by 5 % of a step.
 proc ::fd::deck::safe_step {breakpoints end preferred} {
     variable step_min_ns
+    variable step_tries
     set sign [expr {$preferred <= $step_min_ns ? 1 : -1}]
-    for {set attempt 0} {$attempt < 10} {incr attempt} {
+    for {set attempt 0} {$attempt < $step_tries} {incr attempt} {
         set step [expr {double([format %.6g [expr {$preferred * (1.0 + $sign * 0.01 * $attempt)}]])}]
         set stop [expr {ceil($end / $step - 1e-6) * $step}]
         set times [concat $breakpoints [list $stop]]
@@ -264,7 +270,7 @@ proc ::fd::deck::safe_step {breakpoints end preferred} {
             return $step
         }
     }
-    ::fd::fail "no time step within 10 % of $preferred ns keeps the breakpoints [join $breakpoints { }] ns clear of half steps"
+    ::fd::fail "no time step within [expr {$step_tries - 1}] % of $preferred ns keeps the breakpoints [join $breakpoints { }] ns clear of half steps"
 }
 
 # Alter lines that set every input source for one point

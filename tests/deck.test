@@ -248,16 +248,23 @@ test deck-20f "the smallest step moves up, never below its limit" -body {
     value [fd::deck::safe_step {0 0.10025} 0.2 $fd::deck::step_min_ns]
 } -result 0.00051
 
-test deck-20h "no step clear of every breakpoint within 10 tries fails" -body {
+test deck-20h "no step clear of every breakpoint within the tries fails" -body {
     set breakpoints {0}
     set time 0.0
-    for {set attempt 0} {$attempt < 10} {incr attempt} {
+    for {set attempt 0} {$attempt < $fd::deck::step_tries} {incr attempt} {
         set step [expr {double([format %.6g [expr {0.0025 * (1.0 - 0.01 * $attempt)}]])}]
         set time [expr {$time + 100.5 * $step}]
         lappend breakpoints $time
     }
     lindex [failure {fd::deck::safe_step $breakpoints [expr {$time + 1.0}] 0.0025}] 0
 } -result FORGEDELAY
+
+# The latch's enable deck at ss_100C_1v60, slew 0.01 ns: ten tries from
+# 1 ps down to 0.91 ps each put an interval within 5 % of a half step
+test deck-20l "the enable breakpoints at ss_100C_1v60 take the eleventh try" -body {
+    value [fd::deck::safe_step {0.0 0.1 0.108333 0.116667 0.616667 0.625 0.633333 1.13333 1.15681 1.18029
+        2.16685 2.17519 2.18352 2.68352 2.69185 2.70019 3.20019 3.22366 3.24714} 3.9 0.001]
+} -result 0.0009
 
 test deck-20i "the aborted point's schedule avoids the half step" -body {
     set timing [fd::deck::schedule [fd::kit::header ss_n40C_1v60] 1.48856775 0.149756]
