@@ -14,6 +14,11 @@ package provide forgedelay::characterise 1.0
 namespace eval ::fd::char {
     # Cells and corners built so far, the default of `make`
     variable default_corners {ss_n40C_1v60 tt_025C_1v80 ff_n40C_1v95}
+
+    # SDF corners of the max and min fields, and the corners that could beat them
+    variable max_corner ss_n40C_1v60
+    variable min_corner ff_n40C_1v95
+    variable dominance_corners {ss_100C_1v60 ff_100C_1v95}
     variable default_cells {
         sky130_fd_sc_hd__lpflow_inputiso0p_1
         sky130_fd_sc_hd__lpflow_inputiso1n_1
@@ -171,11 +176,35 @@ proc ::fd::char::round_deck {cells arc corner header round} {
     if {[llength $needed] == 0} {
         return ""
     }
-    set deck [::fd::deck::arc_points $cells $cell $description $corner $header [dict get $arc netlist] $needed]
+    return [points_deck $cells $arc $corner $header $round $needed]
+}
+
+# Deck of one arc's round at the given points
+proc ::fd::char::points_deck {cells arc corner header round pairs} {
+    set cell [dict get $arc cell]
+    set description [dict get $arc arc]
+    set deck [::fd::deck::arc_points $cells $cell $description $corner $header [dict get $arc netlist] $pairs]
     dict set deck name "$cell.[dict get $description related]_[dict get $description pin].round$round"
     dict set deck kind arc
     dict set deck cell $cell
     return $deck
+}
+
+# Name of an arc or constraint table in left-out and pending items
+proc ::fd::char::arc_item {arc} {
+    if {[dict get $arc kind] eq "constraint"} {
+        return "[dict get $arc cell]/[dict get $arc name]"
+    }
+    set description [dict get $arc arc]
+    return "[dict get $arc cell]/[dict get $description related]-[dict get $description pin]"
+}
+
+# Points of a round deck, the part of it that earlier rounds chose
+proc ::fd::char::deck_points {arc deck} {
+    if {[dict get $arc kind] eq "constraint"} {
+        return [dict get $deck points]
+    }
+    return [dict get $deck pairs]
 }
 
 # Keep a round deck's results by point
@@ -602,6 +631,7 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
     # Refine each arc's grid round by round, the fixed decks running in the first
     set results {}
     set manifest {}
+    set later {}
     set decks_run 0
     set usage {}
     set final {}
@@ -620,6 +650,9 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
             }
             if {$deck ne ""} {
                 lappend decks $deck
+                if {$round > 1} {
+                    lappend later [list [dict get $deck name] [arc_item $arc] $round [deck_points $arc $deck]]
+                }
             }
             lappend active $arc $deck
         }
@@ -661,7 +694,7 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
                         constrained_slews [llength [dict get $arc constrained_slews]]]
                     lappend final $arc
                 } elseif {$round == $::fd::constraint::rounds || [::fd::constraint::stalled $refined]} {
-                    set key "$cell/[dict get $arc name]"
+                    set key [arc_item $arc]
                     dict set left_out $key [format \
                         "%s: after round %d, %d of its %d probes lie outside %.2f of the %g ps bound (missed probes by round: %s)" \
                         $what $round [dict get $worst missed] [dict get $worst probes] \
@@ -698,7 +731,7 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
                         end_share [dict get $ending share] end_slew [dict get $ending slew] end_load [dict get $ending load]]]
             } elseif {$round == $rounds} {
                 # Leave out the arc alone, with its worst probe
-                set key "$cell/[dict get $description related]-[dict get $description pin]"
+                set key [arc_item $arc]
                 dict set left_out $key [format \
                     "%s: after round %d its worst probe uses %.2f of the bound, above the %.2f allowed at a probe (%s at slew %.4g ns, load %.4g pF: %.2f ps simulated, %.2f ps interpolated, %.1f %%)" \
                     $what $rounds [dict get $worst share] $probe_share [dict get $worst table] \
@@ -747,8 +780,70 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
     ::fd::say [format "%s: %d cells characterised, %d cells or arcs left out, %.1f s on %d workers, %.1f CPU-s of ngspice" \
         $name [dict size $characterised] [dict size $left_out] $seconds $workers $cpu]
     return [dict create corner $corner header $header cells $characterised left_out $left_out \
-        manifest $manifest seconds $seconds workers $workers cores [::fd::runner::cores] decks_run $decks_run usage $usage \
+        manifest $manifest later [dict create cells $cell_names decks $later] seconds $seconds workers $workers cores [::fd::runner::cores] decks_run $decks_run usage $usage \
         netlists [::fd::relative [netlist_folder]]]
+}
+
+# Every deck of a corner's characterisation, made again without simulating
+#
+# The fixed and first-round decks follow from the plan. A later round's
+# points follow from the results of the round before, so they are taken
+# from the record that the characterisation kept (later in its result).
+# Returns the manifest name and SHA-256 of each deck.
+proc ::fd::char::replay {name later} {
+    variable rail_share
+    foreach key {cells decks} {
+        if {![dict exists $later $key]} {
+            ::fd::fail "$name: the record of later rounds has no $key"
+        }
+    }
+    set cells [::fd::cells::load]
+    set header [::fd::kit::header $name]
+    set corner [::fd::deck::corner $name $header]
+
+    # Plan each cell and make its fixed and first-round decks
+    set decks {}
+    set arcs {}
+    foreach cell [dict get $later cells] {
+        lassign [plan_cell $cells $cell $corner $header] fixed cell_arcs
+        lappend decks {*}$fixed
+        foreach arc $cell_arcs {
+            dict set arcs [arc_item $arc] $arc
+            if {[dict get $arc kind] eq "constraint"} {
+                set deck [::fd::constraint::round_deck $cells $arc $corner $header 1 $rail_share]
+            } else {
+                set deck [round_deck $cells $arc $corner $header 1]
+            }
+            if {$deck ne ""} {
+                lappend decks $deck
+            }
+        }
+    }
+
+    # Make each later round's deck at its recorded points
+    foreach entry [dict get $later decks] {
+        if {[llength $entry] != 4} {
+            ::fd::fail "$name: a deck of the record of later rounds is not NAME ITEM ROUND POINTS: '[string range $entry 0 80]'"
+        }
+        lassign $entry deck_name item round points
+        if {![dict exists $arcs $item]} {
+            ::fd::fail "$name: the record of later rounds names $item, which the plan of today's cell list lacks"
+        }
+        if {![string is integer -strict $round] || $round < 2} {
+            ::fd::fail "$name: deck $deck_name of the record of later rounds gives round '$round'"
+        }
+        set arc [dict get $arcs $item]
+        if {[dict get $arc kind] eq "constraint"} {
+            set deck [::fd::constraint::points_deck $cells $arc $corner $header $round $points $rail_share]
+        } else {
+            set deck [points_deck $cells $arc $corner $header $round $points]
+        }
+        if {[dict get $deck name] ne $deck_name} {
+            ::fd::fail "$name: the record of later rounds names deck $deck_name, but its points make [dict get $deck name]"
+        }
+        lappend decks $deck
+    }
+    return [lmap deck $decks {list $name/[dict get $deck name].sp [::fd::cache::key [dict get $deck text]]}]
 }
 
 # Row of a check with the largest error, the first of equals, or "" for no rows

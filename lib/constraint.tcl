@@ -936,6 +936,11 @@ proc ::fd::constraint::round_deck {cells entry corner header round rail_share} {
     if {[llength $points] == 0} {
         return ""
     }
+    return [points_deck $cells $entry $corner $header $round $points $rail_share]
+}
+
+# Search deck of one table's round at the given points
+proc ::fd::constraint::points_deck {cells entry corner header round points rail_share} {
     set cell [dict get $entry cell]
     set deck [deck $cells $cell [dict get $entry constraint] "[dict get $entry name].round$round" $corner $header \
         [dict get $entry netlist] $points [dict get $entry load] $rail_share]

@@ -20,6 +20,9 @@ foreach {name file} {
     compare     compare.tcl
     pending     pending.tcl
     benchmark   benchmark.tcl
+    models      models.tcl
+    manifest    manifest.tcl
+    dominance   dominance.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }

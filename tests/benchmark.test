@@ -11,7 +11,7 @@ set recorded [fd::slurp [file join $cases benchmark_tt_025C_1v80.dict]]
 # Split of a recorded run
 
 # The case holds the tt_025C_1v80 figures of the benchmark in doc/results.md
-# (579.1 CPU-s of ngspice) and its 22 decks from liberty/tt_025C_1v80/decks.sha256.
+# (579.1 CPU-s of ngspice) and the 22 decks of the manifest of that time.
 # With a load-only deck of 6.75 CPU-s, loading is 6.75 x 22 = 148.5 CPU-s,
 # analysis 579.1 - 148.5 = 430.6 CPU-s, and loading 148.5 / 579.1 = 25.6 %.
 test benchmark-1 "the split of a recorded run gives loading as the load-only deck times the decks run" -body {

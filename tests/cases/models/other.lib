@@ -1,0 +1,4 @@
+* Second library, called from section one
+.lib two
+.include parts/b.spice
+.endl two

@@ -1,0 +1,4 @@
+* First part
+* .include "never.spice"
+.include "../shared.spice"
+.model na nmos level=1

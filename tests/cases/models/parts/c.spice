@@ -1,0 +1,2 @@
+* Part of section three only
+.model nb nmos level=1

@@ -1,0 +1,2 @@
+* Shared parameters
+.param shared=1

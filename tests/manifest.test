@@ -1,0 +1,174 @@
+# Manifest tests
+
+package require tcltest 2.5
+namespace import tcltest::*
+package require forgedelay::manifest
+
+set work [makeDirectory manifest]
+set corner tt_025C_1v80
+set committed [file join [fd::root] liberty $corner]
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error, returned: $message"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Copy what the command reads into a scratch project, with one committed corner
+proc project {name} {
+    set top [file join $::work $name]
+    file mkdir [file join $top liberty] [file join $top netlists]
+    foreach folder {bin lib cells decks signoff} {
+        file copy [file join [fd::root] $folder] [file join $top $folder]
+    }
+    file copy [file join [fd::root] netlists plain] [file join $top netlists plain]
+    file copy $::committed [file join $top liberty $::corner]
+    return $top
+}
+
+# Run a scratch project's manifest command and return its exit status and output
+proc run {top args} {
+    puts "running forgedelay manifest in [file tail $top]"
+    set status [catch {exec [info nameofexecutable] [file join $top bin forgedelay] manifest {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list $status $output]
+}
+
+# Change one byte of a file in place
+proc change_byte {path offset} {
+    set channel [open $path r+]
+    fconfigure $channel -translation binary
+    seek $channel $offset
+    set byte [read $channel 1]
+    seek $channel $offset
+    puts -nonewline $channel [expr {$byte eq "x" ? "y" : "x"}]
+    close $channel
+}
+
+# Lines of the output that report a row or a verdict
+proc verdicts {output} {
+    lmap line [split $output \n] {
+        if {![regexp {: (deck|model|liberty)[ :]|manifest check|failed:} $line]} {
+            continue
+        }
+        set line
+    }
+}
+
+# A manifest with one row of each kind, and lines to put in it
+set digest [string repeat a 64]
+proc manifest_file {name lines} {
+    set path [file join $::work $name]
+    fd::write_file $path [join $lines \n]\n
+    return $path
+}
+set good_rows [list "# comment" "$digest  deck  tt/a.sp" "$digest  model  libs.tech/x.spice" "$digest  liberty  forgedelay_tt.lib"]
+
+test manifest-1 "a manifest reads as kind, name and digest rows" -body {
+    fd::manifest::read [manifest_file good $good_rows]
+} -result [list [list deck tt/a.sp $digest] [list model libs.tech/x.spice $digest] [list liberty forgedelay_tt.lib $digest]]
+
+test manifest-2 "a garbled line, an unknown kind and a short digest fail" -body {
+    list [failure {fd::manifest::read [manifest_file garbled [linsert $good_rows 1 "not a row"]]}] \
+        [failure {fd::manifest::read [manifest_file kind [linsert $good_rows 1 "$digest  wave  a.raw"]]}] \
+        [failure {fd::manifest::read [manifest_file short [linsert $good_rows 1 "[string repeat a 63]  deck  b.sp"]]}]
+} -match glob -result {{FORGEDELAY {*garbled line 2 is not DIGEST  KIND  NAME*}} {FORGEDELAY {*kind line 2 is not DIGEST*}} {FORGEDELAY {*short line 2 is not DIGEST*}}}
+
+test manifest-3 "a manifest without model rows, a row listed twice and a missing manifest fail" -body {
+    list [failure {fd::manifest::read [manifest_file no_model [lreplace $good_rows 2 2]]}] \
+        [failure {fd::manifest::read [manifest_file twice [linsert $good_rows 1 "$digest  deck  tt/a.sp"]]}] \
+        [failure {fd::manifest::read [file join $work absent.sha256]}]
+} -match glob -result {{FORGEDELAY {*no_model lists no model}} {FORGEDELAY {*twice line 3: deck tt/a.sp is listed twice}} {FORGEDELAY {manifest */absent.sha256 is missing}}}
+
+test manifest-4 "comparison names rows that differ, are missing or are extra" -body {
+    set listed [list [list deck a.sp 1] [list deck b.sp 2] [list deck c.sp 3] [list model m 4]]
+    fd::manifest::compare $listed [list [list a.sp 1] [list b.sp 9] [list d.sp 5]] deck
+} -result {{deck a.sp match} {deck b.sp differs} {deck c.sp missing} {deck d.sp extra}}
+
+test manifest-5 "a check with a failure or without rows does not pass" -body {
+    list [fd::manifest::passed {rows {{deck a.sp match}} failures {}}] \
+        [fd::manifest::passed {rows {{deck a.sp match}} failures {broken}}] \
+        [fd::manifest::passed {rows {} failures {}}] \
+        [fd::manifest::passed {rows {{deck a.sp match} {model m differs}} failures {}}]
+} -result {1 0 0 0}
+
+test manifest-6 "the record of later rounds reads back as written" -body {
+    set later [dict create cells [list cell_a cell_b] decks [list [list a.round2 cell_a/A-X 2 {{0.1 0.2} {0.3 0.4}}]]]
+    set path [file join $work later.txt]
+    fd::write_file $path [fd::manifest::later_text tt $later]
+    set read [fd::manifest::read_later $path]
+    list [string equal [dict get $read cells] [dict get $later cells]] [string equal [dict get $read decks] [dict get $later decks]]
+} -result {1 1}
+
+test manifest-7 "a garbled record, one without cells and a missing one fail" -body {
+    set garbled [manifest_file later_garbled [list "cells {a b}" "deck a.round2 a/A-X 2"]]
+    set no_cells [manifest_file later_no_cells [list "deck a.round2 a/A-X 2 {}"]]
+    list [failure {fd::manifest::read_later $garbled}] [failure {fd::manifest::read_later $no_cells}] \
+        [failure {fd::manifest::read_later [file join $work absent.txt]}]
+} -match glob -result {{FORGEDELAY {*line 2 is neither one cells line nor a deck line*}} {FORGEDELAY {*later_no_cells has no cells line}} {FORGEDELAY {record of later rounds */absent.txt is missing}}}
+
+test manifest-8 "the tt corner's record makes its later rounds again, and a changed point changes its deck" -body {
+    set later [fd::manifest::read_later [file join $committed later_rounds.txt]]
+    set decks [fd::char::replay $corner $later]
+    set entry [lindex [dict get $later decks] 0]
+    set points [lindex $entry 3]
+    set moved [lreplace $points 0 0 [list [expr {[lindex $points 0 0] * 1.01}] [lindex $points 0 1]]]
+    dict set later decks [list [lreplace $entry 3 3 $moved]]
+    set changed [lindex [fd::char::replay $corner $later] end]
+    set name "$corner/[lindex $entry 0].sp"
+    list [expr {[llength $decks] > 20}] [lindex $changed 0] [expr {[lindex $changed 1] ne [lindex [lsearch -inline -index 0 $decks $name] 1]}]
+} -match glob -result {1 tt_025C_1v80/*.round2.sp 1}
+
+test manifest-9 "a record naming an arc that the plan lacks fails" -body {
+    set later [dict create cells [list sky130_fd_sc_hd__lpflow_inputiso0p_1] decks [list [list x.round2 sky130_fd_sc_hd__lpflow_inputiso0p_1/B-X 2 {{0.1 0.2}}]]]
+    failure {fd::char::replay $corner $later}
+} -match glob -result {FORGEDELAY {*names sky130_fd_sc_hd__lpflow_inputiso0p_1/B-X, which the plan of today's cell list lacks}}
+
+# The committed corner passes, and one byte changed in its Liberty, in a model
+# file of a copied kit or in a deck template fails it
+test manifest-10 "the committed corner passes the command" -setup {
+    set top [project clean]
+} -body {
+    lassign [run $top -corners $corner] status output
+    list $status [verdicts $output]
+} -result {0 {{tt_025C_1v80: deck: 30 of 30 match} {tt_025C_1v80: model: 194 of 194 match} {tt_025C_1v80: liberty: 1 of 1 match} {tt_025C_1v80: manifest check pass}}}
+
+test manifest-11 "one byte changed in the committed Liberty fails the command" -setup {
+    set top [project liberty]
+    change_byte [file join $top liberty $corner forgedelay_$corner.lib] 200
+} -body {
+    lassign [run $top -corners $corner] status output
+    list $status [verdicts $output]
+} -result {1 {{tt_025C_1v80: liberty forgedelay_tt_025C_1v80.lib: differs} {tt_025C_1v80: deck: 30 of 30 match} {tt_025C_1v80: model: 194 of 194 match} {tt_025C_1v80: liberty: 0 of 1 match} {tt_025C_1v80: manifest check FAIL}}}
+
+# The copied kit moves the model path that each deck names, so every deck differs too
+test manifest-12 "one byte changed in a model file fails the command and names the file" -setup {
+    set top [project model]
+    set kit [file join $work model_pdk sky130A]
+    file mkdir [file join $kit libs.ref] [file join $kit libs.tech]
+    foreach library {sky130_fd_sc_hd sky130_fd_pr} {
+        file link -symbolic [file join $kit libs.ref $library] [file join /opt/pdk/sky130A libs.ref $library]
+    }
+    file copy [file join /opt/pdk/sky130A libs.tech combined] [file join $kit libs.tech combined]
+    change_byte [file join $kit libs.tech combined continuous parameters_fet_tt.spice] 40
+    set kept [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) [file join $work model_pdk]
+} -body {
+    lassign [run $top -corners $corner] status output
+    set lines [verdicts $output]
+    list $status [lsearch -all -inline $lines *model*] [lindex $lines end]
+} -cleanup {
+    set ::env(PDK_ROOT) $kept
+} -result {1 {{tt_025C_1v80: model libs.tech/combined/continuous/parameters_fet_tt.spice: differs} {tt_025C_1v80: model: 193 of 194 match}} {tt_025C_1v80: manifest check FAIL}}
+
+test manifest-13 "one byte changed in a deck template fails the command" -setup {
+    set top [project template]
+    set template [file join $top decks capacitance_point.sp]
+    fd::write_file $template "[fd::slurp $template]* one more line\n"
+} -body {
+    lassign [run $top -corners $corner] status output
+    list $status [lindex [verdicts $output] end-3] [lindex [verdicts $output] end]
+} -match glob -result {1 {tt_025C_1v80: deck: * of 30 match} {tt_025C_1v80: manifest check FAIL}}
+
+cleanupTests
