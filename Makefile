@@ -30,9 +30,12 @@ test: lib unit checks signoff
 unit: setup
 	$(TCLSH) tests/all.tcl
 
+# Checks of every committed corner, the SDF corners as built in this run
 checks: setup
-	$(FORGEDELAY) leakage
-	$(FORGEDELAY) constraints
+	$(FORGEDELAY) manifest -corners committed
+	$(FORGEDELAY) leakage -corners committed
+	$(FORGEDELAY) constraints -corners committed
+	$(FORGEDELAY) dominance
 
 signoff:
 	signoff run signoff/forgedelay.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - ss_100C_1v60 is not the slow corner: at 1.6 V these hvt cells are slower cold, and ff_100C_1v95 beats ff_n40C_1v95 on some arcs.
      - serious
      - The SDF's slow corner is ss_n40C_1v60. The two 100 °C corners are characterised as dominance corners and checked against the SDF corners.
-     - ``todo:corner:ss_100C_1v60``, ``todo:corner:ff_100C_1v95``, ``todo:check:dominance``
+     - ``forgedelay dominance`` in ``make checks`` (``tests/dominance.test``), the Corner dominance section of ``doc/results.md``, the ``dominance:`` rows of ``signoff/pending``
    * - DR-3
      - A withheld slow corner filled from tt made the MAXIMUM edges 24 to 35 % early against a timed-path gate that cannot be pending.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - With refined grids CI fits 60 minutes on 2 cores only for the three SDF corners.
      - serious
      - Every corner's Liberty is committed under ``liberty/`` with the SHA-256 of its decks. CI characterises the SDF corners afresh, and ``[[rebuilt]]`` compares them with the committed files.
-     - The three ``[[rebuilt]]`` entries of ``signoff/forgedelay.toml`` (ss_n40C_1v60, tt_025C_1v80 and ff_n40C_1v95, built in CI against ``liberty/``), ``liberty/CORNER/decks.sha256`` (written by ``forgedelay liberty``). The dominance corners are ``todo:corner:ss_100C_1v60`` and ``todo:corner:ff_100C_1v95``
+     - The three ``[[rebuilt]]`` entries of ``signoff/forgedelay.toml`` (ss_n40C_1v60, tt_025C_1v80 and ff_n40C_1v95, built in CI against ``liberty/``), ``liberty/CORNER/manifest.sha256`` (written by ``forgedelay liberty``), and ``forgedelay manifest`` in ``make checks``, which makes every committed corner's decks again without simulating them (DR-35)
    * - DR-11
      - One lumped load per output disagreed with OpenSTA, which sums rise capacitance for a rising output and fall capacitance for a falling one, by 8.4 and 6.5 ps.
      - moderate
@@ -131,7 +131,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A wrong setup or leakage value in a committed 100 °C library would ship, because CI neither simulates those corners nor hashes the Liberty files.
      - serious
      - Every CI run simulates the unseen-point setup, hold and leakage checks against every committed corner, and the manifest holds the SHA-256 of the model files and of each written Liberty.
-     - ``todo:check:committed_corners``
+     - ``make checks`` (``forgedelay manifest``, ``leakage`` and ``constraints`` with ``-corners committed``), ``tests/manifest.test`` manifest-11 and manifest-12 (one byte changed in the Liberty or in a model file fails the command)
    * - R3-1
      - Refinement and the 2.5 ps step multiply the cost of the delay tables. For the two built cells at three corners, 1,238 CPU-s against 226 CPU-s on the kit's grid, and about 0.145 s a point at tt against 0.091 s at 5 ps. Scaled to six cells, three corners and the latch's searches, CI reaches 56 to 69 minutes on 2 cores.
      - serious
@@ -222,3 +222,18 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - moderate
      - The pulse width search has a floor of 1 ps. A width below it is tested as 1 ps, and when the floor passes the search stops and writes 1 ps, so the table says that any pulse that crosses 50 % is wide enough at that slew.
      - ``tests/constraint.test`` (the floor lines of a pulse deck), the ff_n40C_1v95 pulse width table in ``liberty/``
+   * - DR-34
+     - The first run of the latch's enable deck at ss_100C_1v60 (slew 0.01 ns, 19 input breakpoints) found no time step within ten tries of 1 % that kept every breakpoint clear of a half step, and the corner failed before any deck ran.
+     - moderate
+     - The step chooser tries twenty steps, down to 0.81 of the preferred one. The eleventh, 0.9 ps, is clear there. Decks that found a step within ten tries keep it, so no committed deck changed.
+     - ``tests/deck.test`` deck-20l (the breakpoints of that deck) and deck-20h (no clear step within the tries fails)
+   * - DR-35
+     - A deck manifest can only be checked by making the decks again, but the points of a refinement round after the first depend on the results of the round before (which intervals missed, and the searches' seeds), and CI does not simulate the dominance corners.
+     - serious
+     - ``forgedelay liberty`` writes ``later_rounds.txt`` beside each library, holding the points of every deck after the first round, and ``publish`` commits it. ``forgedelay manifest`` makes the fixed and first-round decks from the plan and the later decks from that record with the same deck builders, and compares every hash. A change to a template, a netlist, the cell list, the kit header or grids, or the deck code shows as a deck that differs. A change to the refinement rule itself does not, because the record holds its decisions, so such a change must re-characterise and publish the committed corners.
+     - ``tests/manifest.test`` manifest-8 (a moved point changes its deck) and manifest-13 (a changed template fails the command), ``forgedelay manifest`` in ``make checks``
+   * - DR-36
+     - The manifest must hold the model files that the decks load. ngspice reads a library file whole and opens the files named in every section, not only in the section called: for ``.lib sky130.lib.spice ss`` it opened 194 files, where the ss section and its includes name 119.
+     - moderate
+     - The manifest lists every file that ngspice opens for the deck's ``.lib`` line, by reading the include and library call lines of every section, with paths relative to the kit. The list was compared once with the files that ngspice 45 opened under ``strace`` for that line, and the two were the same 194 files.
+     - ``tests/models.test`` (sections, nested includes, a file named twice, missing files and sections, a loop), ``tests/manifest.test`` manifest-12 (one byte changed in a model file fails the command)

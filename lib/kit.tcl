@@ -282,15 +282,10 @@ proc ::fd::kit::single_number {attributes name context} {
     return $value
 }
 
-# Library header conventions of one corner
-proc ::fd::kit::header {corner} {
-    variable headers
+# Name and statements of a Liberty's library group before its first cell
+proc ::fd::kit::library_statements {path} {
     variable texts
     variable cell_order
-    set path [liberty_path $corner]
-    if {[info exists headers($path)]} {
-        return $headers($path)
-    }
     load_liberty $path
     set text $texts($path)
     set context "$path: library header"
@@ -313,8 +308,19 @@ proc ::fd::kit::header {corner} {
     if {!$closed && [llength $order] == 0} {
         ::fd::fail "$context: unbalanced braces, the library group is never closed"
     }
+    return [list [unquote [lindex $tokens 2]] $statements]
+}
 
-    set result [dict create library [unquote [lindex $tokens 2]]]
+# Library header conventions of one corner
+proc ::fd::kit::header {corner} {
+    variable headers
+    set path [liberty_path $corner]
+    if {[info exists headers($path)]} {
+        return $headers($path)
+    }
+    lassign [library_statements $path] library statements
+    set context "$path: library header"
+    set result [dict create library $library]
     set attributes [attributes $statements]
 
     # Read the units

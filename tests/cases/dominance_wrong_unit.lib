@@ -1,0 +1,37 @@
+/* Made-up tables for the dominance check, as the dominance corner ss_100C_1v60, with a time unit of 1ps. Every table's corners differ. */
+
+library ("forgedelay_ss_100C_1v60") {
+    technology (cmos);
+    delay_model : table_lookup;
+    time_unit : "1ps";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, pf);
+    nom_process : 1;
+    nom_voltage : 1.6;
+    nom_temperature : 100;
+    cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8") {
+        pin ("A") {
+            direction : input;
+        }
+        pin ("SLEEP") {
+            direction : input;
+        }
+        pin ("X") {
+            direction : output;
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise (delay_2x2) {
+                    index_1 ("10, 1200");
+                    index_2 ("0.001, 0.073");
+                    values ("80, 450", \
+                        "250, 720");
+                }
+            }
+        }
+    }
+}

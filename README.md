@@ -2,7 +2,7 @@
 
 forgedelay characterises the sky130 hd low-power cells that sit on power-domain boundaries: the lpflow isolation cells, the always-on buffer and the level shifter. It converts the kit's transistor netlists, runs generated ngspice decks in batch mode, and writes one Liberty file for each corner. Every number in a written file comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header conventions and its index grids, and as the reference that the finished tables are compared with.
 
-The library holds six cells at the three corners that fill an SDF triple: ss_n40C_1v60 (max), tt_025C_1v80 (typ) and ff_n40C_1v95 (min). The SDF and Verilog `specify` writers and the other corners come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
+The library holds six cells at the three corners that fill an SDF triple: ss_n40C_1v60 (max), tt_025C_1v80 (typ) and ff_n40C_1v95 (min). Two dominance corners, ss_100C_1v60 and ff_100C_1v95, are committed beside them to show that no arc is slower than the max corner or faster than the min corner (see Corner dominance). The SDF and Verilog `specify` writers and the −55 °C corners come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
 
 | Cell | Arcs | Supplies |
 |---|---|---|
@@ -42,7 +42,7 @@ make test     # the above, then the test suite, the leakage and constraint check
 
 On a fresh machine `make` first installs the Debian package `tcllib` when tclsh cannot load it (`make setup`), and stops with a message if that fails, for example when you are not root.
 
-`make` writes `build/lib/CORNER/forgedelay_CORNER.lib` for each of the three corners, with `decks.sha256` (the SHA-256 of every deck that made it) and `left_out.txt` (cells left out, with the reason) beside it. Results are cached in `build/cache/` by the SHA-256 of each deck's text, so a second `make` runs no ngspice unless a deck changed. A deck names the ngspice version, the kit's model path and the whole cell netlist, so a change to any of them runs it again.
+`make` writes `build/lib/CORNER/forgedelay_CORNER.lib` for each of the three SDF corners. Beside it go `manifest.sha256` (the SHA-256 of every deck that made it, of every model file that the decks load and of the Liberty itself), `later_rounds.txt` (the points of each grid refinement deck after the first round) and `left_out.txt` (cells left out, with the reason). Results are cached in `build/cache/` by the SHA-256 of each deck's text, so a second `make` runs no ngspice unless a deck changed. A deck names the ngspice version, the kit's model path and the whole cell netlist, so a change to any of them runs it again.
 
 The command line behind `make` is `bin/forgedelay`:
 
@@ -53,15 +53,17 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay characterise` | runs every deck of each corner and keeps the results in `build/char/CORNER.dict` |
 | `forgedelay liberty` | writes `build/lib/CORNER/` from `build/char/` |
 | `forgedelay all` | `characterise`, then `liberty` |
-| `forgedelay publish` | copies `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
+| `forgedelay publish` | copies the Liberty, manifest and record of later rounds of `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
+| `forgedelay manifest` | makes every deck of each committed corner again without simulating it, and checks the decks, the model files that they load and the committed Liberty against the corner's manifest |
 | `forgedelay leakage` | compares every leakage state of each written library with a second simulation and writes `build/checks/leakage_CORNER.txt` |
 | `forgedelay constraints` | searches the latch's setup, hold and pulse width again at slews between the written grid points and writes `build/checks/constraints_CORNER.txt` |
+| `forgedelay dominance` | compares each dominance corner's tables with the max and min corners and writes `build/checks/dominance_CORNER.txt` |
 | `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`), the netlist study, and each written library's change against `liberty/` (or `liberty/` at the git revision given by `-previous REV`) |
 | `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs split into model loading and analysis, and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
-Options are `-corners LIST`, `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST`, `-previous REV` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell, or a failing table of a cell, is left out of the written library and printed with its reason. The command then exits with status 1, unless the part stands on `signoff/pending` as `left_out:CORNER:ITEM` (ITEM is the cell, or CELL/TABLE as the message names it), which makes it a listed miss. A listed part that was characterised also fails the command, so that its row is removed.
+Options are `-corners LIST` (or `-corners committed`, every corner under `liberty/`), `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST`, `-previous REV` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell, or a failing table of a cell, is left out of the written library and printed with its reason. The command then exits with status 1, unless the part stands on `signoff/pending` as `left_out:CORNER:ITEM` (ITEM is the cell, or CELL/TABLE as the message names it), which makes it a listed miss. A listed part that was characterised also fails the command, so that its row is removed.
 
-The committed library in `liberty/` lets you use the models without running anything. After a change that moves the tables, run `make publish` and commit `liberty/`.
+The committed library in `liberty/` lets you use the models without running anything. After a change that moves the tables or the decks, run `make publish` and commit `liberty/`. The dominance corners are not built by `make`. Characterise and publish them with `forgedelay all -corners "ss_100C_1v60 ff_100C_1v95"` and `forgedelay publish -corners "ss_100C_1v60 ff_100C_1v95"`.
 
 ## How a library is made
 
@@ -73,7 +75,7 @@ One deck covers one arc at one corner in one round of grid refinement. It loads 
 
 Each point gives its first output edge a settling time of 0.5 ns, the input ramp and 50 kΩ times the load. Its second edge keeps the fixed 0.5 ns and three quarters of the rest. At the smallest loads the fixed part is close to the delay itself (inputiso1n_1 A to X falls in 0.30 ns at ss_n40C_1v60 and 0.5 fF), and half of the rest was too little for the slow rising outputs of the clamp arcs at the largest loads. The rail checks catch an edge that needs longer, so it fails its point instead of passing short, and the Grids section of `doc/results.md` gives how close each arc's end levels came to that check.
 
-The time step of a point is a tenth of its slew, held between 0.5 and 2.5 ps. ngspice 45 aborts a transient ("Timestep too small") when two breakpoints of the input lie an odd number of half steps apart, and when the stop lies between two steps. The stop is therefore a whole number of steps, and the step is moved by 1 % at a time, at most ten times, until every interval between breakpoints, and the last one to the stop, is clear of a half step by 5 % of a step.
+The time step of a point is a tenth of its slew, held between 0.5 and 2.5 ps. ngspice 45 aborts a transient ("Timestep too small") when two breakpoints of the input lie an odd number of half steps apart, and when the stop lies between two steps. The stop is therefore a whole number of steps, and the step is moved by 1 % at a time, at most nineteen times, until every interval between breakpoints, and the last one to the stop, is clear of a half step by 5 % of a step.
 
 The kit's grid is a starting point. Each arc's grid then gains points until linear interpolation holds the specification's delay and slew bound between grid points. After each round, probes halfway along one axis and on the grid of the other are compared with the table. An interval whose probe uses more than half of the bound is split. Four rounds are allowed, and an arc that still misses is left out. `doc/results.md` gives each arc's final grid.
 
@@ -125,11 +127,19 @@ make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then 
 
 `make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage and constraint checks below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, checks that the latch works at each setup, hold and pulse width and is disturbed 30 % short of it at one grid point, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`.
 
-`make checks` runs `forgedelay leakage`, which measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
+`make checks` first runs `forgedelay manifest` on every committed corner (see Corner dominance). It then runs the leakage and constraint checks on every committed corner, and ends with `forgedelay dominance`. The checks read the SDF corners' libraries as built in `build/lib/`, and another corner's library from `build/lib/` where you built it, else from `liberty/`.
+
+`forgedelay leakage` measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
 
 `make checks` also runs `forgedelay constraints`, which checks the specification's 10 ps bound on setup and hold at points that the characterisation never saw. For every constraint table of each written library it reads the grid and runs the same search at four slew pairs off the grid and off every midpoint (0.3 of the way along the last interval of both axes, 0.7 along the first of both, and the two mixed pairs), or at two slews for the pulse width, with the search load read back from the D to Q table. A point fails when the searched value lies more than 10 ps from the written table's interpolation, and a missing or garbled table fails the command. The points, the worst and the verdict are in `build/checks/constraints_CORNER.txt`.
 
 The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the constraint searches and their refinement, the cache, the runner, interpolation, grid refinement, the Liberty writer and both checks. One of them runs a searched setup of the latch again as a plain transient 1 ps either side of it. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
+
+## Corner dominance
+
+At 1.6 V these high-threshold cells are slower cold than hot, so the SDF's max field comes from ss_n40C_1v60, and at 1.95 V neither fast corner is the fastest on every arc. ss_100C_1v60 and ff_100C_1v95 are therefore characterised like the SDF corners, each on its own kit header and grids, and committed under `liberty/`. signoff judges them on every run as two more corners, with the kit median. CI does not characterise them again. `forgedelay manifest` makes their decks again without simulating them and fails when a deck, a model file or the committed Liberty no longer matches the corner's manifest. The fixed and first-round decks follow from the plan. The points of a later round depend on the results of the round before, so they are read from `later_rounds.txt`, which the characterisation wrote. The model files are every file that ngspice opens for the kit's `.lib` line (194 with the sky130A kit here), because ngspice reads every section of a library file and not only the one called.
+
+`forgedelay dominance` compares every grid point of a dominance corner that lies inside the SDF corner's grid with that corner's bilinear interpolation. A delay or slew must be no slower than at ss_n40C_1v60 and no faster than at ff_n40C_1v95 beyond 5 % or 2 ps, whichever is larger. Setup and the pulse width must be no larger than at ss_n40C_1v60, and hold no larger than at ff_n40C_1v95, beyond 10 ps. An item that breaks a bound, or whose table is missing at either corner, is an exception and must stand on `signoff/pending` as `dominance:CORNER:ITEM`, with its worst point and figure. A listed item that passes fails the check, so that its row is removed. `doc/results.md` gives the largest excess of each corner pair and class.
 
 CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the PATH, runs `make test` and prints `signoff/pending`.
 
@@ -146,4 +156,4 @@ CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the
 | `signoff/` | the sign-off configuration, the locked limits, the pending list, `layout.toml` (the extraction that `forgedelay extract` and the junction test read) and `studies/` (configurations and the script of the netlist study, which CI does not run) |
 | `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted faults) |
 | `doc/` | the design review table and the results |
-| `liberty/` | the committed Liberty files with their deck manifests |
+| `liberty/` | the committed Liberty files of the five corners, each with its manifest and record of later rounds |
