@@ -996,10 +996,11 @@ proc ::fd::report::constraint_section {paths} {
 # Section of the dominance check, from the report that `forgedelay dominance` kept for each corner
 proc ::fd::report::dominance_section {paths} {
     package require forgedelay::dominance
+    set cells [::fd::cells::load]
     set lines [list "## Corner dominance" ""]
-    lappend lines "`forgedelay dominance` compares every table of each dominance corner with the SDF corners that fill max and min, at each grid point that lies inside their grids, with their values interpolated there. A delay or slew may be no slower than at the max corner and no faster than at the min corner beyond 5 % or 2 ps, setup and the pulse width no larger than at the max corner beyond 10 ps, and hold no larger than at the min corner beyond 10 ps. The excess is how far the dominance corner lies past the other corner in ps, positive on the wrong side. The table gives the largest excess of each corner pair and class, where it lies (slew and load in ns and pF, or the related and constrained slews), and the allowance at the point that comes closest to its bound. The libraries and the time of each check follow the table, from the first lines of `build/checks/dominance_CORNER.txt`." ""
-    lappend lines "| Dominance corner | Against | Class | Largest excess (ps) | Where | Worst against its allowance | Items | Failing items |" \
-        "|---|---|---|---:|---|---|---:|---:|"
+    lappend lines "`forgedelay dominance` compares every table of each dominance corner with the SDF corners that fill max and min, at each grid point that lies inside their grids, with their values interpolated there. A delay or slew may be no slower than at the max corner and no faster than at the min corner beyond 5 % or 2 ps, setup and the pulse width no larger than at the max corner beyond 10 ps, and hold no larger than at the min corner beyond 10 ps. The excess is how far the dominance corner lies past the other corner in ps, positive on the wrong side. The table gives the largest excess of each corner pair, arc class and quantity, where it lies (slew and load in ns and pF, or the related and constrained slews), and the point that comes closest to its bound, with the allowance there. The libraries and the time of each check follow the table, from the first lines of `build/checks/dominance_CORNER.txt`." ""
+    lappend lines "| Dominance corner | Against | Arc class | Quantity | Largest excess (ps) | Where | Worst against its allowance | Items | Failing items |" \
+        "|---|---|---|---|---:|---|---|---:|---:|"
     set notes {}
     set runs {}
     foreach {corner path} $paths {
@@ -1008,34 +1009,49 @@ proc ::fd::report::dominance_section {paths} {
             ::fd::fail "$path is the dominance check of [dict get $check corner], not of $corner"
         }
         lappend runs "| $corner | [dict get $check path] | [dict get $check max_path] | [dict get $check min_path] | [dict get $check date] UTC | [dict get $check result] |"
+
+        # Group the rows of each side and quantity by the cell list's arc class
         foreach entry [dict get $check largest] {
-            lassign $entry other class top
-            set rows {}
-            foreach row [dict get $check rows] {
-                if {[dict get $row class] eq $class && [dict get $row bound] eq $other} {
-                    lappend rows $row
-                }
-            }
+            lassign $entry other quantity top
             if {$top eq ""} {
-                lappend lines "| $corner | $other | $class | none compared | | | 0 | 0 |"
+                lappend lines "| $corner | $other | | $quantity | none compared | | | 0 | 0 |"
                 continue
             }
-            set worst ""
-            set failing 0
-            foreach row $rows {
-                set margin [expr {[dict get $row excess] - [dict get $row allowance]}]
-                if {$worst eq "" || $margin > [dict get $worst margin]} {
-                    set worst [dict merge $row [dict create margin $margin]]
+            set groups {}
+            foreach row [dict get $check rows] {
+                if {[dict get $row class] ne $quantity || [dict get $row bound] ne $other} {
+                    continue
                 }
-                if {![dict get $row pass]} {
-                    incr failing
+                lassign [split [dict get $row item] /] cell arc
+                if {$quantity in {delay slew}} {
+                    set class [class_name [arc_class $cells $cell $arc]]
+                } else {
+                    set class [dict get {setup setup hold hold pulse {pulse width}} $quantity]
                 }
+                dict lappend groups $class $row
             }
-            lappend lines [format "| %s | %s | %s | %+.2f | %s %s at %s | %+.2f of %.2f ps, %s %s at %s | %d | %d |" \
-                $corner $other $class [dict get $top peak_excess] [dict get $top item] [dict get $top peak_table] \
-                [::fd::dominance::point [dict get $top peak_point]] [dict get $worst excess] [dict get $worst allowance] \
-                [dict get $worst item] [dict get $worst table] [::fd::dominance::point [dict get $worst point]] \
-                [llength $rows] $failing]
+            dict for {class rows} $groups {
+                set peak ""
+                set worst ""
+                set failing 0
+                foreach row $rows {
+                    set margin [expr {[dict get $row excess] - [dict get $row allowance]}]
+                    if {$worst eq "" || $margin > [dict get $worst margin]} {
+                        set worst [dict merge $row [dict create margin $margin]]
+                    }
+                    if {$peak eq "" || [dict get $row peak_excess] > [dict get $peak peak_excess]} {
+                        set peak $row
+                    }
+                    if {![dict get $row pass]} {
+                        incr failing
+                    }
+                }
+                lappend lines [format "| %s | %s | %s | %s | %+.2f | %s %s at %s | %+.2f of %.2f ps, %s %s at %s | %d | %d |" \
+                    $corner $other $class $quantity [dict get $peak peak_excess] [dict get $peak item] [dict get $peak peak_table] \
+                    [::fd::dominance::point [dict get $peak peak_point]] [dict get $worst excess] [dict get $worst allowance] \
+                    [dict get $worst item] [dict get $worst table] [::fd::dominance::point [dict get $worst point]] \
+                    [llength $rows] $failing]
+            }
         }
         foreach entry [dict get $check not_compared] {
             lappend notes "- $corner, [dict get $entry item] [dict get $entry table] against [dict get $entry bound]: [dict get $entry reason]"

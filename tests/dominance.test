@@ -359,15 +359,15 @@ test dominance-39 "a largest excess line that does not follow from the rows fail
 } -match glob -result {FORGEDELAY {*largest.txt: the largest excess line 'against ss_n40C_1v60, setup: +11.000 ps, *' does not follow from the rows}}
 
 # The results document's section, from the report written above
-test dominance-50 "the results section gives each corner pair and class with its largest excess and the check's run" -body {
+test dominance-50 "the results section gives each corner pair, arc class and quantity with its largest excess and the check's run" -body {
     package require forgedelay::report
     set section [split [fd::report::dominance_section [list $corner $report_path]] \n]
-    list [lsearch -inline -glob $section "| $corner | ss_n40C_1v60 | delay |*"] \
-        [lsearch -inline -glob $section "| $corner | ff_n40C_1v95 | hold |*"] \
+    list [lsearch -inline -glob $section "| $corner | ss_n40C_1v60 | combinational | delay |*"] \
+        [lsearch -inline -glob $section "| $corner | ff_n40C_1v95 | hold | hold |*"] \
         [llength [lsearch -all -glob $section "| $corner | tests/cases/dominance_ss_100C_1v60.lib | *| pass |"]]
 } -result [list \
-    "| $corner | ss_n40C_1v60 | delay | +19.76 | $buffer/A-X cell_rise at (1.2, 0.073) | +19.76 of 35.02 ps, $buffer/A-X cell_rise at (1.2, 0.073) | 2 | 0 |" \
-    "| $corner | ff_n40C_1v95 | hold | +6.90 | $latch/hold_falling_rise_constraint rise_constraint at (0.01, 0.01) | +6.90 of 10.00 ps, $latch/hold_falling_rise_constraint rise_constraint at (0.01, 0.01) | 2 | 0 |" 1]
+    "| $corner | ss_n40C_1v60 | combinational | delay | +19.76 | $buffer/A-X cell_rise at (1.2, 0.073) | +19.76 of 35.02 ps, $buffer/A-X cell_rise at (1.2, 0.073) | 1 | 0 |" \
+    "| $corner | ff_n40C_1v95 | hold | hold | +6.90 | $latch/hold_falling_rise_constraint rise_constraint at (0.01, 0.01) | +6.90 of 10.00 ps, $latch/hold_falling_rise_constraint rise_constraint at (0.01, 0.01) | 2 | 0 |" 1]
 
 test dominance-51 "the results section fails on a missing report and on another corner's report" -body {
     package require forgedelay::report
