@@ -127,10 +127,10 @@ test manifest-9 "a record naming an arc that the plan lacks fails" -body {
 
 # The committed corner passes, and one byte changed in its Liberty, in a model
 # file of a copied kit or in a deck template fails it
-test manifest-10 "the committed corner passes the command" -setup {
+test manifest-10 "the committed corner passes the command, which checks every committed corner by default" -setup {
     set top [project clean]
 } -body {
-    lassign [run $top -corners $corner] status output
+    lassign [run $top] status output
     list $status [verdicts $output]
 } -result {0 {{tt_025C_1v80: deck: 30 of 30 match} {tt_025C_1v80: model: 194 of 194 match} {tt_025C_1v80: liberty: 1 of 1 match} {tt_025C_1v80: manifest check pass}}}
 
@@ -138,7 +138,7 @@ test manifest-11 "one byte changed in the committed Liberty fails the command" -
     set top [project liberty]
     change_byte [file join $top liberty $corner forgedelay_$corner.lib] 200
 } -body {
-    lassign [run $top -corners $corner] status output
+    lassign [run $top -corners committed] status output
     list $status [verdicts $output]
 } -result {1 {{tt_025C_1v80: liberty forgedelay_tt_025C_1v80.lib: differs} {tt_025C_1v80: deck: 30 of 30 match} {tt_025C_1v80: model: 194 of 194 match} {tt_025C_1v80: liberty: 0 of 1 match} {tt_025C_1v80: manifest check FAIL}}}
 
@@ -170,5 +170,12 @@ test manifest-13 "one byte changed in a deck template fails the command" -setup 
     lassign [run $top -corners $corner] status output
     list $status [lindex [verdicts $output] end-3] [lindex [verdicts $output] end]
 } -match glob -result {1 {tt_025C_1v80: deck: * of 30 match} {tt_025C_1v80: manifest check FAIL}}
+
+test manifest-14 "the command fails when no corner is committed, and on a corner without a manifest" -setup {
+    set top [project empty]
+    file delete [file join $top liberty $corner manifest.sha256]
+} -body {
+    list [run $top] [lindex [run $top -corners $corner] 0]
+} -match glob -result {{1 {forgedelay: no corner under liberty/ has a manifest}} 1}
 
 cleanupTests
