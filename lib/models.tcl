@@ -8,21 +8,52 @@ namespace eval ::fd::models {}
 # Join a relative path to a folder, folding . and .. without touching the disk
 #
 # file normalize would follow symbolic links, so a kit copied with links
-# would name its files under the linked folder instead of its own.
+# would name its files under the linked folder instead of its own. A relative
+# folder keeps the .. that it begins with, and no later .. may climb above
+# them or above the root, because the folded path would then name another file.
 proc ::fd::models::join_path {folder path} {
-    set parts {}
-    foreach part [file split [file join $folder $path]] {
+    set asked [file join $folder $path]
+    set parts [file split $asked]
+
+    # Fix the part that no .. may remove
+    if {[file pathtype $asked] eq "relative"} {
+        set floor 0
+        foreach part [file split $folder] {
+            if {$part eq ".."} {
+                incr floor
+            } elseif {$part ne "."} {
+                break
+            }
+        }
+        set kept {}
+        set top "the start of the relative folder $folder"
+    } else {
+        set floor 1
+        set kept [list [lindex $parts 0]]
+        set parts [lrange $parts 1 end]
+        set top "the root"
+    }
+
+    # Fold the rest
+    foreach part $parts {
         switch -- $part {
             . {}
             .. {
-                if {[llength $parts] > 1} {
-                    set parts [lrange $parts 0 end-1]
+                if {[llength $kept] > $floor} {
+                    set kept [lrange $kept 0 end-1]
+                } elseif {[llength $kept] < $floor} {
+                    lappend kept $part
+                } else {
+                    ::fd::fail "path $asked climbs above $top"
                 }
             }
-            default { lappend parts $part }
+            default { lappend kept $part }
         }
     }
-    return [file join {*}$parts]
+    if {[llength $kept] == 0} {
+        return .
+    }
+    return [file join {*}$kept]
 }
 
 # Dot statement lines of a model file, the first word lowered
@@ -128,7 +159,10 @@ proc ::fd::models::files {path section} {
         set next {}
         foreach reference $references {
             lassign $reference name called
-            lappend next [list [join_path [file dirname $path] $name] $called [concat $stack [list $path]]]
+            if {[catch {join_path [file dirname $path] $name} joined]} {
+                ::fd::fail "model file $name: $joined (named by $path)"
+            }
+            lappend next [list $joined $called [concat $stack [list $path]]]
         }
         set pending [concat $next $pending]
     }

@@ -76,4 +76,25 @@ test models-10 "a parent folder is folded without following links" -body {
     fd::models::join_path /kit/libs.tech/combined/corners ../../../libs.ref/spice/a.spice
 } -result /kit/libs.ref/spice/a.spice
 
+test models-11 "a parent folder that climbs to the root joins, and one more climbs above it and fails naming the path" -body {
+    list [fd::models::join_path /kit ../a.spice] [failure {fd::models::join_path /kit ../../a.spice}]
+} -result {/a.spice {FORGEDELAY {path /kit/../../a.spice climbs above the root}}}
+
+test models-12 "a relative folder joins up to its start and fails above it, keeping the parent folders that it begins with" -body {
+    list [fd::models::join_path kit ../a.spice] [failure {fd::models::join_path kit ../../a.spice}] \
+        [failure {fd::models::join_path . ../a.spice}] \
+        [fd::models::join_path ../pdk/kit ../../a.spice] [failure {fd::models::join_path ../pdk/kit ../../../a.spice}]
+} -result {a.spice {FORGEDELAY {path kit/../../a.spice climbs above the start of the relative folder kit}} {FORGEDELAY {path ./../a.spice climbs above the start of the relative folder .}} ../a.spice {FORGEDELAY {path ../pdk/kit/../../../a.spice climbs above the start of the relative folder ../pdk/kit}}}
+
+test models-13 "a current folder and a parent folder inside the path are folded" -body {
+    list [fd::models::join_path /kit .] [fd::models::join_path /kit ./parts/./a.spice] \
+        [fd::models::join_path /kit parts/../shared.spice] [fd::models::join_path kit parts/../../a.spice] \
+        [fd::models::join_path . parts/a.spice]
+} -result {/kit /kit/parts/a.spice /kit/shared.spice a.spice parts/a.spice}
+
+test models-14 "an include that climbs above the root fails and names the file that includes it" -body {
+    set top [library climb [list top.lib ".lib one\n.include [string repeat ../ 64]a.spice\n.endl one\n"]]
+    failure {fd::models::files $top one}
+} -match glob -result {FORGEDELAY {model file ../*../a.spice: path */climb/../*../a.spice climbs above the root (named by */climb/top.lib)}}
+
 cleanupTests

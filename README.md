@@ -137,7 +137,7 @@ The project's own tests cover the parsers, the netlist converter and its strip r
 
 ## Corner dominance
 
-At 1.6 V these high-threshold cells are slower cold than hot, so the SDF's max field comes from ss_n40C_1v60, and at 1.95 V neither fast corner is the fastest on every arc. ss_100C_1v60 and ff_100C_1v95 are therefore characterised like the SDF corners, each on its own kit header and grids, and committed under `liberty/`. signoff judges them on every run as two more corners, with the kit median. CI does not characterise them again. `forgedelay manifest` makes their decks again without simulating them and fails when a deck, a model file or the committed Liberty no longer matches the corner's manifest. The fixed and first-round decks follow from the plan. The points of a later round depend on the results of the round before, so they are read from `later_rounds.txt`, which the characterisation wrote. The model files are every file that ngspice opens for the kit's `.lib` line (194 with the sky130A kit here), because ngspice reads every section of a library file and not only the one called.
+At 1.6 V these high-threshold cells are slower cold than hot, so the SDF's max field comes from ss_n40C_1v60, and at 1.95 V neither fast corner is the fastest on every arc. ss_100C_1v60 and ff_100C_1v95 are therefore characterised like the SDF corners, each on its own kit header and grids, and committed under `liberty/`. signoff judges them on every run as two more corners, with the kit median. CI does not characterise them again. `forgedelay manifest` makes their decks again without simulating them and fails when a deck, a model file or the committed Liberty no longer matches the corner's manifest. The fixed and first-round decks follow from the plan. The points of a later round depend on the results of the round before, so they are read from `later_rounds.txt`, which the characterisation wrote. The model files are every file that ngspice opens for the kit's `.lib` line (194 with the sky130A kit here), because ngspice reads every section of a library file and not only the one called. A path in a model file is joined to the file's own folder without following links, and one whose `..` would climb above the root fails the check.
 
 `forgedelay dominance` compares every grid point of a dominance corner that lies inside the SDF corner's grid with that corner's bilinear interpolation. A delay or slew must be no slower than at ss_n40C_1v60 and no faster than at ff_n40C_1v95 beyond 5 % or 2 ps, whichever is larger. Setup and the pulse width must be no larger than at ss_n40C_1v60, and hold no larger than at ff_n40C_1v95, beyond 10 ps. An item that breaks a bound, or whose table is missing at either corner, is an exception and must stand on `signoff/pending` as `dominance:CORNER:ITEM`, with its worst point and figure. A listed item that passes fails the check, so that its row is removed. `doc/results.md` gives the largest excess of each corner pair and class.
 
