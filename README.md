@@ -109,7 +109,7 @@ Leakage is found in the six states of D, SLEEP_B and the stored Q (an open latch
 
 ## Benchmark
 
-`make benchmark` characterises the library from an empty cache with one worker on each core of `CORES`, which is `0,1` unless you set it (`make benchmark CORES=2,3`). Both `forgedelay all` and `forgedelay benchmark` are pinned to those cores with `taskset`. `forgedelay benchmark` then prints each corner's wall time, the CPU time of its ngspice runs and the CPU time a table point, and keeps them in `build/benchmark/benchmark.txt`. It refuses a run that took any deck from the cache, left a cell out or lacks a CPU time. CI prints the same figures for its own run, which starts from an empty cache. The performance goal is the three SDF corners of all six cells within 20 minutes on 2 cores, and `doc/results.md` gives where it stands.
+`make benchmark` characterises the library from an empty cache with one worker on each core of `CORES`, which is `0,1` unless you set it (`make benchmark CORES=2,3`). Both `forgedelay all` and `forgedelay benchmark` are pinned to those cores with `taskset`. `forgedelay benchmark` then prints each corner's wall time, the CPU time of its ngspice runs and the CPU time a table point, and keeps them in `build/benchmark/benchmark.txt`. It refuses a run that took any deck from the cache, left a cell out or lacks a CPU time. The file's first line names the run by the folder of its characterisation within its git clone, the clone's commit and the day that the last corner file was written, and `doc/results.md` names it the same way. The commit is read when `forgedelay benchmark` runs, so run it before that clone moves to another commit. The command fails when the folder is not in a git clone or git is missing. CI prints the same figures for its own run, which starts from an empty cache. The performance goal is the three SDF corners of all six cells within 20 minutes on 2 cores, and `doc/results.md` gives where it stands.
 
 The CPU time of each corner is split into model loading and analysis. ngspice's own `rusage` gives elapsed time on this OpenMP build, not CPU time, so `forgedelay benchmark` runs one load-only deck for each corner (`decks/load_only.sp`, the corner's models and one `op`) on the worker count of the characterisation and reads its CPU time from the shell's `times`. Loading is that figure times the decks that the corner ran, and analysis is the rest. Each corner's split is printed on a line of its own, and a line after the `all N corners:` line sums them. A load-only deck that fails or gives no CPU time fails the command with the corner named, and so does an analysis share below zero.
 
