@@ -20,6 +20,16 @@ namespace eval ::fd::constraint {
     variable first_width_ns 0.0503
     variable seeded_width_ns 0.00517
 
+    # Search range about a point's seed: this plus the point's related and
+    # constrained slews (the related slew alone for a pulse width). A bracket
+    # triples its half width at each widening, and its end is cut at the
+    # range, so a point takes at most the widenings that carry its first half
+    # width there (5 from a seeded bracket at 1.02 ns, 3 from an unseeded
+    # one). A point whose end at the range still lies on the same side fails.
+    # Without it a wrong stimulus widened until each transient lasted
+    # microseconds.
+    variable range_ns 1.0
+
     # Time step of a search, and the smaller slew from which the long one is
     # taken. The arcs' rule gives 1 ps at the smallest slew, and at tt the 27
     # values of three 3x3 tables moved by 0.2 ps at most at 2.5 ps, for two
@@ -109,8 +119,13 @@ proc ::fd::constraint::wave_lines {name initial voltage edges} {
             lappend values "$start + [format %.10g [expr {$offset * 1e-9}]]" [format %.6g [expr {$value * $voltage}]]
         }
     }
-    set lines [list "let $name = vector([llength $values])"]
-    set index 0
+    return [list "let $name = vector([llength $values])" {*}[element_lines $name 0 $values]]
+}
+
+# Control lines that set elements of vector NAME from FIRST on
+proc ::fd::constraint::element_lines {name first values} {
+    set lines {}
+    set index $first
     foreach value $values {
         lappend lines "let $name\[$index\] = $value"
         incr index
@@ -118,7 +133,33 @@ proc ::fd::constraint::wave_lines {name initial voltage edges} {
     return $lines
 }
 
-# Control lines of one search point
+# Half width of a point's search range in ns
+proc ::fd::constraint::search_range {related_slew constrained_slew} {
+    variable range_ns
+    set range [expr {$range_ns + $related_slew}]
+    if {$constrained_slew ne ""} {
+        set range [expr {$range + $constrained_slew}]
+    }
+    return $range
+}
+
+# Widenings that carry a bracket's end from its first half width to the range
+#
+# After k widenings the end lies width * (3^(k+1) - 1) / 2 from the seed.
+proc ::fd::constraint::widenings {width range} {
+    set reach $width
+    set step $width
+    for {set count 0} {$count < 64} {incr count} {
+        if {$reach >= $range} {
+            return $count
+        }
+        set step [expr {3 * $step}]
+        set reach [expr {$reach + $step}]
+    }
+    ::fd::fail "a bracket of half width $width ns does not reach the search range of $range ns in 64 widenings"
+}
+
+# Control text of one search point
 #
 # The point first runs a reference transient, which gives the delay that the
 # pass rule pushes out and the output level before the measured edge. The
@@ -126,96 +167,38 @@ proc ::fd::constraint::wave_lines {name initial voltage edges} {
 # regula falsi with the Illinois halving, falling back to the midpoint near
 # either end. A pass has a margin of zero or more: the output is past half
 # its swing at the deadline and ends within the rail share of its level, or
-# for hold, never leaves the stored level by more than the rail share.
-proc ::fd::constraint::point_lines {context index} {
+# for hold, never leaves the stored level by more than the rail share. A
+# probe stops after its first two transients when they hold the boundary,
+# and searches on like any point when they do not.
+proc ::fd::constraint::point_text {context index} {
     variable resolution_ns
     variable search_limit
     dict with context {}
-    set lines [list "* point $index: $what" "alter cload = [format %.6gp $load]"]
 
     # Reference with the latch left open, or the pulse left high, once a slot
+    set reference ""
     if {$reference_new} {
-        lappend lines {*}$reference_lines
         set reference_stop [expr {ceil($reference_stop / $step - 1e-6) * $step}]
-        lappend lines "tran [format %gn $step] [format %.10gn $reference_stop] 0 [format %gn $step]"
-        lappend lines "meas tran reference trig v($trigger) val=[format %.6g $half] ${trigger_edge}=1 targ v($output) val=[format %.6g $half] ${output_edge}=1"
-        lappend lines "meas tran reference_start find v($output) at=[format %.6gn $reference_check]"
-        lappend lines "let fd_reference_$reference_slot = reference" "let fd_start_$reference_slot = reference_start" "destroy all"
+        set reference [::fd::deck::fill search_reference.sp [dict merge $reference_mapping [dict create \
+            STEP [format %gn $step] STOP [format %.10gn $reference_stop] \
+            TRIGGER $trigger TRIGGER_EDGE $trigger_edge OUTPUT_EDGE $output_edge OUT $output \
+            HALF [format %.6g $half] T_CHECK [format %.6gn $reference_check] SLOT $reference_slot]]]
     }
-    lappend lines "let fd_reference = fd_reference_$reference_slot" "let fd_start = fd_start_$reference_slot"
 
-    # Bracket, then regula falsi
-    lappend lines "let fd_seed = [seed_expression $seed $index]"
-    set limit [expr {$mode eq "probe" ? 3 : $search_limit}]
-    set floor_lines {}
+    # Setup and hold have no floor, so theirs lies a second below any value tried
+    set floor_text -1
     if {$floor ne ""} {
         set floor_text [format %.10g [expr {$floor * 1e-9}]]
-        set floor_lines [list "if fd_low lt $floor_text" "let fd_low = $floor_text" "end"]
     }
-    lappend lines \
-        "let fd_width = [format %.10g [expr {$width * 1e-9}]]" \
-        "let fd_low = fd_seed - fd_width" "let fd_high = fd_seed + fd_width" \
-        {*}$floor_lines \
-        "let fd_low_margin = -1" "let fd_high_margin = 1" \
-        "let fd_phase = 0" "let fd_side = 0" "let fd_count = 1" "let fd_found = 0" "let fd_low_known = 0" \
-        "while fd_count lt $limit" \
-        "if fd_phase eq 0" "let fd_value = fd_high" "end" \
-        "if fd_phase eq 1" "let fd_value = fd_low" "end" \
-        "if fd_phase eq 2" \
-        "let fd_value = fd_high - fd_high_margin * (fd_high - fd_low) / (fd_high_margin - fd_low_margin)" \
-        "let fd_span = fd_high - fd_low" \
-        "if fd_value lt fd_low + 0.05 * fd_span | fd_value gt fd_high - 0.05 * fd_span" \
-        "let fd_value = (fd_low + fd_high) / 2" "end" \
-        "end"
-    lappend lines {*}$stimulus_lines
-    lappend lines \
-        "let fd_stop = (ceil(fd_end / [format %.10g [expr {$step * 1e-9}]]) + 1) * [format %.10g [expr {$step * 1e-9}]]" \
-        "tran [format %gn $step] \$&fd_stop 0 [format %gn $step]"
-    lappend lines {*}$margin_lines
-    lappend lines "destroy all" \
-        "echo \"search $index step \$&fd_count value \$&fd_value margin \$&fd_margin\"" \
-        "let fd_count = fd_count + 1" \
-        "if fd_phase eq 2" \
-        "if fd_margin ge 0" \
-        "let fd_high = fd_value" "let fd_high_margin = fd_margin" \
-        "if fd_side eq 1" "let fd_low_margin = fd_low_margin / 2" "end" \
-        "let fd_side = 1" \
-        "else" \
-        "let fd_low = fd_value" "let fd_low_margin = fd_margin" \
-        "if fd_side eq -1" "let fd_high_margin = fd_high_margin / 2" "end" \
-        "let fd_side = -1" \
-        "end" \
-        "if fd_high - fd_low lt [format %.10g [expr {$resolution_ns * 1e-9}]]" \
-        "let fd_found = 1" "break" "end" \
-        "end" \
-        "if fd_phase eq 1" \
-        "if fd_margin ge 0" \
-        "let fd_high = fd_low" "let fd_high_margin = fd_margin" \
-        "let fd_width = 3 * fd_width" "let fd_low = fd_low - fd_width" \
-        {*}[expr {$floor eq "" ? "" : [list "if fd_high le $floor_text" "let fd_found = 1" "break" "end" {*}$floor_lines]}] \
-        "else" \
-        "let fd_low_margin = fd_margin" "let fd_phase = 2" \
-        "end" \
-        "end" \
-        "if fd_phase eq 0" \
-        "if fd_margin ge 0" \
-        "let fd_high_margin = fd_margin" "let fd_phase = 1 + fd_low_known" \
-        "else" \
-        "let fd_low = fd_high" "let fd_low_margin = fd_margin" "let fd_low_known = 1" \
-        "let fd_width = 3 * fd_width" "let fd_high = fd_high + fd_width" \
-        {*}[expr {$mode eq "probe" ? "break" : ""}] \
-        "end" \
-        "end" \
-        "end" \
-        "let fd_last = fd_high" "let fd_result_$index = fd_high" \
-        "echo \"fd $index reference = \$&fd_reference\"" \
-        "echo \"fd $index start_level = \$&fd_start\"" \
-        "echo \"fd $index converged = \$&fd_found\"" \
-        "echo \"fd $index transients = \$&fd_count\"" \
-        "echo \"fd $index passing = \$&fd_high\"" \
-        "echo \"fd $index failing = \$&fd_low\"" \
-        "echo \"fd $index phase = \$&fd_phase\""
-    return $lines
+    set step_seconds [format %.10g [expr {$step * 1e-9}]]
+    set text [::fd::deck::fill search_point.sp [dict create \
+        INDEX $index WHAT $what CAPACITANCE [format %.6gp $load] REFERENCE $reference SLOT $reference_slot \
+        SEED [seed_expression $seed $index] RANGE [format %.10g [expr {$range * 1e-9}]] FLOOR $floor_text \
+        PROBE [expr {$mode eq "probe"}] WIDTH [format %.10g [expr {$width * 1e-9}]] \
+        WIDENINGS [widenings $width $range] LIMIT $search_limit \
+        RESOLUTION [format %.10g [expr {$resolution_ns * 1e-9}]] \
+        STIMULUS $stimulus STEP [format %gn $step] STEP_SECONDS $step_seconds MARGIN $margin]]
+    return [join [lsearch -all -inline -not -exact [split [string trimright $text \n] \n] ""] \n]
 }
 
 # Control expression of a seed in seconds
@@ -267,18 +250,14 @@ proc ::fd::constraint::seed_expression {seed index} {
     return "([join $terms { + }]) / [llength $terms]"
 }
 
-# Margin lines of the delay rule: past half the swing at the deadline
+# Margin of the delay rule: past half the swing at the deadline
 #
 # An output that passes half its swing in time but does not end within the
 # rail share of its new level fails by its end margin.
-proc ::fd::constraint::delay_margin_lines {edge output half after voltage rail_share} {
-    set sign [expr {$edge eq "rise" ? 1 : -1}]
-    return [list \
-        "meas tran fd_at_deadline find v($output) at=\$&fd_deadline" \
-        "meas tran fd_at_end find v($output) at=\$&fd_end" \
-        "let fd_margin = $sign * (fd_at_deadline - [format %.6g $half]) / [format %.6g $voltage]" \
-        "let fd_end_margin = [format %.6g $rail_share] - abs(fd_at_end - [format %.6g $after]) / [format %.6g $voltage]" \
-        "if fd_end_margin lt 0 & fd_margin ge 0" "let fd_margin = fd_end_margin" "end"]
+proc ::fd::constraint::delay_margin {edge output half after voltage rail_share} {
+    return [::fd::deck::fill search_delay_margin.sp [dict create \
+        OUT $output SIGN [expr {$edge eq "rise" ? 1 : -1}] HALF [format %.6g $half] \
+        VOLTAGE [format %.6g $voltage] RAIL_SHARE [format %.6g $rail_share] AFTER [format %.6g $after]]]
 }
 
 # Control expression of a weighted sum of earlier points' results
@@ -407,60 +386,39 @@ proc ::fd::constraint::setup_hold_context {kind edge header voltage data enable 
     set enable_shape [edge_shape $header $related_slew $threshold]
     set half [expr {$threshold * $voltage}]
     set degrade [expr {1.0 + [dict get $header violation_delay_degrade_pct] / 100.0}]
-    set data_offset [dict get $data_shape crossing]
-    set enable_offset [dict get $enable_shape crossing]
-    set anchor [expr {($start_ns + max($data_offset, $enable_offset)) * 1e-9}]
+    set anchor [expr {($start_ns + max([dict get $data_shape crossing], [dict get $enable_shape crossing])) * 1e-9}]
     set before [expr {$edge eq "rise" ? 0.0 : $voltage}]
     set after [expr {$voltage - $before}]
-    set back [expr {$edge eq "rise" ? "fall" : "rise"}]
-    set data_start "fd_data_half - [format %.10g [expr {$data_offset * 1e-9}]]"
-    set enable_start "fd_enable_half - [format %.10g [expr {$enable_offset * 1e-9}]]"
-    set data_ramp [expr {[dict get $data_shape ramp] * 1e-9}]
-    set enable_ramp [expr {[dict get $enable_shape ramp] * 1e-9}]
-    set tail [format %.10g [expr {$settle * 1e-9}]]
+    set data_crossing [format %.10g [expr {[dict get $data_shape crossing] * 1e-9}]]
+    set enable_crossing [format %.10g [expr {[dict get $enable_shape crossing] * 1e-9}]]
+    set data_wave [wave_lines fd_data_wave $before $voltage [list [list "fd_data_half - $data_crossing" $edge $data_shape]]]
+    set pins [dict create DATA [string tolower $data] ENABLE [string tolower $enable]]
 
     # Reference: the data edge through the open latch
-    set reference_lines [list "let fd_data_half = [format %.10g $anchor]"]
-    lappend reference_lines {*}[wave_lines fd_data_wave $before $voltage [list [list $data_start $edge $data_shape]]]
-    lappend reference_lines "alter @v[string tolower $data]\[pwl\] = fd_data_wave" \
-        "alter @v[string tolower $enable]\[pwl\] = \[ 0 [format %.6g $voltage] 1 [format %.6g $voltage] \]"
+    set reference_mapping [dict merge $pins [dict create WHAT "$data [expr {$edge eq "rise" ? "rising" : "falling"}] through the open latch" \
+        WAVES [join [list "let fd_data_half = [format %.10g $anchor]" {*}$data_wave] \n] \
+        ENABLE_WAVE "\[ 0 [format %.6g $voltage] 1 [format %.6g $voltage] \]"]]
+    set data_ramp [expr {[dict get $data_shape ramp] * 1e-9}]
     set reference_stop [expr {($anchor + $data_ramp) * 1e9 + 2.0 * $settle + [dict get $data_shape ramp]}]
-    set reference_check [expr {$start_ns * 0.5}]
 
     # Search: setup moves the data edge earlier, hold moves it later
+    set enable_wave [wave_lines fd_enable_wave $voltage $voltage [list [list "fd_enable_half - $enable_crossing" fall $enable_shape]]]
+    set stimulus [::fd::deck::fill search_$kind.sp [dict merge $pins [dict create \
+        ANCHOR [format %.10g $anchor] WAVES [join [concat $data_wave $enable_wave] \n] DEGRADE [format %.6g $degrade] \
+        TAIL [format %.10g [expr {$settle * 1e-9}]] \
+        DATA_CROSSING $data_crossing DATA_RAMP [format %.10g $data_ramp] \
+        ENABLE_CROSSING $enable_crossing ENABLE_RAMP [format %.10g [expr {[dict get $enable_shape ramp] * 1e-9}]]]]]
     if {$kind eq "setup"} {
-        set lines [list \
-            "let fd_data_half = [format %.10g $anchor] + (fd_value lt 0) * (-fd_value)" \
-            "let fd_enable_half = [format %.10g $anchor] + (fd_value gt 0) * fd_value"]
+        set margin [delay_margin $edge $output $half $after $voltage $rail_share]
     } else {
-        set lines [list \
-            "let fd_enable_half = [format %.10g $anchor] + (fd_value lt 0) * (-fd_value)" \
-            "let fd_data_half = [format %.10g $anchor] + (fd_value gt 0) * fd_value"]
+        set margin [::fd::deck::fill search_hold_margin.sp [dict create \
+            EXTREME [expr {$before == 0.0 ? "max" : "min"}] OUT $output T_FROM [format %.6gn [expr {$start_ns * 0.5}]] \
+            RAIL_SHARE [format %.6g $rail_share] BEFORE [format %.6g $before] VOLTAGE [format %.6g $voltage]]]
     }
-    lappend lines {*}[wave_lines fd_data_wave $before $voltage [list [list $data_start $edge $data_shape]]]
-    lappend lines {*}[wave_lines fd_enable_wave $voltage $voltage [list [list $enable_start fall $enable_shape]]]
-    lappend lines "alter @v[string tolower $data]\[pwl\] = fd_data_wave" \
-        "alter @v[string tolower $enable]\[pwl\] = fd_enable_wave"
-    set last_edge "(fd_data_half - [format %.10g [expr {$data_offset * 1e-9}]] + [format %.10g $data_ramp])"
-    set enable_end "(fd_enable_half - [format %.10g [expr {$enable_offset * 1e-9}]] + [format %.10g $enable_ramp])"
-    if {$kind eq "setup"} {
-        lappend lines \
-            "let fd_deadline = fd_data_half + [format %.6g $degrade] * fd_reference" \
-            "let fd_end = fd_deadline + $tail" \
-            "if fd_end lt $enable_end + $tail" "let fd_end = $enable_end + $tail" "end"
-        set margin [delay_margin_lines $edge $output $half $after $voltage $rail_share]
-    } else {
-        lappend lines \
-            "let fd_end = $last_edge + $tail" \
-            "if fd_end lt $enable_end + $tail" "let fd_end = $enable_end + $tail" "end"
-        set extreme [expr {$before == 0.0 ? "max" : "min"}]
-        set margin [list \
-            "meas tran fd_extreme $extreme v($output) from=[format %.6gn [expr {$start_ns * 0.5}]] to=\$&fd_end" \
-            "let fd_margin = [format %.6g $rail_share] - abs(fd_extreme - [format %.6g $before]) / [format %.6g $voltage]"]
-    }
-    return [dict create reference_lines $reference_lines reference_stop $reference_stop reference_check $reference_check \
+    return [dict create reference_mapping $reference_mapping reference_stop $reference_stop \
+        reference_check [expr {$start_ns * 0.5}] \
         trigger [string tolower $data] trigger_edge $edge output_edge $edge half $half floor "" \
-        stimulus_lines $lines margin_lines $margin]
+        stimulus $stimulus margin $margin]
 }
 
 # Stimulus, stop and margin of one point of a pulse width search
@@ -489,31 +447,20 @@ proc ::fd::constraint::pulse_context {edge header voltage data enable output rel
     set open [expr {($change + $pause) * 1e-9}]
     set ramp [expr {[dict get $shape ramp] * 1e-9}]
     set crossing [expr {[dict get $shape crossing] * 1e-9}]
-    set tail [format %.10g [expr {$settle * 1e-9}]]
     set closing [list [format %.10g [expr {$close * 1e-9}]] fall $fast_shape]
-    set data_lines [wave_lines fd_data_wave $before $voltage \
+    set data_wave [wave_lines fd_data_wave $before $voltage \
         [list [list [format %.10g [expr {$change * 1e-9}]] $edge $fast_shape]]]
+    set pins [dict create DATA [string tolower $data] ENABLE [string tolower $enable]]
 
     # Reference: the enable opens and stays high
-    set reference_lines $data_lines
-    lappend reference_lines {*}[wave_lines fd_enable_wave $voltage $voltage \
-        [list $closing [list [format %.10g $open] rise $shape]]]
-    lappend reference_lines "alter @v[string tolower $data]\[pwl\] = fd_data_wave" \
-        "alter @v[string tolower $enable]\[pwl\] = fd_enable_wave"
-    set reference_stop [expr {($open + $ramp) * 1e9 + 2.0 * $settle}]
-    set reference_check [expr {$open * 1e9 - 0.001}]
+    set enable_wave [wave_lines fd_enable_wave $voltage $voltage [list $closing [list [format %.10g $open] rise $shape]]]
+    set reference_mapping [dict merge $pins [dict create WHAT "$enable opening the latch and held high" \
+        WAVES [join [concat $data_wave $enable_wave] \n] ENABLE_WAVE fd_enable_wave]]
 
-    # Search: a trapezoid at or above the ramp, a triangle below it
+    # Search: the closing edge, then a trapezoid at or above the ramp or a triangle below it
     set fixed [list 0 [format %.6g $voltage]]
     foreach {offset level} [dict get $fast_shape points] {
         lappend fixed [format %.10g [expr {$close * 1e-9 + $offset * 1e-9}]] [format %.6g [expr {(1.0 - $level) * $voltage}]]
-    }
-    set lines $data_lines
-    lappend lines "let fd_enable_wave = vector([expr {[llength $fixed] + 12}])"
-    set position 0
-    foreach value $fixed {
-        lappend lines "let fd_enable_wave\[$position\] = $value"
-        incr position
     }
     set open_text [format %.10g $open]
     set ramp_text [format %.10g $ramp]
@@ -527,32 +474,18 @@ proc ::fd::constraint::pulse_context {edge header voltage data enable output rel
         $fall_start $high "$fall_start + $half_ramp" $middle "$fall_start + $ramp_text" 0]
     set triangle [list $open_text 0 "($open_text + $peak_time) / 2" "$peak_level / 2" $peak_time $peak_level \
         "$peak_time + 1e-15" $peak_level "($peak_time + $fall_start + $ramp_text) / 2" "$peak_level / 2" "$fall_start + $ramp_text" 0]
-    # Test no width below the floor, so that the triangle keeps rising times
-    set floor_ns 0.001
-    set floor_text [format %.10g [expr {$floor_ns * 1e-9}]]
-    lappend lines "let fd_width_tested = fd_value" "if fd_width_tested lt $floor_text" "let fd_width_tested = $floor_text" "end"
-    lappend lines "if fd_width_tested gt $ramp_text"
-    set slot $position
-    foreach value $trapezoid {
-        lappend lines "let fd_enable_wave\[$slot\] = $value"
-        incr slot
-    }
-    lappend lines "else"
-    set slot $position
-    foreach value $triangle {
-        lappend lines "let fd_enable_wave\[$slot\] = $value"
-        incr slot
-    }
-    lappend lines "end"
-    lappend lines "alter @v[string tolower $data]\[pwl\] = fd_data_wave" \
-        "alter @v[string tolower $enable]\[pwl\] = fd_enable_wave" \
-        "let fd_deadline = [format %.10g [expr {$open + $crossing}]] + [format %.6g $degrade] * fd_reference" \
-        "let fd_end = fd_deadline + $tail" \
-        "if fd_end lt $fall_start + $ramp_text + $tail" "let fd_end = $fall_start + $ramp_text + $tail" "end"
-    set margin [delay_margin_lines $edge $output $half $after $voltage $rail_share]
-    return [dict create reference_lines $reference_lines reference_stop $reference_stop reference_check $reference_check \
-        trigger [string tolower $enable] trigger_edge rise output_edge $edge half $half floor $floor_ns \
-        stimulus_lines $lines margin_lines $margin]
+    set waves [list {*}$data_wave "let fd_enable_wave = vector([expr {[llength $fixed] + [llength $trapezoid]}])" \
+        {*}[element_lines fd_enable_wave 0 $fixed]]
+    set stimulus [::fd::deck::fill search_pulse.sp [dict merge $pins [dict create \
+        WAVES [join $waves \n] RAMP $ramp_text OPEN $open_text \
+        TRAPEZOID [join [element_lines fd_enable_wave [llength $fixed] $trapezoid] \n] \
+        TRIANGLE [join [element_lines fd_enable_wave [llength $fixed] $triangle] \n] \
+        CROSSING [format %.10g [expr {$open + $crossing}]] DEGRADE [format %.6g $degrade] \
+        TAIL [format %.10g [expr {$settle * 1e-9}]]]]]
+    return [dict create reference_mapping $reference_mapping reference_stop [expr {($open + $ramp) * 1e9 + 2.0 * $settle}] \
+        reference_check [expr {$open * 1e9 - 0.001}] \
+        trigger [string tolower $enable] trigger_edge rise output_edge $edge half $half floor 0.001 \
+        stimulus $stimulus margin [delay_margin $edge $output $half $after $voltage $rail_share]]
 }
 
 # Deck of one search table
@@ -591,7 +524,7 @@ proc ::fd::constraint::deck {cells cell constraint name corner header netlist po
             ::fd::fail "$cell $type: related slew '$related_slew' of a search point is not a positive number"
         }
     }
-    set lines {}
+    set texts {}
     set expected {}
     set slots {}
     set steps 0
@@ -621,7 +554,12 @@ proc ::fd::constraint::deck {cells cell constraint name corner header netlist po
         dict set context load $load
         dict set context what $what
         dict set context seed [dict get $point seed]
-        dict set context width [dict get $point width]
+        dict set context range [search_range $related_slew [expr {$kind eq "pulse" ? "" : $constrained_slew}]]
+        set width [dict get $point width]
+        if {![::fd::is_number $width] || $width <= 0 || $width >= [dict get $context range]} {
+            ::fd::fail "$cell $type: width '$width' of a search point is not a positive number below its search range of [dict get $context range] ns"
+        }
+        dict set context width $width
         dict set context mode [expr {[dict exists $point mode] ? [dict get $point mode] : "search"}]
         if {[dict get $context mode] ni {search probe}} {
             ::fd::fail "$cell $type: mode '[dict get $context mode]' of a search point is not search or probe"
@@ -634,8 +572,9 @@ proc ::fd::constraint::deck {cells cell constraint name corner header netlist po
             dict set slots $reference_key [dict size $slots]
         }
         dict set context reference_slot [dict get $slots $reference_key]
-        lappend lines {*}[point_lines $context $index]
-        dict set expected $index {reference start_level converged transients passing failing phase}
+        lappend texts [point_text $context $index]
+        dict set expected $index [list reference start_level seed range converged exhausted widenings transients \
+            passing failing value margin outside]
         set steps [expr {$steps + 12 * [dict get $context reference_stop] / $step}]
         incr index
     }
@@ -655,7 +594,7 @@ proc ::fd::constraint::deck {cells cell constraint name corner header netlist po
     foreach slot [dict values $slots] {
         lappend body "let fd_reference_$slot = 0" "let fd_start_$slot = 0"
     }
-    lappend body {*}$lines
+    lappend body {*}$texts
     set text [::fd::deck::frame search "$type of $data against $enable" $cells $cell $corner $header $netlist \
         $output [join $body \n] $index]
     return [dict create name "$cell.$name" text $text expected $expected points $points \
@@ -664,43 +603,59 @@ proc ::fd::constraint::deck {cells cell constraint name corner header netlist po
 
 # Searched values of a deck in ns, failing on a search that did not converge or a wrong start
 #
-# A probe point gives where the boundary lies against its bracket instead:
-# within, above or below.
+# A probe point gives a pair instead: "within {}" when its first bracket held
+# the boundary, else "above VALUE" or "below VALUE" with the value that its
+# search went on to find. The echoed values keep six digits, so a passing
+# value may lie outside its range by that rounding of the seed, the range
+# and itself.
 proc ::fd::constraint::values {deck results rail_share} {
     set values {}
     set voltage [dict get $deck voltage]
     set index 0
     foreach point [dict get $deck points] {
         set where "[dict get $deck name] point $index"
-        foreach name {start_level converged transients passing failing} {
+        foreach name {start_level seed range converged exhausted widenings transients passing failing value margin outside} {
             if {![dict exists $results $index $name] || ![::fd::is_number [dict get $results $index $name]]} {
                 ::fd::fail "$where: no number for $name"
             }
+            set $name [dict get $results $index $name]
         }
         set start [expr {[dict get $point edge] eq "rise" ? 0.0 : $voltage}]
-        set level [dict get $results $index start_level]
-        if {abs($level - $start) > $rail_share * $voltage} {
-            ::fd::fail "$where: the output starts at $level V, not within [expr {round($rail_share * 100)}]% of $start V"
+        if {abs($start_level - $start) > $rail_share * $voltage} {
+            ::fd::fail "$where: the output starts at $start_level V, not within [expr {round($rail_share * 100)}]% of $start V"
         }
-        if {[dict exists $point mode] && [dict get $point mode] eq "probe"} {
-            if {![dict exists $results $index phase]} {
-                ::fd::fail "$where: no number for phase"
-            }
-            switch -- [dict get $results $index phase] {
-                0 { lappend values above }
-                1 { lappend values below }
-                2 { lappend values within }
-                default { ::fd::fail "$where: phase '[dict get $results $index phase]' is not 0, 1 or 2" }
-            }
-            incr index
-            continue
+
+        # Fail a boundary outside the range, and a result that left it
+        if {$exhausted != 0} {
+            ::fd::fail [format "%s: the boundary lies outside the search range of \u00b1%.4f ns about the seed %.4f ns after %d widenings (last value %.4f ns, margin %.3f)" \
+                $where [expr {$range * 1e9}] [expr {$seed * 1e9}] [expr {int($widenings)}] [expr {$value * 1e9}] $margin]
         }
-        if {[dict get $results $index converged] != 1} {
+        if {abs($passing - $seed) > $range + 1e-5 * ($range + abs($seed))} {
+            ::fd::fail [format "%s: the passing value %.4f ns lies outside the search range of \u00b1%.4f ns about the seed %.4f ns" \
+                $where [expr {$passing * 1e9}] [expr {$range * 1e9}] [expr {$seed * 1e9}]]
+        }
+
+        # Stop a probe whose first bracket held the boundary, else require convergence
+        set probe [expr {[dict exists $point mode] && [dict get $point mode] eq "probe"}]
+        if {$probe} {
+            if {$outside != -1 && $outside != 0 && $outside != 1} {
+                ::fd::fail "$where: outside '$outside' is not -1, 0 or 1"
+            }
+            if {$outside == 0} {
+                lappend values {within {}}
+                incr index
+                continue
+            }
+        }
+        if {$converged != 1} {
             ::fd::fail [format "%s: the search did not converge in %d transients (passing %.4f ns, failing %.4f ns)" \
-                $where [dict get $results $index transients] [expr {[dict get $results $index passing] * 1e9}] \
-                [expr {[dict get $results $index failing] * 1e9}]]
+                $where $transients [expr {$passing * 1e9}] [expr {$failing * 1e9}]]
         }
-        lappend values [expr {[dict get $results $index passing] * 1e9}]
+        if {$probe} {
+            lappend values [list [expr {$outside == 1 ? "above" : "below"}] [expr {$passing * 1e9}]]
+        } else {
+            lappend values [expr {$passing * 1e9}]
+        }
         incr index
     }
     return $values
@@ -839,9 +794,10 @@ proc ::fd::constraint::lookup {table related constrained} {
 # Grid points run in rows along the constrained slew, every other row
 # reversed, so that a point seeded by the previous one starts near it. After
 # the first round a point is seeded from the last round's table, or from its
-# own probe's outcome. A probe only tests the two ends of a bracket of the
-# probe share about the value halfway between its neighbours, so it costs two
-# transients where a search costs about ten.
+# own probe's outcome. A probe tests the two ends of a bracket of the probe
+# share about the value halfway between its neighbours, so it costs two
+# transients where a search costs about ten, and searches on only when the
+# boundary lies outside that bracket.
 proc ::fd::constraint::round_deck {cells entry corner header round rail_share} {
     variable first_width_ns
     variable seeded_width_ns
@@ -971,7 +927,7 @@ proc ::fd::constraint::keep {entry deck results rail_share} {
     foreach point [dict get $deck points] outcome $outcomes {
         set key [point_key [dict get $point related_slew] [dict get $point constrained_slew]]
         if {[dict exists $point mode] && [dict get $point mode] eq "probe"} {
-            dict lappend probed $key $outcome
+            dict lappend probed $key [lindex $outcome 0]
             continue
         }
         if {![dict exists $kept $key] || $outcome > [dict get $kept $key]} {

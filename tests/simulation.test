@@ -281,4 +281,34 @@ test simulation-5 "a failing leakage point fails its shared deck whole and names
     set fd::cache::folder $kept_cache
 } -result {0 sky130_fd_sc_hd__lpflow_inputiso0p_1 1}
 
+# Setup search seeded far from its boundary
+#
+# The setup of D rising at the smallest slews lies near 14 ps at tt, so a
+# point seeded 5 ns later passes at every value of its range (1.02 ns) and
+# must stop after its widenings: the reference, the high end, the first low
+# end and one low end a widening.
+test simulation-6 "a setup search seeded 5 ns from its boundary stops at its range after its widenings and names its last value and margin" -body {
+    set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+    set cells [fd::cells::load]
+    set header [fd::kit::header $corner_name]
+    set corner [fd::deck::corner $corner_name $header]
+    set netlist [fd::slurp [fd::char::netlist_path $latch]]
+    set setup [lindex [fd::cells::constraints $cells $latch] 0]
+    lassign [fd::char::arc_grid [fd::kit::grids $corner_name $latch] $latch [lindex [fd::cells::arcs $cells $latch] 0]] slews loads
+    set width $fd::constraint::seeded_width_ns
+    set point [dict create edge rise related_slew 0.01 constrained_slew 0.01 seed 5.0 width $width]
+    set deck [fd::constraint::deck $cells $latch $setup far_seed $corner $header $netlist [list $point] \
+        [lindex $loads 0] $fd::char::rail_share]
+    set results [dict get [run_decks [list $deck]] [dict get $deck name]]
+    set limit [fd::constraint::widenings $width [fd::constraint::search_range 0.01 0.01]]
+    set outcome [catch {fd::constraint::values $deck $results $fd::char::rail_share} message]
+    puts "  $limit widenings allowed, [dict get $results 0 widenings] taken in [dict get $results 0 transients] transients"
+    puts "  $message"
+    set margin ""
+    regexp {\(last value 3\.9800 ns, margin ([-0-9.]+)\)$} $message -> margin
+    list $outcome $limit [dict get $results 0 widenings] [dict get $results 0 transients] \
+        [string match "*point 0: the boundary lies outside the search range of \u00b11.0200 ns about the seed 5.0000 ns after 5 widenings*" $message] \
+        [expr {$margin ne "" && $margin >= 0}]
+} -result {1 5 5 8 1 1}
+
 cleanupTests
