@@ -31,11 +31,15 @@ end
 if fd_phase eq 1
 let fd_value = fd_low
 end
+* keep the estimate a guard inside either end, so that an end already at the
+* boundary closes the bracket in one step instead of a run of halvings
 if fd_phase eq 2
 let fd_value = fd_high - fd_high_margin * (fd_high - fd_low) / (fd_high_margin - fd_low_margin)
-let fd_span = fd_high - fd_low
-if fd_value lt fd_low + 0.05 * fd_span | fd_value gt fd_high - 0.05 * fd_span
-let fd_value = (fd_low + fd_high) / 2
+if fd_value lt fd_low + {{GUARD}}
+let fd_value = fd_low + {{GUARD}}
+end
+if fd_value gt fd_high - {{GUARD}}
+let fd_value = fd_high - {{GUARD}}
 end
 end
 {{STIMULUS}}

@@ -12,6 +12,12 @@ namespace eval ::fd::constraint {
     # this, so that the written value is within 0.4 ps of the boundary
     variable resolution_ns 0.0004
 
+    # Share of the resolution that a regula falsi estimate keeps from either
+    # end. Falling back to the midpoint near an end instead cost the setup of
+    # D falling at ss_n40C_1v60 408 transients for 46 points against 267,
+    # with every value within 0.22 ps.
+    variable guard_share 0.45
+
     # Transients a point may take, reference included
     variable search_limit 32
 
@@ -173,6 +179,7 @@ proc ::fd::constraint::widenings {width range} {
 proc ::fd::constraint::point_text {context index} {
     variable resolution_ns
     variable search_limit
+    variable guard_share
     dict with context {}
 
     # Reference with the latch left open, or the pulse left high, once a slot
@@ -197,6 +204,7 @@ proc ::fd::constraint::point_text {context index} {
         PROBE [expr {$mode eq "probe"}] WIDTH [format %.10g [expr {$width * 1e-9}]] \
         WIDENINGS [widenings $width $range] LIMIT $search_limit \
         RESOLUTION [format %.10g [expr {$resolution_ns * 1e-9}]] \
+        GUARD [format %.10g [expr {$guard_share * $resolution_ns * 1e-9}]] \
         STIMULUS $stimulus STEP [format %gn $step] STEP_SECONDS $step_seconds MARGIN $margin]]
     return [join [lsearch -all -inline -not -exact [split [string trimright $text \n] \n] ""] \n]
 }

@@ -12,6 +12,7 @@ foreach {name file} {
     runner      runner.tcl
     table       table.tcl
     constraint  constraint.tcl
+    constraint_grid constraint_grid.tcl
     characterise characterise.tcl
     leakage     leakage.tcl
     constraint_check constraint_check.tcl
