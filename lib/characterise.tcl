@@ -9,6 +9,7 @@ package require forgedelay::measure
 package require forgedelay::runner
 package require forgedelay::table
 package require forgedelay::constraint
+package require forgedelay::constraint_grid
 package provide forgedelay::characterise 1.0
 
 namespace eval ::fd::char {
@@ -109,7 +110,9 @@ proc ::fd::char::plan_cell {cells cell corner header} {
     }
 
     # Search constraints at the smallest load of the first arc
-    lappend arcs {*}[::fd::constraint::plan $cells $cell $grids $netlist [lindex [dict get [lindex $arcs 0] loads] 0]]
+    foreach entry [::fd::constraint::plan $cells $cell $grids $netlist [lindex [dict get [lindex $arcs 0] loads] 0]] {
+        lappend arcs [::fd::grid::start $entry]
+    }
 
     # Take pin capacitance at the middle slew of the grid and its smallest load
     set slews [dict get [lindex $arcs 0] slews]
@@ -578,6 +581,7 @@ proc ::fd::char::run_decks {name decks workers resultsName left_outName manifest
         set cell [dict get $deck cell]
         set run [dict get $runs [dict get $job name]]
         set cpu [dict get $run cpu]
+        dict set usage deck_cpu [dict get $job name] $cpu
         if {$cpu eq ""} {
             dict incr usage missing_cpu
         } else {
@@ -635,7 +639,7 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
     set decks_run 0
     set usage {}
     set final {}
-    set rounds_all [expr {max($rounds, $::fd::constraint::rounds)}]
+    set rounds_all [expr {max($rounds, $::fd::grid::rounds)}]
     for {set round 1} {$round <= $rounds_all && [llength $arcs] > 0} {incr round} {
         set decks [expr {$round == 1 ? $fixed : {}}]
         set active {}
@@ -644,17 +648,20 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
                 continue
             }
             if {[dict get $arc kind] eq "constraint"} {
-                set deck [::fd::constraint::round_deck $cells $arc $corner $header $round $rail_share]
+                set arc_decks [::fd::grid::round_decks $cells $arc $corner $header $round $rail_share]
             } else {
-                set deck [round_deck $cells $arc $corner $header $round]
+                set arc_decks [round_deck $cells $arc $corner $header $round]
+                if {$arc_decks ne ""} {
+                    set arc_decks [list $arc_decks]
+                }
             }
-            if {$deck ne ""} {
+            foreach deck $arc_decks {
                 lappend decks $deck
                 if {$round > 1} {
                     lappend later [list [dict get $deck name] [arc_item $arc] $round [deck_points $arc $deck]]
                 }
             }
-            lappend active $arc $deck
+            lappend active $arc $arc_decks
         }
         if {[llength $active] == 0} {
             break
@@ -663,48 +670,43 @@ proc ::fd::char::corner {name cell_names {workers 0}} {
         incr decks_run [run_decks $name $decks $workers results left_out manifest usage]
 
         set arcs {}
-        foreach {arc deck} $active {
+        foreach {arc arc_decks} $active {
             set cell [dict get $arc cell]
             if {[dict exists $left_out $cell]} {
                 continue
             }
             if {[dict get $arc kind] eq "constraint"} {
-                if {[catch {
-                    if {$deck ne ""} {
-                        set arc [::fd::constraint::keep $arc $deck [dict get $results [dict get $deck name]] $rail_share]
+                set key [arc_item $arc]
+                # Add the CPU of the table's decks, counting those that the cache gave
+                foreach deck $arc_decks {
+                    set deck_name [dict get $deck name]
+                    if {[dict exists $usage deck_cpu $deck_name] && [dict get $usage deck_cpu $deck_name] ne ""} {
+                        dict set arc cpu [expr {[dict get $arc cpu] + [dict get $usage deck_cpu $deck_name]}]
+                    } else {
+                        dict incr arc cpu_unknown
                     }
-                    set refined [::fd::constraint::refine $arc]
+                }
+                if {[catch {
+                    set refined [::fd::grid::refine [::fd::grid::keep $arc $arc_decks $results $rail_share]]
                 } message]} {
-                    dict set left_out $cell $message
+                    dict set left_out $key $message
+                    ::fd::say "$name: $key left out: $message"
                     continue
                 }
-                set what [::fd::constraint::title $arc]
-                set worst [dict get $refined worst]
-                if {[dict get $refined done]} {
-                    set table [::fd::constraint::table $arc]
-                    set shape [llength [dict get $arc related_slews]]
-                    if {[llength [dict get $arc constrained_slews]] > 0} {
-                        append shape x[llength [dict get $arc constrained_slews]]
-                    }
-                    ::fd::say [format "%s: %s done on %s slews after round %d; its last %d probes lie within %.2f of the %g ps bound" \
-                        $name $what $shape $round [dict get $worst probes] $::fd::constraint::probe_share $::fd::constraint::bound_ps]
-                    dict set arc final $table
-                    dict set arc refinement [dict create rounds $round probes [dict get $worst probes] \
-                        probe_share $::fd::constraint::probe_share related_slews [llength [dict get $arc related_slews]] \
-                        constrained_slews [llength [dict get $arc constrained_slews]]]
-                    lappend final $arc
-                } elseif {$round == $::fd::constraint::rounds || [::fd::constraint::stalled $refined]} {
-                    set key [arc_item $arc]
-                    dict set left_out $key [format \
-                        "%s: after round %d, %d of its %d probes lie outside %.2f of the %g ps bound (missed probes by round: %s)" \
-                        $what $round [dict get $worst missed] [dict get $worst probes] \
-                        $::fd::constraint::probe_share $::fd::constraint::bound_ps [join [dict get $refined missed_history] {, }]]
-                    ::fd::say "$name: $key left out: [dict get $left_out $key]"
-                } else {
+                set verdict [::fd::grid::verdict $refined $round]
+                if {$verdict eq "done"} {
+                    set refined [::fd::grid::finish $refined $round]
+                    ::fd::say "$name: [::fd::grid::done_words $refined]"
+                    lappend final $refined
+                } elseif {$verdict eq "more"} {
                     lappend arcs $refined
+                } else {
+                    dict set left_out $key $verdict
+                    ::fd::say "$name: $key left out: $verdict"
                 }
                 continue
             }
+            set deck [lindex $arc_decks 0]
             set description [dict get $arc arc]
             set what [arc_title $arc]
             if {[catch {
@@ -810,12 +812,12 @@ proc ::fd::char::replay {name later} {
         foreach arc $cell_arcs {
             dict set arcs [arc_item $arc] $arc
             if {[dict get $arc kind] eq "constraint"} {
-                set deck [::fd::constraint::round_deck $cells $arc $corner $header 1 $rail_share]
+                lappend decks {*}[::fd::grid::round_decks $cells $arc $corner $header 1 $rail_share]
             } else {
                 set deck [round_deck $cells $arc $corner $header 1]
-            }
-            if {$deck ne ""} {
-                lappend decks $deck
+                if {$deck ne ""} {
+                    lappend decks $deck
+                }
             }
         }
     }
@@ -834,7 +836,7 @@ proc ::fd::char::replay {name later} {
         }
         set arc [dict get $arcs $item]
         if {[dict get $arc kind] eq "constraint"} {
-            set deck [::fd::constraint::points_deck $cells $arc $corner $header $round $points $rail_share]
+            set deck [::fd::grid::points_deck $cells $arc $corner $header $round $points $rail_share]
         } else {
             set deck [points_deck $cells $arc $corner $header $round $points]
         }

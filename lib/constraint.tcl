@@ -47,14 +47,12 @@ namespace eval ::fd::constraint {
     variable long_step_ns 0.005
     variable long_step_slew_ns 0.1
 
-    # Bound between points, and the share of it a probe may use. A probe
-    # takes the whole bound, as the grid rule reads. At half of it the tables
-    # at ss_n40C_1v60 reached 10x9 slews and 2220 CPU-s, against 7x7 and 1090
-    # CPU-s, and the unseen points at tt and ff_n40C_1v95 still held 10 ps
-    # with the whole bound (4.7 and 7.4 ps at worst).
+    # Bound between points. A probe takes the whole bound, as the grid rule
+    # reads. At half of it the tables at ss_n40C_1v60 reached 10x9 slews and
+    # 2220 CPU-s, against 7x7 and 1090 CPU-s, and the unseen points at tt and
+    # ff_n40C_1v95 still held 10 ps with the whole bound (4.7 and 7.4 ps at
+    # worst).
     variable bound_ps 10.0
-    variable probe_share 1.0
-    variable rounds 4
 }
 
 # Kind of search for a timing type
@@ -588,8 +586,9 @@ proc ::fd::constraint::deck {cells cell constraint name corner header netlist po
     }
 
     # Make the vectors that outlive a transient's plot in the constant plot first
+    # Start fd_last at the first point's seed where that is a number
     set first_seed [dict get [lindex $points 0] seed]
-    if {$first_seed eq "last"} {
+    if {![::fd::is_number $first_seed]} {
         set first_seed 0.0
     }
     set body [list "let fd_last = [format %.10g [expr {$first_seed * 1e-9}]]"]
@@ -732,62 +731,6 @@ proc ::fd::constraint::pairs {related_slews constrained_slews} {
     return $pairs
 }
 
-# Grid and probes of one round
-#
-# Probes sit halfway along each new interval, on every grid line of the
-# other axis, and halfway along every interval on each grid line that the
-# last round added, so that no pair of a new line and an old interval goes
-# unprobed.
-proc ::fd::constraint::round_sets {entry} {
-    set related_slews [dict get $entry related_slews]
-    set constrained_slews [dict get $entry constrained_slews]
-    set sets [list grid [pairs $related_slews $constrained_slews]]
-    set related {}
-    if {[llength [dict get $entry related_intervals]] > 0} {
-        set related [pairs [::fd::table::midpoints [dict get $entry related_intervals]] $constrained_slews]
-    }
-    if {[llength [dict get $entry new_constrained]] > 0} {
-        lappend related {*}[pairs [::fd::table::midpoints [::fd::table::intervals $related_slews]] [dict get $entry new_constrained]]
-    }
-    lappend sets related [unique_pairs $related]
-    if {[llength $constrained_slews] > 0} {
-        set constrained {}
-        if {[llength [dict get $entry constrained_intervals]] > 0} {
-            set constrained [pairs $related_slews [::fd::table::midpoints [dict get $entry constrained_intervals]]]
-        }
-        if {[llength [dict get $entry new_related]] > 0} {
-            lappend constrained {*}[pairs [dict get $entry new_related] [::fd::table::midpoints [::fd::table::intervals $constrained_slews]]]
-        }
-        lappend sets constrained [unique_pairs $constrained]
-    }
-    return $sets
-}
-
-# Pairs in their first order, each once
-proc ::fd::constraint::unique_pairs {pairs} {
-    set seen {}
-    set kept {}
-    foreach pair $pairs {
-        set key [point_key {*}$pair]
-        if {![dict exists $seen $key]} {
-            dict set seen $key 1
-            lappend kept $pair
-        }
-    }
-    return $kept
-}
-
-# Interval of an axis whose midpoint is a probe's slew
-proc ::fd::constraint::probed_interval {entry axis value} {
-    foreach interval [::fd::table::intervals [dict get $entry ${axis}_slews]] {
-        lassign $interval low high
-        if {[format %.10g [expr {($low + $high) / 2.0}]] eq [format %.10g $value]} {
-            return $interval
-        }
-    }
-    ::fd::fail "[title $entry]: probe slew $value is no midpoint of a $axis interval"
-}
-
 # Interpolated value of a table at one pair
 proc ::fd::constraint::lookup {table related constrained} {
     if {[llength [dict get $table index_2]] == 0} {
@@ -795,266 +738,6 @@ proc ::fd::constraint::lookup {table related constrained} {
     }
     return [::fd::table::interpolate [dict get $table index_1] [dict get $table index_2] \
         [dict get $table values] $related $constrained]
-}
-
-# One deck a round: the new grid points, searched, then the probes
-#
-# Grid points run in rows along the constrained slew, every other row
-# reversed, so that a point seeded by the previous one starts near it. After
-# the first round a point is seeded from the last round's table, or from its
-# own probe's outcome. A probe tests the two ends of a bracket of the probe
-# share about the value halfway between its neighbours, so it costs two
-# transients where a search costs about ten, and searches on only when the
-# boundary lies outside that bracket.
-proc ::fd::constraint::round_deck {cells entry corner header round rail_share} {
-    variable first_width_ns
-    variable seeded_width_ns
-    variable bound_ps
-    variable probe_share
-    set edges [dict get $entry edges]
-    set probe_width [expr {$probe_share * $bound_ps / 1000.0}]
-
-    # Order the grid points still to search
-    set needed {}
-    foreach pair [pairs [dict get $entry related_slews] [dict get $entry constrained_slews]] {
-        set key [point_key {*}$pair]
-        if {![dict exists $entry store $key]} {
-            dict set needed $key $pair
-        }
-    }
-    set ordered {}
-    set row 0
-    foreach related [lsort -real -unique [lmap pair [dict values $needed] {lindex $pair 0}]] {
-        set row_pairs {}
-        dict for {key pair} $needed {
-            if {[lindex $pair 0] == $related} {
-                lappend row_pairs $pair
-            }
-        }
-        if {[lindex $row_pairs 0 1] ne ""} {
-            set row_pairs [lsort -real -index 1 $row_pairs]
-            if {$row % 2} {
-                set row_pairs [lreverse $row_pairs]
-            }
-        }
-        lappend ordered {*}$row_pairs
-        incr row
-    }
-
-    # Search the grid points
-    set points {}
-    set indices {}
-    set position 0
-    foreach pair $ordered {
-        lassign $pair related constrained
-        set key [point_key {*}$pair]
-        set found {}
-        set edge_index 0
-        foreach edge $edges {
-            set width $seeded_width_ns
-            if {[dict exists $entry hints $key]} {
-                lassign [dict get $entry hints $key] seed width
-            } elseif {[dict get $entry seed_table] ne ""} {
-                set seed [lookup [dict get $entry seed_table] $related $constrained]
-            } elseif {$position == 0} {
-                set seed 0.0
-                set width $first_width_ns
-            } else {
-                set seed [first_round_seed $ordered $position $indices $edge_index]
-                if {$seed eq ""} {
-                    set seed last
-                }
-            }
-            incr edge_index
-            lappend found [llength $points]
-            lappend points [dict create mode search edge $edge related_slew $related constrained_slew $constrained \
-                seed $seed width $width]
-        }
-        dict set indices $key $found
-        incr position
-    }
-
-    # Probe halfway along each new interval, seeded from both neighbours
-    foreach {kind pairs} [round_sets $entry] {
-        if {$kind eq "grid"} {
-            continue
-        }
-        foreach pair $pairs {
-            lassign $pair related constrained
-            set neighbours [neighbours $entry $kind $related $constrained]
-            set seed {}
-            foreach neighbour $neighbours {
-                set key [point_key {*}$neighbour]
-                if {[dict exists $entry store $key]} {
-                    lappend seed [dict get $entry store $key]
-                } else {
-                    lappend seed [list [expr {[llength $edges] > 1 ? "larger" : "point"}] {*}[dict get $indices $key]]
-                }
-            }
-            foreach edge $edges {
-                lappend points [dict create mode probe edge $edge related_slew $related constrained_slew $constrained \
-                    seed $seed width $probe_width]
-            }
-        }
-    }
-    if {[llength $points] == 0} {
-        return ""
-    }
-    return [points_deck $cells $entry $corner $header $round $points $rail_share]
-}
-
-# Search deck of one table's round at the given points
-proc ::fd::constraint::points_deck {cells entry corner header round points rail_share} {
-    set cell [dict get $entry cell]
-    set deck [deck $cells $cell [dict get $entry constraint] "[dict get $entry name].round$round" $corner $header \
-        [dict get $entry netlist] $points [dict get $entry load] $rail_share]
-    dict set deck kind search
-    dict set deck cell $cell
-    return $deck
-}
-
-# Grid neighbours of a probe along its own axis
-proc ::fd::constraint::neighbours {entry kind related constrained} {
-    set value [expr {$kind eq "related" ? $related : $constrained}]
-    lassign [probed_interval $entry $kind $value] low high
-    if {$kind eq "related"} {
-        return [list [list $low $constrained] [list $high $constrained]]
-    }
-    return [list [list $related $low] [list $related $high]]
-}
-
-# Keep a round deck's searched values by pair, the widest of a pair's searches,
-# and each probe's outcome
-#
-# A pulse width is the larger of its edges' searches, so its probe lies
-# above when either edge lies above, and below only when both do.
-proc ::fd::constraint::keep {entry deck results rail_share} {
-    set outcomes [values $deck $results $rail_share]
-    set kept {}
-    set probed {}
-    foreach point [dict get $deck points] outcome $outcomes {
-        set key [point_key [dict get $point related_slew] [dict get $point constrained_slew]]
-        if {[dict exists $point mode] && [dict get $point mode] eq "probe"} {
-            dict lappend probed $key [lindex $outcome 0]
-            continue
-        }
-        if {![dict exists $kept $key] || $outcome > [dict get $kept $key]} {
-            dict set kept $key $outcome
-        }
-    }
-    dict for {key value} $kept {
-        dict set entry store $key $value
-    }
-    dict for {key found} $probed {
-        if {"above" in $found} {
-            set outcome above
-        } elseif {"within" in $found} {
-            set outcome within
-        } else {
-            set outcome below
-        }
-        dict set entry probes $key $outcome
-    }
-    return $entry
-}
-
-# Split each interval whose probes lie outside their bracket
-#
-# The next round seeds a missed probe's pair two bracket widths past the
-# interpolated value, on the side where it lay.
-proc ::fd::constraint::refine {entry} {
-    variable probe_share
-    variable bound_ps
-    set width [expr {$probe_share * $bound_ps / 1000.0}]
-    set table [table $entry]
-    set split [dict create related {} constrained {}]
-    set count 0
-    set missed 0
-    dict set entry hints {}
-    foreach {kind pairs} [round_sets $entry] {
-        if {$kind eq "grid"} {
-            continue
-        }
-        foreach pair $pairs {
-            lassign $pair related constrained
-            set key [point_key {*}$pair]
-            if {![dict exists $entry probes $key]} {
-                ::fd::fail "[title $entry]: no probe outcome at slews $pair"
-            }
-            incr count
-            set outcome [dict get $entry probes $key]
-            if {$outcome eq "within"} {
-                continue
-            }
-            incr missed
-            set interpolated [lookup $table $related $constrained]
-            set sign [expr {$outcome eq "above" ? 1 : -1}]
-            dict set entry hints $key [list [expr {$interpolated + 2 * $sign * $width}] $width]
-            set slew [expr {$kind eq "related" ? $related : $constrained}]
-            dict set split $kind [point_key {*}[probed_interval $entry $kind $slew]] [probed_interval $entry $kind $slew]
-        }
-    }
-
-    # Halve the intervals that missed, and probe the halves and the new lines next round
-    set done 1
-    foreach axis {related constrained} {
-        set halves {}
-        set middles {}
-        set index [dict get $entry ${axis}_slews]
-        foreach interval [dict values [dict get $split $axis]] {
-            lassign $interval low high
-            set middle [expr {($low + $high) / 2.0}]
-            lappend halves [list $low $middle] [list $middle $high]
-            lappend middles $middle
-            lappend index $middle
-            set done 0
-        }
-        dict set entry ${axis}_slews [lsort -real $index]
-        dict set entry ${axis}_intervals [lsort -real -index 0 $halves]
-        dict set entry new_$axis [lsort -real $middles]
-    }
-    dict set entry seed_table $table
-    dict set entry worst [dict create probes $count missed $missed]
-    dict lappend entry missed_history $missed
-    dict set entry done $done
-    return $entry
-}
-
-# True when a table's count of missed probes has not fallen for two rounds
-#
-# Such a table does not converge on halved intervals (at ss_n40C_1v60 the
-# setup of D falling missed 8, 12, 15 and 14 probes in four rounds), so it
-# is left out at once instead of spending the remaining rounds.
-proc ::fd::constraint::stalled {entry} {
-    set history [expr {[dict exists $entry missed_history] ? [dict get $entry missed_history] : {}}]
-    if {[llength $history] < 3} {
-        return 0
-    }
-    lassign [lrange $history end-2 end] first second third
-    return [expr {$second >= $first && $third >= $second}]
-}
-
-# Table of the current grid from the store, in ns
-proc ::fd::constraint::table {entry} {
-    set related_slews [dict get $entry related_slews]
-    set constrained_slews [dict get $entry constrained_slews]
-    set rows {}
-    foreach related $related_slews {
-        set row {}
-        foreach pair [pairs [list $related] $constrained_slews] {
-            set key [point_key {*}$pair]
-            if {![dict exists $entry store $key]} {
-                ::fd::fail "[title $entry]: no searched value at slews $pair"
-            }
-            lappend row [dict get $entry store $key]
-        }
-        if {[llength $constrained_slews] == 0} {
-            lappend rows {*}$row
-        } else {
-            lappend rows $row
-        }
-    }
-    return [dict create index_1 $related_slews index_2 $constrained_slews values $rows]
 }
 
 # Cell and table as messages name them

@@ -36,7 +36,7 @@ proc ::fd::grid::middle {low high} {
 
 # Fields that the refinement keeps on a table planned by ::fd::constraint::plan
 proc ::fd::grid::start {entry} {
-    foreach {name value} {store {} edge_store {} passed {} bends {} history {} transients 0 done 0 outcomes {} ran {}} {
+    foreach {name value} {store {} edge_store {} passed {} bends {} history {} transients 0 done 0 outcomes {} worst {} seed_table {} cpu 0.0 cpu_unknown 0} {
         dict set entry $name $value
     }
     dict set entry bends [dict create related {} constrained {}]
@@ -202,10 +202,11 @@ proc ::fd::grid::home {probe} {
 
 # Split the lines of a round into decks of at least the estimated transients
 #
-# costs is a dict of related slew to estimated transients, in related order.
-# The count of decks is the total over deck_transients, at least one and at
-# most one a line, and each deck takes a run of neighbouring lines of about
-# equal cost. Returns a dict of related slew to deck number.
+# costs is a dict of related slew to estimated transients. The count of
+# decks is the total over deck_transients, at least one and at most one a
+# line, and each deck takes a run of neighbouring lines. A deck is closed
+# once it holds its share of the total, or when each deck still to fill
+# needs one of the lines left. Returns a dict of related slew to deck number.
 proc ::fd::grid::groups {costs} {
     variable deck_transients
     set lines [lsort -real [dict keys $costs]]
@@ -217,13 +218,14 @@ proc ::fd::grid::groups {costs} {
     set groups {}
     set sum 0
     set group 0
+    set left [llength $lines]
     foreach line $lines {
-        # Start a new deck once the lines so far fill this one's share
-        if {$group < $count - 1 && $sum >= $total * ($group + 1) / double($count)} {
-            incr group
-        }
         dict set groups $line $group
         set sum [expr {$sum + [dict get $costs $line]}]
+        incr left -1
+        if {$group < $count - 1 && ($sum >= $total * ($group + 1) / double($count) || $left == $count - 1 - $group)} {
+            incr group
+        }
     }
     return $groups
 }
@@ -536,7 +538,7 @@ proc ::fd::grid::refine {entry} {
             set worst $miss
         }
     }
-    set worst_ps [expr {$worst eq "" ? 0.0 : abs([dict get $worst distance]) * 1000.0}]
+    set worst_ps [format %.3f [expr {$worst eq "" ? 0.0 : abs([dict get $worst distance]) * 1000.0}]]
     dict lappend entry history [dict create probes $judged missed [llength $misses] worst_ps $worst_ps]
     dict set entry worst $worst
     if {[llength $misses] == 0} {
@@ -782,4 +784,60 @@ proc ::fd::grid::worst_words {entry} {
     set slews [expr {$constrained eq "" ? "slew $related ns" : "slews $related and $constrained ns"}]
     return [format "worst probe at %s: searched %.2f ps, table %.2f ps, %+.2f ps" $slews \
         [expr {[dict get $worst value] * 1e3}] [expr {[dict get $worst interpolated] * 1e3}] [expr {[dict get $worst distance] * 1e3}]]
+}
+
+# Outcome of a table after a round: done, more, or the reason it is left out
+#
+# A table is left out when it has taken more transients than the ceiling,
+# when it has run every round, or when it has stalled.
+proc ::fd::grid::verdict {entry round} {
+    variable rounds
+    variable ceiling
+    if {[dict get $entry done]} {
+        return done
+    }
+    set transients [dict get $entry transients]
+    if {$transients > $ceiling} {
+        set reason "its $transients transients passed the ceiling of $ceiling"
+    } elseif {$round >= $rounds} {
+        set reason "it has run all $rounds rounds"
+    } elseif {[stalled $entry]} {
+        set reason "neither its share of missed probes nor its worst probe's distance has fallen for two rounds"
+    } else {
+        return more
+    }
+    return [format "%s: left out after round %d, because %s (%d transients). %s. Missed probes by round: %s" \
+        [::fd::constraint::title $entry] $round $reason $transients [string totitle [worst_words $entry] 0 0] [history_words $entry]]
+}
+
+# Missed probes of each round as words, with the worst distance
+proc ::fd::grid::history_words {entry} {
+    set words {}
+    foreach round [dict get $entry history] {
+        lappend words [format "%d of %d (%.1f ps)" [dict get $round missed] [dict get $round probes] [dict get $round worst_ps]]
+    }
+    return [join $words ", "]
+}
+
+# Final table and refinement figures of a table that is done
+proc ::fd::grid::finish {entry round} {
+    set last [lindex [dict get $entry history] end]
+    dict set entry final [table $entry]
+    dict set entry refinement [dict create rounds $round probes [dict get $last probes] \
+        related_slews [llength [dict get $entry related_slews]] constrained_slews [llength [dict get $entry constrained_slews]] \
+        transients [dict get $entry transients] cpu [format %.1f [dict get $entry cpu]] cpu_unknown [dict get $entry cpu_unknown] \
+        bends [llength [concat [dict get $entry bends related] [dict get $entry bends constrained]]]]
+    return $entry
+}
+
+# A finished table as words for the progress line
+proc ::fd::grid::done_words {entry} {
+    set refinement [dict get $entry refinement]
+    set shape [dict get $refinement related_slews]
+    if {[dict get $refinement constrained_slews] > 0} {
+        append shape x[dict get $refinement constrained_slews]
+    }
+    return [format "%s done on %s slews after round %d with %d transients; its last %d probes lie within the %g ps bound" \
+        [::fd::constraint::title $entry] $shape [dict get $refinement rounds] [dict get $refinement transients] \
+        [dict get $refinement probes] $::fd::constraint::bound_ps]
 }

@@ -3,9 +3,7 @@
 package require tcltest 2.5
 namespace import tcltest::*
 package require forgedelay::constraint
-
-# Work with a probe bracket of half the bound, 5 ps, whatever share is shipped
-set fd::constraint::probe_share 0.5
+package require forgedelay::constraint_grid
 
 set corner_name tt_025C_1v80
 set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
@@ -515,21 +513,6 @@ proc planned {name} {
     error "no planned entry $name"
 }
 
-# Keep the wider of a pulse width's two searches
-test constraint-17 "keep takes the larger of a pair's rise and fall searches, in either order" -body {
-    set deck {name pulse_case voltage 1.8 points {
-        {edge rise related_slew 0.3 constrained_slew {}} {edge fall related_slew 0.3 constrained_slew {}}}}
-    set kept {}
-    foreach {rise fall} {3.1e-10 3.3e-10 3.3e-10 3.1e-10} {
-        set common {seed 3e-10 range 1.3e-9 exhausted 0 widenings 1 value 3e-10 margin -0.01 outside 1}
-        set results [dict create \
-            0 [dict create start_level 0 converged 1 transients 10 passing $rise failing 3e-10 {*}$common] \
-            1 [dict create start_level 1.8 converged 1 transients 10 passing $fall failing 3e-10 {*}$common]]
-        lappend kept [dict map {key number} [dict get [fd::constraint::keep [planned min_pulse_width] $deck $results 0.1] store] {value $number}]
-    }
-    set kept
-} -result {{0.3 0.33} {0.3 0.33}}
-
 # Store of a setup table whose nine values all differ
 #
 # Rows run along the related slew {0.1 0.3 0.5}, columns along the
@@ -551,7 +534,7 @@ proc stored {entry rows} {
 
 # Read a 2-D table back from the store
 test constraint-18 "a setup table is read from the store with rows along the related slew" -body {
-    fd::constraint::table [stored [planned setup_falling_rise_constraint] $setup_rows]
+    fd::grid::table [stored [planned setup_falling_rise_constraint] $setup_rows]
 } -result {index_1 {0.1 0.3 0.5} index_2 {0.1 0.3 0.5} values {{0.10 0.12 0.17} {0.20 0.25 0.33} {0.40 0.48 0.61}}}
 
 # Compare a lookup in the last interval of both axes with a hand calculation
@@ -560,7 +543,7 @@ test constraint-18 "a setup table is read from the store with rows along the rel
 # row at 0.3 gives 0.25 + 0.75 * 0.08 = 0.31, the row at 0.5 gives
 # 0.48 + 0.75 * 0.13 = 0.5775, and halfway between them is 0.44375.
 test constraint-19 "a lookup off the grid in the last interval of both axes is bilinear" -body {
-    set table [fd::constraint::table [stored [planned setup_falling_rise_constraint] $setup_rows]]
+    set table [fd::grid::table [stored [planned setup_falling_rise_constraint] $setup_rows]]
     value [fd::constraint::lookup $table 0.4 0.45]
 } -result 0.44375
 
@@ -569,7 +552,7 @@ test constraint-19 "a lookup off the grid in the last interval of both axes is b
 # The pulse table holds {0.30 0.45 0.80}, so at 0.4 it reads
 # 0.45 + 0.5 * 0.35 = 0.625.
 test constraint-20 "a pulse table is one row, and a lookup in its last interval is linear" -body {
-    set table [fd::constraint::table [stored [planned min_pulse_width] {0.30 0.45 0.80}]]
+    set table [fd::grid::table [stored [planned min_pulse_width] {0.30 0.45 0.80}]]
     list $table [value [fd::constraint::lookup $table 0.4 ""]]
 } -result {{index_1 {0.1 0.3 0.5} index_2 {} values {0.30 0.45 0.80}} 0.625}
 
@@ -577,7 +560,7 @@ test constraint-20 "a pulse table is one row, and a lookup in its last interval 
 test constraint-21 "a store missing a grid point fails and names its slews" -body {
     set entry [stored [planned setup_falling_rise_constraint] $setup_rows]
     dict unset entry store [fd::constraint::point_key 0.3 0.5]
-    failure {fd::constraint::table $entry}
+    failure {fd::grid::table $entry}
 } -result [list FORGEDELAY "$latch setup_falling D against SLEEP_B rise_constraint: no searched value at slews 0.3 0.5"]
 
 # Planning
@@ -604,112 +587,6 @@ test constraint-24 "a pulse table with a second index fails" -body {
     failure {fd::constraint::plan $cells $latch $grids latch_netlist 0.0005}
 } -result [list FORGEDELAY "$latch: the kit's min_pulse_width table has a second index"]
 
-# Refinement
-#
-# The grid lies on the plane 0.1 + 0.2 r - 0.3 c (ns), which bilinear
-# interpolation holds exactly, so a missed probe's hint sits two bracket
-# widths (10 ps) off the plane.
-proc plane {related constrained} {
-    return [expr {0.1 + 0.2 * $related - 0.3 * $constrained}]
-}
-
-# Setup entry after its first round, with the grid on the plane and every
-# probe within except those given as related, constrained and outcome
-proc probed {args} {
-    set entry [planned setup_falling_rise_constraint]
-    foreach {kind pairs} [fd::constraint::round_sets $entry] {
-        foreach pair $pairs {
-            set key [fd::constraint::point_key {*}$pair]
-            if {$kind eq "grid"} {
-                dict set entry store $key [plane {*}$pair]
-            } else {
-                dict set entry probes $key within
-            }
-        }
-    }
-    foreach {related constrained outcome} $args {
-        set key [fd::constraint::point_key $related $constrained]
-        if {![dict exists $entry probes $key]} {
-            error "no probe at $related $constrained"
-        }
-        dict set entry probes $key $outcome
-    }
-    return $entry
-}
-
-proc split_of {entry} {
-    set refined [fd::constraint::refine $entry]
-    set hints [dict map {key hint} [dict get $refined hints] {lmap number $hint {value $number}}]
-    list [dict get $refined done] [dict get $refined related_slews] [dict get $refined related_intervals] \
-        [dict get $refined constrained_slews] [dict get $refined constrained_intervals] $hints
-}
-
-# Split nothing when every probe lies within its bracket
-test constraint-25 "probes all within their brackets split nothing and set done" -body {
-    split_of [probed]
-} -result {1 {0.1 0.3 0.5} {} {0.1 0.3 0.5} {} {}}
-
-# Split a related interval whose probe lies outside, the hint on its side
-#
-# The plane gives 0.09 ns at (0.4, 0.3), so the hint is 0.1 ns above and
-# 0.08 ns below, with a 5 ps bracket.
-test constraint-26 "a related probe within splits nothing, and above or below splits its interval alone" -body {
-    lmap outcome {within above below} {split_of [probed 0.4 0.3 $outcome]}
-} -result {{1 {0.1 0.3 0.5} {} {0.1 0.3 0.5} {} {}} {0 {0.1 0.3 0.4 0.5} {{0.3 0.4} {0.4 0.5}} {0.1 0.3 0.5} {} {{0.4 0.3} {0.1 0.005}}} {0 {0.1 0.3 0.4 0.5} {{0.3 0.4} {0.4 0.5}} {0.1 0.3 0.5} {} {{0.4 0.3} {0.08 0.005}}}}
-
-# Split a constrained interval the same way
-#
-# The plane gives 0.06 ns at (0.1, 0.2).
-test constraint-27 "a constrained probe within splits nothing, and above or below splits its interval alone" -body {
-    lmap outcome {within above below} {split_of [probed 0.1 0.2 $outcome]}
-} -result {{1 {0.1 0.3 0.5} {} {0.1 0.3 0.5} {} {}} {0 {0.1 0.3 0.5} {} {0.1 0.2 0.3 0.5} {{0.1 0.2} {0.2 0.3}} {{0.1 0.2} {0.07 0.005}}} {0 {0.1 0.3 0.5} {} {0.1 0.2 0.3 0.5} {{0.1 0.2} {0.2 0.3}} {{0.1 0.2} {0.05 0.005}}}}
-
-# Count the probes and the missed ones whichever outcome comes first
-#
-# The first round probes two related midpoints on three columns and two
-# constrained midpoints on three rows.
-test constraint-28 "worst counts 12 probes and the missed ones, in either order of outcomes" -body {
-    lmap {first second} {above below below above within above above within} {
-        set refined [fd::constraint::refine [probed 0.2 0.1 $first 0.5 0.4 $second]]
-        list [dict get $refined worst] [dict get $refined done]
-    }
-} -result {{{probes 12 missed 2} 0} {{probes 12 missed 2} 0} {{probes 12 missed 1} 0} {{probes 12 missed 1} 0}}
-
-# Seed the next round from this round's table
-test constraint-29 "refine keeps the round's table as the next round's seeds" -body {
-    set entry [probed 0.4 0.3 above]
-    expr {[dict get [fd::constraint::refine $entry] seed_table] eq [fd::constraint::table $entry]}
-} -result 1
-
-# Combine a pulse width's two probe edges
-#
-# The deck searches the grid point at 0.1 ns on both edges and probes 0.2 ns
-# on both. A side of 1 lies above, -1 below and 0 within.
-test constraint-30 "a pulse probe lies above if either edge does, else within if either does, in both orders" -body {
-    set deck {name pulse_case voltage 1.8 points {
-        {edge rise related_slew 0.1 constrained_slew {} mode search}
-        {edge fall related_slew 0.1 constrained_slew {} mode search}
-        {edge rise related_slew 0.2 constrained_slew {} mode probe}
-        {edge fall related_slew 0.2 constrained_slew {} mode probe}}}
-    set kept {}
-    foreach {rise fall} {1 0 0 1 1 -1 -1 1 0 -1 -1 0 0 0 -1 -1} {
-        set results [probe_results [list 0 0 $rise $fall]]
-        dict set results 0 converged 1
-        dict set results 1 converged 1
-        dict set results 1 passing 3.3e-10
-        set entry [fd::constraint::keep [planned min_pulse_width] $deck $results 0.1]
-        lappend kept [list [dict map {key number} [dict get $entry store] {value $number}] [dict get $entry probes]]
-    }
-    set kept
-} -result {{{0.1 0.33} {0.2 above}} {{0.1 0.33} {0.2 above}} {{0.1 0.33} {0.2 above}} {{0.1 0.33} {0.2 above}} {{0.1 0.33} {0.2 within}} {{0.1 0.33} {0.2 within}} {{0.1 0.33} {0.2 within}} {{0.1 0.33} {0.2 below}}}
-
-# Refuse a round whose probe gave no outcome
-test constraint-38 "refine fails on a probe without an outcome and names its slews" -body {
-    set entry [probed]
-    dict unset entry probes [fd::constraint::point_key 0.3 0.4]
-    failure {fd::constraint::refine $entry}
-} -result [list FORGEDELAY "$latch setup_falling D against SLEEP_B rise_constraint: no probe outcome at slews 0.3 0.4"]
-
 # Assembly
 
 # Finish an entry with a table and a refinement record of its own
@@ -730,58 +607,7 @@ test constraint-31 "assemble gives each constraint its rise and fall tables and 
     }
 } -result {{{pin D related SLEEP_B type setup_falling class setup} {rise_constraint setup_falling_rise_constraint fall_constraint setup_falling_fall_constraint} {rise_constraint rise_constraint fall_constraint fall_constraint}} {{pin D related SLEEP_B type hold_falling class hold} {rise_constraint hold_falling_rise_constraint fall_constraint hold_falling_fall_constraint} {rise_constraint rise_constraint fall_constraint fall_constraint}} {{pin SLEEP_B related SLEEP_B type min_pulse_width class pulse_width related_output_pin Q} {rise_constraint min_pulse_width} {rise_constraint rise_constraint}}}
 
-# Round decks
-
-# Round deck of an entry with the latch's netlist
-proc round_of {entry round} {
-    dict set entry netlist $::netlist
-    fd::constraint::round_deck $::cells $entry $::corner $::header $round 0.1
-}
-
-# Order the first round's grid points in rows, then probe each new interval
-#
-# The grid runs 0 to 8 in rows along the constrained slew, the row at 0.3
-# reversed. Probes seed from their two grid neighbours by index: the related
-# ones first, then the constrained ones.
-test constraint-32 "a first round searches the grid in snaking rows seeded from the points before, then probes every interval from its neighbours" -body {
-    set deck [round_of [planned setup_falling_rise_constraint] 1]
-    list [dict get $deck name] [lmap point [dict get $deck points] {
-        dict with point {list $mode $related_slew $constrained_slew $seed $width}
-    }]
-} -result [list $latch.setup_falling_rise_constraint.round1 {{search 0.1 0.1 0.0 0.0503} {search 0.1 0.3 {weighted 1 {point 0}} 0.00517} {search 0.1 0.5 {weighted 2 {point 1} -1 {point 0}} 0.00517} {search 0.3 0.5 {weighted 1 {point 2}} 0.00517} {search 0.3 0.3 {weighted 1 {point 3} 1 {point 1} -1 {point 2}} 0.00517} {search 0.3 0.1 {weighted 1 {point 4} 1 {point 0} -1 {point 1}} 0.00517} {search 0.5 0.1 {weighted 2 {point 5} -1 {point 0}} 0.00517} {search 0.5 0.3 {weighted 1 {point 6} 1 {point 4} -1 {point 5}} 0.00517} {search 0.5 0.5 {weighted 1 {point 7} 1 {point 3} -1 {point 4}} 0.00517} {probe 0.2 0.1 {{point 0} {point 5}} 0.005} {probe 0.2 0.3 {{point 1} {point 4}} 0.005} {probe 0.2 0.5 {{point 2} {point 3}} 0.005} {probe 0.4 0.1 {{point 5} {point 6}} 0.005} {probe 0.4 0.3 {{point 4} {point 7}} 0.005} {probe 0.4 0.5 {{point 3} {point 8}} 0.005} {probe 0.1 0.2 {{point 0} {point 1}} 0.005} {probe 0.1 0.4 {{point 1} {point 2}} 0.005} {probe 0.3 0.2 {{point 5} {point 4}} 0.005} {probe 0.3 0.4 {{point 4} {point 3}} 0.005} {probe 0.5 0.2 {{point 6} {point 7}} 0.005} {probe 0.5 0.4 {{point 7} {point 8}} 0.005}}]
-
-# Name both grid neighbours of a probe along its own axis
-test constraint-39 "a related and a constrained probe find their neighbours, and a slew off the midpoints fails" -body {
-    set entry [planned setup_falling_rise_constraint]
-    list [fd::constraint::neighbours $entry related 0.2 0.3] [fd::constraint::neighbours $entry constrained 0.5 0.4] \
-        [fd::constraint::neighbours [planned min_pulse_width] related 0.4 {}] \
-        [failure {fd::constraint::neighbours $entry related 0.3 0.3}] \
-        [failure {fd::constraint::neighbours $entry constrained 0.1 0.5}]
-} -result [list {{0.1 0.3} {0.3 0.3}} {{0.5 0.3} {0.5 0.5}} {{0.3 {}} {0.5 {}}} \
-    [list FORGEDELAY "$latch setup_falling D against SLEEP_B rise_constraint: probe slew 0.3 is no midpoint of a related interval"] \
-    [list FORGEDELAY "$latch setup_falling D against SLEEP_B rise_constraint: probe slew 0.5 is no midpoint of a constrained interval"]]
-
-# Check the first round's deck text, and seed its probes from the results
-# of the grid points in the same deck
-test constraint-40 "first round probes average the in-deck results of their neighbours, the pulse width the larger edge" -body {
-    set deck [round_of [planned setup_falling_rise_constraint] 1]
-    set pulse_deck [round_of [planned min_pulse_width] 1]
-    set seeds [lmap block [point_blocks [dict get $deck text]] {lsearch -inline -glob $block "let fd_seed = *"}]
-    list [deck_faults $deck $sources] [deck_faults $pulse_deck $sources] [lrange $seeds 0 1] [lrange $seeds 9 end] \
-        [lsearch -inline -glob [lindex [point_blocks [dict get $pulse_deck text]] 6] "let fd_seed = *"]
-} -result {{} {} {{let fd_seed = 0} {let fd_seed = (1 * fd_result_0)}} {{let fd_seed = (fd_result_0 + fd_result_5) / 2} {let fd_seed = (fd_result_1 + fd_result_4) / 2} {let fd_seed = (fd_result_2 + fd_result_3) / 2} {let fd_seed = (fd_result_5 + fd_result_6) / 2} {let fd_seed = (fd_result_4 + fd_result_7) / 2} {let fd_seed = (fd_result_3 + fd_result_8) / 2} {let fd_seed = (fd_result_0 + fd_result_1) / 2} {let fd_seed = (fd_result_1 + fd_result_2) / 2} {let fd_seed = (fd_result_5 + fd_result_4) / 2} {let fd_seed = (fd_result_4 + fd_result_3) / 2} {let fd_seed = (fd_result_6 + fd_result_7) / 2} {let fd_seed = (fd_result_7 + fd_result_8) / 2}} {let fd_seed = (((fd_result_0 gt fd_result_1) * fd_result_0 + (fd_result_0 le fd_result_1) * fd_result_1) + ((fd_result_2 gt fd_result_3) * fd_result_2 + (fd_result_2 le fd_result_3) * fd_result_3)) / 2}}
-
-# Seed a second round from the hint, the table and both kinds of neighbour
-#
-# The probe at (0.4, 0.3) lay above, so the new row at 0.4 takes the hint
-# there and the plane elsewhere (0.15 and 0.03 ns). The new probes average
-# a stored neighbour on the plane with a grid point of this deck.
-test constraint-41 "a second round seeds its row from the hint and the table, probes its new line along the other axis, and seeds probes from stored and in-deck points" -body {
-    set deck [round_of [fd::constraint::refine [probed 0.4 0.3 above]] 2]
-    list [dict get $deck name] [deck_faults $deck $sources] [lmap point [dict get $deck points] {
-        dict with point {list $mode $related_slew $constrained_slew $width}
-    }] [lmap block [point_blocks [dict get $deck text]] {lsearch -inline -glob $block "let fd_seed = *"}]
-} -result [list $latch.setup_falling_rise_constraint.round2 {} {{search 0.4 0.1 0.00517} {search 0.4 0.3 0.005} {search 0.4 0.5 0.00517} {probe 0.35 0.1 0.005} {probe 0.35 0.3 0.005} {probe 0.35 0.5 0.005} {probe 0.45 0.1 0.005} {probe 0.45 0.3 0.005} {probe 0.45 0.5 0.005} {probe 0.4 0.2 0.005} {probe 0.4 0.4 0.005}} {{let fd_seed = 1.5e-10} {let fd_seed = 1e-10} {let fd_seed = 3e-11} {let fd_seed = (1.3e-10 + fd_result_0) / 2} {let fd_seed = (7e-11 + fd_result_1) / 2} {let fd_seed = (1e-11 + fd_result_2) / 2} {let fd_seed = (fd_result_0 + 1.7e-10) / 2} {let fd_seed = (fd_result_1 + 1.1e-10) / 2} {let fd_seed = (fd_result_2 + 5e-11) / 2} {let fd_seed = (fd_result_0 + fd_result_1) / 2} {let fd_seed = (fd_result_1 + fd_result_2) / 2}}]
+# Deck details
 
 # A pulse width stops at a 1 ps floor, tests no narrower pulse, and stops
 # there when the floor passes. Setup and hold have no floor: theirs lies
@@ -807,18 +633,6 @@ test constraint-43 "a search marks a failed high end as a known low end and skip
         [llength [lsearch -all -glob $block "*fd_low_known*"]]
 } -result {{{if fd_phase eq 0} {if fd_margin ge 0} {let fd_high_margin = fd_margin} {let fd_phase = 1 + fd_low_known} else {let fd_low = fd_high} {let fd_low_margin = fd_margin} {let fd_low_known = 1}} 1 3}
 
-# Seed a first round's pulse width searches edge by edge, extrapolating the
-# third slew from the two before it (0.1, 0.3 and 0.5 ns: weights 2 and -1)
-test constraint-44 "a first-round pulse width seeds each edge from its own edge's points" -body {
-    set deck [round_of [planned min_pulse_width] 1]
-    lmap point [dict get $deck points] {
-        if {[dict get $point mode] ne "search"} {
-            continue
-        }
-        list [dict get $point edge] [dict get $point related_slew] [dict get $point seed]
-    }
-} -result {{rise 0.1 0.0} {fall 0.1 0.0} {rise 0.3 {weighted 1 {point 0}}} {fall 0.3 {weighted 1 {point 1}}} {rise 0.5 {weighted 2 {point 2} -1 {point 0}}} {fall 0.5 {weighted 2 {point 3} -1 {point 1}}}}
-
 # Refuse a weighted seed with an odd list, a word for a weight or a later point
 test constraint-45 "a weighted seed needs pairs, numeric weights and earlier points" -body {
     list [fd::constraint::seed_expression {weighted 2 {point 1} -1 {point 0}} 3] \
@@ -826,12 +640,5 @@ test constraint-45 "a weighted seed needs pairs, numeric weights and earlier poi
         [lindex [failure {fd::constraint::seed_expression {weighted two {point 1}} 3}] 1] \
         [lindex [failure {fd::constraint::seed_expression {weighted 1 {point 3}} 3}] 1]
 } -result {{(2 * fd_result_1 + -1 * fd_result_0)} {point 3: a weighted seed needs weight and point pairs, not '2 {point 1} -1'} {point 3: seed weight 'two' is not a number} {point 3: seed term 'point 3' names no earlier point}}
-
-# Stop a table whose missed probes have not fallen for two rounds, and no other
-test constraint-46 "a table stalls when its missed probes do not fall for two rounds" -body {
-    lmap history {{} {8 12} {8 12 15} {9 9 6} {12 14 0} {9 9 9} {15 12 12} {3 2 1 1}} {
-        fd::constraint::stalled [dict create missed_history $history]
-    }
-} -result {0 0 1 0 0 1 0 0}
 
 cleanupTests
