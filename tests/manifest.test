@@ -178,4 +178,103 @@ test manifest-14 "the command fails when no corner is committed, and on a corner
     list [run $top] [lindex [run $top -corners $corner] 0]
 } -match glob -result {{1 {forgedelay: no corner under liberty/ has a manifest}} 1}
 
+# Lines of the output that report code rows, a failure or the verdict
+proc code_verdicts {output} {
+    lmap line [split $output \n] {
+        if {![regexp {: code[ :]|manifest check|failed:} $line]} {
+            continue
+        }
+        set line
+    }
+}
+
+# Write a scratch project's manifest with its own code, as forgedelay liberty
+# would, from the committed Liberty and the decks that the record makes today
+proc written_project {name} {
+    set top [project $name]
+    puts "writing the manifest of $::corner in $name"
+    set script {
+        lassign $argv top corner
+        lappend auto_path [file join $top lib]
+        package require forgedelay::manifest
+        set folder [file join [fd::root] liberty $corner]
+        set decks {}
+        foreach pair [fd::char::replay $corner [fd::manifest::read_later [file join $folder later_rounds.txt]]] {
+            lassign $pair deck digest
+            lappend decks $digest $deck
+        }
+        set settings [fd::deck::corner $corner [fd::kit::header $corner]]
+        fd::write_file [file join $folder manifest.sha256] \
+            [fd::manifest::text $settings $decks [file join $folder forgedelay_$corner.lib]]
+    }
+    set path [file join $::work write_manifest.tcl]
+    fd::write_file $path $script
+    exec [info nameofexecutable] $path $top $::corner
+    return $top
+}
+
+set code_names [list decks/search_delay_margin.sp decks/search_hold.sp decks/search_hold_margin.sp decks/search_point.sp \
+    decks/search_pulse.sp decks/search_reference.sp decks/search_setup.sp lib/constraint.tcl lib/constraint_grid.tcl lib/table.tcl]
+
+test manifest-15 "the refinement and search code is named by its path in the project, and a code row reads back" -body {
+    set files [fd::manifest::code]
+    set table [lsearch -inline -index 0 -exact $files lib/table.tcl]
+    set rows [fd::manifest::read [manifest_file code [linsert $good_rows end "$digest  code  lib/table.tcl"]]]
+    list [lmap file $files {lindex $file 0}] \
+        [string equal [lindex $table 1] [::sha2::sha256 -hex -filename [file join [fd::root] lib table.tcl]]] \
+        [lindex $rows end]
+} -result [list $code_names 1 [list code lib/table.tcl $digest]]
+
+test manifest-16 "a code name that finds no file fails the writer, and the check leaves it out to report it missing" -setup {
+    set kept $fd::manifest::code
+    set fd::manifest::code {lib/table.tcl lib/absent_refinement.tcl}
+} -body {
+    list [failure {fd::manifest::code}] [lmap file [fd::manifest::code 0] {lindex $file 0}]
+} -cleanup {
+    set fd::manifest::code $kept
+} -match glob -result {{FORGEDELAY {no file of the refinement and search code matches */lib/absent_refinement.tcl}} lib/table.tcl}
+
+test manifest-17 "a manifest written in a copy of the project holds its code and passes there" -setup {
+    set top [written_project written]
+} -body {
+    set rows [lsearch -all -inline [split [fd::slurp [file join $top liberty $corner manifest.sha256]] \n] "*  code  *"]
+    lassign [run $top -corners $corner] status output
+    list [lmap row $rows {lindex $row 2}] $status [code_verdicts $output] [lsearch -inline [verdicts $output] *deck:*]
+} -result [list $code_names 0 {{tt_025C_1v80: code: 10 of 10 match} {tt_025C_1v80: manifest check pass}} {tt_025C_1v80: deck: 30 of 30 match}]
+
+# No deck loads the grid refinement, so only its own row can catch the change
+test manifest-18 "one byte changed in the constraint grid refinement fails the command and names the file" -setup {
+    set top [written_project grid]
+    change_byte [file join $top lib constraint_grid.tcl] 100
+} -body {
+    lassign [run $top -corners $corner] status output
+    list $status [code_verdicts $output] [lsearch -inline [verdicts $output] *deck:*]
+} -result {1 {{tt_025C_1v80: code lib/constraint_grid.tcl: differs} {tt_025C_1v80: code: 9 of 10 match} {tt_025C_1v80: manifest check FAIL}} {tt_025C_1v80: deck: 30 of 30 match}}
+
+test manifest-19 "a removed search template fails the command and names the file" -setup {
+    set top [written_project removed]
+    file delete [file join $top decks search_hold_margin.sp]
+} -body {
+    lassign [run $top -corners $corner] status output
+    set lines [code_verdicts $output]
+    list $status [lrange $lines 0 1] [lindex $lines end]
+} -result {1 {{tt_025C_1v80: code decks/search_hold_margin.sp: missing} {tt_025C_1v80: code: 9 of 10 match}} {tt_025C_1v80: manifest check FAIL}}
+
+test manifest-20 "an extra search template fails the command and names the file" -setup {
+    set top [written_project extra]
+    file copy [file join $top decks search_setup.sp] [file join $top decks search_extra.sp]
+} -body {
+    lassign [run $top -corners $corner] status output
+    list $status [code_verdicts $output]
+} -result {1 {{tt_025C_1v80: code decks/search_extra.sp: extra} {tt_025C_1v80: code: 10 of 11 match} {tt_025C_1v80: manifest check FAIL}}}
+
+test manifest-21 "a manifest without code lines fails the command and asks for the corner again" -setup {
+    set top [written_project no_code]
+    set path [file join $top liberty $corner manifest.sha256]
+    fd::write_file $path [join [lsearch -all -inline -not [split [fd::slurp $path] \n] "*  code  *"] \n]
+} -body {
+    lassign [run $top -corners $corner] status output
+    list $status [code_verdicts $output] [lsearch -inline [verdicts $output] *deck:*]
+} -match glob -result {1 {{tt_025C_1v80: code: 0 of 0 match} {tt_025C_1v80: failed: */liberty/tt_025C_1v80/manifest.sha256 lists no refinement and search code; characterise and publish the corner again} {tt_025C_1v80: manifest check FAIL}} {tt_025C_1v80: deck: 30 of 30 match}}
+
 cleanupTests

@@ -42,7 +42,7 @@ make test     # the above, then the test suite, the leakage and constraint check
 
 On a fresh machine `make` first installs the Debian package `tcllib` when tclsh cannot load it (`make setup`), and stops with a message if that fails, for example when you are not root.
 
-`make` writes `build/lib/CORNER/forgedelay_CORNER.lib` for each of the three SDF corners. Beside it go `manifest.sha256` (the SHA-256 of every deck that made it, of every model file that the decks load and of the Liberty itself), `later_rounds.txt` (the points of each grid refinement deck after the first round) and `left_out.txt` (cells left out, with the reason). Results are cached in `build/cache/` by the SHA-256 of each deck's text, so a second `make` runs no ngspice unless a deck changed. A deck names the ngspice version, the kit's model path and the whole cell netlist, so a change to any of them runs it again.
+`make` writes `build/lib/CORNER/forgedelay_CORNER.lib` for each of the three SDF corners. Beside it go `manifest.sha256` (the SHA-256 of every deck that made it, of every model file that the decks load, of the Liberty itself and of the refinement and search code), `later_rounds.txt` (the points of each grid refinement deck after the first round) and `left_out.txt` (cells left out, with the reason). Results are cached in `build/cache/` by the SHA-256 of each deck's text, so a second `make` runs no ngspice unless a deck changed. A deck names the ngspice version, the kit's model path and the whole cell netlist, so a change to any of them runs it again.
 
 The command line behind `make` is `bin/forgedelay`:
 
@@ -54,7 +54,7 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay liberty` | writes `build/lib/CORNER/` from `build/char/` |
 | `forgedelay all` | `characterise`, then `liberty` |
 | `forgedelay publish` | copies the Liberty, manifest and record of later rounds of `build/lib/CORNER/` into `liberty/CORNER/`, the committed library |
-| `forgedelay manifest` | makes every deck of each committed corner again without simulating it, and checks the decks, the model files that they load and the committed Liberty against the corner's manifest |
+| `forgedelay manifest` | makes every deck of each committed corner again without simulating it, and checks the decks, the model files that they load, the committed Liberty and the refinement and search code against the corner's manifest |
 | `forgedelay leakage` | compares every leakage state of each written library with a second simulation and writes `build/checks/leakage_CORNER.txt` |
 | `forgedelay constraints` | searches the latch's setup, hold and pulse width again at slews between the written grid points and writes `build/checks/constraints_CORNER.txt` |
 | `forgedelay dominance` | compares each dominance corner's tables with the max and min corners and writes `build/checks/dominance_CORNER.txt` |
@@ -137,7 +137,7 @@ The project's own tests cover the parsers, the netlist converter and its strip r
 
 ## Corner dominance
 
-At 1.6 V these high-threshold cells are slower cold than hot, so the SDF's max field comes from ss_n40C_1v60, and at 1.95 V neither fast corner is the fastest on every arc. ss_100C_1v60 and ff_100C_1v95 are therefore characterised like the SDF corners, each on its own kit header and grids, and committed under `liberty/`. signoff judges them on every run as two more corners, with the kit median. CI does not characterise them again. `forgedelay manifest` makes their decks again without simulating them and fails when a deck, a model file or the committed Liberty no longer matches the corner's manifest. The fixed and first-round decks follow from the plan. The points of a later round depend on the results of the round before, so they are read from `later_rounds.txt`, which the characterisation wrote. The model files are every file that ngspice opens for the kit's `.lib` line (194 with the sky130A kit here), because ngspice reads every section of a library file and not only the one called. A path in a model file is joined to the file's own folder without following links, and one whose `..` would climb above the root fails the check.
+At 1.6 V these high-threshold cells are slower cold than hot, so the SDF's max field comes from ss_n40C_1v60, and at 1.95 V neither fast corner is the fastest on every arc. ss_100C_1v60 and ff_100C_1v95 are therefore characterised like the SDF corners, each on its own kit header and grids, and committed under `liberty/`. signoff judges them on every run as two more corners, with the kit median. CI does not characterise them again. `forgedelay manifest` makes their decks again without simulating them and fails when a deck, a model file or the committed Liberty no longer matches the corner's manifest. The fixed and first-round decks follow from the plan. The points of a later round depend on the results of the round before, so they are read from `later_rounds.txt`, which the characterisation wrote. Because those points are recorded, a change to the rule that chose them would leave every deck matching. The manifest therefore also holds the SHA-256 of the refinement and search code, each file named by its path in the project: `lib/constraint.tcl`, `lib/constraint_grid.tcl`, `lib/table.tcl` and every deck template `decks/search_*.sp`. A changed, missing or extra code file fails the check with its name, and so does a manifest without code lines. Either way, characterise and publish the corner again. The model files are every file that ngspice opens for the kit's `.lib` line (194 with the sky130A kit here), because ngspice reads every section of a library file and not only the one called. A path in a model file is joined to the file's own folder without following links, and one whose `..` would climb above the root fails the check.
 
 `forgedelay dominance` compares every grid point of a dominance corner that lies inside the SDF corner's grid with that corner's bilinear interpolation. A delay or slew must be no slower than at ss_n40C_1v60 and no faster than at ff_n40C_1v95 beyond 5 % or 2 ps, whichever is larger. Setup and the pulse width must be no larger than at ss_n40C_1v60, and hold no larger than at ff_n40C_1v95, beyond 10 ps. An item that breaks a bound, or whose table is missing at either corner, is an exception and must stand on `signoff/pending` as `dominance:CORNER:ITEM`, with its worst point and figure. A listed item that passes fails the check, so that its row is removed. `doc/results.md` gives the largest excess of each corner pair and class.
 
