@@ -16,6 +16,15 @@ namespace eval ::fd::constraint_check {
     # characterisation probes every midpoint.
     variable first_fraction 0.7
     variable last_fraction 0.3
+
+    # Floor point placement
+    variable floor_fraction 0.4
+    variable floor_fallback 0.35
+    variable floor_shift 0.3
+
+    # Two slews closer than this in ns count as one, because slews are
+    # written to six digits and a probe's midpoint to ten
+    variable slew_tolerance 1e-6
 }
 
 # Groups of one name among statements, each as {arguments body}
@@ -223,10 +232,147 @@ proc ::fd::constraint_check::points {table} {
         [list $related_first $constrained_last]]
 }
 
+# Position of the first least value of a list
+proc ::fd::constraint_check::least_position {values} {
+    set least 0
+    for {set position 1} {$position < [llength $values]} {incr position} {
+        if {[lindex $values $position] < [lindex $values $least]} {
+            set least $position
+        }
+    }
+    return $least
+}
+
+# Whether a slew lies on a grid line of an index or on a midpoint between two
+proc ::fd::constraint_check::on_line {index slew} {
+    variable slew_tolerance
+    foreach line [concat $index [::fd::table::midpoints [::fd::table::intervals $index]]] {
+        if {abs($slew - $line) <= $slew_tolerance} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Neighbour of a grid position on the side of the lower value, the lower slew of equals
+#
+# value gives the table's value at a neighbour's position.
+proc ::fd::constraint_check::lower_side {count position value} {
+    set neighbours {}
+    foreach neighbour [list [expr {$position - 1}] [expr {$position + 1}]] {
+        if {$neighbour >= 0 && $neighbour < $count} {
+            lappend neighbours $neighbour
+        }
+    }
+    set chosen [lindex $neighbours 0]
+    foreach neighbour [lrange $neighbours 1 end] {
+        if {[{*}$value $neighbour] < [{*}$value $chosen]} {
+            set chosen $neighbour
+        }
+    }
+    return $chosen
+}
+
+# Point on the searched floor of a table, between two grid lines
+#
+# The floor of a row of a setup or hold table is the constrained slew of
+# its least value, the first of equal least values. The point lies between
+# the two neighbouring rows whose floors lie farthest apart, the pair at the
+# larger related slews of equal distances, 0.4 of the way from the lower row
+# to the upper one and the same share of the way from the lower row's floor
+# to the upper row's floor. When both floors lie on one column, the
+# constrained slew is moved 0.3 of the way into the neighbouring interval
+# whose far end, interpolated at the point's related slew, is lower (the
+# only interval at the first or last column). When the point lands on
+# another grid line or on a midpoint, 0.35 is used for both shares instead,
+# because the characterisation probes every midpoint. A pulse width vector
+# has its floor at the slew of the least value, and its point lies 0.4 of
+# the way into the interval towards the lower neighbouring value (the only
+# neighbour at an end). A point that still lands on a line fails.
+proc ::fd::constraint_check::floor_point {table} {
+    variable floor_fraction
+    variable floor_fallback
+    variable floor_shift
+    variable slew_tolerance
+    foreach fraction [list $floor_fraction $floor_fallback $floor_shift] {
+        if {![::fd::is_number $fraction] || $fraction <= 0 || $fraction >= 1 || $fraction == 0.5} {
+            ::fd::fail "a floor point fraction must lie between 0 and 1 and not at 0.5, not '$fraction'"
+        }
+    }
+    set related_index [dict get $table index_1]
+    set constrained_index [dict get $table index_2]
+    set values [dict get $table values]
+
+    # Place a pulse width's point beside its least value
+    if {[llength $constrained_index] == 0} {
+        ::fd::table::check_index $related_index "floor point: related slews"
+        if {[llength $values] != [llength $related_index]} {
+            ::fd::fail "floor point: [llength $values] values for [llength $related_index] related slews"
+        }
+        foreach value $values {
+            if {![::fd::is_number $value]} {
+                ::fd::fail "floor point: value '$value' is not a number"
+            }
+        }
+        set floor [least_position $values]
+        set side [lower_side [llength $values] $floor [list lindex $values]]
+        set slew [along [lindex $related_index $floor] [lindex $related_index $side] $floor_fraction]
+        if {[on_line $related_index $slew]} {
+            ::fd::fail "floor point: the slew $slew lies on a grid line or a midpoint"
+        }
+        return [list $slew ""]
+    }
+
+    # Find each row's floor and the neighbouring rows whose floors lie farthest apart
+    ::fd::table::check_grid "floor point" $table {{related slew} {constrained slew}}
+    set floors [lmap row $values {least_position $row}]
+    set lower 0
+    set farthest -1.0
+    for {set row 0} {$row < [llength $floors] - 1} {incr row} {
+        set distance [expr {abs([lindex $constrained_index [lindex $floors $row+1]]
+            - [lindex $constrained_index [lindex $floors $row]])}]
+        if {$distance >= $farthest - $slew_tolerance} {
+            set lower $row
+            set farthest [expr {max($farthest, $distance)}]
+        }
+    }
+    set related_low [lindex $related_index $lower]
+    set related_high [lindex $related_index $lower+1]
+    set floor_low [lindex $floors $lower]
+    set floor_high [lindex $floors $lower+1]
+
+    # Move off a shared column towards the lower side
+    if {$floor_low == $floor_high} {
+        set related [along $related_low $related_high $floor_fraction]
+        set side [lower_side [llength $constrained_index] $floor_low \
+            [list apply {{table related index column} {
+                ::fd::constraint::lookup $table $related [lindex $index $column]
+            }} $table $related $constrained_index]]
+        set constrained [along [lindex $constrained_index $floor_low] [lindex $constrained_index $side] $floor_shift]
+        set candidates [list [list $related $constrained]]
+    } else {
+        set candidates {}
+        foreach fraction [list $floor_fraction $floor_fallback] {
+            lappend candidates [list [along $related_low $related_high $fraction] \
+                [along [lindex $constrained_index $floor_low] [lindex $constrained_index $floor_high] $fraction]]
+        }
+    }
+    foreach candidate $candidates {
+        lassign $candidate related constrained
+        if {![on_line $related_index $related] && ![on_line $constrained_index $constrained]} {
+            return $candidate
+        }
+    }
+    ::fd::fail "floor point: between related slews $related_low and $related_high every placement lands on a grid line or a midpoint, the last at $related and $constrained ns"
+}
+
 # Search deck of one table at its check points, each seeded from the table
 proc ::fd::constraint_check::deck {cells entry corner header netlist load} {
     set table [dict get $entry table]
     set pairs [points $table]
+    set kinds [lrepeat [llength $pairs] "corner cell"]
+    lappend pairs [floor_point $table]
+    lappend kinds floor
     set search_points {}
     foreach pair $pairs {
         lassign $pair related constrained
@@ -243,6 +389,7 @@ proc ::fd::constraint_check::deck {cells entry corner header netlist load} {
     dict set deck kind constraint_check
     dict set deck cell $cell
     dict set deck pairs $pairs
+    dict set deck kinds $kinds
     dict set deck entry $entry
     return $deck
 }
@@ -360,9 +507,9 @@ proc ::fd::constraint_check::check {corner_name path cell_names {workers 0}} {
         try {
             set values [searched $deck [dict get $results [dict get $deck name]]]
             set compared {}
-            foreach pair [dict get $deck pairs] value $values {
+            foreach pair [dict get $deck pairs] kind [dict get $deck kinds] value $values {
                 lassign $pair related constrained
-                lappend compared [dict create cell $cell table $title related $related constrained $constrained \
+                lappend compared [dict create cell $cell table $title point $kind related $related constrained $constrained \
                     searched $value written [::fd::constraint::lookup [dict get $entry table] $related $constrained]]
             }
             set compared [compare $compared]
@@ -385,14 +532,14 @@ proc ::fd::constraint_check::line {row} {
     set constrained [dict get $row constrained]
     set slews [expr {$constrained eq "" ? "slew [format %.6g [dict get $row related]] ns"
         : "slews [format %.6g [dict get $row related]] and [format %.6g $constrained] ns"}]
-    return [format "%s %s at %s: searched %.6g ns, written %.6g ns, error %+.2f ps, %s" \
-        [dict get $row cell] [dict get $row table] $slews [dict get $row searched] [dict get $row written] \
+    return [format "%s %s, %s point, at %s: searched %.6g ns, written %.6g ns, error %+.2f ps, %s" \
+        [dict get $row cell] [dict get $row table] [dict get $row point] $slews [dict get $row searched] [dict get $row written] \
         [dict get $row error] [expr {[dict get $row pass] ? "pass" : "fail"}]]
 }
 
 # Column titles of the report's table
 proc ::fd::constraint_check::columns {} {
-    return "| Cell | Table | Related slew (ns) | Constrained slew (ns) | Searched (ns) | Written (ns) | Error (ps) | Result |"
+    return "| Cell | Table | Point | Related slew (ns) | Constrained slew (ns) | Searched (ns) | Written (ns) | Error (ps) | Result |"
 }
 
 # Report of a check: every point in a Markdown table, the failures, the worst and the verdict
@@ -400,11 +547,11 @@ proc ::fd::constraint_check::report {result} {
     set date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]
     set lines [list [format "Generated by forgedelay constraints for corner %s from %s at %s UTC, bound %g ps. Do not edit." \
         [dict get $result corner] [::fd::relative [dict get $result path]] $date $::fd::constraint::bound_ps]]
-    lappend lines "" [columns] "|---|---|---:|---:|---:|---:|---:|---|"
+    lappend lines "" [columns] "|---|---|---|---:|---:|---:|---:|---:|---|"
     foreach row [dict get $result rows] {
         set constrained [dict get $row constrained]
-        lappend lines [format "| %s | %s | %.6g | %s | %.6g | %.6g | %+.2f | %s |" \
-            [dict get $row cell] [dict get $row table] [dict get $row related] \
+        lappend lines [format "| %s | %s | %s | %.6g | %s | %.6g | %.6g | %+.2f | %s |" \
+            [dict get $row cell] [dict get $row table] [dict get $row point] [dict get $row related] \
             [expr {$constrained eq "" ? "-" : [format %.6g $constrained]}] \
             [dict get $row searched] [dict get $row written] [dict get $row error] \
             [expr {[dict get $row pass] ? "pass" : "fail"}]]
@@ -450,10 +597,13 @@ proc ::fd::constraint_check::read_report {path} {
         set text [lindex $lines $number]
         incr number
         set cells [lmap cell [lrange [split $text |] 1 end-1] {string trim $cell}]
-        if {[llength $cells] != 8 || ![string match "*|" $text]} {
-            ::fd::fail "$path line $number: a row of the table has [llength $cells] columns, expected 8"
+        if {[llength $cells] != 9 || ![string match "*|" $text]} {
+            ::fd::fail "$path line $number: a row of the table has [llength $cells] columns, expected 9"
         }
-        lassign $cells cell table related constrained searched written error verdict
+        lassign $cells cell table point related constrained searched written error verdict
+        if {$point ni {"corner cell" floor}} {
+            ::fd::fail "$path line $number: point '$point' is not a corner cell or the floor"
+        }
         if {$constrained eq "-"} {
             set constrained ""
         }
@@ -468,8 +618,19 @@ proc ::fd::constraint_check::read_report {path} {
         if {$verdict ni {pass fail}} {
             ::fd::fail "$path line $number: result '$verdict' is not pass or fail"
         }
-        lappend rows [dict create cell $cell table $table related $related constrained $constrained \
+        lappend rows [dict create cell $cell table $table point $point related $related constrained $constrained \
             searched $searched written $written error $error pass [expr {$verdict eq "pass"}]]
+    }
+
+    # Require one floor point in each table that has points
+    set floors {}
+    foreach row $rows {
+        dict incr floors [list [dict get $row cell] [dict get $row table]] [expr {[dict get $row point] eq "floor"}]
+    }
+    dict for {key count} $floors {
+        if {$count != 1} {
+            ::fd::fail "$path: [join $key] has [expr {$count == 0 ? "no" : $count}] floor points, expected one"
+        }
     }
 
     # Read the failures, the worst and the verdict

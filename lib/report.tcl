@@ -914,11 +914,20 @@ proc ::fd::report::leakage_section {paths} {
     return [join $lines \n]
 }
 
+# Slews of a constraint check's point, related then constrained
+proc ::fd::report::point_slews {row} {
+    set text [format %.6g [dict get $row related]]
+    if {[dict get $row constrained] ne ""} {
+        append text ", [format %.6g [dict get $row constrained]]"
+    }
+    return $text
+}
+
 # Section of the constraint check, from the report that `forgedelay constraints` kept for each corner
 proc ::fd::report::constraint_section {paths} {
     package require forgedelay::constraint_check
     set lines [list "## Setup and hold at unseen points" ""]
-    lappend lines "`forgedelay constraints` searches every setup, hold and pulse width table of each written library again at slews off its grid and off every midpoint, and compares the search with the table's interpolation. The error is searched − written in ps, and a point passes within the bound. Each table's worst point is given below with its slews (related, then constrained) from `build/checks/constraints_CORNER.txt`. The second table names the Liberty that each check read and when it ran, from the first line of its file. The commit is the one given under Run." ""
+    lappend lines "`forgedelay constraints` searches every setup, hold and pulse width table of each written library again at slews off its grid and off every midpoint, and compares the search with the table's interpolation. A setup or hold table is searched at four slew pairs in the corner cells of its grid, and a pulse width table at two slews in its end intervals. Every table is also searched at one floor point, which lies between two grid lines beside its least values, where a setup or hold table's floor moves farthest from one related slew to the next (its rule is given in forgedelay, section Checks). The error is searched − written in ps, and a point passes within the bound. Each table's worst point and its floor point are given below with their slews (related, then constrained) from `build/checks/constraints_CORNER.txt`. The second table names the Liberty that each check read and when it ran, from the first line of its file. The commit is the one given under Run." ""
 
     # Read each corner's report, and note the corners that have none
     set checks {}
@@ -935,28 +944,27 @@ proc ::fd::report::constraint_section {paths} {
         dict set checks $corner $check
     }
 
-    # Give the worst point of each table
+    # Give the worst point and the floor point of each table
     if {[dict size $checks] > 0} {
-        lappend lines "| Corner | Cell | Table | Points | Worst error (ps) | Worst at slews (ns) | Bound (ps) | Result |" \
-            "|---|---|---|---:|---:|---|---:|---|"
+        lappend lines "| Corner | Cell | Table | Points | Worst error (ps) | Worst at slews (ns) | Floor error (ps) | Floor at slews (ns) | Bound (ps) | Result |" \
+            "|---|---|---|---:|---:|---|---:|---|---:|---|"
     }
     dict for {corner check} $checks {
         set bound [dict get $check bound]
         dict for {key rows} [grouped [dict get $check rows] {cell table}] {
             lassign $key cell table
             set worst [::fd::constraint_check::worst $rows]
-            set slews [format %.6g [dict get $worst related]]
-            if {[dict get $worst constrained] ne ""} {
-                append slews ", [format %.6g [dict get $worst constrained]]"
-            }
             set result pass
             foreach row $rows {
+                if {[dict get $row point] eq "floor"} {
+                    set floor $row
+                }
                 if {![dict get $row pass]} {
                     set result fail
                 }
             }
-            lappend lines [format "| %s | %s | %s | %d | %+.2f | %s | %g | %s |" $corner $cell $table [llength $rows] \
-                [dict get $worst error] $slews $bound $result]
+            lappend lines [format "| %s | %s | %s | %d | %+.2f | %s | %+.2f | %s | %g | %s |" $corner $cell $table [llength $rows] \
+                [dict get $worst error] [point_slews $worst] [dict get $floor error] [point_slews $floor] $bound $result]
         }
     }
     if {[dict size $checks] > 0} {

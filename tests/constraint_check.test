@@ -223,12 +223,16 @@ test constraint_check-16 "a Liberty that holds no latch cell gives none to check
         [failure {fd::constraint_check::cells_to_check $bad sky130_fd_sc_hd__lpflow_inputiso0p_1}]
 } -result [list [list $latch] [list FORGEDELAY "$bad holds no latch cell of the cell list, and none was asked for"]]
 
-# Sample check of two points
+# Sample check of two tables, each with one corner-cell point and its floor point
 set sample [dict create corner $corner_name path $good failures {} rows [list \
-    [dict create cell $latch table "setup_falling rise_constraint" related 0.8 constrained 0.87 \
+    [dict create cell $latch table "setup_falling rise_constraint" point "corner cell" related 0.8 constrained 0.87 \
         searched 0.1752 written 0.172234 error 2.966 pass 1] \
-    [dict create cell $latch table "min_pulse_width rise_constraint" related 0.213 constrained "" \
-        searched 0.3381 written 0.3445 error -6.4 pass 1]]]
+    [dict create cell $latch table "min_pulse_width rise_constraint" point "corner cell" related 0.213 constrained "" \
+        searched 0.3381 written 0.3445 error -6.4 pass 1] \
+    [dict create cell $latch table "setup_falling rise_constraint" point floor related 0.9 constrained 0.6 \
+        searched 0.1502 written 0.148714 error 1.486 pass 1] \
+    [dict create cell $latch table "min_pulse_width rise_constraint" point floor related 0.206 constrained "" \
+        searched 0.3412 written 0.3428 error -1.6 pass 1]]]
 dict set sample worst [fd::constraint_check::worst [dict get $sample rows]]
 
 # Write a report and read it back
@@ -238,10 +242,10 @@ test constraint_check-17 "a report is read back with its rows, worst and verdict
     puts [join [lmap line [split [string trim $text] \n] {string cat "  " $line}] \n]
     set read [fd::constraint_check::read_report $path]
     list [dict get $read corner] [dict get $read path] [dict get $read result] \
-        [lmap row [dict get $read rows] {list [dict get $row table] [dict get $row constrained] [dict get $row error]}] \
+        [lmap row [dict get $read rows] {list [dict get $row table] [dict get $row point] [dict get $row constrained] [dict get $row error]}] \
         [dict get $read worst table]
 } -result [list $corner_name [fd::relative $good] pass \
-    {{{setup_falling rise_constraint} 0.87 +2.97} {{min_pulse_width rise_constraint} {} -6.40}} \
+    {{{setup_falling rise_constraint} {corner cell} 0.87 +2.97} {{min_pulse_width rise_constraint} {corner cell} {} -6.40} {{setup_falling rise_constraint} floor 0.6 +1.49} {{min_pulse_width rise_constraint} floor {} -1.60}} \
     {min_pulse_width rise_constraint}]
 
 # Refuse a missing, garbled, cut or contradicted report
@@ -329,7 +333,7 @@ test constraint_check-24 "a report names each listed table on a line of its own 
 } -result [list [list \
     "not written, listed on signoff/pending: $latch/hold_falling_rise_constraint" \
     "not written, listed on signoff/pending: $latch/min_pulse_width"] \
-    [list $latch/hold_falling_rise_constraint $latch/min_pulse_width] pass 2 {}]
+    [list $latch/hold_falling_rise_constraint $latch/min_pulse_width] pass 4 {}]
 
 # Refuse a listed line without one item, or one after the result
 test constraint_check-25 "a listed line with an empty or spaced item, or after the result line, fails" -body {
@@ -347,6 +351,191 @@ test constraint_check-25 "a listed line with an empty or spaced item, or after t
     "[file join [temporaryDirectory] constraints_listed_empty.txt]: cannot read the line 'not written, listed on signoff/pending: '" \
     "[file join [temporaryDirectory] constraints_listed_spaced.txt]: cannot read the line 'not written, listed on signoff/pending: $latch/min_pulse_width hold'" \
     "[file join [temporaryDirectory] constraints_listed_late.txt]: text follows the result line"]
+
+# Floor points
+
+# Setup or hold table from its two indices and rows
+proc grid_table {index_1 index_2 rows} {
+    dict create index_1 $index_1 index_2 $index_2 values $rows
+}
+
+# Floor point of each table, to six digits
+proc floors_of {tables} {
+    lmap table $tables {lmap slew [fd::constraint_check::floor_point $table] {
+        expr {$slew eq "" ? "" : [format %.6g $slew]}
+    }}
+}
+
+# The floor moves from column 0 to 1 and then 1 to 3 (0.19 then 1.0 ns),
+# so the upper pair is taken: 0.5 + 0.4 * 1.0 = 0.9 and 0.2 + 0.4 * 1.0 =
+# 0.6 ns. In the second table it moves 1.19 then 0.7 ns, giving
+# 0.01 + 0.4 * 0.49 = 0.206 and 0.01 + 0.4 * 1.19 = 0.486 ns. In the third
+# it moves down from 1.2 to 0.01 ns, giving 1.2 - 0.4 * 1.19 = 0.724 ns.
+set diagonal_slews {0.01 0.2 0.5 1.2 2.0}
+set falls_at_0 {0.10 0.12 0.15 0.20 0.30}
+set falls_at_1 {0.14 0.08 0.11 0.16 0.25}
+set falls_at_2 {0.25 0.15 0.06 0.09 0.20}
+set falls_at_3 {0.30 0.20 0.10 0.05 0.12}
+
+# Take the neighbouring rows whose floors lie farthest apart
+test constraint_check-26 "the floor point lies between the rows whose floors lie farthest apart, the larger distance last or first" -body {
+    floors_of [list \
+        [grid_table {0.01 0.5 1.5} $diagonal_slews [list $falls_at_0 $falls_at_1 $falls_at_3]] \
+        [grid_table {0.01 0.5 1.5} $diagonal_slews [list $falls_at_0 $falls_at_3 $falls_at_2]] \
+        [grid_table {0.01 0.5} $diagonal_slews [list $falls_at_3 $falls_at_0]]]
+} -result {{0.9 0.6} {0.206 0.486} {0.206 0.724}}
+
+# The first row holds its least value at 0.1 and 1.0 ns, and the first is
+# its floor, so the floors step 0.3 ns twice. In binary 0.4 - 0.1 comes out
+# larger than 0.7 - 0.4, yet the later pair is taken: 0.5 + 0.4 * 1.0 = 0.9
+# and 0.4 + 0.4 * 0.3 = 0.52 ns. Taking the last of equal least values
+# would give the first pair instead.
+test constraint_check-27 "of equal distances the pair at the larger related slews is taken, and a row's floor is the first of equal least values" -body {
+    floors_of [list [grid_table {0.01 0.5 1.5} {0.1 0.4 0.7 1.0} {
+        {0.1 0.2 0.3 0.1}
+        {0.2 0.05 0.1 0.2}
+        {0.3 0.2 0.02 0.1}}]]
+} -result {{0.9 0.52}}
+
+# Both rows hold their floor at 0.7 ns, and the point's related slew is
+# 0.01 + 0.4 * 0.49 = 0.206 ns. In the first table the lower row is lower
+# at 0.4 ns and the upper row at 1.0 ns; at the point 0.4 ns gives
+# 0.15 + 0.4 * 0.1 = 0.19 and 1.0 ns 0.2 - 0.4 * 0.04 = 0.184, so the point
+# moves up to 0.7 + 0.3 * 0.3 = 0.79 ns. The second table is the mirror and
+# moves down to 0.61 ns, and so does the third, whose sides are equal.
+test constraint_check-28 "floors on one column move 0.3 into the side lower at the point's related slew, in both orders and of equal sides" -body {
+    set slews {0.1 0.4 0.7 1.0}
+    floors_of [list \
+        [grid_table {0.01 0.5} $slews {{0.3 0.15 0.1 0.2} {0.3 0.25 0.1 0.16}}] \
+        [grid_table {0.01 0.5} $slews {{0.3 0.2 0.1 0.15} {0.3 0.16 0.1 0.25}}] \
+        [grid_table {0.01 0.5} $slews {{0.3 0.2 0.1 0.2} {0.35 0.25 0.12 0.25}}]]
+} -result {{0.206 0.79} {0.206 0.61} {0.206 0.61}}
+
+# Floors on the first column move to 0.1 + 0.3 * 0.3 = 0.19 ns, and on the
+# last to 1.0 - 0.3 * 0.3 = 0.91 ns, whatever the other side would give.
+test constraint_check-29 "floors on the first or last column move into the only interval" -body {
+    set slews {0.1 0.4 0.7 1.0}
+    floors_of [list \
+        [grid_table {0.01 0.5} $slews {{0.05 0.1 0.2 0.3} {0.06 0.12 0.2 0.3}}] \
+        [grid_table {0.01 0.5} $slews {{0.3 0.2 0.1 0.05} {0.3 0.2 0.1 0.06}}]]
+} -result {{0.206 0.19} {0.206 0.91}}
+
+# Floors at 0.1 and 2.0 ns put 0.4 of the way at 0.86 ns, the midpoint of
+# 0.62 and 1.1 ns, so 0.35 is used: 0.01 + 0.35 * 0.49 = 0.1815 and
+# 0.1 + 0.35 * 1.9 = 0.765 ns. Floors at 0.1 and 1.1 ns put it on the grid
+# line at 0.5 ns, which gives 0.45 ns. With lines at 0.45 and 0.55 ns both
+# shares land, one on a midpoint and one on a line, and the table fails.
+test constraint_check-30 "a floor point on a midpoint or another grid line takes 0.35, and one that lands again fails" -body {
+    set falling {0.05 0.1 0.2 0.3}
+    set rising {0.3 0.2 0.1 0.05}
+    list [floors_of [list \
+        [grid_table {0.01 0.5} {0.1 0.62 1.1 2.0} [list $falling $rising]] \
+        [grid_table {0.01 0.5} {0.1 0.5 1.1 2.0} [list $falling {0.3 0.2 0.05 0.1}]]]] \
+        [failure {fd::constraint_check::floor_point [grid_table {0.01 0.5} {0.1 0.45 0.55 1.1} [list $falling $rising]]}]
+} -result {{{0.1815 0.765} {0.1815 0.45}} {FORGEDELAY {floor point: between related slews 0.01 and 0.5 every placement lands on a grid line or a midpoint, the last at 0.1815 and 0.45 ns}}}
+
+# On slews of 0.01, 0.5, 1.5 and 3.0 ns the point lies 0.4 of the way from
+# the least value towards its lower neighbour: 0.206 ns from the first end,
+# 2.4 ns from the last, 1.1 ns from 1.5 ns towards a lower left neighbour
+# (or equal neighbours) and 2.1 ns towards a lower right one. Of the equal
+# least values at 0.5 and 3.0 ns the first is the floor, giving 0.9 ns.
+test constraint_check-31 "a pulse width's floor point lies 0.4 into the interval of its lower neighbour, at either end and in the middle" -body {
+    floors_of [lmap values {
+        {0.1 0.2 0.3 0.4}
+        {0.4 0.3 0.2 0.1}
+        {0.3 0.1 0.05 0.2}
+        {0.3 0.2 0.05 0.1}
+        {0.3 0.2 0.05 0.2}
+        {0.3 0.05 0.2 0.05}
+    } {dict create index_1 {0.01 0.5 1.5 3.0} index_2 {} values $values}]
+} -result {{0.206 {}} {2.4 {}} {1.1 {}} {2.1 {}} {1.1 {}} {0.9 {}}}
+
+# Refuse a garbled table
+test constraint_check-32 "a floor point of a garbled table fails: a word, a short row, a falling index, a short vector" -body {
+    list \
+        [failure {fd::constraint_check::floor_point [grid_table {0.01 0.5} {0.1 0.4} {{0.1 slow} {0.2 0.1}}]}] \
+        [failure {fd::constraint_check::floor_point [grid_table {0.01 0.5} {0.1 0.4} {{0.1 0.2} {0.2}}]}] \
+        [failure {fd::constraint_check::floor_point [grid_table {0.5 0.01} {0.1 0.4} {{0.1 0.2} {0.2 0.1}}]}] \
+        [failure {fd::constraint_check::floor_point {index_1 {0.01 0.5 1.5} index_2 {} values {0.1 0.2}}}] \
+        [failure {fd::constraint_check::floor_point {index_1 {0.01 0.5} index_2 {} values {0.1 fast}}}]
+} -result {{FORGEDELAY {floor point: 'slow' at related slew 0.01, constrained slew 0.4 is not a number}} {FORGEDELAY {floor point: the row at related slew 0.5 holds 1 values for 2 constrained slews}} {FORGEDELAY {floor point related slews: index is not strictly increasing at 0.01}} {FORGEDELAY {floor point: 2 values for 3 related slews}} {FORGEDELAY {floor point: value 'fast' is not a number}}}
+
+# Every row of the setup rise table has its floor at 0.01 ns and every row
+# of the hold tables at 1.5 ns, so of the equal distances the rows at 0.5
+# and 1.5 ns are taken (related 0.9 ns), and the point moves into the only
+# interval: 0.01 + 0.3 * 0.19 = 0.067 or 1.5 - 0.3 * 0.9 = 1.23 ns. The
+# pulse width is least at 0.01 ns, giving 0.01 + 0.4 * 0.29 = 0.126 ns.
+
+# Check the floor point of every written table against its grid
+test constraint_check-33 "every table of the latch has a floor point off its grid and every midpoint" -body {
+    set faults {}
+    set chosen {}
+    foreach entry [fd::constraint_check::written $good $cells $latch] {
+        set table [dict get $entry table]
+        set pair [fd::constraint_check::floor_point $table]
+        foreach key {index_1 index_2} slew $pair {
+            set index [dict get $table $key]
+            foreach line [concat $index [fd::table::midpoints [fd::table::intervals $index]]] {
+                if {abs($slew - $line) < 1e-9} {
+                    lappend faults "[dict get $entry type] [dict get $entry name]: $key $slew on a line"
+                }
+            }
+        }
+        puts "  [dict get $entry type] [dict get $entry name] floor point: $pair"
+        lappend chosen $pair
+    }
+    list $faults $chosen
+} -result {{} {{0.9 0.067} {0.9 0.067} {0.9 1.23} {0.9 1.23} {0.126 {}}}}
+
+# Search each table's floor point last in its deck
+test constraint_check-34 "a table's deck searches its corner-cell points and then its floor point" -body {
+    set header [fd::kit::header $corner_name]
+    set corner [fd::deck::corner $corner_name $header]
+    set netlist [fd::slurp [fd::char::netlist_path $latch]]
+    set load [fd::constraint_check::load $good $cells $latch]
+    lmap entry [fd::constraint_check::written $good $cells $latch] {
+        set deck [fd::constraint_check::deck $cells $entry $corner $header $netlist $load]
+        list [dict get $deck kinds] [lindex [dict get $deck pairs] end] [llength [dict get $deck points]] \
+            [lmap point [lrange [dict get $deck points] end-[expr {[llength [dict get $entry edges]] - 1}] end] {
+                list [dict get $point related_slew] [dict get $point constrained_slew]
+            }]
+    }
+} -result {{{{corner cell} {corner cell} {corner cell} {corner cell} floor} {0.9 0.067} 5 {{0.9 0.067}}} {{{corner cell} {corner cell} {corner cell} {corner cell} floor} {0.9 0.067} 5 {{0.9 0.067}}} {{{corner cell} {corner cell} {corner cell} {corner cell} floor} {0.9 1.23} 5 {{0.9 1.23}}} {{{corner cell} {corner cell} {corner cell} {corner cell} floor} {0.9 1.23} 5 {{0.9 1.23}}} {{{corner cell} {corner cell} floor} {0.126 {}} 6 {{0.126 {}} {0.126 {}}}}}
+
+# Compare at a floor point just inside and just past the bound
+test constraint_check-35 "a floor point 9.99 ps off passes and 10.01 ps off fails, and keeps its mark" -body {
+    set compared [fd::constraint_check::compare [list \
+        [dict create cell c table "setup_falling fall_constraint" point floor related 0.9 constrained 0.6 \
+            searched 0.10999 written 0.1] \
+        [dict create cell c table "setup_falling rise_constraint" point floor related 0.9 constrained 0.6 \
+            searched 0.08999 written 0.1]]]
+    list [summary [dict get $compared rows]] [lmap row [dict get $compared rows] {dict get $row point}] \
+        [dict get $compared worst table]
+} -result {{{{setup_falling fall_constraint} 9.99 1} {{setup_falling rise_constraint} -10.01 0}} {floor floor} {setup_falling rise_constraint}}
+
+# Refuse a report in which a table has no floor point, two, or an unknown point
+test constraint_check-36 "a report with a table of no floor point or of two, or a point of another kind, fails to read" -body {
+    set none $sample
+    set rows [dict get $sample rows]
+    lset rows 2 [dict replace [lindex $rows 2] point "corner cell"]
+    dict set none rows $rows
+    set two $sample
+    set rows [dict get $sample rows]
+    lset rows 1 [dict replace [lindex $rows 1] point floor]
+    dict set two rows $rows
+    dict set two worst [fd::constraint_check::worst $rows]
+    set text [fd::constraint_check::report $sample]
+    set paths [list \
+        [makeFile [fd::constraint_check::report $none] constraints_no_floor.txt] \
+        [makeFile [fd::constraint_check::report $two] constraints_two_floors.txt] \
+        [makeFile [string map {"| floor | 0.9 |" "| centre | 0.9 |"} $text] constraints_centre.txt] \
+        [makeFile [string map {"| floor | 0.9 |" "| 0.9 |"} $text] constraints_no_point.txt]]
+    lmap path $paths {failure {fd::constraint_check::read_report $path}}
+} -result [list \
+    [list FORGEDELAY "[file join [temporaryDirectory] constraints_no_floor.txt]: $latch setup_falling rise_constraint has no floor points, expected one"] \
+    [list FORGEDELAY "[file join [temporaryDirectory] constraints_two_floors.txt]: $latch min_pulse_width rise_constraint has 2 floor points, expected one"] \
+    [list FORGEDELAY "[file join [temporaryDirectory] constraints_centre.txt] line 7: point 'centre' is not a corner cell or the floor"] \
+    [list FORGEDELAY "[file join [temporaryDirectory] constraints_no_point.txt] line 7: a row of the table has 8 columns, expected 9"]]
 
 # Run the command line and return its exit status and output
 proc run {args} {

@@ -131,7 +131,11 @@ make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then 
 
 `forgedelay leakage` measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
 
-`make checks` also runs `forgedelay constraints`, which checks the specification's 10 ps bound on setup and hold at points that the characterisation never saw. For every constraint table of each written library it reads the grid and runs the same search at four slew pairs off the grid and off every midpoint (0.3 of the way along the last interval of both axes, 0.7 along the first of both, and the two mixed pairs), or at two slews for the pulse width, with the search load read back from the D to Q table. A point fails when the searched value lies more than 10 ps from the written table's interpolation, and a missing or garbled table fails the command. The points, the worst and the verdict are in `build/checks/constraints_CORNER.txt`.
+`make checks` also runs `forgedelay constraints`, which checks the specification's 10 ps bound on setup, hold and pulse width at points that the characterisation never saw. For every constraint table of each written library it reads the grid and runs the same search at four slew pairs off the grid and off every midpoint (0.3 of the way along the last interval of both axes, 0.7 along the first of both, and the two mixed pairs), or at two slews for the pulse width, with the search load read back from the D to Q table.
+
+Each table is also searched at one floor point, because a valley whose floor runs diagonally across the grid can lie far from the table between grid lines while every corner-cell point agrees. The floor of a row (one related slew) is the constrained slew of its least value, the first of equal least values. The point is placed between the two neighbouring rows whose floors lie farthest apart, and of equal distances between the pair at the larger related slews. It lies 0.4 of the way from the lower row to the upper one in the related slew, and 0.4 of the way from the lower row's floor to the upper row's floor in the constrained slew. When both floors lie on one column, the constrained slew is moved 0.3 of the way into the neighbouring interval whose far end, interpolated at the point's related slew, gives the lower value (the lower slew's side when they are equal, and the only interval at the first or last column). When the point lands on another grid line or on a midpoint, 0.35 is used for both shares instead of 0.4. A pulse width table's floor is the slew of its least value, and its point lies 0.4 of the way into the interval towards the lower neighbouring value (the only neighbour at an end, the lower slew's side of equal neighbours). A floor point that still lands on a grid line or a midpoint fails the table.
+
+A point fails when the searched value lies more than 10 ps from the written table's interpolation, and a missing or garbled table fails the command. The points, the worst and the verdict are in `build/checks/constraints_CORNER.txt`, where the Point column marks each table's floor point. A report in which a table has no floor point, or more than one, is refused by `forgedelay report`.
 
 The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the constraint searches and their refinement, the cache, the runner, interpolation, grid refinement, the Liberty writer and both checks. One of them runs a searched setup of the latch again as a plain transient 1 ps either side of it. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
 
