@@ -283,12 +283,14 @@ proc ::fd::constraint_check::lower_side {count position value} {
 # to the upper row's floor. When both floors lie on one column, the
 # constrained slew is moved 0.3 of the way into the neighbouring interval
 # whose far end, interpolated at the point's related slew, is lower (the
-# only interval at the first or last column). When the point lands on
-# another grid line or on a midpoint, 0.35 is used for both shares instead,
-# because the characterisation probes every midpoint. A pulse width vector
-# has its floor at the slew of the least value, and its point lies 0.4 of
-# the way into the interval towards the lower neighbouring value (the only
-# neighbour at an end). A point that still lands on a line fails.
+# lower slew's side of equal ends, and the only interval at the first or
+# last column). When the point lands on another grid line or on a midpoint,
+# 0.35 is used for both shares instead, because the characterisation probes
+# every midpoint. A pulse width vector has its floor at the slew of the
+# least value, and its point lies 0.4 of the way into the interval towards
+# the lower neighbouring value (the lower slew's side of equal neighbours,
+# and the only neighbour at an end). A point that still lands on a line
+# fails.
 proc ::fd::constraint_check::floor_point {table} {
     variable floor_fraction
     variable floor_fallback
@@ -366,7 +368,7 @@ proc ::fd::constraint_check::floor_point {table} {
     ::fd::fail "floor point: between related slews $related_low and $related_high every placement lands on a grid line or a midpoint, the last at $related and $constrained ns"
 }
 
-# Search deck of one table at its check points, each seeded from the table
+# Search deck of one table at its corner-cell points and its floor point, each seeded from the table
 proc ::fd::constraint_check::deck {cells entry corner header netlist load} {
     set table [dict get $entry table]
     set pairs [points $table]
