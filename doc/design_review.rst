@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. The third review, on the libraries of the latch and the dominance corners, added DR-37 and DR-38, its reviewer of those two added DR-39 to DR-43 (two of them confirmed with short OpenSTA runs), and its fault draw added DR-44 and DR-45. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - DR-9
      - The kit's 3×3 constraint grids bend by up to 31 ps at tt between points, against a 10 ps bound.
      - serious
-     - Constraint grids are refined from probe runs until every interval meets 10 ps, one deck a table, the search seeded from the neighbouring point.
-     - ``todo:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``, ``todo:kit:constraint_grids``
+     - Constraint grids are refined from probe runs until every interval meets 10 ps, with the searches of a round in decks by related-slew line and each search seeded from the points searched before it (DR-38, DR-43).
+     - ``tests/grid.test``, ``forgedelay constraints`` in ``make checks``, the constraint grids of every committed corner (``doc/results.md``, Grids)
    * - DR-10
      - With refined grids CI fits 60 minutes on 2 cores only for the three SDF corners.
      - serious
@@ -230,10 +230,55 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - DR-35
      - A deck manifest can only be checked by making the decks again, but the points of a refinement round after the first depend on the results of the round before (which intervals missed, and the searches' seeds), and CI does not simulate the dominance corners.
      - serious
-     - ``forgedelay liberty`` writes ``later_rounds.txt`` beside each library, holding the points of every deck after the first round, and ``publish`` commits it. ``forgedelay manifest`` makes the fixed and first-round decks from the plan and the later decks from that record with the same deck builders, and compares every hash. A change to a template, a netlist, the cell list, the kit header or grids, or the deck code shows as a deck that differs. A change to the refinement rule itself does not, because the record holds its decisions, so such a change must re-characterise and publish the committed corners.
+     - ``forgedelay liberty`` writes ``later_rounds.txt`` beside each library, holding the points of every deck after the first round, and ``publish`` commits it. ``forgedelay manifest`` makes the fixed and first-round decks from the plan and the later decks from that record with the same deck builders, and compares every hash. A change to a template, a netlist, the cell list, the kit header or grids, or the deck code shows as a deck that differs. A change to the refinement rule itself does not, because the record holds its decisions, so the manifest also holds the SHA-256 of the refinement and search code (DR-44).
      - ``tests/manifest.test`` manifest-8 (a moved point changes its deck) and manifest-13 (a changed template fails the command), ``forgedelay manifest`` in ``make checks``
    * - DR-36
      - The manifest must hold the model files that the decks load. ngspice reads a library file whole and opens the files named in every section, not only in the section called: for ``.lib sky130.lib.spice ss`` it opened 194 files, where the ss section and its includes name 119.
      - moderate
      - The manifest lists every file that ngspice opens for the deck's ``.lib`` line, by reading the include and library call lines of every section, with paths relative to the kit. The list was compared once with the files that ngspice 45 opened under ``strace`` for that line, and the two were the same 194 files.
      - ``tests/models.test`` (sections, nested includes, a file named twice, missing files and sections, a loop), ``tests/manifest.test`` manifest-12 (one byte changed in a model file fails the command)
+   * - DR-37
+     - ss_n40C_1v60 is not the slowest corner everywhere. ss_100C_1v60 is slower for falling outputs at the largest loads (clkbufkapwr_2 A to X cell_fall by 134 ps at 0.188 pF) and in the setup of D rising at a 5 ns SLEEP_B slew (by 1.10 ns), and ff_100C_1v95 is faster than ff_n40C_1v95 at slow input slews and has a larger hold. An SDF whose max field is ss_n40C_1v60 lets a MAXIMUM run and OpenSTA miss these.
+     - serious
+     - The SDF is written for two corner sets, cold (ff_n40C_1v95 : tt_025C_1v80 : ss_n40C_1v60) and hot (ff_100C_1v95 : tt_025C_1v80 : ss_100C_1v60), each proved whole. ``forgedelay dominance`` stays as the report of which temperature is slower for each arc class.
+     - ``forgedelay dominance`` in ``make checks`` (``tests/dominance.test``), the ``dominance:`` rows of ``signoff/pending``, ``todo:sdf:writer``
+   * - DR-38
+     - The setup of D falling, its hold, and the pulse width at the slow corners were left out. The setup has a valley whose floor runs diagonally across the grid (542, 190, 50 and 171 ps at D slews of 0.01, 0.6, 0.94 and 1.67 ns with a 5 ns SLEEP_B slew), which halving intervals followed only slowly.
+     - serious
+     - The rule stays the kit's ``violation_delay_degrade_pct``. A missed probe now searches on to its value, which is kept, and a new line goes where the searched values bend: at the crossing of the pulse width's rising and falling searches, or at the bend of two straight pieces that give the probe's value (a valley's floor), and halfway elsewhere. On the searched surface of this table, 345 points at ss_n40C_1v60, the valley's floor is smooth at the scale of 0.1 ns, so the bend test rarely holds there and halving places most lines. It converged when the stall rule no longer stopped it (DR-42): 11×15 slews after 6 rounds, 2621 transients, 349 CPU-s. Every latch table is now written at all five corners.
+     - ``tests/grid.test`` grid-15 to grid-18 (bends, their bound, the margin, the crossing), grid-22 (a diagonal V-shaped valley that halving alone leaves with 4 missed probes after the last round, and the bends finish), the characterisation of the five committed corners (``doc/results.md``, Grids)
+   * - DR-39
+     - OpenSTA 3.1 under its default ``on_chip_variation`` reads an SDF timing check crosswise (setup from the min field, hold from the max field), so a set's hold would be checked with the ss value against ff arrivals, 183 ps optimistic at one point.
+     - serious
+     - Every OpenSTA proof of a set runs with ``-analysis_type bc_wc``, the set's ff Liberty read ``-min`` and its ss Liberty ``-max``, and a test reads a triple whose fields all differ.
+     - ``todo:sta:scripts``
+   * - DR-40
+     - A constraint table left out at one corner of a set gives OpenSTA Warning 1111 for each missing timing group, and the SDF writer has no value for that field.
+     - serious
+     - The latch's tables are completed at every corner of both sets before the SDF step (all five corners now hold every table). The SDF writer will refuse a set whose corners differ in their tables and name the missing table.
+     - The committed libraries under ``liberty/``, ``forgedelay dominance`` (a table missing at either corner is an exception), ``todo:sdf:writer``
+   * - DR-41
+     - Probes lie at interval midpoints with one slew on a grid line, so a valley's floor moving between two lines can pass every edge probe while the cell's centre lies 38 ps off.
+     - serious
+     - Each round also probes the centre of every cell beside a line placed at a bend, and a missed centre splits the interval along that line. ``forgedelay constraints`` adds to each table's four corner-cell points a point on its searched floor between two grid lines.
+     - ``tests/grid.test`` grid-2 and grid-23 (a table whose edge probes pass and whose centre misses is not done), ``tests/constraint_check.test`` constraint_check-26 to constraint_check-36 (the floor point, a case just past 10 ps, a report without a floor point), ``forgedelay constraints`` in ``make checks``
+   * - DR-42
+     - The stall rule counted missed probes, which rise roughly with the square of the lines while a table converges: the setup of D falling at ss_n40C_1v60 missed 9 of 12, 12 of 40 and 15 of 64, a falling share, and was stopped after round 3.
+     - serious
+     - A table stalls when neither its share of missed probes nor its worst probe's distance from the table has fallen for two rounds. A missed probe's distance is known because it searches on.
+     - ``tests/grid.test`` grid-19 (a rising count with a falling share goes on, a flat share and distance stall, each in both orders)
+   * - DR-43
+     - A table's round was one deck, so its last rounds ran on one core, and CI had no room for more rounds: 47.7 of 60 minutes on 2 cores with the valley table stopped at round 3.
+     - serious
+     - A round is split into decks by related-slew line, neighbouring lines sharing a deck until it holds about 400 estimated transients, and each table has a ceiling of 8000 transients past which it is left out with its worst probe. One deck for each line was measured and not taken: PERLINE_FIGURES. The regula falsi estimate is kept a guard inside the bracket, which cut 46 searches of the valley table from 408 transients to 267. The ss_n40C_1v60 corner then took 1948 CPU-s of ngspice with every table converged, against 1949 before with the valley table stopped.
+     - ``tests/grid.test`` grid-6 and grid-7 (the split, a probe between decks), grid-20 (a table at its ceiling goes on, one transient past it is left out), the CI run named in the ``goal:benchmark:three_corners`` row of ``signoff/pending``
+   * - DR-44
+     - ``forgedelay manifest`` made later rounds from the points recorded in ``later_rounds.txt``, so a committed corner passed unchanged under a new refinement rule (DR-35).
+     - moderate
+     - Each corner's manifest holds the SHA-256 of the refinement and search code (``lib/constraint.tcl``, ``lib/constraint_grid.tcl``, ``lib/table.tcl`` and the ``decks/search_*.sp`` templates), so a change to it fails the manifest until the corner is characterised and published again.
+     - ``tests/manifest.test`` manifest-15 to manifest-21 (one byte changed in the refinement code, a removed or extra template, a manifest without the code lines)
+   * - DR-45
+     - A search whose boundary lay outside its bracket never ended in practice: the bracket tripled on each failing transient and each transient simulated past the value tried. With the data level before a hold edge swapped, constraint_check-20's first point reached 13.4 µs at its twelfth transient and ran for 26 minutes, and no test failed.
+     - serious
+     - Every value tried lies within 1 ns plus the point's slews of its seed. The bracket's end is cut at that range, which bounds the widenings (5 from ±5 ps, 3 from ±50 ps, at slews of 0.01 ns), and a point whose end reaches the range on the same side fails, naming the range, the seed, the widenings and the last value with its margin. The control loop is the template ``decks/search_point.sp``.
+     - ``tests/constraint.test`` constraint-47 to constraint-52, ``tests/simulation.test`` simulation-6 (a setup point seeded 5 ns from its boundary fails after 5 widenings in ngspice)

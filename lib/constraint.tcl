@@ -168,7 +168,7 @@ proc ::fd::constraint::widenings {width range} {
 # The point first runs a reference transient, which gives the delay that the
 # pass rule pushes out and the output level before the measured edge. The
 # search then keeps a passing and a failing value and moves between them by
-# regula falsi with the Illinois halving, falling back to the midpoint near
+# regula falsi with the Illinois halving, each estimate kept a guard inside
 # either end. A pass has a margin of zero or more: the output is past half
 # its swing at the deadline and ends within the rail share of its level, or
 # for hold, never leaves the stored level by more than the rail share. A

@@ -384,6 +384,11 @@ proc ::fd::grid::round_decks {cells entry corner header round rail_share} {
 
 # Search deck of one group's points, named by its round and group
 proc ::fd::grid::points_deck {cells entry corner header round points rail_share} {
+    foreach point $points {
+        if {![dict exists $point deck] || ![dict exists $point role]} {
+            ::fd::fail "[::fd::constraint::title $entry]: a point of round $round names no deck or role, so it was planned by an older refinement; characterise the corner again"
+        }
+    }
     set groups [lsort -unique [lmap point $points {dict get $point deck}]]
     if {[llength $groups] != 1} {
         ::fd::fail "[::fd::constraint::title $entry]: the points of a round deck name decks $groups, expected one"

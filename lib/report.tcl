@@ -459,8 +459,8 @@ proc ::fd::report::histogram_table {columns groups {bins ""} {unit %}} {
 
 # Table of each constraint table's final grid after refinement
 proc ::fd::report::constraint_grids {characterisations} {
-    set lines [list "| Corner | Cell | Constraint | Table | Grid (related × constrained slews) | Rounds | Probes of the last round |" \
-        "|---|---|---|---|---:|---:|---:|"]
+    set lines [list "| Corner | Cell | Constraint | Table | Grid (related × constrained slews) | Lines at bends | Rounds | Probes of the last round | Transients | CPU (s) |" \
+        "|---|---|---|---|---:|---:|---:|---:|---:|---:|"]
     set count 0
     foreach characterisation $characterisations {
         set corner [dict get $characterisation corner name]
@@ -470,7 +470,7 @@ proc ::fd::report::constraint_grids {characterisations} {
             }
             foreach constraint [dict get $data constraints] {
                 dict for {name table} [dict get $constraint tables] {
-                    if {![dict exists $constraint refinement $name rounds]} {
+                    if {![dict exists $constraint refinement $name transients]} {
                         ::fd::fail "$corner $cell [dict get $constraint type] $name: the characterisation has no refinement figures; run 'forgedelay all' again"
                     }
                     set refinement [dict get $constraint refinement $name]
@@ -478,9 +478,12 @@ proc ::fd::report::constraint_grids {characterisations} {
                     if {[llength [dict get $table index_2]] > 0} {
                         append shape " × [llength [dict get $table index_2]]"
                     }
-                    lappend lines [format "| %s | %s | %s of %s against %s | %s | %s | %d | %d |" $corner $cell \
+                    # Give no CPU time for a table whose decks came partly from the cache
+                    set cpu [expr {[dict get $refinement cpu_unknown] > 0 ? "-" : [format %.1f [dict get $refinement cpu]]}]
+                    lappend lines [format "| %s | %s | %s of %s against %s | %s | %s | %d | %d | %d | %d | %s |" $corner $cell \
                         [dict get $constraint type] [dict get $constraint pin] [dict get $constraint related] $name $shape \
-                        [dict get $refinement rounds] [dict get $refinement probes]]
+                        [dict get $refinement bends] [dict get $refinement rounds] [dict get $refinement probes] \
+                        [dict get $refinement transients] $cpu]
                     incr count
                 }
             }
@@ -536,8 +539,8 @@ proc ::fd::report::write {path folder run_text {characterisations {}} {appendix 
         lappend lines [grids $characterisations] ""
         set constraint_table [constraint_grids $characterisations]
         if {$constraint_table ne ""} {
-            lappend lines [format "The setup, hold and pulse width tables start on the kit's 3×3 grid and gain slews until every probe of a round lies within ±%g ps of the table's interpolation (%g of the specification's %g ps bound). A probe runs only the two ends of that bracket, so it gives no figure of its own, and the section on unseen points gives the searched error between grid points." \
-                [expr {$::fd::constraint::probe_share * $::fd::constraint::bound_ps}] $::fd::constraint::probe_share $::fd::constraint::bound_ps] ""
+            lappend lines [format "The setup, hold and pulse width tables start on the kit's 3×3 grid and gain slews until every probe of a round lies within the specification's %g ps bound of the table's interpolation, by the rule in the README (The isolation latch). A line at a bend is one placed where the searched values bend, not halfway. The transients are those of every search and probe of the table, and the CPU time is that of its decks, model loading included. A dash means that some of its decks came from the cache. The section on unseen points gives the searched error between grid points." \
+                $::fd::constraint::bound_ps] ""
             lappend lines $constraint_table ""
         }
     }

@@ -95,11 +95,21 @@ The latch (`latch ("IQ","IQ_N")`, data_in D, enable SLEEP_B) is open while SLEEP
 | hold_falling, rise and fall | the smallest time from SLEEP_B falling to the D edge at which Q never leaves the stored level by more than 10 % of the supply. A closed latch has no D to Q delay, so the output's excursion is the pass rule |
 | min_pulse_width of SLEEP_B | the narrowest high pulse, 50 % to 50 %, that opens the closed latch onto the other level with the same delay rule, the wider of a rising and a falling Q. A pulse narrower than its ramp is cut to a triangle. At slow slews a triangle that just reaches 50 % can already write the latch, so the search stops at 1 ps and writes 1 ps there |
 
-The searches run inside the deck's control block, one deck a table, so that the tables of a corner run in parallel. Each point first runs its reference transient (shared by the points of a deck with the same data or enable edge), then keeps a passing and a failing value and moves between them by regula falsi with the Illinois halving, falling back to the midpoint near either end. The first point starts from a bracket of ±50 ps about 0. Every later point of the first round starts from the points searched before it in the deck: a bilinear estimate from its row's previous point and the row before, or a straight extrapolation along its row or column where that row is missing. Later rounds start from the last round's table. Each of these brackets is ±5 ps and grows threefold until it holds both a pass and a fail, and a value already known to fail is not run again. Every value tried lies within a search range about the point's seed of 1 ns plus the point's related and constrained slews (the related slew alone for a pulse width). The bracket's end is cut at the range, so a point takes at most the widenings that carry its first half width there: 5 from ±5 ps and 3 from ±50 ps when both slews are 0.01 ns. A point whose end has reached the range and still lies on the same side fails its deck, and the message names the range, the seed, the widenings and the last value tried with its margin. A search stops when the two values lie within 0.4 ps, and fails its deck when it takes more than 32 transients. A probe (see below) stops after its first two transients when they hold the boundary between them, and otherwise searches on in the same way and reports on which side the boundary lay and where. The control loop is the template `decks/search_point.sp`, and PWL times are built in ngspice vectors, because a substituted value keeps only six digits.
+The searches run inside the decks' control blocks, so that a deck loads the models once for many points and the tables of a corner run in parallel. Each point first runs its reference transient (shared by the points of a deck with the same data or enable edge), then keeps a passing and a failing value and moves between them by regula falsi with the Illinois halving. Each estimate is kept 0.18 ps (0.45 of the resolution) inside either end of the bracket, so that an end already at the boundary closes the bracket in one step. Falling back to the midpoint near either end instead took the setup of D falling at ss_n40C_1v60 408 transients for 46 points against 267, with every value within 0.22 ps. The first point starts from a bracket of ±50 ps about 0. Every later point of the first round starts from the points searched before it in the deck: a bilinear estimate from its row's previous point and the row before, or a straight extrapolation along its row or column where that row is missing. A point of a later round starts from the known points of its row, of its column where its row is new, or from the last round's table. Each of these brackets is ±5 ps and grows threefold until it holds both a pass and a fail, and a value already known to fail is not run again. Every value tried lies within a search range about the point's seed of 1 ns plus the point's related and constrained slews (the related slew alone for a pulse width). The bracket's end is cut at the range, so a point takes at most the widenings that carry its first half width there: 5 from ±5 ps and 3 from ±50 ps when both slews are 0.01 ns. A point whose end has reached the range and still lies on the same side fails its deck, and the message names the range, the seed, the widenings and the last value tried with its margin. A search stops when the two values lie within 0.4 ps, and fails its deck when it takes more than 32 transients. A probe (see below) stops after its first two transients when they hold the boundary between them, and otherwise searches on in the same way and reports on which side the boundary lay and where. The control loop is the template `decks/search_point.sp`, and PWL times are built in ngspice vectors, because a substituted value keeps only six digits.
 
 A search transient uses 2.5 ps steps, or 5 ps when both slews are 0.1 ns or more. The stop is a whole number of steps. The search load is the smallest load of the D to Q table.
 
-The setup, hold and pulse width grids start from the kit's 3×3 grid of the corner (3 slews for the pulse width) and gain slews like the delay tables, against the specification's 10 ps bound for setup and hold. Each round searches the new grid points, then probes halfway along each new interval, and along every interval on each grid line that the last round added. A probe does not search: it runs only the two ends of a bracket of ±10 ps (the bound) about the mean of its two neighbours, which is the table's own interpolation there, and the interval is split when the boundary lies outside. That costs two transients where a search costs about ten. A missed probe's pair is searched next round from two bracket widths past the interpolation, on the side where it lay. Four rounds are allowed. A table that still misses is left out with its count of missed probes, and so is a table whose count of missed probes has not fallen for two rounds, because halving its intervals is not converging. Between grid points the bound is checked by `forgedelay constraints` (see Checks).
+The setup, hold and pulse width grids start from the kit's 3×3 grid of the corner (3 slews for the pulse width) and gain slews until linear interpolation holds the specification's 10 ps bound between grid points. Each round searches the grid points that are new, then probes every part of the grid that has not passed a probe yet: halfway along each interval of every row and every column, and the centre of every cell beside a line that was placed at a bend. A probe runs the two ends of a bracket of ±10 ps about the table's interpolation there, and passes in those two transients when they hold the boundary. Otherwise it searches on to the boundary, and its value is kept, so that a new line through it needs no search there.
+
+Each interval with a missed probe gains one line a round, placed by its worst probe:
+
+- For a pulse width, where the rising and falling searches cross inside the interval, because the table, the wider of the two, has a kink there.
+- At the bend of two straight pieces, one through the interval's low end and the known point before it and one through its high end and the known point after it, when the pieces meet inside the interval and give the probe's searched value within 10 ps. This is the floor of a valley, or the top of a ridge, as the searched points of the line show it.
+- Halfway everywhere else. A curve that bends smoothly across the interval fails the test of the straight pieces, and halving is the best single split of a smooth bend.
+
+A line at a bend keeps 5 % of its interval clear of either end. A missed centre probe splits the interval that runs along the bend line beside it, so that rows are added where a floor moves between them. A table is done when every probe of a round passes. It is left out, and listed with its worst probe, its transients and its missed probes by round, when it has run 8 rounds, when it has taken more than 8000 transients, or when neither its share of missed probes nor its worst probe's distance from the table has fallen for two rounds. A count of missed probes can rise while a table converges, because the probes grow with the square of the lines.
+
+A round of a table is split into decks by related-slew line, the probes between two lines going with the lower one. Neighbouring lines share a deck until it holds about 400 estimated transients (a search counted as 10 and a probe as 3), because a model load costs as much as about 60 transients. A probe with a neighbour searched in another deck of the same round is searched in full and judged after the round. Between grid points the bound is checked by `forgedelay constraints` (see Checks).
 
 Leakage is found in the six states of D, SLEEP_B and the stored Q (an open latch stores D). Each is written by transient: the latch starts open with D at the stored level, closes, and D then takes its own level 2 ns later. The state is held 100 ms by gear integration, as for a bistable cell.
 
