@@ -8,6 +8,14 @@ set work [makeDirectory manifest]
 set corner tt_025C_1v80
 set committed [file join [fd::root] liberty $corner]
 
+# Count the committed corner's decks, which change whenever it is published again
+set deck_count 0
+foreach line [split [fd::slurp [file join $committed manifest.sha256]] \n] {
+    if {[lindex $line 1] eq "deck"} {
+        incr deck_count
+    }
+}
+
 proc failure {script} {
     if {![catch {uplevel 1 $script} message options]} {
         return "no error, returned: $message"
@@ -132,7 +140,7 @@ test manifest-10 "the committed corner passes the command, which checks every co
 } -body {
     lassign [run $top] status output
     list $status [verdicts $output]
-} -result {0 {{tt_025C_1v80: deck: 30 of 30 match} {tt_025C_1v80: model: 194 of 194 match} {tt_025C_1v80: liberty: 1 of 1 match} {tt_025C_1v80: manifest check pass}}}
+} -result [list 0 [list "tt_025C_1v80: deck: $deck_count of $deck_count match" {tt_025C_1v80: model: 194 of 194 match} {tt_025C_1v80: liberty: 1 of 1 match} {tt_025C_1v80: manifest check pass}]]
 
 test manifest-11 "one byte changed in the committed Liberty fails the command" -setup {
     set top [project liberty]
@@ -140,7 +148,7 @@ test manifest-11 "one byte changed in the committed Liberty fails the command" -
 } -body {
     lassign [run $top -corners committed] status output
     list $status [verdicts $output]
-} -result {1 {{tt_025C_1v80: liberty forgedelay_tt_025C_1v80.lib: differs} {tt_025C_1v80: deck: 30 of 30 match} {tt_025C_1v80: model: 194 of 194 match} {tt_025C_1v80: liberty: 0 of 1 match} {tt_025C_1v80: manifest check FAIL}}}
+} -result [list 1 [list {tt_025C_1v80: liberty forgedelay_tt_025C_1v80.lib: differs} "tt_025C_1v80: deck: $deck_count of $deck_count match" {tt_025C_1v80: model: 194 of 194 match} {tt_025C_1v80: liberty: 0 of 1 match} {tt_025C_1v80: manifest check FAIL}]]
 
 # The copied kit moves the model path that each deck names, so every deck differs too
 test manifest-12 "one byte changed in a model file fails the command and names the file" -setup {
@@ -169,7 +177,7 @@ test manifest-13 "one byte changed in a deck template fails the command" -setup 
 } -body {
     lassign [run $top -corners $corner] status output
     list $status [lindex [verdicts $output] end-3] [lindex [verdicts $output] end]
-} -match glob -result {1 {tt_025C_1v80: deck: * of 30 match} {tt_025C_1v80: manifest check FAIL}}
+} -match glob -result [list 1 "tt_025C_1v80: deck: * of $deck_count match" {tt_025C_1v80: manifest check FAIL}]
 
 test manifest-14 "the command fails when no corner is committed, and on a corner without a manifest" -setup {
     set top [project empty]
@@ -240,16 +248,17 @@ test manifest-17 "a manifest written in a copy of the project holds its code and
     set rows [lsearch -all -inline [split [fd::slurp [file join $top liberty $corner manifest.sha256]] \n] "*  code  *"]
     lassign [run $top -corners $corner] status output
     list [lmap row $rows {lindex $row 2}] $status [code_verdicts $output] [lsearch -inline [verdicts $output] *deck:*]
-} -result [list $code_names 0 {{tt_025C_1v80: code: 10 of 10 match} {tt_025C_1v80: manifest check pass}} {tt_025C_1v80: deck: 30 of 30 match}]
+} -result [list $code_names 0 {{tt_025C_1v80: code: 10 of 10 match} {tt_025C_1v80: manifest check pass}} "tt_025C_1v80: deck: $deck_count of $deck_count match"]
 
 # No deck loads the grid refinement, so only its own row can catch the change
 test manifest-18 "one byte changed in the constraint grid refinement fails the command and names the file" -setup {
     set top [written_project grid]
-    change_byte [file join $top lib constraint_grid.tcl] 100
+    # Change a letter of the title, so that the code still runs
+    change_byte [file join $top lib constraint_grid.tcl] 2
 } -body {
     lassign [run $top -corners $corner] status output
     list $status [code_verdicts $output] [lsearch -inline [verdicts $output] *deck:*]
-} -result {1 {{tt_025C_1v80: code lib/constraint_grid.tcl: differs} {tt_025C_1v80: code: 9 of 10 match} {tt_025C_1v80: manifest check FAIL}} {tt_025C_1v80: deck: 30 of 30 match}}
+} -result [list 1 {{tt_025C_1v80: code lib/constraint_grid.tcl: differs} {tt_025C_1v80: code: 9 of 10 match} {tt_025C_1v80: manifest check FAIL}} "tt_025C_1v80: deck: $deck_count of $deck_count match"]
 
 test manifest-19 "a removed search template fails the command and names the file" -setup {
     set top [written_project removed]
@@ -275,6 +284,6 @@ test manifest-21 "a manifest without code lines fails the command and asks for t
 } -body {
     lassign [run $top -corners $corner] status output
     list $status [code_verdicts $output] [lsearch -inline [verdicts $output] *deck:*]
-} -match glob -result {1 {{tt_025C_1v80: code: 0 of 0 match} {tt_025C_1v80: failed: */liberty/tt_025C_1v80/manifest.sha256 lists no refinement and search code; characterise and publish the corner again} {tt_025C_1v80: manifest check FAIL}} {tt_025C_1v80: deck: 30 of 30 match}}
+} -match glob -result [list 1 {{tt_025C_1v80: code: 0 of 0 match} {tt_025C_1v80: failed: */liberty/tt_025C_1v80/manifest.sha256 lists no refinement and search code; characterise and publish the corner again} {tt_025C_1v80: manifest check FAIL}} "tt_025C_1v80: deck: $deck_count of $deck_count match"]
 
 cleanupTests
