@@ -109,7 +109,7 @@ Each interval with a missed probe gains one line a round, placed by its worst pr
 
 A line at a bend keeps 5 % of its interval clear of either end. A missed centre probe splits the interval that runs along the bend line beside it, so that rows are added where a floor moves between them. A table is done when every probe of a round passes. It is left out, and listed with its worst probe, its transients and its missed probes by round, when it has run 8 rounds, when it has taken more than 8000 transients, or when neither its share of missed probes nor its worst probe's distance from the table has fallen for two rounds. A count of missed probes can rise while a table converges, because the probes grow with the square of the lines.
 
-A round of a table is split into decks by related-slew line, the probes between two lines going with the lower one. Neighbouring lines share a deck until it holds about 400 estimated transients (a search counted as 10 and a probe as 3), because a model load costs as much as about 60 transients. A probe with a neighbour searched in another deck of the same round is searched in full and judged after the round. Between grid points the bound is checked by `forgedelay constraints` (see Checks).
+A round of a table is split into decks by related-slew line, the probes between two lines going with the lower one. Neighbouring lines share a deck until it holds about 400 estimated transients (a search counted as 10 and a probe as 3), because a model load costs as much as about 60 transients. A probe with a neighbour searched in another deck of the same round is searched in full and judged after the round. One deck for each line made the same grids with 2.09 times the CPU time (the design review, DR-43). Between grid points the bound is checked by `forgedelay constraints` (see Checks).
 
 Leakage is found in the six states of D, SLEEP_B and the stored Q (an open latch stores D). Each is written by transient: the latch starts open with D at the stored level, closes, and D then takes its own level 2 ns later. The state is held 100 ms by gear integration, as for a bistable cell.
 
