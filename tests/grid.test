@@ -446,4 +446,26 @@ test grid-23 "a cell beside a bend line whose edges pass and whose centre misses
     list [dict get $entry done] [dict get $entry history] [dict get $entry related_slews] [dict get $entry constrained_slews]
 } -result {0 {{probes 16 missed 1 worst_ps 12.000}} {0.1 0.2 0.3 0.5} {0.1 0.3 0.5}}
 
+# Name the worst of two missed probes, whichever is probed first
+#
+# The probes at (0.1, 0.2) and (0.5, 0.4) are lifted by 12 and 20 ps, and
+# then by 20 and 12 ps, so that the worst comes second and then first.
+proc two_bumps {first second related constrained edge} {
+    set value [plane $related $constrained $edge]
+    if {abs($related - 0.1) < 1e-9 && abs($constrained - 0.2) < 1e-9} {
+        set value [expr {$value + $first}]
+    }
+    if {abs($related - 0.5) < 1e-9 && abs($constrained - 0.4) < 1e-9} {
+        set value [expr {$value + $second}]
+    }
+    return $value
+}
+test grid-24 "the worst of two missed probes is the larger miss, whichever comes first" -body {
+    lmap amounts {{0.012 0.020} {0.020 0.012}} {
+        set entry [round [planned setup_falling_rise_constraint] 1 [list two_bumps {*}$amounts]]
+        list [dict get [dict get $entry worst] pair] [value [expr {[dict get [dict get $entry worst] distance] * 1e3}]] \
+            [dict get [lindex [dict get $entry history] 0] worst_ps] [dict get $entry constrained_slews]
+    }
+} -result {{{0.5 0.4} 20 20.000 {0.1 0.2 0.3 0.4 0.5}} {{0.1 0.2} 20 20.000 {0.1 0.2 0.3 0.4 0.5}}}
+
 cleanupTests

@@ -95,7 +95,7 @@ The latch (`latch ("IQ","IQ_N")`, data_in D, enable SLEEP_B) is open while SLEEP
 | hold_falling, rise and fall | the smallest time from SLEEP_B falling to the D edge at which Q never leaves the stored level by more than 10 % of the supply. A closed latch has no D to Q delay, so the output's excursion is the pass rule |
 | min_pulse_width of SLEEP_B | the narrowest high pulse, 50 % to 50 %, that opens the closed latch onto the other level with the same delay rule, the wider of a rising and a falling Q. A pulse narrower than its ramp is cut to a triangle. At slow slews a triangle that just reaches 50 % can already write the latch, so the search stops at 1 ps and writes 1 ps there |
 
-The searches run inside the decks' control blocks, so that a deck loads the models once for many points and the tables of a corner run in parallel. Each point first runs its reference transient (shared by the points of a deck with the same data or enable edge), then keeps a passing and a failing value and moves between them by regula falsi with the Illinois halving. Each estimate is kept 0.18 ps (0.45 of the resolution) inside either end of the bracket, so that an end already at the boundary closes the bracket in one step. Falling back to the midpoint near either end instead took the setup of D falling at ss_n40C_1v60 408 transients for 46 points against 267, with every value within 0.22 ps. The first point starts from a bracket of ±50 ps about 0. Every later point of the first round starts from the points searched before it in the deck: a bilinear estimate from its row's previous point and the row before, or a straight extrapolation along its row or column where that row is missing. A point of a later round starts from the known points of its row, of its column where its row is new, or from the last round's table. Each of these brackets is ±5 ps and grows threefold until it holds both a pass and a fail, and a value already known to fail is not run again. Every value tried lies within a search range about the point's seed of 1 ns plus the point's related and constrained slews (the related slew alone for a pulse width). The bracket's end is cut at the range, so a point takes at most the widenings that carry its first half width there: 5 from ±5 ps and 3 from ±50 ps when both slews are 0.01 ns. A point whose end has reached the range and still lies on the same side fails its deck, and the message names the range, the seed, the widenings and the last value tried with its margin. A search stops when the two values lie within 0.4 ps, and fails its deck when it takes more than 32 transients. A probe (see below) stops after its first two transients when they hold the boundary between them, and otherwise searches on in the same way and reports on which side the boundary lay and where. The control loop is the template `decks/search_point.sp`, and PWL times are built in ngspice vectors, because a substituted value keeps only six digits.
+The searches run inside the decks' control blocks, so that a deck loads the models once for many points and the tables of a corner run in parallel. Each point first runs its reference transient (shared by the points of a deck with the same data or enable edge), then keeps a passing and a failing value and moves between them by regula falsi with the Illinois halving. Each estimate is kept 0.18 ps (0.45 of the resolution) inside either end of the bracket, so that an end already at the boundary closes the bracket in one step. Falling back to the midpoint near either end instead took 408 transients against 267 for 46 points of the setup of D falling at ss_n40C_1v60 (two rows searched both ways on 2026-12-20), with every value within 0.22 ps. The first point starts from a bracket of ±50 ps about 0. Every later point of the first round starts from the points searched before it in the deck: a bilinear estimate from its row's previous point and the row before, or a straight extrapolation along its row or column where that row is missing. A point of a later round starts from the known points of its row, of its column where its row is new, or from the last round's table. Each of these brackets is ±5 ps and grows threefold until it holds both a pass and a fail, and a value already known to fail is not run again. Every value tried lies within a search range about the point's seed of 1 ns plus the point's related and constrained slews (the related slew alone for a pulse width). The bracket's end is cut at the range, so a point takes at most the widenings that carry its first half width there: 5 from ±5 ps and 3 from ±50 ps when both slews are 0.01 ns. A point whose end has reached the range and still lies on the same side fails its deck, and the message names the range, the seed, the widenings and the last value tried with its margin. A search stops when the two values lie within 0.4 ps, and fails its deck when it takes more than 32 transients. A probe (see below) stops after its first two transients when they hold the boundary between them, and otherwise searches on in the same way and reports on which side the boundary lay and where. The control loop is the template `decks/search_point.sp`, and PWL times are built in ngspice vectors, because a substituted value keeps only six digits.
 
 A search transient uses 2.5 ps steps, or 5 ps when both slews are 0.1 ns or more. The stop is a whole number of steps. The search load is the smallest load of the D to Q table.
 
