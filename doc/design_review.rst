@@ -270,7 +270,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - DR-43
      - A table's round was one deck, so its last rounds ran on one core, and CI had no room for more rounds: 47.7 of 60 minutes on 2 cores with the valley table stopped at round 3.
      - serious
-     - A round is split into decks by related-slew line, neighbouring lines sharing a deck until it holds about 400 estimated transients, and each table has a ceiling of 8000 transients past which it is left out with its worst probe. One deck for each line was measured and not taken: run side by side with the grouped decks on two cores each (the latch at ss_n40C_1v60 on 2026-12-20, at commit 373e5bc, one pair with the cores not swapped), it made the same grids with 5547 transients against 4804, because a probe with a neighbour in another deck is searched in full, and took 1672 CPU-s for the five tables against 801 (2.09 times) and 1037 s against 640 of wall time. The regula falsi estimate is kept a guard inside the bracket, which cut 46 searches of the valley table from 408 transients to 267. The ss_n40C_1v60 corner then took 1948 CPU-s of ngspice with every table converged, against 1949 before with the valley table stopped.
+     - A round is split into decks by related-slew line, neighbouring lines sharing a deck until it holds about 400 estimated transients, and each table has a ceiling of 8000 transients past which it is left out with its worst probe. One deck for each line was measured and not taken: run side by side with the grouped decks on two cores each (the latch at ss_n40C_1v60 on 2026-12-20, at commit 373e5bc, one pair with the cores not swapped), it made the same grids with 5547 transients against 4804, because a probe with a neighbour in another deck is searched in full, and took 1672 CPU-s for the five tables against 801 (2.09 times) and 1037 s against 640 of wall time. The regula falsi estimate is kept a guard inside the bracket, which cut 46 searches of the valley table from 408 transients to 267. The CI run of 373e5bc on 2 cores then characterised the three SDF corners in 30.0 minutes (56.4 CPU-minutes of ngspice) with every table refined to the bound, and the whole CI took 39.5 minutes, where the CI run of 4cada2d had taken 36.8 and 47.7 minutes with the valley table stopped.
      - ``tests/grid.test`` grid-6 and grid-7 (the split, a probe between decks), grid-20 (a table at its ceiling goes on, one transient past it is left out), the CI run named in the ``goal:benchmark:three_corners`` row of ``signoff/pending``
    * - DR-44
      - ``forgedelay manifest`` made later rounds from the points recorded in ``later_rounds.txt``, so a committed corner passed unchanged under a new refinement rule (DR-35).
