@@ -10,7 +10,7 @@ namespace eval ::fd::grid {
     variable rounds 8
 
     # Transients that one table may take over all its rounds. The setup of D
-    # falling at ss_n40C_1v60 needs the most, about 3000 on its final grid.
+    # falling at ss_n40C_1v60 takes the most, 2621 on its 11x15 grid.
     variable ceiling 8000
 
     # Transients estimated for a deck before a round is split between decks.
@@ -242,9 +242,8 @@ proc ::fd::grid::groups {costs} {
 proc ::fd::grid::plan_round {entry round} {
     variable ::fd::constraint::first_width_ns
     variable ::fd::constraint::seeded_width_ns
-    variable ::fd::constraint::bound_ps
     set edges [dict get $entry edges]
-    set probe_width [expr {$bound_ps / 1000.0}]
+    set probe_width [bound]
     set needed [needed $entry]
     set open [open_probes $entry]
 
@@ -259,12 +258,10 @@ proc ::fd::grid::plan_round {entry round} {
     # Cost each line, then group the lines into decks
     set costs {}
     foreach pair $needed {
-        set line [format %.10g [lindex $pair 0]]
-        dict set costs $line [expr {([dict exists $costs $line] ? [dict get $costs $line] : 0) + [line_cost 1 0]}]
+        dict incr costs [format %.10g [lindex $pair 0]] [line_cost 1 0]
     }
     foreach probe $to_run {
-        set line [home $probe]
-        dict set costs $line [expr {([dict exists $costs $line] ? [dict get $costs $line] : 0) + [line_cost 0 1]}]
+        dict incr costs [home $probe] [line_cost 0 1]
     }
     if {[dict size $costs] == 0} {
         return {}
