@@ -24,6 +24,8 @@ foreach {name file} {
     models      models.tcl
     manifest    manifest.tcl
     dominance   dominance.tcl
+    libtiming   libtiming.tcl
+    sdf_read    sdf_read.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }
