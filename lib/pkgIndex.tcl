@@ -26,6 +26,8 @@ foreach {name file} {
     dominance   dominance.tcl
     design      design.tcl
     sdf         sdf.tcl
+    libtiming   libtiming.tcl
+    sdf_read    sdf_read.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }
