@@ -286,7 +286,7 @@ proc ::fd::dominance::library {path} {
 # that could not be compared, is an exception, and must stand on the pending
 # list as dominance:CORNER:ITEM. A listed item that is no exception fails too.
 # An item of the cell list that neither library holds is not compared.
-proc ::fd::dominance::check {max_path min_path corner path {pending ""} {cells ""}} {
+proc ::fd::dominance::check {max_path min_path corner path {pending ""} {cells ""} {proved ""}} {
     variable bounds
     if {$pending eq ""} {
         set pending [file join [::fd::root] signoff pending]
@@ -440,8 +440,9 @@ proc ::fd::dominance::check {max_path min_path corner path {pending ""} {cells "
             "[dict get $entry table] not compared with [dict get $entry bound]: [dict get $entry reason]"
     }
 
-    # Match the exceptions with the pending list
+    # Match the exceptions with the pending list, unless a proved set holds the corner
     set prefix dominance:$corner:
+    set covered [expr {[dict exists $proved $corner] ? [dict get $proved $corner] : ""}]
     set listed {}
     foreach row [::fd::pending::read $pending] {
         lassign $row key reason
@@ -454,8 +455,12 @@ proc ::fd::dominance::check {max_path min_path corner path {pending ""} {cells "
     set failures {}
     dict for {item texts} $reasons {
         set is_listed [dict exists $listed $item]
-        lappend exceptions [dict create item $item reason [join $texts {; }] listed $is_listed]
-        if {!$is_listed} {
+        lappend exceptions [dict create item $item reason [join $texts {; }] listed $is_listed covered $covered]
+        if {$covered ne ""} {
+            if {$is_listed} {
+                lappend failures "$prefix$item stands on $pending, but $corner fills a field of the proved $covered; remove the row"
+            }
+        } elseif {!$is_listed} {
             lappend unlisted $item
             lappend failures "$item is an exception that $pending does not list as $prefix$item: [join $texts {; }]"
         }
@@ -471,15 +476,55 @@ proc ::fd::dominance::check {max_path min_path corner path {pending ""} {cells "
         lappend failures "no table of $path could be compared"
     }
 
-    return [dict create corner $corner path $path max_corner [dict get $libraries max corner] max_path $max_path \
+    return [dict create corner $corner path $path covered $covered max_corner [dict get $libraries max corner] max_path $max_path \
         min_corner [dict get $libraries min corner] min_path $min_path pending $pending rows $rows \
         not_compared $not_compared outside $outside exceptions $exceptions unlisted $unlisted stale $stale \
         failures $failures largest [largest $rows [list max [dict get $libraries max corner] min [dict get $libraries min corner]]]]
 }
 
+# Proved set of each corner, from the verdicts of the SDF proofs
+#
+# verdicts maps each set to pass or FAIL, and sets each set to its
+# corners by field.
+proc ::fd::dominance::proved_corners {verdicts sets} {
+    set proved {}
+    dict for {name verdict} $verdicts {
+        if {$verdict ne "pass"} {
+            continue
+        }
+        dict for {field corner} [dict get $sets $name] {
+            dict set proved $corner "$name set"
+        }
+    }
+    return $proved
+}
+
+# Committed ss and ff corners that fill no field of a proved set
+proc ::fd::dominance::uncovered {committed proved} {
+    set failures {}
+    foreach corner $committed {
+        set process [lindex [split $corner _] 0]
+        if {$process ni {ss ff}} {
+            continue
+        }
+        if {![dict exists $proved $corner]} {
+            lappend failures "$corner is committed but fills no field of a proved corner set"
+        }
+    }
+    return $failures
+}
+
 # A check passes when it compared some table and every exception, and only those, are listed
 proc ::fd::dominance::passed {result} {
     return [expr {[llength [dict get $result failures]] == 0 && [llength [dict get $result rows]] > 0}]
+}
+
+# Whether an exception is listed, or covered by a proved set
+proc ::fd::dominance::exception_state {entry} {
+    if {[dict exists $entry covered] && [dict get $entry covered] ne ""} {
+        return "covered by the [dict get $entry covered]"
+    }
+    return [expr {[dict get $entry listed] ? "listed" : "not listed"}]
 }
 
 # Grid point as text, one or two index values
@@ -550,7 +595,7 @@ proc ::fd::dominance::report {result} {
 
     lappend lines "" "Exceptions: [llength [dict get $result exceptions]]"
     foreach entry [dict get $result exceptions] {
-        lappend lines "[dict get $entry item], [expr {[dict get $entry listed] ? "listed" : "not listed"}]: [dict get $entry reason]"
+        lappend lines "[dict get $entry item], [exception_state $entry]: [dict get $entry reason]"
     }
 
     lappend lines "" "Stale rows: [llength [dict get $result stale]]"
@@ -674,11 +719,13 @@ proc ::fd::dominance::read_report {path} {
     set exceptions {}
     set unlisted {}
     foreach text [section $path lines "Exceptions"] {
-        if {![regexp {^(\S+), (listed|not listed): (.+)$} $text -> item listed reason]} {
+        if {![regexp {^(\S+), (listed|not listed|covered by the (?:cold|hot) set): (.+)$} $text -> item listed reason]} {
             ::fd::fail "$path: cannot read the exception line '$text'"
         }
-        lappend exceptions [dict create item $item reason $reason listed [expr {$listed eq "listed"}]]
-        if {$listed ne "listed"} {
+        set covered ""
+        regexp {^covered by the (.+)$} $listed -> covered
+        lappend exceptions [dict create item $item reason $reason listed [expr {$listed eq "listed"}] covered $covered]
+        if {$listed eq "not listed"} {
             lappend unlisted $item
         }
     }
