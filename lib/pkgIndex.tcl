@@ -24,6 +24,7 @@ foreach {name file} {
     models      models.tcl
     manifest    manifest.tcl
     dominance   dominance.tcl
+    sta         sta.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }
