@@ -28,6 +28,7 @@ foreach {name file} {
     sdf         sdf.tcl
     libtiming   libtiming.tcl
     sdf_read    sdf_read.tcl
+    sta         sta.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }
