@@ -7,7 +7,7 @@ FORGEDELAY = $(TCLSH) bin/forgedelay
 # error and exits 0, so the check exits 1 itself.
 TCLLIB_CHECK = echo 'exit [catch {package require sha256; package require json; package require csv}]' | $(TCLSH) >/dev/null 2>&1
 
-.PHONY: all setup lib test unit checks signoff netlists publish report benchmark benchmark-pair clean
+.PHONY: all setup lib test unit checks design sdf sta signoff netlists publish report benchmark benchmark-pair clean
 
 all: lib
 
@@ -30,12 +30,27 @@ test: lib unit checks signoff
 unit: setup
 	$(TCLSH) tests/all.tcl
 
-# Checks of every committed corner, the SDF corners as built in this run
+# Checks of every committed corner, the SDF corners as built in this run,
+# then the SDF of both corner sets, whose proofs the dominance check reads
 checks: setup
 	$(FORGEDELAY) manifest -corners committed
 	$(FORGEDELAY) leakage -corners committed
 	$(FORGEDELAY) constraints -corners committed
+	$(MAKE) --no-print-directory sta
 	$(FORGEDELAY) dominance
+
+# Test design mapped with the written Liberty, and its SPEF
+design: setup
+	$(FORGEDELAY) design
+
+# SDF of the cold and hot sets, and their copies for Icarus Verilog
+sdf: design
+	$(FORGEDELAY) sdf
+	$(FORGEDELAY) sdf -for icarus
+
+# Each set's SDF proved in OpenSTA
+sta: sdf
+	$(FORGEDELAY) sta
 
 signoff:
 	signoff run signoff/forgedelay.toml

@@ -29,6 +29,7 @@ foreach {name file} {
     libtiming   libtiming.tcl
     sdf_read    sdf_read.tcl
     sta         sta.tcl
+    sdf_check   sdf_check.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }

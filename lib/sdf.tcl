@@ -99,16 +99,15 @@ proc ::fd::sdf::pin_caps {library netlist spef_net edge output_load} {
 # Delays, slews, loads and checks of the design at one corner
 #
 # design holds the mapped netlist, the SPEF nets and the wires' input slew
-# and output load. field picks the slew merge rule.
-proc ::fd::sdf::timing {design library field} {
-    variable merge
+# and output load. rule is max to keep the greatest slew where two arcs
+# drive one pin, or min to keep the least.
+proc ::fd::sdf::timing {design library rule} {
     variable edges
     set netlist [dict get $design netlist]
     set spef [dict get $design spef_nets]
     set input_slew [dict get $design input_slew]
     set output_load [dict get $design output_load]
     set corner [dict get $library corner]
-    set rule [dict get $merge $field]
 
     # Find each pin's net
     set net_of {}
@@ -257,6 +256,30 @@ proc ::fd::sdf::timing_instance {library corner instance cell arcs rule slewsNam
     dict for {pin values} $output_slews {
         dict set slews $instance/$pin $values
     }
+}
+
+# Timing of one field
+#
+# Delays take the field's slews. A setup is a max check and a hold a min
+# check in every field, so each takes the slews that OpenSTA gives its
+# check, whichever field it fills.
+proc ::fd::sdf::field_timing {design library field} {
+    variable merge
+    set by_rule {}
+    foreach rule {max min} {
+        dict set by_rule $rule [timing $design $library $rule]
+    }
+    set result [dict get $by_rule [dict get $merge $field]]
+    set checks {}
+    foreach {kind rule} {SETUP max HOLD min} {
+        foreach entry [dict get $by_rule $rule checks] {
+            if {[dict get $entry kind] eq $kind} {
+                lappend checks $entry
+            }
+        }
+    }
+    dict set result checks $checks
+    return $result
 }
 
 # Number in the file's unit, ns
@@ -557,13 +580,14 @@ proc ::fd::sdf::write {name design paths folder args} {
 
     set timings {}
     foreach field $fields {
-        dict set timings $field [timing $design [dict get $libraries $field] $field]
+        dict set timings $field [field_timing $design [dict get $libraries $field] $field]
     }
     set module [dict get $design netlist module]
     set common [list substitutes [dict get $options substitutes] date [dict get $options date] version [dict get $options version]]
     set sdf [::fd::write_file [file join $folder ${module}_$name.sdf] [compose $name $design $libraries $timings {*}$common]]
     set icarus [::fd::write_file [file join $folder ${module}_${name}_icarus.sdf] [compose $name $design $libraries $timings icarus 1 {*}$common]]
     set record [::fd::write_file [file join $folder ${module}_$name.txt] [record $name $timings]]
+    ::fd::write_file [file join $folder ${module}_$name.liberty] "[dict map {field path} $paths {file normalize $path}]\n"
     return [dict create sdf $sdf icarus $icarus record $record negatives [negative_limits $timings] \
         disorder [out_of_order $timings] timings $timings libraries $libraries]
 }
