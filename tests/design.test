@@ -119,4 +119,21 @@ test design-15 "a resistor loop fails" -body {
     fd::design::elmore n [dict get [fd::design::read_spef $bad] n] {}
 } -returnCodes error -match glob -result {net n: its resistors form a loop at *}
 
+test design-16 "OpenSTA reads the mapped design and its SPEF with no error or warning" -body {
+    package require forgedelay::sta
+    set folder [file join [temporaryDirectory] spef]
+    set result [fd::design::build $liberty $library_cells [fd::cells::load] $folder]
+    set script [join [list \
+        [list read_liberty $liberty] \
+        [list read_verilog [dict get $result mapped]] \
+        "link_design iso_wall" \
+        [list read_spef [dict get $result spef]] \
+        "report_net -digits 6 sleep_buf"] \n]
+    set log [fd::sta::run $script [file join $folder read.log]]
+    regexp {Wire capacitance: (\S+)} $log -> wire
+    set wire
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] spef]
+} -result 0.013100
+
 cleanupTests
