@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. The third review, on the libraries of the latch and the dominance corners, added DR-37 and DR-38, its reviewer of those two added DR-39 to DR-43 (two of them confirmed with short OpenSTA runs), and its fault draw added DR-44 and DR-45. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. The third review, on the libraries of the latch and the dominance corners, added DR-37 and DR-38, its reviewer of those two added DR-39 to DR-43 (two of them confirmed with short OpenSTA runs), and its fault draw added DR-44 and DR-45. The SDF step added DR-46. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -20,23 +20,23 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - DR-2
      - ss_100C_1v60 is not the slow corner: at 1.6 V these hvt cells are slower cold, and ff_100C_1v95 beats ff_n40C_1v95 on some arcs.
      - serious
-     - The SDF's slow corner is ss_n40C_1v60. The two 100 °C corners are characterised as dominance corners and checked against the SDF corners.
-     - ``forgedelay dominance`` in ``make checks`` (``tests/dominance.test``), the Corner dominance section of ``doc/results.md``, the ``dominance:`` rows of ``signoff/pending``
+     - The SDF's slow corner is ss_n40C_1v60. The two 100 °C corners are characterised as dominance corners and checked against the SDF corners. DR-37 later refuted the single slow corner, and the hot set now carries them.
+     - ``forgedelay dominance`` in ``make checks`` (``tests/dominance.test``), the Corner dominance section of ``doc/results.md``
    * - DR-3
      - A withheld slow corner filled from tt made the MAXIMUM edges 24 to 35 % early against a timed-path gate that cannot be pending.
      - serious
      - Each SDF field comes only from its named corner. A substitute needs an explicit option, is named in the header and stands on the pending list.
-     - ``todo:sdf:writer``
+     - ``tests/sdf.test`` sdf-4 and sdf-5 (a missing corner and a library of the wrong corner are refused), the field checks of ``forgedelay sta`` (every field against its own corner). The timed paths are ``todo:sim:transistor_level``
    * - DR-4
      - Enforcing min ≤ typ ≤ max refused correct triples (VOLTAGE 1.95:1.80:1.60, hold values that grow more negative toward ss).
      - serious
      - Each field is checked against its own corner. Order is reported for IOPATH and INTERCONNECT, never enforced or used to sort.
-     - ``todo:sdf:writer``
+     - ``tests/sdf.test`` sdf-15 (the INTERCONNECT fields, which are larger at ff, stay in their positions and are reported), the field checks of ``forgedelay sta``
    * - DR-5
      - Icarus 13 ignores the SDF TIMESCALE, so neither the timed paths nor the sums see the TIMESCALE fault.
      - serious
      - OpenSTA's annotated values are compared with its own calculation from the Liberty, and the annotation check compares the TIMESCALE with the models' unit.
-     - ``todo:sta:scripts``, ``todo:fault:sdf_timescale_1000``
+     - The IOPATH check of ``forgedelay sta`` and the ``[[fault]]`` of ``tests/faults/sdf_timescale_1000.patch``, caught on both sets. The annotation check's TIMESCALE test is ``todo:sim:icarus``
    * - DR-6
      - With D = 0 and SLEEP_B = 0 the latch's operating point is metastable (Q at 0.76 V), so the SLEEP_B to Q arc could not be measured.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - No mapper can choose between inputiso0p_1 and isobufsrc_8, so one of them never reaches the SDF.
      - serious
      - The isolation cells, level shifter and buffer are instantiated. Yosys maps the rest, and a test fails unless every library cell is in the mapped netlist.
-     - ``todo:design:iso_wall``
+     - ``tests/design.test`` design-1 (the mapped design holds every library cell, the latch by ``dfflibmap``) and design-2, design-3
    * - DR-8
      - The Icarus log always holds skipped entries (TIMINGCHECK, COND, extra ``$sdf_annotate`` arguments).
      - serious
      - The Icarus copy of the SDF has plain IOPATHs and no TIMINGCHECK, ``$sdf_annotate`` gets two arguments, and every SDF warning fails the check.
-     - ``todo:sim:icarus``, ``todo:sdf:icarus_copy``
+     - ``tests/sdf.test`` sdf-9 and sdf-10 (the Icarus copy, and an arc with more than one enabling state), ``todo:sim:icarus``
    * - DR-9
      - The kit's 3×3 constraint grids bend by up to 31 ps at tt between points, against a 10 ps bound.
      - serious
@@ -66,12 +66,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - One lumped load per output disagreed with OpenSTA, which sums rise capacitance for a rising output and fall capacitance for a falling one, by 8.4 and 6.5 ps.
      - moderate
      - The Liberty writer gives ``rise_capacitance`` and ``fall_capacitance`` from separate charge measurements. The SDF writer sums them by edge.
-     - ``tests/liberty.test`` for the writer, ``todo:sdf:writer`` for the sums
+     - ``tests/liberty.test`` for the writer, ``tests/sdf.test`` sdf-1 and sdf-1b for the sums, and the IOPATH check of ``forgedelay sta`` (OpenSTA's own loads)
    * - DR-12
      - One SETUP and one HOLD per latch cannot carry both D edges (0.0008 against 0.3035 ns).
      - moderate
      - Setup and hold are written for posedge and negedge D, with matching ``$setup`` and ``$hold``.
-     - ``todo:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``, ``todo:sdf:writer``
+     - The latch's four constraint tables at every committed corner, the four SETUP and HOLD entries of each SDF and their checks in ``forgedelay sta``. The ``$setup`` and ``$hold`` items are ``todo:verilog:writer``
    * - DR-13
      - The leakage sum left out the well sources (VPB carried 4.52 pA against VPWR's 0.195 pA), and the default gmin added about 3.6 pA.
      - moderate
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A sum check at 0.001 ps has no margin: ``report_checks`` prints two digits, and OpenSTA's single-precision sums differ by up to 0.00082 ps on a 6 ns path.
      - moderate
      - ``report_checks -digits 9`` and a tolerance of 0.005 ps.
-     - ``todo:sta:scripts``
+     - The sum check of ``forgedelay sta`` (62 paths a set, worst 0.0016 ps cold and 0.0020 ps hot on 2026-12-21), ``tests/sdf_check.test``
    * - DR-15
      - The budget figures were low, and a 5 ps time step was assumed to hold 2 ps on fast edges.
      - moderate
@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A negative hold limit written to SDF HOLD and to ``$hold`` is illegal in both formats, and no planned check would see it.
      - serious
      - Negative SETUP and HOLD limits are written as 0 in SDF and ``specify`` and reported. The value stays signed in Liberty, the checks compare with max(0, Liberty value), and the SDF parser refuses a negative limit.
-     - ``todo:sdf:negative_limits``
+     - ``tests/sdf.test`` sdf-8 (a negative hold written as 0 and listed in the record), ``tests/sdf_read.test`` (a negative SETUP or HOLD is refused), the latch and field checks of ``forgedelay sta`` (max(0, Liberty value)). ``$setup`` and ``$hold`` are ``todo:verilog:writer``
    * - R2-3
      - A wrong setup or leakage value in a committed 100 °C library would ship, because CI neither simulates those corners nor hashes the Liberty files.
      - serious
@@ -241,7 +241,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - ss_n40C_1v60 is not the slowest corner everywhere. ss_100C_1v60 is slower for falling outputs at the largest loads (clkbufkapwr_2 A to X cell_fall by 134 ps at 0.188 pF) and in the setup of D rising at a 5 ns SLEEP_B slew (by 1.10 ns), and ff_100C_1v95 is faster than ff_n40C_1v95 at slow input slews and has a larger hold. An SDF whose max field is ss_n40C_1v60 lets a MAXIMUM run and OpenSTA miss these.
      - serious
      - The SDF is written for two corner sets, cold (ff_n40C_1v95 : tt_025C_1v80 : ss_n40C_1v60) and hot (ff_100C_1v95 : tt_025C_1v80 : ss_100C_1v60), each proved whole. ``forgedelay dominance`` stays as the report of which temperature is slower for each arc class.
-     - ``forgedelay dominance`` in ``make checks`` (``tests/dominance.test``), the ``dominance:`` rows of ``signoff/pending``, ``todo:sdf:writer``
+     - ``forgedelay sdf`` and ``forgedelay sta`` in ``make checks``, which prove both sets on every CI run (the hot set from ``liberty/`` after its manifest check), ``forgedelay dominance`` (every committed ss and ff corner must fill a field of a proved set, ``tests/dominance.test``). The ``dominance:`` rows left ``signoff/pending`` when the hot set passed
    * - DR-38
      - The setup of D falling, its hold, and the pulse width at the slow corners were left out. The setup has a valley whose floor runs diagonally across the grid (542, 190, 50 and 171 ps at D slews of 0.01, 0.6, 0.94 and 1.67 ns with a 5 ns SLEEP_B slew), which halving intervals followed only slowly.
      - serious
@@ -250,13 +250,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - DR-39
      - OpenSTA 3.1 under its default ``on_chip_variation`` reads an SDF timing check crosswise (setup from the min field, hold from the max field), so a set's hold would be checked with the ss value against ff arrivals, 183 ps optimistic at one point.
      - serious
-     - Every OpenSTA proof of a set runs with ``-analysis_type bc_wc``, the set's ff Liberty read ``-min`` and its ss Liberty ``-max``, and a test reads a triple whose fields all differ.
-     - ``todo:sta:scripts``
+     - Every OpenSTA proof of a set runs with ``-analysis_type bc_wc``, the set's ff Liberty read ``-min`` and its ss Liberty ``-max``, and a test reads a triple whose fields all differ. OpenSTA 3.1.0 on this machine read only the hold crosswise under its default analysis: the setup took the max field there too (0.333 of 0.111:0.222:0.333), so only the hold half of the finding was reproduced. The fix covers both.
+     - ``tests/sta.test`` sta-1 (bc_wc: setup from the max field, hold from the min field) and sta-1.2 (default analysis: hold from the max field), the proofs of ``forgedelay sta``
    * - DR-40
      - A constraint table left out at one corner of a set gives OpenSTA Warning 1111 for each missing timing group, and the SDF writer has no value for that field.
      - serious
-     - The latch's tables are completed at every corner of both sets before the SDF step (all five corners now hold every table). The SDF writer will refuse a set whose corners differ in their tables and name the missing table.
-     - The committed libraries under ``liberty/``, ``forgedelay dominance`` (a table missing at either corner is an exception), ``todo:sdf:writer``
+     - The latch's tables are completed at every corner of both sets before the SDF step (all five corners now hold every table). The SDF writer refuses a set whose corners differ in their tables and names the missing table.
+     - ``tests/sdf.test`` sdf-3 (an ss Liberty without the hold's fall_constraint is refused, naming it), ``tests/libtiming.test`` (the comparison in both orders), the proofs of ``forgedelay sta``, which fail on any OpenSTA warning
    * - DR-41
      - Probes lie at interval midpoints with one slew on a grid line, so a valley's floor moving between two lines can pass every edge probe while the cell's centre lies 38 ps off.
      - serious

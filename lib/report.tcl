@@ -1068,7 +1068,9 @@ proc ::fd::report::dominance_section {paths} {
             lappend notes "- $corner, [dict get $entry item] [dict get $entry table] against [dict get $entry bound]: [dict get $entry reason]"
         }
         foreach entry [dict get $check exceptions] {
-            if {![dict get $entry listed]} {
+            if {[dict exists $entry covered] && [dict get $entry covered] ne ""} {
+                lappend notes "- $corner, [dict get $entry item] is an exception that the proved [dict get $entry covered] covers, because $corner fills one of its fields: [dict get $entry reason]"
+            } elseif {![dict get $entry listed]} {
                 lappend notes "- $corner, [dict get $entry item] is an exception that \`signoff/pending\` does not list: [dict get $entry reason]"
             }
         }
@@ -1078,9 +1080,43 @@ proc ::fd::report::dominance_section {paths} {
     }
     lappend lines "" "| Dominance corner | Liberty | Max corner's | Min corner's | Checked at | Result |" "|---|---|---|---|---|---|" {*}$runs
     if {[llength $notes] > 0} {
-        lappend lines "" "These tables could not be compared, or failed the check, and each stands on \`signoff/pending\` by name unless said otherwise:" "" {*}$notes
+        lappend lines "" "These tables could not be compared, failed the check, or lie outside the max or min corner's bound. Each stands on \`signoff/pending\` by name unless said otherwise:" "" {*}$notes
     }
     return [join $lines \n]
+}
+
+# SDF of the test design: each set's proof and the negative limits written as 0
+#
+# sets maps each set to its proof report and the writer's record.
+proc ::fd::report::sdf_section {sets} {
+    set lines [list "## SDF of the test design" ""]
+    lappend lines "\`forgedelay sdf\` writes the SDF of the isolation wall for the cold and hot corner sets, and \`forgedelay sta\` proves each in OpenSTA under bc_wc (annotation, IOPATH values against OpenSTA's own lumped-load calculation within 1 % or 1 ps, path arrivals against the sums of SDF entries within 0.005 ps, the latch's setup and hold against the Liberty tables within 1 % or 1 ps) and checks each field against its own corner (within 0.005 ps, wires within 1 % or 0.005 ps). The table gives each kind of check's count and worst entry, from \`build/checks/sdf_SET.txt\`." ""
+    foreach {name proof record} $sets {
+        if {![file isfile $proof] || ![file isfile $record]} {
+            ::fd::fail "the SDF section needs [::fd::relative $proof] and [::fd::relative $record]; run make sta first"
+        }
+        set text [::fd::slurp $proof]
+        if {![regexp {(?n)^result: (pass|fail)\s*\Z} $text -> verdict]} {
+            ::fd::fail "[::fd::relative $proof] does not end with a result line"
+        }
+        lappend lines "### The $name set" "" "Proof result: $verdict ([lindex [split $text \n] 0])" ""
+        set table [regexp -all -inline -line {^\|.*\|$} $text]
+        if {[llength $table] < 3} {
+            ::fd::fail "[::fd::relative $proof] has no table of checks"
+        }
+        lappend lines {*}$table ""
+        foreach line [regexp -all -inline -line {^failed: .*$} $text] {
+            lappend lines "- $line"
+        }
+
+        # Negative limits from the writer's record
+        set record_text [::fd::slurp $record]
+        if {![regexp {## Negative limits written as 0\n\n(.*?)\n\n##} $record_text -> negatives]} {
+            ::fd::fail "[::fd::relative $record] has no section of negative limits"
+        }
+        lappend lines "Setup and hold limits that are negative in the Liberty and written as 0 in the SDF:" "" $negatives ""
+    }
+    return [string trimright [join $lines \n]]
 }
 
 # Read the first line of benchmark.txt: the run's folder in its clone, the commit, the run's date and when it was read

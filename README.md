@@ -2,7 +2,7 @@
 
 forgedelay characterises the sky130 hd low-power cells that sit on power-domain boundaries: the lpflow isolation cells, the always-on buffer and the level shifter. It converts the kit's transistor netlists, runs generated ngspice decks in batch mode, and writes one Liberty file for each corner. Every number in a written file comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header conventions and its index grids, and as the reference that the finished tables are compared with.
 
-The library holds six cells at the three corners that fill an SDF triple: ss_n40C_1v60 (max), tt_025C_1v80 (typ) and ff_n40C_1v95 (min). Two dominance corners, ss_100C_1v60 and ff_100C_1v95, are committed beside them to show that no arc is slower than the max corner or faster than the min corner (see Corner dominance). The SDF and Verilog `specify` writers and the −55 °C corners come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
+The library holds six cells at five corners. The SDF of a design is written for two corner sets, because no single corner is the slowest or the fastest on every arc: the cold set takes its min, typ and max fields from ff_n40C_1v95, tt_025C_1v80 and ss_n40C_1v60, and the hot set from ff_100C_1v95, tt_025C_1v80 and ss_100C_1v60 (see SDF of the test design). The Verilog `specify` writer and the −55 °C corners come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
 
 | Cell | Arcs | Supplies |
 |---|---|---|
@@ -21,8 +21,8 @@ The library holds six cells at the three corners that fill an SDF triple: ss_n40
 | tcllib | 2.0 (Debian package `tcllib`) | JSON and CSV of reports, SHA-256 of a deck that is not ASCII |
 | coreutils `sha256sum` | 9.7 | SHA-256 of decks, about 150 times faster than tcllib's pure Tcl |
 | ngspice | 45 | every deck, in batch mode |
-| OpenSTA | 3.1.0 (`sta`) | reading the Liberty files, through `signoff` |
-| Yosys | 0.69 | reading the Liberty files, through `signoff` |
+| OpenSTA | 3.1.0 (`sta`) | reading the Liberty files, through `signoff`, and the SDF proofs (`forgedelay sta`) |
+| Yosys | 0.69 | reading the Liberty files, through `signoff`, and mapping the test design (`forgedelay design`) |
 | Icarus Verilog | 13.0 | gate-level simulation (later steps) |
 | signoff | 1.6c | the project's sign-off |
 | sky130A kit | in `$PDK_ROOT` (default `/opt/pdk`) | netlists, device models, the reference Liberty |
@@ -58,6 +58,9 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay leakage` | compares every leakage state of each written library with a second simulation and writes `build/checks/leakage_CORNER.txt` |
 | `forgedelay constraints` | searches the latch's setup, hold and pulse width again at slews between the written grid points and writes `build/checks/constraints_CORNER.txt` |
 | `forgedelay dominance` | compares each dominance corner's tables with the max and min corners and writes `build/checks/dominance_CORNER.txt` |
+| `forgedelay design` | maps `design/iso_wall.v` with Yosys and the written tt Liberty into `build/design/iso_wall_mapped.v`, checks that it holds every cell of the library and no other cell, and writes its wires as `build/design/iso_wall.spef` |
+| `forgedelay sdf` | writes `build/sdf/iso_wall_SET.sdf` and its record `iso_wall_SET.txt` for each corner set (`-set cold`, `-set hot`, default both), and with `-for icarus` the copy `iso_wall_SET_icarus.sdf` |
+| `forgedelay sta` | proves each set's SDF in OpenSTA and checks each of its fields against its own corner, into `build/checks/sdf_SET.txt` |
 | `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`), the netlist study, and each written library's change against `liberty/` (or `liberty/` at the git revision given by `-previous REV`) |
 | `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs split into model loading and analysis, and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
@@ -135,9 +138,9 @@ make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then 
 
 ## Checks
 
-`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage and constraint checks below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, checks that the latch works at each setup, hold and pulse width and is disturbed 30 % short of it at one grid point, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`.
+`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage and constraint checks below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, checks that the latch works at each setup, hold and pulse width and is disturbed 30 % short of it at one grid point, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`. The three SDF faults (rise and fall triples swapped on the isobufsrc_8 A to X IOPATH, min and max swapped in every triple, and a TIMESCALE of 1ps with the values still in ns) are written by `make sdf` in the copy and must fail `forgedelay sta` on both sets.
 
-`make checks` first runs `forgedelay manifest` on every committed corner (see Corner dominance). It then runs the leakage and constraint checks on every committed corner, and ends with `forgedelay dominance`. The checks read the SDF corners' libraries as built in `build/lib/`, and another corner's library from `build/lib/` where you built it, else from `liberty/`.
+`make checks` first runs `forgedelay manifest` on every committed corner (see Corner dominance). It then runs the leakage and constraint checks on every committed corner, maps the test design, writes and proves the SDF of both corner sets (`make sta`), and ends with `forgedelay dominance`, which reads the proofs. The checks read the SDF corners' libraries as built in `build/lib/`, and another corner's library from `build/lib/` where you built it, else from `liberty/`.
 
 `forgedelay leakage` measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
 
@@ -151,9 +154,52 @@ The project's own tests cover the parsers, the netlist converter and its strip r
 
 ## Corner dominance
 
-At 1.6 V these high-threshold cells are slower cold than hot, so the SDF's max field comes from ss_n40C_1v60, and at 1.95 V neither fast corner is the fastest on every arc. ss_100C_1v60 and ff_100C_1v95 are therefore characterised like the SDF corners, each on its own kit header and grids, and committed under `liberty/`. signoff judges them on every run as two more corners, with the kit median. CI does not characterise them again. `forgedelay manifest` makes their decks again without simulating them and fails when a deck, a model file or the committed Liberty no longer matches the corner's manifest. The fixed and first-round decks follow from the plan. The points of a later round depend on the results of the round before, so they are read from `later_rounds.txt`, which the characterisation wrote. Because those points are recorded, a change to the rule that chose them would leave every deck matching. The manifest therefore also holds the SHA-256 of the refinement and search code, each file named by its path in the project: `lib/constraint.tcl`, `lib/constraint_grid.tcl`, `lib/table.tcl` and every deck template `decks/search_*.sp`. A changed, missing or extra code file fails the check with its name, and so does a manifest without code lines. Either way, characterise and publish the corner again. The model files are every file that ngspice opens for the kit's `.lib` line (194 with the sky130A kit here), because ngspice reads every section of a library file and not only the one called. A path in a model file is joined to the file's own folder without following links, and one whose `..` would climb above the root fails the check.
+At 1.6 V these high-threshold cells are slower cold than hot at light loads but not at heavy ones, and at 1.95 V neither fast corner is the fastest on every arc. ss_100C_1v60 and ff_100C_1v95 are therefore characterised like the cold corners, each on its own kit header and grids, committed under `liberty/`, and fill the hot set's SDF. signoff judges them on every run as two more corners, with the kit median. CI does not characterise them again. `forgedelay manifest` makes their decks again without simulating them and fails when a deck, a model file or the committed Liberty no longer matches the corner's manifest. The fixed and first-round decks follow from the plan. The points of a later round depend on the results of the round before, so they are read from `later_rounds.txt`, which the characterisation wrote. Because those points are recorded, a change to the rule that chose them would leave every deck matching. The manifest therefore also holds the SHA-256 of the refinement and search code, each file named by its path in the project: `lib/constraint.tcl`, `lib/constraint_grid.tcl`, `lib/table.tcl` and every deck template `decks/search_*.sp`. A changed, missing or extra code file fails the check with its name, and so does a manifest without code lines. Either way, characterise and publish the corner again. The model files are every file that ngspice opens for the kit's `.lib` line (194 with the sky130A kit here), because ngspice reads every section of a library file and not only the one called. A path in a model file is joined to the file's own folder without following links, and one whose `..` would climb above the root fails the check.
 
-`forgedelay dominance` compares every grid point of a dominance corner that lies inside the SDF corner's grid with that corner's bilinear interpolation. A delay or slew must be no slower than at ss_n40C_1v60 and no faster than at ff_n40C_1v95 beyond 5 % or 2 ps, whichever is larger. Setup and the pulse width must be no larger than at ss_n40C_1v60, and hold no larger than at ff_n40C_1v95, beyond 10 ps. An item that breaks a bound, or whose table is missing at either corner, is an exception and must stand on `signoff/pending` as `dominance:CORNER:ITEM`, with its worst point and figure. A listed item that passes fails the check, so that its row is removed. `doc/results.md` gives the largest excess of each corner pair and class.
+`forgedelay dominance` reports which temperature is slower for each arc class. It compares every grid point of ss_100C_1v60 and ff_100C_1v95 that lies inside the cold corner's grid with that corner's bilinear interpolation. A delay or slew is checked to be no slower than at ss_n40C_1v60 and no faster than at ff_n40C_1v95 beyond 5 % or 2 ps, whichever is larger. Setup and the pulse width are checked to be no larger than at ss_n40C_1v60, and hold no larger than at ff_n40C_1v95, beyond 10 ps. An item that breaks a bound, or whose table is missing at either corner, is an exception. Many are: at 1.6 V falling outputs at large loads are slower at 100 °C, and at 1.95 V outputs driven by slow inputs are faster at 100 °C. That is why the SDF has a hot set. A corner that fills a field of a set whose SDF proof passed (`build/checks/sdf_SET.txt`) needs no pending row for its exceptions, and a row for it fails the check. A corner outside every proved set must list each exception on `signoff/pending` as `dominance:CORNER:ITEM`. The check also fails when a committed ss or ff corner fills no field of a proved set. `doc/results.md` gives the largest excess of each corner pair and class.
+
+## SDF of the test design
+
+The test design `design/iso_wall.v` is an isolation wall of twelve instances. Six data inputs from a switchable domain pass through inputiso0p_1, inputiso1n_1 and isobufsrc_8 cells into an always-on domain. The isolation enables `sleep` and `sleep_n` are buffered by two clkbufkapwr_2, three of the isolated signals are level shifted by lsbuf_lh_isowell_4, and one of them is latched by inputisolatch_1, which `sleep_n` opens. The isolation cells, the level shifters and the buffers are instantiated in the design, as a power-intent flow places them. Two of the cells share one function (A&!SLEEP), so no mapper could choose between them. The latch is written as Yosys's own positive latch cell, which `dfflibmap` maps with the written Liberty. Each wire is a star of resistors and capacitors from its driver, given in `design/iso_wall_wires.tcl` with the input slew (0.1 ns) and the output load (0.005 pF) that the SDF writer and OpenSTA both take.
+
+`forgedelay sdf` writes one SDF for each corner set:
+
+| Set | min field | typ field | max field | Liberty read |
+|---|---|---|---|---|
+| cold | ff_n40C_1v95 | tt_025C_1v80 | ss_n40C_1v60 | as built in `build/lib/` |
+| hot | ff_100C_1v95 | tt_025C_1v80 | ss_100C_1v60 | as committed in `liberty/`, after `forgedelay manifest` passes on its three corners |
+
+For each instance and corner the load of a rising output is the sum of its loads' `rise_capacitance`, and of a falling output their `fall_capacitance`, plus the wire's capacitance. Slews run from the inputs in topological order, and where two arcs drive one pin the min field keeps the lesser slew and the typ and max fields the greater, as OpenSTA keeps them on min and max paths. A setup is always looked up at the max slews and a hold at the min slews, because OpenSTA takes them on those paths. Each table is interpolated bilinearly inside its grid and linearly past its last interval, and a load past `max_capacitance` stops the writer. Each IOPATH is a rise and a fall triple, a clamp arc is a COND IOPATH with its `sdf_cond`, the latch has SETUP and HOLD entries for (posedge D) and (negedge D) against (negedge SLEEP_B), and the top cell has an INTERCONNECT of each wire's Elmore delay. The SDF carries no WIDTH entry, so the latch's pulse width stays the Liberty's `min_pulse_width`.
+
+Each field comes from its own corner. A set whose Liberty file is missing, or whose corners differ in their timing groups, is refused with the missing file or table named. You can fill a field from another corner with `-min`, `-typ` or `-max CORNER`, which is named in the SDF's first lines and must stand on `signoff/pending` as `sdf:substitute:SET_FIELD`. The order min ≤ typ ≤ max is only reported. Wires are slower at ff than at ss, because the pins' capacitance is larger there, and a hold can grow more negative toward ss. A negative setup or hold limit is written as 0, printed by the run and listed in the record `build/sdf/iso_wall_SET.txt` and in `doc/results.md`, while the Liberty keeps the signed value.
+
+To read a set's SDF in OpenSTA, read its ff Liberty with `-min` and its ss Liberty with `-max`, and set the analysis type to bc_wc:
+
+```
+read_liberty -min liberty/ff_100C_1v95/forgedelay_ff_100C_1v95.lib
+read_liberty -max liberty/ss_100C_1v60/forgedelay_ss_100C_1v60.lib
+read_verilog build/design/iso_wall_mapped.v
+link_design iso_wall
+read_spef build/design/iso_wall.spef
+source sta/iso_wall_constraints.tcl
+set_operating_conditions -analysis_type bc_wc
+read_sdf build/sdf/iso_wall_hot.sdf
+```
+
+Under its default analysis OpenSTA 3.1.0 takes an SDF hold from the max field, so a hold would be checked with the ss value against ff arrivals. Time both sets, because neither bounds the other.
+
+`forgedelay sta` runs the scripts in `sta/` and fails on any OpenSTA warning or error. Its proof session of each set reads the libraries as above with `set_delay_calculator lumped_cap` and checks that:
+
+| Check | Bound |
+|---|---|
+| every delay arc and every setup and hold arc is annotated (`report_annotated_delay`, `report_annotated_check`) | none missing |
+| each IOPATH value that OpenSTA annotated, min and max, against its own calculation from the Liberty in the same session | 1 % or 1 ps |
+| each path arrival of `report_checks -digits 9`, min and max, against the sum of the SDF entries on the path | 0.005 ps |
+| the latch's setup on max paths and hold on min paths against the ss and ff tables at the slews OpenSTA gives the check, or 0 for a negative limit | 1 % or 1 ps |
+
+A field session for each corner of the set then reads that corner's Liberty alone under `single` and compares every IOPATH, SETUP and HOLD field with OpenSTA's calculation (0.005 ps), and every INTERCONNECT field with OpenSTA's wire delay (1 % or 0.005 ps). OpenSTA gives a wire driven by a cell its Elmore delay, and a wire driven by an input port ln 2 times it, so the second is divided by ln 2 before the comparison. The worst entry of each check is in `build/checks/sdf_SET.txt`.
+
+`forgedelay sdf -for icarus` writes the copy that Icarus Verilog can annotate. Each COND IOPATH is written as a plain IOPATH, which is refused for an arc whose condition leaves more than one state of the other inputs, and TIMINGCHECK is left out. `doc/samples/` holds the SDF of each set from one run.
 
 CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the PATH, runs `make test` and prints `signoff/pending`.
 
@@ -166,8 +212,11 @@ CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the
 | `lib/` | Tcl packages, one a step |
 | `decks/` | SPICE deck templates |
 | `cells/cells.tcl` | the cell list |
+| `design/` | the test design and its wire parasitics |
+| `synth/` | the Yosys script that maps the test design |
+| `sta/` | the OpenSTA scripts of the SDF proofs and the test design's constraints |
 | `netlists/plain/` | netlists converted from the kit's CDL (generated, committed) |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list, `layout.toml` (the extraction that `forgedelay extract` and the junction test read) and `studies/` (configurations and the script of the netlist study, which CI does not run) |
 | `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` (planted faults) |
-| `doc/` | the design review table and the results |
+| `doc/` | the design review table, the results and SDF samples |
 | `liberty/` | the committed Liberty files of the five corners, each with its manifest and record of later rounds |
