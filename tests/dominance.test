@@ -3,6 +3,7 @@
 package require tcltest 2.5
 namespace import tcltest::*
 package require forgedelay::dominance
+package require forgedelay::sdf
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
@@ -357,6 +358,65 @@ test dominance-39 "a largest excess line that does not follow from the rows fail
         [string map {+12.000 +11.000} [lindex $report_lines $position]]]]
     failure {fd::dominance::read_report $path}
 } -match glob -result {FORGEDELAY {*largest.txt: the largest excess line 'against ss_n40C_1v60, setup: +11.000 ps, *' does not follow from the rows}}
+
+# Corners that a proved SDF set covers
+proc proved_of {verdicts} {
+    fd::dominance::proved_corners $verdicts $fd::sdf::sets
+}
+
+test dominance-40 "a passing set proves its three corners and a failing set none, in either order" -body {
+    list [proved_of {cold FAIL hot pass}] [proved_of {hot pass cold FAIL}] [proved_of {cold pass hot FAIL}] \
+        [proved_of {hot FAIL cold pass}] [proved_of {cold FAIL hot FAIL}]
+} -result {{ff_100C_1v95 {hot set} tt_025C_1v80 {hot set} ss_100C_1v60 {hot set}} {ff_100C_1v95 {hot set} tt_025C_1v80 {hot set} ss_100C_1v60 {hot set}} {ff_n40C_1v95 {cold set} tt_025C_1v80 {cold set} ss_n40C_1v60 {cold set}} {ff_n40C_1v95 {cold set} tt_025C_1v80 {cold set} ss_n40C_1v60 {cold set}} {}}
+
+test dominance-41 "an unproved ss or ff corner fails naming it, in either order" -body {
+    set committed {ss_100C_1v60 ff_100C_1v95}
+    list [fd::dominance::uncovered $committed {ss_100C_1v60 {hot set}}] \
+        [fd::dominance::uncovered [lreverse $committed] {ss_100C_1v60 {hot set}}] \
+        [fd::dominance::uncovered $committed {ff_100C_1v95 {hot set}}]
+} -result {{{ff_100C_1v95 is committed but fills no field of a proved corner set}} {{ff_100C_1v95 is committed but fills no field of a proved corner set}} {{ss_100C_1v60 is committed but fills no field of a proved corner set}}}
+
+test dominance-42 "a tt corner is never required, and every corner proved gives no failure" -body {
+    set all_proved [proved_of {cold pass hot pass}]
+    list [fd::dominance::uncovered {tt_025C_1v80} {}] \
+        [fd::dominance::uncovered {ff_n40C_1v95 ss_n40C_1v60 tt_025C_1v80 ss_100C_1v60 ff_100C_1v95} $all_proved]
+} -result {{} {}}
+
+# Check with a proved set that holds the dominance corner
+proc run_proved {listed proved} {
+    fd::dominance::check $::max $::min $::corner $::dominance [pending proved_[llength $listed]_rows $listed] $::test_cells $proved
+}
+
+test dominance-43 "an exception of a proved corner passes unlisted" -body {
+    set result [run_proved {} [list $corner {hot set}]]
+    list [fd::dominance::passed $result] [dict get $result failures] [dict get $result unlisted] \
+        [lmap entry [dict get $result exceptions] {list [dict get $entry item] [fd::dominance::exception_state $entry]}]
+} -result [list 1 {} {} [list [list $latch/setup_falling_rise_constraint {covered by the hot set}] [list $buffer/SLEEP-X {covered by the hot set}]]]
+
+test dominance-44 "a listed exception of a proved corner fails with its row to remove" -body {
+    set result [run_proved [list $setup_item] [list $corner {hot set}]]
+    puts "  [lindex [dict get $result failures] 0]"
+    list [fd::dominance::passed $result] [llength [dict get $result failures]] \
+        [string match "$setup_item stands on *, but $corner fills a field of the proved hot set; remove the row" \
+            [lindex [dict get $result failures] 0]]
+} -result {0 1 1}
+
+test dominance-45 "a proved set of another corner leaves the pending rows in force" -body {
+    set result [run_proved [list $sleep_item] {ff_100C_1v95 {hot set}}]
+    list [fd::dominance::passed $result] [dict get $result unlisted]
+} -result [list 0 $latch/setup_falling_rise_constraint]
+
+test dominance-46 "a covered exception reads back from the report, passing or failing" -body {
+    set covered [run_proved {} [list $corner {hot set}]]
+    set path [fd::write_file [file join $work covered.txt] [fd::dominance::report $covered]]
+    set lines [split [fd::slurp $path] \n]
+    set back [fd::dominance::read_report $path]
+    set stale [run_proved [list $setup_item] [list $corner {hot set}]]
+    set stale_back [fd::dominance::read_report [fd::write_file [file join $work covered_listed.txt] [fd::dominance::report $stale]]]
+    list [lsearch -inline -glob $lines "$latch/setup_falling_rise_constraint, *"] [dict get $back result] \
+        [expr {[dict get $back exceptions] eq [dict get $covered exceptions]}] [dict get $back unlisted] \
+        [dict get $stale_back result] [expr {[dict get $stale_back failures] eq [dict get $stale failures]}]
+} -match glob -result [list "$latch/setup_falling_rise_constraint, covered by the hot set: setup larger than ss_n40C_1v60 by 12.000 ps *" pass 1 {} fail 1]
 
 # The results document's section, from the report written above
 test dominance-50 "the results section gives each corner pair, arc class and quantity with its largest excess and the check's run" -body {
