@@ -7,7 +7,7 @@ FORGEDELAY = $(TCLSH) bin/forgedelay
 # error and exits 0, so the check exits 1 itself.
 TCLLIB_CHECK = echo 'exit [catch {package require sha256; package require json; package require csv}]' | $(TCLSH) >/dev/null 2>&1
 
-.PHONY: all setup lib test unit checks design sdf sta signoff netlists publish report benchmark benchmark-pair clean
+.PHONY: all setup lib test unit checks design sdf sta samples signoff netlists publish report benchmark benchmark-pair clean
 
 all: lib
 
@@ -25,7 +25,7 @@ setup:
 lib: setup
 	$(FORGEDELAY) all
 
-test: lib unit checks signoff
+test: lib sdf unit checks signoff
 
 unit: setup
 	$(TCLSH) tests/all.tcl
@@ -51,6 +51,14 @@ sdf: design
 # Each set's SDF proved in OpenSTA
 sta: sdf
 	$(FORGEDELAY) sta
+
+# Committed samples of both sets' SDF, each naming the commit that wrote it
+samples: sdf
+	mkdir -p doc/samples
+	for set in cold hot; do \
+	    { echo "// Sample of the SDF written by make samples at commit $$(git rev-parse --short HEAD) on $$(date -u +%Y-%m-%d)"; \
+	      cat build/sdf/iso_wall_$$set.sdf; } > doc/samples/iso_wall_$$set.sdf; \
+	done
 
 signoff:
 	signoff run signoff/forgedelay.toml

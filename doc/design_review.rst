@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. The third review, on the libraries of the latch and the dominance corners, added DR-37 and DR-38, its reviewer of those two added DR-39 to DR-43 (two of them confirmed with short OpenSTA runs), and its fault draw added DR-44 and DR-45. The SDF step added DR-46. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. The third review, on the libraries of the latch and the dominance corners, added DR-37 and DR-38, its reviewer of those two added DR-39 to DR-43 (two of them confirmed with short OpenSTA runs), and its fault draw added DR-44 and DR-45. Building the SDF of the two corner sets added DR-46 and DR-47. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - serious
      - Every value tried lies within 1 ns plus the point's slews of its seed. The bracket's end is cut at that range, which bounds the widenings (5 from ±5 ps, 3 from ±50 ps, at slews of 0.01 ns), and a point whose end reaches the range on the same side fails, naming the range, the seed, the widenings and the last value with its margin. The control loop is the template ``decks/search_point.sp``.
      - ``tests/constraint.test`` constraint-47 to constraint-52, ``tests/simulation.test`` simulation-6 (a setup point seeded 5 ns from its boundary fails after 5 widenings in ngspice)
+   * - DR-46
+     - A set's min field looked up the latch's setup at the least slews, as its delays take them, while OpenSTA takes a setup on max paths only, at the greatest slews, whichever library fills the field. In a session of ff_n40C_1v95 alone, ``report_dcalc -min`` printed no setup arc at all.
+     - moderate
+     - In every field a setup is looked up at the slews of max paths and a hold at those of min paths. The field check compares a SETUP field with OpenSTA's max side and a HOLD field with its min side.
+     - ``tests/sdf.test`` sdf-17, the field checks of ``forgedelay sta``
+   * - DR-47
+     - OpenSTA's wire delays differ by driver. On the same star of resistors it gave a wire driven by a cell its Elmore delay (0.001579646 against the writer's 0.001580742 ns at tt), and a wire driven by an input port 0.693 times it (data2 to u_iso2/A, 0.000133 against 0.000191 ns), the delay of a step into one pole. A field check against OpenSTA failed every port wire by 30 %.
+     - minor
+     - INTERCONNECT stays the Elmore delay at every wire. The field check divides OpenSTA's delay of a port-driven wire by ln 2 and compares every wire within 1 % or 0.005 ps.
+     - The field checks of ``forgedelay sta`` (94 entries a field, every INTERCONNECT among them)
