@@ -149,11 +149,12 @@ proc ::fd::sdf_check::inputs {name design_folder sdf_folder wires} {
         netlist [file join $design_folder iso_wall_mapped.v] \
         spef [file join $design_folder iso_wall.spef] \
         sdf [file join $sdf_folder iso_wall_$name.sdf] \
+        icarus [file join $sdf_folder iso_wall_${name}_icarus.sdf] \
         liberty_record [file join $sdf_folder iso_wall_$name.liberty] \
         constraints [file join $root sta iso_wall_constraints.tcl] \
         input_slew [dict get $wires input_slew] \
         output_load [dict get $wires output_load]]
-    foreach key {netlist spef sdf liberty_record constraints} {
+    foreach key {netlist spef sdf icarus liberty_record constraints} {
         if {![file isfile [dict get $inputs $key]]} {
             ::fd::fail "set $name: [::fd::relative [dict get $inputs $key]] not found"
         }
@@ -522,6 +523,17 @@ proc ::fd::sdf_check::fields {name inputs libraries folder} {
     return $rows
 }
 
+# Read the set's Icarus copy in OpenSTA, every delay arc annotated
+proc ::fd::sdf_check::read_copy {name inputs libraries folder} {
+    set variables [dict merge [dict filter $inputs key design netlist spef constraints input_slew output_load] \
+        [dict create sdf [dict get $inputs icarus] min_liberty [dict get $libraries min] max_liberty [dict get $libraries max]]]
+    set script "[preamble $variables]source [list [file join [::fd::root] sta read_copy.tcl]]\n"
+    ::fd::say "$name: OpenSTA reading of the Icarus copy [::fd::relative [dict get $inputs icarus]]"
+    set log [::fd::sta::run $script [file join $folder copy_$name.log]]
+    ::fd::sta::require_annotated [section [sections $log] "annotated delay"]
+    return 1
+}
+
 # Run every check of a set and write its report
 #
 # Returns the rows and the verdict. A check that cannot run fails the set.
@@ -540,6 +552,11 @@ proc ::fd::sdf_check::check {name inputs libraries folder} {
         lappend rows {*}[fields $name $inputs $libraries $folder]
     } trap {FORGEDELAY} {message} {
         lappend failures "fields: $message"
+    }
+    try {
+        read_copy $name $inputs [dict create min [dict get $libraries min] max [dict get $libraries max]] $folder
+    } trap {FORGEDELAY} {message} {
+        lappend failures "Icarus copy: $message"
     }
     foreach row $rows {
         if {![dict get $row pass]} {

@@ -196,6 +196,7 @@ Under its default analysis OpenSTA 3.1.0 takes an SDF hold from the max field, s
 | each IOPATH value that OpenSTA annotated, min and max, against its own calculation from the Liberty in the same session | 1 % or 1 ps |
 | each path arrival of `report_checks -digits 9`, min and max, against the sum of the SDF entries on the path | 0.005 ps |
 | the latch's setup on max paths and hold on min paths against the ss and ff tables at the slews OpenSTA gives the check, or 0 for a negative limit | 1 % or 1 ps |
+| the Icarus copy, read the same way | every delay arc annotated |
 
 A field session for each corner of the set then reads that corner's Liberty alone under `single` and compares every IOPATH, SETUP and HOLD field with OpenSTA's calculation (0.005 ps), and every INTERCONNECT field with OpenSTA's wire delay (1 % or 0.005 ps). OpenSTA gives a wire driven by a cell its Elmore delay, and a wire driven by an input port ln 2 times it, so the second is divided by ln 2 before the comparison. The worst entry of each check is in `build/checks/sdf_SET.txt`.
 
