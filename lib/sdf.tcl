@@ -501,6 +501,18 @@ proc ::fd::sdf::out_of_order {timings} {
     return $rows
 }
 
+# Lines of a Markdown table, or "None." when it has no row
+proc ::fd::sdf::markdown_table {columns rows} {
+    if {[llength $rows] == 0} {
+        return [list None.]
+    }
+    set lines [list "| [join $columns { | }] |" "|[string repeat ---| [llength $columns]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    return $lines
+}
+
 # Record of a set's loads, slews, negative limits and field order
 proc ::fd::sdf::record {name timings} {
     variable fields
@@ -521,25 +533,16 @@ proc ::fd::sdf::record {name timings} {
         }
     }
     lappend lines "" "## Negative limits written as 0" ""
-    set negatives [negative_limits $timings]
-    if {[llength $negatives] == 0} {
-        lappend lines "None."
-    } else {
-        lappend lines "| Instance | Check | Data | Reference | Field | Corner | Liberty value (ns) |" "|---|---|---|---|---|---|---|"
-        foreach row $negatives {
-            lappend lines "| [dict get $row instance] | [dict get $row kind] | [dict get $row data] | [dict get $row reference] | [dict get $row field] | [dict get $row corner] | [format_value [dict get $row value]] |"
-        }
-    }
+    set rows [lmap row [negative_limits $timings] {
+        list [dict get $row instance] [dict get $row kind] [dict get $row data] [dict get $row reference] \
+            [dict get $row field] [dict get $row corner] [format_value [dict get $row value]]
+    }]
+    lappend lines {*}[markdown_table {Instance Check Data Reference Field Corner {Liberty value (ns)}} $rows]
     lappend lines "" "## Fields not in the order min, typ, max" ""
-    set disorder [out_of_order $timings]
-    if {[llength $disorder] == 0} {
-        lappend lines "None."
-    } else {
-        lappend lines "| Entry | min : typ : max (ns) |" "|---|---|"
-        foreach row $disorder {
-            lappend lines "| [lindex $row 0] | [join [lmap value [lindex $row 1] {format_value $value}] { : }] |"
-        }
-    }
+    set rows [lmap row [out_of_order $timings] {
+        list [lindex $row 0] [join [lmap value [lindex $row 1] {format_value $value}] { : }]
+    }]
+    lappend lines {*}[markdown_table {Entry {min : typ : max (ns)}} $rows]
     return "[join $lines \n]\n"
 }
 
