@@ -162,17 +162,21 @@ proc ::fd::sdf::timing {design library rule} {
             }
             set arcs [dict get $library cells $cell arcs]
 
-            # Wait until every related pin has its slews
+            # Wait until every input pin's driver has its slews
             set ready 1
-            foreach arc $arcs {
-                set related $instance/[dict get $arc related]
-                set source [dict get $net_of $related]
-                set driver [dict get $spef $source driver]
+            dict for {pin info} [dict get $library cells $cell pins] {
+                if {[dict get $info direction] ne "input"} {
+                    continue
+                }
+                if {![dict exists $net_of $instance/$pin]} {
+                    ::fd::fail "$corner: instance $instance pin $pin lies on no net of the SPEF"
+                }
+                set driver [dict get $spef [dict get $net_of $instance/$pin] driver]
                 if {![dict exists $slews $driver]} {
                     set ready 0
                     break
                 }
-                dict set slews $related [dict get $slews $driver]
+                dict set slews $instance/$pin [dict get $slews $driver]
             }
             if {!$ready} {
                 lappend waiting $instance
@@ -555,13 +559,17 @@ proc ::fd::sdf::read_design {mapped spef wires_path} {
         input_slew [dict get $wires input_slew] output_load [dict get $wires output_load]]
 }
 
-# Write a set's SDF, its Icarus copy and its record
+# Write a set's SDF and its record, or its Icarus copy
 #
-# paths maps each field to a Liberty file. Returns the written paths and the
+# paths maps each field to a Liberty file. The option for is "" for the SDF
+# and its record, or icarus for the copy. Returns the written paths and the
 # negative limits.
 proc ::fd::sdf::write {name design paths folder args} {
     variable fields
-    set options [dict merge {substitutes {} date "" version ""} $args]
+    set options [dict merge {substitutes {} date "" version "" for ""} $args]
+    if {[dict get $options for] ni {"" icarus}} {
+        ::fd::fail "set $name: no SDF copy for '[dict get $options for]', only for icarus"
+    }
     set wanted [set_corners $name]
     set libraries {}
     foreach field $fields {
@@ -587,10 +595,16 @@ proc ::fd::sdf::write {name design paths folder args} {
     }
     set module [dict get $design netlist module]
     set common [list substitutes [dict get $options substitutes] date [dict get $options date] version [dict get $options version]]
-    set sdf [::fd::write_file [file join $folder ${module}_$name.sdf] [compose $name $design $libraries $timings {*}$common]]
-    set icarus [::fd::write_file [file join $folder ${module}_${name}_icarus.sdf] [compose $name $design $libraries $timings icarus 1 {*}$common]]
-    set record [::fd::write_file [file join $folder ${module}_$name.txt] [record $name $timings]]
-    ::fd::write_file [file join $folder ${module}_$name.liberty] "[dict map {field path} $paths {file normalize $path}]\n"
+    set sdf [file join $folder ${module}_$name.sdf]
+    set icarus [file join $folder ${module}_${name}_icarus.sdf]
+    set record [file join $folder ${module}_$name.txt]
+    if {[dict get $options for] eq "icarus"} {
+        ::fd::write_file $icarus [compose $name $design $libraries $timings icarus 1 {*}$common]
+    } else {
+        ::fd::write_file $sdf [compose $name $design $libraries $timings {*}$common]
+        ::fd::write_file $record [record $name $timings]
+        ::fd::write_file [file join $folder ${module}_$name.liberty] "[dict map {field path} $paths {file normalize $path}]\n"
+    }
     return [dict create sdf $sdf icarus $icarus record $record negatives [negative_limits $timings] \
         disorder [out_of_order $timings] timings $timings libraries $libraries]
 }

@@ -410,6 +410,10 @@ proc ::fd::sdf_check::latch_check {sections slews libraries instance check side 
     if {[llength $values] == 0} {
         ::fd::fail "$what: report_checks printed no [string tolower $kind] time"
     }
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    if {$spread > 1e-6} {
+        ::fd::fail "$what: report_checks printed [llength $values] different [string tolower $kind] times, [join $values {, }]"
+    }
 
     # Liberty table at the slews OpenSTA gives the check arc
     set type [expr {$kind eq "SETUP" ? "setup" : "hold"}]

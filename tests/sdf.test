@@ -29,6 +29,7 @@ set design [fd::sdf::read_design [dict get $built mapped] [dict get $built spef]
     [file join [fd::root] design iso_wall_wires.tcl]]
 puts "writing the cold set from liberty/"
 set cold [fd::sdf::write cold $design [set_paths cold] [file join $folder cold] date "2026-12-21 00:00:00"]
+fd::sdf::write cold $design [set_paths cold] [file join $folder cold] date "2026-12-21 00:00:00" for icarus
 
 # Timing entry of one arc in one field
 proc entry {result field instance from} {
@@ -276,5 +277,19 @@ test sdf-17 "a setup takes max slews and a hold min slews in every field" -body 
     }
     set results
 } -result {1 1 1 1}
+
+test sdf-18 "an input pin on no net of the SPEF fails, naming it" -body {
+    set library [fd::libtiming::read [committed_library tt_025C_1v80]]
+    set broken $design
+    dict set broken spef_nets [dict remove [dict get $design spef_nets] data2]
+    fd::sdf::timing $broken $library max
+} -returnCodes error -result {tt_025C_1v80: instance u_iso2 pin A lies on no net of the SPEF}
+
+test sdf-19 "the Icarus copy is written on its own, and only for icarus" -body {
+    set only [file join $folder only]
+    fd::sdf::write cold $design [set_paths cold] $only for icarus
+    set written [lsort [lmap path [glob -directory $only *] {file tail $path}]]
+    list $written [catch {fd::sdf::write cold $design [set_paths cold] $only for vcs} message] $message
+} -result {iso_wall_cold_icarus.sdf 1 {set cold: no SDF copy for 'vcs', only for icarus}}
 
 cleanupTests
