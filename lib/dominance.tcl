@@ -522,7 +522,7 @@ proc ::fd::dominance::passed {result} {
 # Whether an exception is listed, or covered by a proved set
 proc ::fd::dominance::exception_state {entry} {
     if {[dict exists $entry covered] && [dict get $entry covered] ne ""} {
-        return "covered by the [dict get $entry covered]"
+        return "covered by the [dict get $entry covered][expr {[dict get $entry listed] ? ", listed" : ""}]"
     }
     return [expr {[dict get $entry listed] ? "listed" : "not listed"}]
 }
@@ -719,12 +719,13 @@ proc ::fd::dominance::read_report {path} {
     set exceptions {}
     set unlisted {}
     foreach text [section $path lines "Exceptions"] {
-        if {![regexp {^(\S+), (listed|not listed|covered by the (?:cold|hot) set): (.+)$} $text -> item listed reason]} {
+        if {![regexp {^(\S+), (listed|not listed|covered by the \S+ set(?:, listed)?): (.+)$} $text -> item listed reason]} {
             ::fd::fail "$path: cannot read the exception line '$text'"
         }
         set covered ""
-        regexp {^covered by the (.+)$} $listed -> covered
-        lappend exceptions [dict create item $item reason $reason listed [expr {$listed eq "listed"}] covered $covered]
+        regexp {^covered by the (\S+ set)} $listed -> covered
+        set is_listed [expr {$listed eq "listed" || [string match "*, listed" $listed]}]
+        lappend exceptions [dict create item $item reason $reason listed $is_listed covered $covered]
         if {$listed eq "not listed"} {
             lappend unlisted $item
         }

@@ -16,6 +16,7 @@ namespace eval ::fd::kit {
         nom_process nom_voltage nom_temperature
     }
     variable texts
+    variable raw_texts
     variable cell_order
     variable cell_index
     variable headers
@@ -86,16 +87,23 @@ proc ::fd::kit::liberty_path {corner} {
     return $path
 }
 
-# Read a Liberty once and index its cells
+# Read a Liberty and index its cells, again only when the file changed
+#
+# The raw text is compared, not the file's time, because a test can rewrite
+# a library within one second.
 proc ::fd::kit::load_liberty {path} {
     variable texts
+    variable raw_texts
+    variable raw_texts
     variable cell_order
     variable cell_index
-    if {[info exists texts($path)]} {
+    set raw [::fd::slurp $path]
+    if {[info exists texts($path)] && $raw_texts($path) eq $raw} {
         return
     }
     ::fd::say "reading $path"
-    set text [strip_comments [::fd::slurp $path] $path]
+    set raw_texts($path) $raw
+    set text [strip_comments $raw $path]
     regsub -all {\\[ \t\r]*\n} $text " " text
 
     # Find every cell group start
@@ -285,6 +293,7 @@ proc ::fd::kit::single_number {attributes name context} {
 # Name and statements of a Liberty's library group before its first cell
 proc ::fd::kit::library_statements {path} {
     variable texts
+    variable raw_texts
     variable cell_order
     load_liberty $path
     set text $texts($path)
@@ -464,6 +473,7 @@ proc ::fd::kit::driver_waveform {statements context} {
 # itself sits in the cells' timing groups.
 proc ::fd::kit::degrade_pct {path} {
     variable texts
+    variable raw_texts
     set text $texts($path)
     set name violation_delay_degrade_pct
     set position 0
@@ -491,6 +501,7 @@ proc ::fd::kit::cell_names {path} {
 # Parse one cell's group, found by brace matching
 proc ::fd::kit::cell_body {path cell} {
     variable texts
+    variable raw_texts
     variable cell_order
     variable cell_index
     load_liberty $path

@@ -415,8 +415,9 @@ test dominance-46 "a covered exception reads back from the report, passing or fa
     set stale_back [fd::dominance::read_report [fd::write_file [file join $work covered_listed.txt] [fd::dominance::report $stale]]]
     list [lsearch -inline -glob $lines "$latch/setup_falling_rise_constraint, *"] [dict get $back result] \
         [expr {[dict get $back exceptions] eq [dict get $covered exceptions]}] [dict get $back unlisted] \
-        [dict get $stale_back result] [expr {[dict get $stale_back failures] eq [dict get $stale failures]}]
-} -match glob -result [list "$latch/setup_falling_rise_constraint, covered by the hot set: setup larger than ss_n40C_1v60 by 12.000 ps *" pass 1 {} fail 1]
+        [dict get $stale_back result] [expr {[dict get $stale_back failures] eq [dict get $stale failures]}] \
+        [expr {[dict get $stale_back exceptions] eq [dict get $stale exceptions]}]
+} -match glob -result [list "$latch/setup_falling_rise_constraint, covered by the hot set: setup larger than ss_n40C_1v60 by 12.000 ps *" pass 1 {} fail 1 1]
 
 # The results document's section, from the report written above
 test dominance-50 "the results section gives each corner pair, arc class and quantity with its largest excess and the check's run" -body {

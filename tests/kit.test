@@ -324,4 +324,11 @@ test kit-48 "two conditional groups that disagree fail naming the condition" -bo
     fd::kit::grids [case kit_clash.lib] case_when_twice
 } -returnCodes error -match glob -result "*kit_clash.lib: cell case_when_twice pin X related A cell_rise: two combinational groups when !B give different index_2 for the same table"
 
+test kit-rewrite "a Liberty rewritten at the same path within one second is read again" -body {
+    set path [makeFile "library (one) {\n  cell (\"first\") {\n  }\n}\n" rewritten.lib]
+    set before [fd::kit::cell_names $path]
+    makeFile "library (one) {\n  cell (\"first\") {\n  }\n  cell (\"second\") {\n  }\n}\n" rewritten.lib
+    list $before [fd::kit::cell_names $path]
+} -result {first {first second}}
+
 cleanupTests
