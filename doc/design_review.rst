@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A sum check at 0.001 ps has no margin: ``report_checks`` prints two digits, and OpenSTA's single-precision sums differ by up to 0.00082 ps on a 6 ns path.
      - moderate
      - ``report_checks -digits 9`` and a tolerance of 0.005 ps.
-     - The sum check of ``forgedelay sta`` (62 paths a set, worst 0.0016 ps cold and 0.0020 ps hot on 2026-12-21), ``tests/sdf_check.test``
+     - The sum check of ``forgedelay sta`` (62 paths a set, worst 0.0016 ps cold and 0.0020 ps hot in the CI run of c1c37c0 on 2026-12-21), ``tests/sdf_check.test``
    * - DR-15
      - The budget figures were low, and a 5 ps time step was assumed to hold 2 ps on fast edges.
      - moderate
