@@ -1089,6 +1089,7 @@ proc ::fd::report::dominance_section {paths} {
 #
 # sets maps each set to its proof report and the writer's record.
 proc ::fd::report::sdf_section {sets} {
+    package require forgedelay::sdf_check
     set lines [list "## SDF of the test design" ""]
     lappend lines "\`forgedelay sdf\` writes the SDF of the isolation wall for the cold and hot corner sets, and \`forgedelay sta\` proves each in OpenSTA under bc_wc (annotation, IOPATH values against OpenSTA's own lumped-load calculation within 1 % or 1 ps, path arrivals against the sums of SDF entries within 0.005 ps, the latch's setup and hold against the Liberty tables within 1 % or 1 ps) and checks each field against its own corner (within 0.005 ps, wires within 1 % or 0.005 ps). The table gives each kind of check's count and worst entry, from \`build/checks/sdf_SET.txt\`." ""
     foreach {name proof record} $sets {
@@ -1096,7 +1097,8 @@ proc ::fd::report::sdf_section {sets} {
             ::fd::fail "the SDF section needs [::fd::relative $proof] and [::fd::relative $record]; run make sta first"
         }
         set text [::fd::slurp $proof]
-        if {![regexp {(?n)^result: (pass|fail)\s*\Z} $text -> verdict]} {
+        set verdict [::fd::sdf_check::verdict $proof]
+        if {$verdict eq ""} {
             ::fd::fail "[::fd::relative $proof] does not end with a result line"
         }
         lappend lines "### The $name set" "" "Proof result: $verdict ([lindex [split $text \n] 0])" ""

@@ -300,10 +300,19 @@ proc ::fd::sdf::triple {values} {
     return "([join [lmap value $values {format_value $value}] :])"
 }
 
-# Field values of one entry from the per-corner timings, in min typ max order
-proc ::fd::sdf::values {timings getter} {
+# One value of an entry in each field, in min typ max order
+#
+# The entry is found in each field's list by its keys, and the value is
+# read at the path below it.
+proc ::fd::sdf::across {timings list keys args} {
     variable fields
-    return [lmap field $fields {{*}$getter [dict get $timings $field]}]
+    return [lmap field $fields {dict get [find [dict get $timings $field $list] $keys] {*}$args}]
+}
+
+# One wire's delay in each field
+proc ::fd::sdf::wire_values {timings pair edge} {
+    variable fields
+    return [lmap field $fields {dict get $timings $field interconnects $pair $edge}]
 }
 
 # Find an entry of a per-corner list by its keys
@@ -390,9 +399,7 @@ proc ::fd::sdf::compose {name design libraries timings args} {
     lappend lines "  (CELL" "    (CELLTYPE \"[dict get $netlist module]\")" "    (INSTANCE)" "    (DELAY" "      (ABSOLUTE"
     foreach pair [lsort [dict keys [dict get $timings min interconnects]]] {
         lassign $pair driver load
-        set rise [values $timings [list apply {{pair timing} {dict get $timing interconnects $pair rise}} $pair]]
-        set fall [values $timings [list apply {{pair timing} {dict get $timing interconnects $pair fall}} $pair]]
-        lappend lines "        (INTERCONNECT $driver $load [triple $rise] [triple $fall])"
+        lappend lines "        (INTERCONNECT $driver $load [triple [wire_values $timings $pair rise]] [triple [wire_values $timings $pair fall]])"
     }
     lappend lines "      )" "    )" "  )"
 
@@ -407,8 +414,8 @@ proc ::fd::sdf::compose {name design libraries timings args} {
             }
             set keys [dict create instance $instance from [dict get $entry from] to [dict get $entry to] \
                 when [dict get $entry when]]
-            set rise [values $timings [list apply {{keys timing} {dict get [::fd::sdf::find [dict get $timing iopaths] $keys] delay rise}} $keys]]
-            set fall [values $timings [list apply {{keys timing} {dict get [::fd::sdf::find [dict get $timing iopaths] $keys] delay fall}} $keys]]
+            set rise [across $timings iopaths $keys delay rise]
+            set fall [across $timings iopaths $keys delay fall]
             set from [dict get $entry from]
             switch -- [dict get $entry type] {
                 rising_edge { set from "(posedge $from)" }
@@ -438,8 +445,7 @@ proc ::fd::sdf::compose {name design libraries timings args} {
             lappend lines "    (TIMINGCHECK"
             foreach entry $checks {
                 set keys [dict filter $entry key kind data data_edge reference reference_edge instance]
-                set limits [values $timings [list apply {{keys timing} {dict get [::fd::sdf::find [dict get $timing checks] $keys] value}} $keys]]
-                set limits [lmap value $limits {expr {$value < 0 ? 0.0 : $value}}]
+                set limits [lmap value [across $timings checks $keys value] {expr {$value < 0 ? 0.0 : $value}}]
                 set data "([edge_word [dict get $entry data_edge]] [dict get $entry data])"
                 set reference "([edge_word [dict get $entry reference_edge]] [dict get $entry reference])"
                 lappend lines "      ([dict get $entry kind] $data $reference [triple $limits])"
@@ -486,7 +492,7 @@ proc ::fd::sdf::out_of_order {timings} {
         set keys [dict create instance [dict get $entry instance] from [dict get $entry from] \
             to [dict get $entry to] when [dict get $entry when]]
         foreach edge $edges {
-            set values [values $timings [list apply {{keys edge timing} {dict get [::fd::sdf::find [dict get $timing iopaths] $keys] delay $edge}} $keys $edge]]
+            set values [across $timings iopaths $keys delay $edge]
             lassign $values low typical high
             if {!($low <= $typical && $typical <= $high)} {
                 lappend rows [list "IOPATH [dict get $entry instance] [dict get $entry from] [dict get $entry to] $edge" $values]
@@ -495,7 +501,7 @@ proc ::fd::sdf::out_of_order {timings} {
     }
     foreach pair [lsort [dict keys [dict get $timings min interconnects]]] {
         foreach edge $edges {
-            set values [values $timings [list apply {{pair edge timing} {dict get $timing interconnects $pair $edge}} $pair $edge]]
+            set values [wire_values $timings $pair $edge]
             lassign $values low typical high
             if {!($low <= $typical && $typical <= $high)} {
                 lappend rows [list "INTERCONNECT [join $pair { }] $edge" $values]

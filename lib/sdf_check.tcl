@@ -291,11 +291,10 @@ proc ::fd::sdf_check::path_sum {parsed path} {
 # Prove a set's SDF in one OpenSTA session under bc_wc
 #
 # libraries maps min and max to the set's ff and ss Liberty paths.
-proc ::fd::sdf_check::proof {name inputs libraries folder} {
+proc ::fd::sdf_check::proof {name inputs parsed libraries folder} {
     variable delay_types
     variable value_pct
     variable value_ps
-    set parsed [::fd::sdf_read::parse [dict get $inputs sdf]]
     set arcs [arcs $parsed]
     set variables [dict merge [dict filter $inputs key design netlist spef sdf constraints input_slew output_load] \
         [dict create min_liberty [dict get $libraries min] max_liberty [dict get $libraries max] \
@@ -454,13 +453,12 @@ proc ::fd::sdf_check::constraint_table {library cell pin reference types edge} {
 # One session a corner under single analysis reads that corner's Liberty
 # alone. Min fields are compared with its min side, because OpenSTA keeps
 # the least slew on min paths, and typ and max fields with its max side.
-proc ::fd::sdf_check::fields {name inputs libraries folder} {
+proc ::fd::sdf_check::fields {name inputs parsed libraries folder} {
     variable delay_types
     variable fields
     variable field_side
     variable field_ps
     variable wire_pct
-    set parsed [::fd::sdf_read::parse [dict get $inputs sdf]]
     set arcs [arcs $parsed]
     set rows {}
     foreach field $fields {
@@ -546,14 +544,19 @@ proc ::fd::sdf_check::check {name inputs libraries folder} {
     set failures {}
     set paths 0
     try {
-        set result [proof $name $inputs [dict create min [dict get $libraries min] max [dict get $libraries max]] $folder]
+        set parsed [::fd::sdf_read::parse [dict get $inputs sdf]]
+    } trap {FORGEDELAY} {message} {
+        return [dict create set $name rows {} failures [list "SDF: $message"] verdict fail paths 0]
+    }
+    try {
+        set result [proof $name $inputs $parsed [dict create min [dict get $libraries min] max [dict get $libraries max]] $folder]
         lappend rows {*}[dict get $result rows]
         set paths [dict get $result paths]
     } trap {FORGEDELAY} {message} {
         lappend failures "proof: $message"
     }
     try {
-        lappend rows {*}[fields $name $inputs $libraries $folder]
+        lappend rows {*}[fields $name $inputs $parsed $libraries $folder]
     } trap {FORGEDELAY} {message} {
         lappend failures "fields: $message"
     }
@@ -572,6 +575,14 @@ proc ::fd::sdf_check::check {name inputs libraries folder} {
         lappend failures "no value was compared"
     }
     return [dict create set $name rows $rows failures $failures verdict $verdict paths $paths]
+}
+
+# Verdict at the end of a set's report, pass or fail, or "" without one
+proc ::fd::sdf_check::verdict {path} {
+    if {![file isfile $path] || ![regexp {(?n)^result: (pass|fail)\s*\Z} [::fd::slurp $path] -> found]} {
+        return ""
+    }
+    return $found
 }
 
 proc ::fd::sdf_check::format_row {row} {

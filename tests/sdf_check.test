@@ -252,4 +252,14 @@ test sdf_check-6.2 "the min rise of u_iso2 A to X raised by 2 ps fails naming th
     list [dict get $result verdict] [lsort -unique [lmap failure [dict get $result failures] {lindex [split $failure :] 0}]]
 } -result {fail {{IOPATH u_iso2/A to u_iso2/X rise, min} {IOPATH u_iso2/A to u_iso2/X rise, min field}}}
 
+test sdf_check-7.1 "a report's verdict is its last result line, and none without one" -body {
+    set pass [makeFile "| sum | 1 |\nresult: pass\n" verdict_pass.txt]
+    set fail [makeFile "failed: sum\nresult: fail\n" verdict_fail.txt]
+    set early [makeFile "result: pass\nfailed: written after the result\n" verdict_early.txt]
+    set none [makeFile "| sum | 1 |\n" verdict_none.txt]
+    lmap path [list $pass $fail $early $none [file join [temporaryDirectory] verdict_missing.txt]] {
+        fd::sdf_check::verdict $path
+    }
+} -result {pass fail {} {} {}}
+
 cleanupTests
