@@ -25,6 +25,7 @@ foreach {name file} {
     manifest    manifest.tcl
     dominance   dominance.tcl
     design      design.tcl
+    stimulus    stimulus.tcl
     sdf         sdf.tcl
     libtiming   libtiming.tcl
     sdf_read    sdf_read.tcl
