@@ -26,6 +26,7 @@ foreach {name file} {
     dominance   dominance.tcl
     design      design.tcl
     stimulus    stimulus.tcl
+    timed_paths timed_paths.tcl
     sdf         sdf.tcl
     libtiming   libtiming.tcl
     sdf_read    sdf_read.tcl

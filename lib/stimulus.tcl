@@ -99,7 +99,7 @@ proc ::fd::stimulus::write_edges {path title edges} {
 # Read output edges written by write_edges, failing on any other line
 proc ::fd::stimulus::read_edges {path} {
     if {![file isfile $path]} {
-        ::fd::fail "output edges $path not found"
+        ::fd::fail "output edges [::fd::relative $path] not found"
     }
     set edges {}
     set number 0
@@ -109,7 +109,7 @@ proc ::fd::stimulus::read_edges {path} {
             continue
         }
         if {[llength $line] != 3 || [lindex $line 1] ni {rise fall} || ![::fd::is_number [lindex $line 2]]} {
-            ::fd::fail "$path:$number: '$line' is not OUTPUT rise|fall TIME_NS"
+            ::fd::fail "[::fd::relative $path]:$number: '$line' is not OUTPUT rise|fall TIME_NS"
         }
         lappend edges [list [lindex $line 0] [lindex $line 1] [expr {double([lindex $line 2])}]]
     }
