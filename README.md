@@ -23,7 +23,7 @@ The library holds six cells at five corners. The SDF of a design is written for 
 | ngspice | 45 | every deck, in batch mode |
 | OpenSTA | 3.1.0 (`sta`) | reading the Liberty files, through `signoff`, and the SDF proofs (`forgedelay sta`) |
 | Yosys | 0.69 | reading the Liberty files, through `signoff`, and mapping the test design (`forgedelay design`) |
-| Icarus Verilog | 13.0 | gate-level simulation (later steps) |
+| Icarus Verilog | 13.0 (`iverilog`, `vvp`) | gate-level simulation of the test design (`forgedelay icarus`) |
 | signoff | 1.6c | the project's sign-off |
 | sky130A kit | in `$PDK_ROOT` (default `/opt/pdk`) | netlists, device models, the reference Liberty |
 
@@ -61,10 +61,11 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay design` | maps `design/iso_wall.v` with Yosys and the written tt Liberty into `build/design/iso_wall_mapped.v`, checks that it holds every cell of the library and no other cell, and writes its wires as `build/design/iso_wall.spef` |
 | `forgedelay sdf` | writes `build/sdf/iso_wall_SET.sdf` and its record `iso_wall_SET.txt` for each corner set (`-set cold`, `-set hot`, default both), and with `-for icarus` the copy `iso_wall_SET_icarus.sdf` |
 | `forgedelay sta` | proves each set's SDF in OpenSTA and checks each of its fields against its own corner, into `build/checks/sdf_SET.txt` |
+| `forgedelay icarus` | simulates the test design in Icarus Verilog on each set's Icarus copy, MAXIMUM and then MINIMUM, into `build/sim/icarus/SET_FIELD/`, and checks each run's annotation into `build/checks/annotation.txt` |
 | `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`), the netlist study, and each written library's change against `liberty/` (or `liberty/` at the git revision given by `-previous REV`) |
 | `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs split into model loading and analysis, and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
-Options are `-corners LIST` (or `-corners committed`, every corner under `liberty/`), `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST`, `-previous REV` and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell, or a failing table of a cell, is left out of the written library and printed with its reason. The command then exits with status 1, unless the part stands on `signoff/pending` as `left_out:CORNER:ITEM` (ITEM is the cell, or CELL/TABLE as the message names it), which makes it a listed miss. A listed part that was characterised also fails the command, so that its row is removed.
+Options are `-corners LIST` (or `-corners committed`, every corner under `liberty/`), `-cells LIST`, `-workers N` (ngspice processes at once, default every core), `-kit NAME` (default `sky130A`), `-netlists DIR` (default `netlists/plain`), `-out DIR` (where `char/`, `lib/`, decks and runs go, default `build`), `-cache DIR` (default `build/cache`), `-signoff NAME`, `-studies LIST`, `-previous REV`, `-models DIR` (the Verilog cell models that `icarus` reads, every `.v` file in the folder, default `build/verilog`) and `-quiet`. `publish` refuses a library that was not made from `netlists/plain`. A failing cell, or a failing table of a cell, is left out of the written library and printed with its reason. The command then exits with status 1, unless the part stands on `signoff/pending` as `left_out:CORNER:ITEM` (ITEM is the cell, or CELL/TABLE as the message names it), which makes it a listed miss. A listed part that was characterised also fails the command, so that its row is removed.
 
 The committed library in `liberty/` lets you use the models without running anything. After a change that moves the tables or the decks, run `make publish` and commit `liberty/`. The dominance corners are not built by `make`. Characterise and publish them with `forgedelay all -corners "ss_100C_1v60 ff_100C_1v95"` and `forgedelay publish -corners "ss_100C_1v60 ff_100C_1v95"`.
 
@@ -201,6 +202,12 @@ Under its default analysis OpenSTA 3.1.0 takes an SDF hold from the max field, s
 A field session for each corner of the set then reads that corner's Liberty alone under `single` and compares every IOPATH, SETUP and HOLD field with OpenSTA's calculation (0.005 ps), and every INTERCONNECT field with OpenSTA's wire delay (1 % or 0.005 ps). OpenSTA gives a wire driven by a cell its Elmore delay, and a wire driven by an input port ln 2 times it, so the second is divided by ln 2 before the comparison. The worst entry of each check is in `build/checks/sdf_SET.txt`.
 
 `forgedelay sdf -for icarus` writes the copy that Icarus Verilog can annotate. Each COND IOPATH is written as a plain IOPATH, which is refused for an arc whose condition leaves more than one state of the other inputs, and TIMINGCHECK is left out. `doc/samples/` holds the SDF of each set from one run.
+
+`forgedelay icarus` simulates the mapped test design on each set's Icarus copy. A testbench (`tb.v`) drives the inputs from `design/iso_wall_stimulus.tcl`, with the start levels at time 0 and event N at N periods, annotates the design with `$sdf_annotate` and its two arguments, and prints every output change. Each set is compiled with `iverilog -gspecify -ginterconnect`, once with `-Tmax` and once with `-Tmin`, and run with `vvp -n FILE -sdf-warn`, because Icarus selects an SDF field only at compile time and prints its annotation messages only under `-sdf-warn`. A run's folder `build/sim/icarus/SET_max/` or `SET_min/` holds the testbench, the compiled design, `iverilog.log`, `vvp.log` and `edges.txt`, one output edge a line with its time in ns.
+
+A run fails when it does not compile, when vvp exits with a non-zero status, when an output goes to x or z, settles only after the first event or the run stops short of the stimulus's end, and when its annotation check fails. The check fails on every line of vvp's output that names an error or a warning, every `SDF WARNING` and `SDF ERROR` included, because each one is an entry that Icarus skipped or left at its `specify` default. It also fails when the SDF's TIMESCALE differs from the `timescale` unit of the models, or when the model files differ among themselves. Icarus reads every SDF value in the model's unit whatever the TIMESCALE says, so this comparison is the only guard against a TIMESCALE fault in the Icarus runs. The compiler's warnings ("Timing checks are not supported" for the latch's `$setup` and `$hold`) are expected and stay in `iverilog.log`. Only a clean run writes `edges.txt`. `build/checks/annotation.txt` gives each run's command lines, its edge count, every offending line and its verdict, and ends with `result: pass` or `result: fail`. The command exits with status 1 when any run fails.
+
+Icarus rounds every SDF value to the models' precision of 1 ps, so an INTERCONNECT below 0.5 ps (most of the test design's wires) adds nothing to an Icarus edge.
 
 CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the PATH, runs `make test` and prints `signoff/pending`.
 
