@@ -7,7 +7,7 @@ FORGEDELAY = $(TCLSH) bin/forgedelay
 # error and exits 0, so the check exits 1 itself.
 TCLLIB_CHECK = echo 'exit [catch {package require sha256; package require json; package require csv}]' | $(TCLSH) >/dev/null 2>&1
 
-.PHONY: all setup lib test unit checks design sdf sta samples signoff netlists publish report benchmark benchmark-pair clean
+.PHONY: all setup lib test unit checks design sdf sta spice samples signoff netlists publish report benchmark benchmark-pair clean
 
 all: lib
 
@@ -51,6 +51,10 @@ sdf: design
 # Each set's SDF proved in OpenSTA
 sta: sdf
 	$(FORGEDELAY) sta
+
+# Transistor-level runs of the test design at the ss and ff corners of both sets
+spice: design
+	$(FORGEDELAY) spice
 
 # Committed samples of both sets' SDF, each naming the commit that wrote it
 samples: sdf

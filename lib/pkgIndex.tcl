@@ -25,6 +25,7 @@ foreach {name file} {
     manifest    manifest.tcl
     dominance   dominance.tcl
     design      design.tcl
+    design_spice design_spice.tcl
     stimulus    stimulus.tcl
     sdf         sdf.tcl
     libtiming   libtiming.tcl

@@ -61,6 +61,7 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay design` | maps `design/iso_wall.v` with Yosys and the written tt Liberty into `build/design/iso_wall_mapped.v`, checks that it holds every cell of the library and no other cell, and writes its wires as `build/design/iso_wall.spef` |
 | `forgedelay sdf` | writes `build/sdf/iso_wall_SET.sdf` and its record `iso_wall_SET.txt` for each corner set (`-set cold`, `-set hot`, default both), and with `-for icarus` the copy `iso_wall_SET_icarus.sdf` |
 | `forgedelay sta` | proves each set's SDF in OpenSTA and checks each of its fields against its own corner, into `build/checks/sdf_SET.txt` |
+| `forgedelay spice` | runs the mapped test design at transistor level under its stimulus at each corner and writes its output edges to `build/sim/spice/CORNER/edges.txt` (see Transistor-level runs of the test design) |
 | `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`), the netlist study, and each written library's change against `liberty/` (or `liberty/` at the git revision given by `-previous REV`) |
 | `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs split into model loading and analysis, and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
@@ -150,7 +151,7 @@ Each table is also searched at one floor point, because a valley whose floor run
 
 A point fails when the searched value lies more than 10 ps from the written table's interpolation, and a missing or garbled table fails the command. The points, the worst and the verdict are in `build/checks/constraints_CORNER.txt`, where the Point column marks each table's floor point. A report in which a table has no floor point, or more than one, is refused by `forgedelay report`.
 
-The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the constraint searches and their refinement, the cache, the runner, interpolation, grid refinement, the Liberty writer and both checks. One of them runs a searched setup of the latch again as a plain transient 1 ps either side of it. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points.
+The project's own tests cover the parsers, the netlist converter and its strip rule, the deck builder, the constraint searches and their refinement, the cache, the runner, interpolation, grid refinement, the Liberty writer and both checks. One of them runs a searched setup of the latch again as a plain transient 1 ps either side of it. `tests/junction.test` runs `signoff extract` with `parasitics = "c"` on every cell and compares the rule's drain and source area and perimeter, summed on each net, with Magic's. A cell's total area must lie within 25 % and its total perimeter within 35 % of the layout's, and every contacted net within a factor of 1.6. Inner nets of series stacks, which the layout draws as short strips with no contact, are printed with their ratios and left out of the bounds. Two of them run ngspice. One compares a deck written by hand with the table at one point, and the other halves the time step on sample points. `tests/design_spice.test` runs the test design at ss_n40C_1v60 under a short stimulus and compares each edge of data0 and data1 through their isolation cells with the sum of the SDF's max entries on the path, within 10 %. The inputiso1n_1 cell on data1 rises in about half the time that it falls, so a swapped edge fails there as surely as a factor of 2.
 
 ## Corner dominance
 
@@ -201,6 +202,24 @@ Under its default analysis OpenSTA 3.1.0 takes an SDF hold from the max field, s
 A field session for each corner of the set then reads that corner's Liberty alone under `single` and compares every IOPATH, SETUP and HOLD field with OpenSTA's calculation (0.005 ps), and every INTERCONNECT field with OpenSTA's wire delay (1 % or 0.005 ps). OpenSTA gives a wire driven by a cell its Elmore delay, and a wire driven by an input port ln 2 times it, so the second is divided by ln 2 before the comparison. The worst entry of each check is in `build/checks/sdf_SET.txt`.
 
 `forgedelay sdf -for icarus` writes the copy that Icarus Verilog can annotate. Each COND IOPATH is written as a plain IOPATH, which is refused for an arc whose condition leaves more than one state of the other inputs, and TIMINGCHECK is left out. `doc/samples/` holds the SDF of each set from one run.
+
+## Transistor-level runs of the test design
+
+`forgedelay spice` (`make spice`) simulates the mapped test design in ngspice under its stimulus `design/iso_wall_stimulus.tcl`, one transient deck for each corner. Its output edges are the reference that a gate-level simulation with the SDF is compared with. By default it runs the four corners that fill the min and max fields of both sets (ss_n40C_1v60, ff_n40C_1v95, ss_100C_1v60 and ff_100C_1v95), and `-corners LIST` chooses others. The decks run in parallel through the runner, one ngspice thread each, on `-workers N` processes. On two cores the four corners take about 80 s, about 40 s of CPU time each.
+
+Each deck is written to `build/sim/spice/CORNER/iso_wall_CORNER.sp` and loads the corner's models as a characterisation deck does. It contains:
+
+- every instance of `build/design/iso_wall_mapped.v` as the plain netlist of its cell, with each pin on its SPEF node (`u_iso0:A`),
+- the supplies of the kit's `voltage_map` at the corner, with KAPWR and LOWLVPWR biased to VPWR's voltage as signoff biases them, and VGND and VNB on node 0,
+- every capacitor and resistor of `build/design/iso_wall.spef` with its value as the SPEF gives it,
+- the output load of the wires file on every output port,
+- a PWL source on every input, made of the kit's driver waveform at the wires file's input slew. Each edge is placed so that it crosses the header's input threshold exactly at its event's time, and event N comes at N periods.
+
+The run ends at the stimulus's end. The time step is 2.5 ps and is moved by the same rule as a characterisation deck's, so that ngspice never aborts on the input breakpoints. Halving it at ss_n40C_1v60 moved no edge by more than 0.05 ps.
+
+The run is cut into windows, each from one event to the next. In every window the rising and the falling crossing of each output's threshold are measured from the window's start, and ngspice reports a measure that finds no crossing as out of interval, which is read as no edge. Every output must end each window within 10 % of a rail, and its edges in a window must lead from its level at the end of the window before to its level at the end of this one. An unfinished or missed edge therefore fails the corner instead of giving a wrong time. Any other failed measure, an unparsed result line, or an ngspice warning other than the kit's Eta0 line also fails the corner.
+
+A corner that passes writes `build/sim/spice/CORNER/edges.txt`, one line an edge (`held0 rise 4.236458`, times in ns) in time order, under a title that names the corner and the deck. A corner that fails leaves no edges file, and the command exits with status 1.
 
 CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the PATH, runs `make test` and prints `signoff/pending`.
 
