@@ -7,7 +7,7 @@ FORGEDELAY = $(TCLSH) bin/forgedelay
 # error and exits 0, so the check exits 1 itself.
 TCLLIB_CHECK = echo 'exit [catch {package require sha256; package require json; package require csv}]' | $(TCLSH) >/dev/null 2>&1
 
-.PHONY: all setup lib test unit checks design sdf sta icarus samples signoff netlists publish report benchmark benchmark-pair clean
+.PHONY: all setup lib test unit checks design sdf sta icarus spice samples signoff netlists publish report benchmark benchmark-pair clean
 
 all: lib
 
@@ -56,6 +56,10 @@ sta: sdf
 # annotation check
 icarus: sdf
 	$(FORGEDELAY) icarus
+
+# Transistor-level runs of the test design at the ss and ff corners of both sets
+spice: design
+	$(FORGEDELAY) spice
 
 # Committed samples of both sets' SDF, each naming the commit that wrote it
 samples: sdf
