@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Icarus 13 ignores the SDF TIMESCALE, so neither the timed paths nor the sums see the TIMESCALE fault.
      - serious
      - OpenSTA's annotated values are compared with its own calculation from the Liberty, and the annotation check compares the TIMESCALE with the models' unit.
-     - The IOPATH check of ``forgedelay sta`` and the ``[[fault]]`` of ``tests/faults/sdf_timescale_1000.patch``, caught on both sets. The annotation check's TIMESCALE test is ``todo:sim:icarus``
+     - The IOPATH check of ``forgedelay sta`` and the ``[[fault]]`` of ``tests/faults/sdf_timescale_1000.patch``, caught on both sets. The annotation check of ``forgedelay icarus`` compares the TIMESCALE with the models' unit on every run (``tests/icarus.test`` icarus-2.1 to icarus-2.12: 1ps on 1ns models, 1ns on 1ps models, 10ns against 1ns, models that differ, and a missing or garbled unit)
    * - DR-6
      - With D = 0 and SLEEP_B = 0 the latch's operating point is metastable (Q at 0.76 V), so the SLEEP_B to Q arc could not be measured.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The Icarus log always holds skipped entries (TIMINGCHECK, COND, extra ``$sdf_annotate`` arguments).
      - serious
      - The Icarus copy of the SDF has plain IOPATHs and no TIMINGCHECK, ``$sdf_annotate`` gets two arguments, and every SDF warning fails the check.
-     - ``tests/sdf.test`` sdf-9 and sdf-10 (the Icarus copy, and an arc with more than one enabling state), ``todo:sim:icarus``
+     - ``tests/sdf.test`` sdf-9 and sdf-10 (the Icarus copy, and an arc with more than one enabling state), ``tests/icarus.test`` icarus-1.1 to icarus-1.9 (a log with a skipped instance, a skipped pin, a COND warning, and a clean log), and the four Icarus runs of ``make checks``, which annotate with no message. Icarus 13 also fails to parse ``COND !A`` ("Invalid/malformed COND") and then stops reading the file, so the full SDF cannot be given to it. Its missing COND and TIMINGCHECK support stand as ``tool:`` rows
    * - DR-9
      - The kit's 3×3 constraint grids bend by up to 31 ps at tt between points, against a 10 ps bound.
      - serious
