@@ -115,10 +115,44 @@ test timed_paths-13 "the test design has 15 timed paths, the latch's enable amon
     set liberty [file join [fd::root] liberty tt_025C_1v80 forgedelay_tt_025C_1v80.lib]
     set cells [fd::cells::load]
     set result [fd::design::build $liberty [fd::compare::cells $liberty] $cells $folder]
-    set routes [fd::timed_paths::routes [dict get $result netlist] [dict get $result nets] $cells]
-    list [llength $routes] [lsearch -all -inline -index 0 $routes sleep_n]
+    set design_routes [fd::timed_paths::routes [dict get $result netlist] [dict get $result nets] $cells]
+    list [llength $design_routes] [lsearch -all -inline -index 0 $design_routes sleep_n]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] mapped]
 } -result {15 {{sleep_n captured} {sleep_n held1} {sleep_n held4}}}
+
+test timed_paths-14 "the report section gives each run's worst path and the table of errors" -body {
+    package require forgedelay::report
+    set folder [file join [temporaryDirectory] timed]
+    file mkdir $folder/icarus/cold_max $folder/icarus/cold_min $folder/spice/ss_n40C_1v60 $folder/spice/ff_n40C_1v95
+    foreach run {cold_max cold_min} corner {ss_n40C_1v60 ff_n40C_1v95} factors {{1.02 1.0 1.0 1.0} {0.97 1.0 1.0 0.95}} {
+        fd::stimulus::write_edges $folder/icarus/$run/edges.txt run [scaled $spice $factors]
+        fd::stimulus::write_edges $folder/spice/$corner/edges.txt run $spice
+    }
+    fd::timed_paths::check $stimulus $routes [fd::timed_paths::runs cold] $folder/icarus $folder/spice $folder/timed_paths.txt
+    fd::write_file $folder/annotation.txt "result: pass\n"
+    fd::write_file $folder/mapping.txt "result: fail\n"
+    set text [fd::report::timed_paths_section $folder/timed_paths.txt $folder/annotation.txt $folder/mapping.txt]
+    list [regexp -all -inline -line {^- .*$} $text] [regexp -all -line {^\| [0-9]} $text] \
+        [regexp -line {^Specify mapping check .*: fail\.$} $text]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] timed]
+} -result {{{- cold MAXIMUM (ss_n40C_1v60): 4 path edges, the worst event 1, a rise to x rise, +2.00 %.} {- cold MINIMUM (ff_n40C_1v95): 4 path edges, the worst event 4, b rise to y fall, -5.00 %.}} 4 1}
+
+test timed_paths-15 "the report section fails without a check's result line or the table of errors" -body {
+    package require forgedelay::report
+    set folder [file join [temporaryDirectory] timed]
+    file mkdir $folder
+    fd::write_file $folder/pass.txt "result: pass\n"
+    fd::write_file $folder/cut.txt "# Timed paths\n"
+    set results {}
+    foreach {paths annotation} [list $folder/pass.txt $folder/cut.txt $folder/pass.txt $folder/nothere.txt $folder/cut.txt $folder/pass.txt] {
+        catch {fd::report::timed_paths_section $paths $annotation $folder/pass.txt} message
+        lappend results [string map [list [fd::relative $folder] FOLDER] $message]
+    }
+    set results
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] timed]
+} -result {{the timed-path section needs FOLDER/cut.txt with a result line; run make checks first} {the timed-path section needs FOLDER/nothere.txt with a result line; run make checks first} {the timed-path section needs FOLDER/cut.txt with a result line; run make checks first}}
 
 cleanupTests
