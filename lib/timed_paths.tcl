@@ -248,7 +248,7 @@ proc ::fd::timed_paths::report_text {runs results pass} {
         set rows [dict get $result rows]
         if {[llength $rows] > 0} {
             set worst [lindex $rows [dict get $result worst]]
-            lappend lines "Paths: [llength $rows]. Worst: event [dict get $worst event], [dict get $worst port] to [dict get $worst output] [dict get $worst edge], [percent [dict get $worst error]] %." ""
+            lappend lines "Paths: [llength $rows]. Worst: event [dict get $worst event], [dict get $worst port] [dict get $worst input] to [dict get $worst output] [dict get $worst edge], [percent [dict get $worst error]] %." ""
         }
         lappend lines "| Event | Input | Output | Icarus (ns) | ngspice (ns) | Error (%) |" "|---|---|---|---|---|---|"
         foreach row $rows {
