@@ -7,7 +7,7 @@ FORGEDELAY = $(TCLSH) bin/forgedelay
 # error and exits 0, so the check exits 1 itself.
 TCLLIB_CHECK = echo 'exit [catch {package require sha256; package require json; package require csv}]' | $(TCLSH) >/dev/null 2>&1
 
-.PHONY: all setup lib test unit checks design sdf sta samples signoff netlists publish report benchmark benchmark-pair clean
+.PHONY: all setup lib verilog test unit checks design sdf sta mapping samples signoff netlists publish report benchmark benchmark-pair clean
 
 all: lib
 
@@ -25,7 +25,11 @@ setup:
 lib: setup
 	$(FORGEDELAY) all
 
-test: lib sdf unit checks signoff
+# Cell models whose specify defaults are middle entries of the tt tables
+verilog: setup
+	$(FORGEDELAY) verilog
+
+test: lib verilog sdf unit checks signoff
 
 unit: setup
 	$(TCLSH) tests/all.tcl
@@ -37,6 +41,8 @@ checks: setup
 	$(FORGEDELAY) leakage -corners committed
 	$(FORGEDELAY) constraints -corners committed
 	$(MAKE) --no-print-directory sta
+	$(MAKE) --no-print-directory verilog
+	$(FORGEDELAY) mapping
 	$(FORGEDELAY) dominance
 
 # Test design mapped with the written Liberty, and its SPEF
@@ -51,6 +57,10 @@ sdf: design
 # Each set's SDF proved in OpenSTA
 sta: sdf
 	$(FORGEDELAY) sta
+
+# Each set's SDF entries mapped one to one onto the models' specify items
+mapping: verilog sdf
+	$(FORGEDELAY) mapping
 
 # Committed samples of both sets' SDF, each naming the commit that wrote it
 samples: sdf

@@ -31,6 +31,8 @@ foreach {name file} {
     sdf_read    sdf_read.tcl
     sta         sta.tcl
     sdf_check   sdf_check.tcl
+    verilog     verilog.tcl
+    specify     specify.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }
