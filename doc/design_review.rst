@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - One SETUP and one HOLD per latch cannot carry both D edges (0.0008 against 0.3035 ns).
      - moderate
      - Setup and hold are written for posedge and negedge D, with matching ``$setup`` and ``$hold``.
-     - The latch's four constraint tables at every committed corner, the four SETUP and HOLD entries of each SDF and their checks in ``forgedelay sta``. The ``$setup`` and ``$hold`` items are ``todo:verilog:writer``
+     - The latch's four constraint tables at every committed corner, the four SETUP and HOLD entries of each SDF and their checks in ``forgedelay sta``, and the ``$setup`` and ``$hold`` items of both D edges in ``tests/verilog.test`` (verilog-1), which ``forgedelay mapping`` maps one to one onto those entries
    * - DR-13
      - The leakage sum left out the well sources (VPB carried 4.52 pA against VPWR's 0.195 pA), and the default gmin added about 3.6 pA.
      - moderate
@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A negative hold limit written to SDF HOLD and to ``$hold`` is illegal in both formats, and no planned check would see it.
      - serious
      - Negative SETUP and HOLD limits are written as 0 in SDF and ``specify`` and reported. The value stays signed in Liberty, the checks compare with max(0, Liberty value), and the SDF parser refuses a negative limit.
-     - ``tests/sdf.test`` sdf-8 (a negative hold written as 0 and listed in the record), ``tests/sdf_read.test`` (a negative SETUP or HOLD is refused), the latch and field checks of ``forgedelay sta`` (max(0, Liberty value)). ``$setup`` and ``$hold`` are ``todo:verilog:writer``
+     - ``tests/sdf.test`` sdf-8 (a negative hold written as 0 and listed in the record), ``tests/sdf_read.test`` (a negative SETUP or HOLD is refused), the latch and field checks of ``forgedelay sta`` (max(0, Liberty value)), and ``tests/verilog.test`` verilog-4 and verilog-5 (a negative ``$setup`` or ``$hold`` written as 0, with its table entry in the item's comment)
    * - R2-3
      - A wrong setup or leakage value in a committed 100 °C library would ship, because CI neither simulates those corners nor hashes the Liberty files.
      - serious

@@ -2,7 +2,7 @@
 
 forgedelay characterises the sky130 hd low-power cells that sit on power-domain boundaries: the lpflow isolation cells, the always-on buffer and the level shifter. It converts the kit's transistor netlists, runs generated ngspice decks in batch mode, and writes one Liberty file for each corner. Every number in a written file comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header conventions and its index grids, and as the reference that the finished tables are compared with.
 
-The library holds six cells at five corners. The SDF of a design is written for two corner sets, because no single corner is the slowest or the fastest on every arc: the cold set takes its min, typ and max fields from ff_n40C_1v95, tt_025C_1v80 and ss_n40C_1v60, and the hot set from ff_100C_1v95, tt_025C_1v80 and ss_100C_1v60 (see SDF of the test design). The Verilog `specify` writer and the −55 °C corners come in later steps. What is built now, and what is still to come, is listed in `signoff/pending`.
+The library holds six cells at five corners. The SDF of a design is written for two corner sets, because no single corner is the slowest or the fastest on every arc: the cold set takes its min, typ and max fields from ff_n40C_1v95, tt_025C_1v80 and ss_n40C_1v60, and the hot set from ff_100C_1v95, tt_025C_1v80 and ss_100C_1v60 (see SDF of the test design). Each cell also has a Verilog model with a `specify` block whose items map one to one onto the SDF entries. The −55 °C corners come in a later step. What is built now, and what is still to come, is listed in `signoff/pending`.
 
 | Cell | Arcs | Supplies |
 |---|---|---|
@@ -23,7 +23,7 @@ The library holds six cells at five corners. The SDF of a design is written for 
 | ngspice | 45 | every deck, in batch mode |
 | OpenSTA | 3.1.0 (`sta`) | reading the Liberty files, through `signoff`, and the SDF proofs (`forgedelay sta`) |
 | Yosys | 0.69 | reading the Liberty files, through `signoff`, and mapping the test design (`forgedelay design`) |
-| Icarus Verilog | 13.0 | gate-level simulation (later steps) |
+| Icarus Verilog | 13.0 | compiling the Verilog models in the tests, and gate-level simulation (later steps) |
 | signoff | 1.6c | the project's sign-off |
 | sky130A kit | in `$PDK_ROOT` (default `/opt/pdk`) | netlists, device models, the reference Liberty |
 
@@ -61,6 +61,8 @@ The command line behind `make` is `bin/forgedelay`:
 | `forgedelay design` | maps `design/iso_wall.v` with Yosys and the written tt Liberty into `build/design/iso_wall_mapped.v`, checks that it holds every cell of the library and no other cell, and writes its wires as `build/design/iso_wall.spef` |
 | `forgedelay sdf` | writes `build/sdf/iso_wall_SET.sdf` and its record `iso_wall_SET.txt` for each corner set (`-set cold`, `-set hot`, default both), and with `-for icarus` the copy `iso_wall_SET_icarus.sdf` |
 | `forgedelay sta` | proves each set's SDF in OpenSTA and checks each of its fields against its own corner, into `build/checks/sdf_SET.txt` |
+| `forgedelay verilog` | writes the Verilog model of each cell into `build/verilog/CELL.v`, its `specify` defaults read from the tt Liberty (`-liberty PATH` reads another file of that corner) |
+| `forgedelay mapping` | checks that the SDF entries of each set and the `specify` items of the models map one to one, into `build/checks/mapping.txt` |
 | `forgedelay report` | writes `doc/results.md` from signoff's report of its last run, the junction comparison of every cell (it runs `signoff extract`), the netlist study, and each written library's change against `liberty/` (or `liberty/` at the git revision given by `-previous REV`) |
 | `forgedelay benchmark` | prints the wall time of each corner of the last characterisation, the CPU time of its ngspice runs split into model loading and analysis, and the CPU time a table point, and keeps them in `benchmark.txt` beside `char/` |
 
@@ -140,7 +142,7 @@ make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then 
 
 `make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage and constraint checks below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, checks that the latch works at each setup, hold and pulse width and is disturbed 30 % short of it at one grid point, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`. The three SDF faults (rise and fall triples swapped on the isobufsrc_8 A to X IOPATH, min and max swapped in every triple, and a TIMESCALE of 1ps with the values still in ns) are written by `make sdf` in the copy and must fail `forgedelay sta` on both sets.
 
-`make checks` first runs `forgedelay manifest` on every committed corner (see Corner dominance). It then runs the leakage and constraint checks on every committed corner, maps the test design, writes and proves the SDF of both corner sets (`make sta`), and ends with `forgedelay dominance`, which reads the proofs. The checks read the SDF corners' libraries as built in `build/lib/`, and another corner's library from `build/lib/` where you built it, else from `liberty/`.
+`make checks` first runs `forgedelay manifest` on every committed corner (see Corner dominance). It then runs the leakage and constraint checks on every committed corner, maps the test design, writes and proves the SDF of both corner sets (`make sta`), writes the Verilog models and maps their `specify` items onto both SDF files (`forgedelay mapping`), and ends with `forgedelay dominance`, which reads the proofs. The checks read the SDF corners' libraries as built in `build/lib/`, and another corner's library from `build/lib/` where you built it, else from `liberty/`.
 
 `forgedelay leakage` measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
 
@@ -201,6 +203,25 @@ Under its default analysis OpenSTA 3.1.0 takes an SDF hold from the max field, s
 A field session for each corner of the set then reads that corner's Liberty alone under `single` and compares every IOPATH, SETUP and HOLD field with OpenSTA's calculation (0.005 ps), and every INTERCONNECT field with OpenSTA's wire delay (1 % or 0.005 ps). OpenSTA gives a wire driven by a cell its Elmore delay, and a wire driven by an input port ln 2 times it, so the second is divided by ln 2 before the comparison. The worst entry of each check is in `build/checks/sdf_SET.txt`.
 
 `forgedelay sdf -for icarus` writes the copy that Icarus Verilog can annotate. Each COND IOPATH is written as a plain IOPATH, which is refused for an arc whose condition leaves more than one state of the other inputs, and TIMINGCHECK is left out. `doc/samples/` holds the SDF of each set from one run.
+
+## Verilog models
+
+`forgedelay verilog` writes one module for each cell into `build/verilog/`, with `` `timescale 1ns/1ps`` and the signal pins as its only ports. Each output's `function` from the cell list is built from `and`, `or`, `not` and `buf` primitives. The latch's state IQ is driven by a user-defined primitive that is open while SLEEP_B is 1 and holds while it is 0, because Icarus Verilog annotates a path only onto an output that a primitive drives.
+
+Each `specify` item stands for exactly one SDF entry:
+
+| SDF entry | `specify` item |
+|---|---|
+| (IOPATH A X ...) | `(A => X) = (rise, fall);` |
+| (COND A (IOPATH SLEEP X ...)) | `if (A) (SLEEP => X) = (rise, fall);` |
+| (IOPATH (posedge SLEEP_B) Q ...) | `(posedge SLEEP_B => (Q +: D)) = (rise, fall);` |
+| (SETUP (posedge D) (negedge SLEEP_B) ...), and negedge D | `$setup(posedge D, negedge SLEEP_B, limit);` |
+| (HOLD (posedge D) (negedge SLEEP_B) ...), and negedge D | `$hold(negedge SLEEP_B, posedge D, limit);` |
+| (INTERCONNECT ...) | none |
+
+The SDF carries no WIDTH entry, so no `$width` item is written. A default is the entry of the tt table at index floor(n/2) of each of its axes, counted from 0. A path takes `cell_rise` and `cell_fall`, and a check takes `rise_constraint` for posedge D and `fall_constraint` for negedge D. The comment above each item names the table and the point, so that a test can read the entry back. A negative setup or hold limit is written as 0, as in the SDF, and its comment and the command's output give the table's value.
+
+`forgedelay mapping` parses each set's SDF and the `specify` items of the models, and matches them by the table above in both directions. An entry or an item without exactly one partner fails, and so do a CELLTYPE without a model and any statement inside `specify` that is not one of these items. The top cell, which holds only INTERCONNECT entries, needs no model. The counts and every failure of each set are written to `build/checks/mapping.txt`, which ends with `result: pass` or `result: fail`.
 
 CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the PATH, runs `make test` and prints `signoff/pending`.
 
