@@ -7,7 +7,7 @@ FORGEDELAY = $(TCLSH) bin/forgedelay
 # error and exits 0, so the check exits 1 itself.
 TCLLIB_CHECK = echo 'exit [catch {package require sha256; package require json; package require csv}]' | $(TCLSH) >/dev/null 2>&1
 
-.PHONY: all setup lib test unit checks design sdf sta icarus spice samples signoff netlists publish report benchmark benchmark-pair clean
+.PHONY: all setup lib verilog test unit checks design sdf sta mapping icarus spice paths samples signoff netlists publish report benchmark benchmark-pair clean
 
 all: lib
 
@@ -25,18 +25,24 @@ setup:
 lib: setup
 	$(FORGEDELAY) all
 
-test: lib sdf unit checks signoff
+# Cell models whose specify defaults are middle entries of the tt tables
+verilog: setup
+	$(FORGEDELAY) verilog
+
+test: lib verilog sdf unit checks signoff
 
 unit: setup
 	$(TCLSH) tests/all.tcl
 
 # Checks of every committed corner, the SDF corners as built in this run,
-# then the SDF of both corner sets, whose proofs the dominance check reads
+# the SDF of both corner sets, whose proofs the dominance check reads, and
+# the timed paths
 checks: setup
 	$(FORGEDELAY) manifest -corners committed
 	$(FORGEDELAY) leakage -corners committed
 	$(FORGEDELAY) constraints -corners committed
 	$(MAKE) --no-print-directory sta
+	$(MAKE) --no-print-directory paths
 	$(FORGEDELAY) dominance
 
 # Test design mapped with the written Liberty, and its SPEF
@@ -52,14 +58,22 @@ sdf: design
 sta: sdf
 	$(FORGEDELAY) sta
 
+# Each set's SDF entries mapped one to one onto the models' specify items
+mapping: verilog sdf
+	$(FORGEDELAY) mapping
+
 # Each set's Icarus copy simulated on MAXIMUM and MINIMUM, with the
 # annotation check
-icarus: sdf
+icarus: verilog sdf
 	$(FORGEDELAY) icarus
 
 # Transistor-level runs of the test design at the ss and ff corners of both sets
 spice: design
 	$(FORGEDELAY) spice
+
+# Each Icarus run's output edges against the ngspice run of its corner
+paths: mapping icarus spice
+	$(FORGEDELAY) paths
 
 # Committed samples of both sets' SDF, each naming the commit that wrote it
 samples: sdf

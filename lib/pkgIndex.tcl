@@ -34,6 +34,8 @@ foreach {name file} {
     sta         sta.tcl
     sdf_check   sdf_check.tcl
     icarus      icarus.tcl
+    verilog     verilog.tcl
+    specify     specify.tcl
 } {
     package ifneeded forgedelay::$name 1.0 [list source [file join $dir $file]]
 }
