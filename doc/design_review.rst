@@ -292,3 +292,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - minor
      - INTERCONNECT stays the Elmore delay at every wire. The field check divides OpenSTA's delay of a port-driven wire by ln 2 and compares every wire within 1 % or 0.005 ps.
      - The field checks of ``forgedelay sta`` (94 entries a field, every INTERCONNECT among them)
+   * - DR-48
+     - The timed paths barely see the rise and fall swap on isobufsrc_8 A to X. The swapped triple moves only the data2 to held2 edges, and its rise and fall differ by 3 ps at max and by 14 ps at min. With the fault applied to a copy at commit 272b746, only the cold MINIMUM run failed, by 10.27, 11.12 and 11.30 % against the 10 % bound, and the other three runs passed. The min and max swap failed every run by up to 59 %, and the TIMESCALE fault failed the annotation check of all four runs.
+     - minor
+     - The ``[[fault]]`` of the swap stays on the IOPATH check of ``forgedelay sta``, which catches it by 14.1 ps against 1.1 ps at min. The timed paths are not counted as its guard.
+     - The ``[[fault]]`` entries of the three SDF faults, run by signoff on every CI run
+   * - DR-49
+     - A negative hold written as 0 in ``$hold`` lies outside its own tt table. The middle entry of the tt ``hold_falling`` fall_constraint of D is −0.31237 ns and the table spans −0.4827 to −0.0169 ns, so the default 0 is above every entry, as it is at ss_100C_1v60 and ff_100C_1v95. signoff's liberty check, which asks that each ``specify`` limit lie within its tables' range, passed all 116 items with it.
+     - minor
+     - The 0 stays, because ``$hold`` cannot carry a negative limit (R2-2). The comment on the item gives the signed table entry.
+     - ``tests/verilog.test`` verilog-4 and verilog-5, signoff's liberty check on every CI run
