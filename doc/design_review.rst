@@ -293,7 +293,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - INTERCONNECT stays the Elmore delay at every wire. The field check divides OpenSTA's delay of a port-driven wire by ln 2 and compares every wire within 1 % or 0.005 ps.
      - The field checks of ``forgedelay sta`` (94 entries a field, every INTERCONNECT among them)
    * - DR-48
-     - The timed paths barely see the rise and fall swap on isobufsrc_8 A to X. The swapped triple moves only the data2 to held2 edges, and its rise and fall differ by 3 ps at max and by 14 ps at min. With the fault applied to a copy at commit 272b746, only the cold MINIMUM run failed, by 10.27, 11.12 and 11.30 % against the 10 % bound, and the other three runs passed. The min and max swap failed every run by up to 59 %, and the TIMESCALE fault failed the annotation check of all four runs.
+     - The timed paths barely see the rise and fall swap on isobufsrc_8 A to X. The patch swaps the triples of u_iso2 and u_iso5, whose rise and fall differ by 3 ps at max and by 14 and 21 ps at min, and u_iso5's edge reaches an output only through a level shifter. With the fault applied to a copy at commit 272b746, only the cold MINIMUM run failed, on data2 to held2 by 10.27, 11.12 and 11.30 % against the 10 % bound, and the other three runs passed. The min and max swap failed every run by up to 59 %, and the TIMESCALE fault failed the annotation check of all four runs.
      - minor
      - The ``[[fault]]`` of the swap stays on the IOPATH check of ``forgedelay sta``, which catches it by 14.1 ps against 1.1 ps at min. The timed paths are not counted as its guard.
      - The ``[[fault]]`` entries of the three SDF faults, run by signoff on every CI run
