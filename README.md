@@ -142,9 +142,9 @@ make benchmark-pair BEFORE=REV    # REV on cores 0,1 and this tree on 2,3, then 
 
 ## Checks
 
-`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage and constraint checks below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, checks that the latch works at each setup, hold and pulse width and is disturbed 30 % short of it at one grid point, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`. The three SDF faults (rise and fall triples swapped on the isobufsrc_8 A to X IOPATH, min and max swapped in every triple, and a TIMESCALE of 1ps with the values still in ns) are written by `make sdf` in the copy and must fail `forgedelay sta` on both sets.
+`make test` runs the tcltest suite (`tclsh tests/all.tcl`, whose last line is `N passed, N failed`), then the leakage and constraint checks below, and then `signoff run signoff/forgedelay.toml`. signoff reads each Liberty in OpenSTA and Yosys, runs the cells' logic, simulates delays and slews on and between grid points, checks that the latch works at each setup, hold and pulse width and is disturbed 30 % short of it at one grid point, compares capacitance and leakage roughly, and compares the tables with the kit's. It also plants the faults in `tests/faults/` in a copy of the project and requires each one to be caught. Because signoff simulates the project's own netlists, a wrong device in `netlists/plain` is invisible to its timing checks, so the pull-down fault is caught by `tests/netlist.test`, which compares the committed netlists with the kit's CDL. The fault that leaves the stop out of the time-step chooser's checks is caught by `tests/deck.test`. The three SDF faults (rise and fall triples swapped on the isobufsrc_8 A to X IOPATH, min and max swapped in every triple, and a TIMESCALE of 1ps with the values still in ns) are written by `make sdf` in the copy and must fail `forgedelay sta` on both sets. Applied by hand, the min and max swap also fails every timed-path run, the TIMESCALE fault fails the annotation check of every Icarus run, and the rise and fall swap fails only the cold MINIMUM run, by up to 1.3 % past the bound, so the timed paths are not its guard.
 
-`make checks` first runs `forgedelay manifest` on every committed corner (see Corner dominance). It then runs the leakage and constraint checks on every committed corner, maps the test design, writes and proves the SDF of both corner sets (`make sta`), writes the Verilog models and maps their `specify` items onto both SDF files (`forgedelay mapping`), and ends with `forgedelay dominance`, which reads the proofs. The checks read the SDF corners' libraries as built in `build/lib/`, and another corner's library from `build/lib/` where you built it, else from `liberty/`.
+`make checks` first runs `forgedelay manifest` on every committed corner (see Corner dominance). It then runs the leakage and constraint checks on every committed corner, maps the test design, writes and proves the SDF of both corner sets (`make sta`), runs the timed paths (`make paths`: the Verilog models, their mapping onto both SDF files, the four Icarus runs, the four transistor-level runs and their comparison), and ends with `forgedelay dominance`, which reads the proofs. The checks read the SDF corners' libraries as built in `build/lib/`, and another corner's library from `build/lib/` where you built it, else from `liberty/`.
 
 `forgedelay leakage` measures every `leakage_power` state of the written libraries a second time. Each state is entered from the state with every input inverted and held for 1 s by transient (gear integration), and the power of every supply and bias source is averaged over the second half of the hold. For every cell but the level shifter this is a second method beside the DC operating point of the characterisation, and for the level shifter a hold ten times longer. A state fails when its written value lies more than 20 % from this simulation, with the error taken against the simulation. A cell that cannot be checked, such as one missing from the library, also fails the command. You can read the states and the worst of each corner in `build/checks/leakage_CORNER.txt`.
 
