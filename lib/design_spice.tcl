@@ -6,6 +6,7 @@ package require forgedelay::deck
 package require forgedelay::design
 package require forgedelay::stimulus
 package require forgedelay::runner
+package require forgedelay::measure
 package provide forgedelay::design_spice 1.0
 
 namespace eval ::fd::design_spice {
@@ -428,13 +429,10 @@ proc ::fd::design_spice::parse {text expected {source log}} {
         dict set results $point $name $value
     }
 
-    # Accept a failed edge measure, the kit's Eta0 warning and nothing else
+    # Accept a failed edge measure, then screen the line as any deck's
     set failed {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp {^Warning: [A-Za-z][A-Za-z0-9_]* = \S+ is negative\.$} $line]} {
-            continue
-        }
         if {[regexp {^Error: measure\s+(\S+)\s+trig\(TARG\) : out of interval$} $line -> measure]
                 || [regexp {^Error: &(\S+): no such variable\.$} $line -> measure]} {
             if {![dict exists $edge_measures $measure]} {
@@ -445,12 +443,7 @@ proc ::fd::design_spice::parse {text expected {source log}} {
             }
             continue
         }
-        if {[regexp -nocase {^(warning|error|fatal)\M} $line]} {
-            ::fd::fail "$source: ngspice reported '$line'"
-        }
-        if {[regexp -nocase {timestep too small.*|simulation\(s\) aborted} $line message]} {
-            ::fd::fail "$source: ngspice aborted the analysis: '$message'"
-        }
+        ::fd::measure::screen $line $source
     }
 
     # Check that the run ended and gave every value

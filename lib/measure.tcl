@@ -39,21 +39,8 @@ proc ::fd::measure::parse {text expected {source log}} {
         dict set results $point $name $value
     }
 
-    # Refuse a log in which ngspice warned, because it may have dropped a card.
-    # The kit's ss models trip BSIM4's parameter check ("Warning: Eta0 =
-    # -0.0286127 is negative.") at every analysis, so that form alone passes.
     foreach line [split $text \n] {
-        if {[regexp {^Warning: [A-Za-z][A-Za-z0-9_]* = \S+ is negative\.$} [string trim $line]]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*(warning|error|fatal)\M} $line]} {
-            ::fd::fail "$source: ngspice reported '[string trim $line]'"
-        }
-
-        # An aborted analysis prints on the end of another line
-        if {[regexp -nocase {timestep too small.*|simulation\(s\) aborted} $line message]} {
-            ::fd::fail "$source: ngspice aborted an analysis: '$message'"
-        }
+        screen $line $source
     }
 
     # Check that the deck ran to its end and gave every value
@@ -93,4 +80,23 @@ proc ::fd::measure::format_results {results} {
     }
     lappend lines "fd end [dict size $results]"
     return [join $lines \n]\n
+}
+
+# Refuse a log line in which ngspice warned, because it may have dropped a card
+#
+# The kit's ss models trip BSIM4's parameter check ("Warning: Eta0 =
+# -0.0286127 is negative.") at every analysis, so that form alone passes.
+proc ::fd::measure::screen {line source} {
+    set line [string trim $line]
+    if {[regexp {^Warning: [A-Za-z][A-Za-z0-9_]* = \S+ is negative\.$} $line]} {
+        return
+    }
+    if {[regexp -nocase {^(warning|error|fatal)\M} $line]} {
+        ::fd::fail "$source: ngspice reported '$line'"
+    }
+
+    # An aborted analysis prints on the end of another line
+    if {[regexp -nocase {timestep too small.*|simulation\(s\) aborted} $line message]} {
+        ::fd::fail "$source: ngspice aborted an analysis: '$message'"
+    }
 }

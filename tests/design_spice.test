@@ -333,7 +333,7 @@ test design_spice-30 "the kit's Eta0 warning passes" -body {
 
 test design_spice-31 "an aborted analysis fails" -body {
     fd::design_spice::parse [rc_with "No. of Data Rows" "doAnalyses: TRAN:  Timestep too small; time = 4.1e-09\nNo. of Data Rows"] $rc_expected
-} -returnCodes error -result {log: ngspice aborted the analysis: 'Timestep too small; time = 4.1e-09'}
+} -returnCodes error -result {log: ngspice aborted an analysis: 'Timestep too small; time = 4.1e-09'}
 
 test design_spice-32 "a log without its end line fails" -body {
     fd::design_spice::parse [rc_with "fd end 4" ""] $rc_expected
