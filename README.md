@@ -277,7 +277,7 @@ CI runs `.ci/run`, which installs tcllib, checks that the tools above are on the
 | `lib/` | Tcl packages, one a step |
 | `decks/` | SPICE deck templates |
 | `cells/cells.tcl` | the cell list |
-| `design/` | the test design and its wire parasitics |
+| `design/` | the test design, its wire parasitics and its stimulus |
 | `synth/` | the Yosys script that maps the test design |
 | `sta/` | the OpenSTA scripts of the SDF proofs and the test design's constraints |
 | `netlists/plain/` | netlists converted from the kit's CDL (generated, committed) |
