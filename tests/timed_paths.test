@@ -49,6 +49,16 @@ test timed_paths-4 "the worst path is the larger error in either order" -body {
     list [dict get $first worst] [dict get $second worst]
 } -result {1 0}
 
+test timed_paths-4b "unequal paths fail on the one past the bound in either order, and it is the worst" -body {
+    set results {}
+    foreach factors {{1.12 0.97 1.0 1.0} {0.97 1.12 1.0 1.0}} {
+        set result [fd::timed_paths::compare $stimulus $routes [scaled $spice $factors] $spice]
+        set worst [lindex [dict get $result rows] [dict get $result worst]]
+        lappend results [llength [dict get $result failures]] [format %.2f [dict get $worst error]] [dict get $worst event]
+    }
+    set results
+} -result {1 0.12 1 1 0.12 2}
+
 test timed_paths-5 "an edge missing from the Icarus run fails" -body {
     set result [fd::timed_paths::compare $stimulus $routes [lrange $spice 0 2] $spice]
     dict get $result failures
