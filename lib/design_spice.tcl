@@ -403,31 +403,8 @@ proc ::fd::design_spice::parse {text expected {source log}} {
         }
     }
 
-    # Read the result lines
-    set results {}
-    set count ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {![string match "fd *" $line]} {
-            continue
-        }
-        if {[regexp {^fd end (\d+)$} $line -> count]} {
-            continue
-        }
-        if {![regexp {^fd (\d+) ([A-Za-z_][A-Za-z0-9_]*) =\s*(.*)$} $line -> point name value]} {
-            ::fd::fail "$source line $number: unparsed result line '$line'"
-        }
-        set value [string trim $value]
-        if {$value ne "" && ![::fd::is_number $value]} {
-            ::fd::fail "$source line $number: $name in window $point is '$value', not a number"
-        }
-        if {[dict exists $results $point $name]} {
-            ::fd::fail "$source line $number: $name in window $point is printed twice"
-        }
-        dict set results $point $name $value
-    }
+    # Read the result lines, a failed edge measure left empty
+    lassign [::fd::measure::result_lines $text $source "in window" 1] results count
 
     # Accept a failed edge measure, then screen the line as any deck's
     set failed {}

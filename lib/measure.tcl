@@ -11,33 +11,7 @@ namespace eval ::fd::measure {}
 # "fd end COUNT". A missing, failed or unparsable value fails the whole deck,
 # because ngspice prints an empty value where a .measure failed.
 proc ::fd::measure::parse {text expected {source log}} {
-    set results {}
-    set count ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {![string match "fd *" $line]} {
-            continue
-        }
-        if {[regexp {^fd end (\d+)$} $line -> count]} {
-            continue
-        }
-        if {![regexp {^fd (\d+) ([A-Za-z_][A-Za-z0-9_]*) =\s*(.*)$} $line -> point name value]} {
-            ::fd::fail "$source line $number: unparsed result line '$line'"
-        }
-        set value [string trim $value]
-        if {$value eq ""} {
-            ::fd::fail "$source: .measure $name failed at point $point"
-        }
-        if {![::fd::is_number $value]} {
-            ::fd::fail "$source line $number: $name at point $point is '$value', not a number"
-        }
-        if {[dict exists $results $point $name]} {
-            ::fd::fail "$source line $number: $name at point $point is printed twice"
-        }
-        dict set results $point $name $value
-    }
+    lassign [result_lines $text $source] results count
 
     foreach line [split $text \n] {
         screen $line $source
@@ -99,4 +73,40 @@ proc ::fd::measure::screen {line source} {
     if {[regexp -nocase {timestep too small.*|simulation\(s\) aborted} $line message]} {
         ::fd::fail "$source: ngspice aborted an analysis: '$message'"
     }
+}
+
+# Read every "fd POINT NAME = VALUE" line and the "fd end COUNT" line
+#
+# Returns {results count}. An empty value is a failed .measure, which
+# fails unless empty is set, and then stays empty.
+proc ::fd::measure::result_lines {text source {place "at point"} {empty 0}} {
+    set results {}
+    set count ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {![string match "fd *" $line]} {
+            continue
+        }
+        if {[regexp {^fd end (\d+)$} $line -> count]} {
+            continue
+        }
+        if {![regexp {^fd (\d+) ([A-Za-z_][A-Za-z0-9_]*) =\s*(.*)$} $line -> point name value]} {
+            ::fd::fail "$source line $number: unparsed result line '$line'"
+        }
+        set value [string trim $value]
+        if {$value eq ""} {
+            if {!$empty} {
+                ::fd::fail "$source: .measure $name failed $place $point"
+            }
+        } elseif {![::fd::is_number $value]} {
+            ::fd::fail "$source line $number: $name $place $point is '$value', not a number"
+        }
+        if {[dict exists $results $point $name]} {
+            ::fd::fail "$source line $number: $name $place $point is printed twice"
+        }
+        dict set results $point $name $value
+    }
+    return [list $results $count]
 }
