@@ -303,6 +303,21 @@ proc ::fd::icarus::shown {command} {
     }]]
 }
 
+# Run one tool of a run and record its command
+#
+# Returns the exit status, or an empty string when the tool did not run, with
+# the reason among the run's failures.
+proc ::fd::icarus::step {resultName command log} {
+    upvar 1 $resultName result
+    dict lappend result commands [shown $command]
+    try {
+        return [execute $command $log]
+    } trap {FORGEDELAY} {message} {
+        dict lappend result failures $message
+        return ""
+    }
+}
+
 # One run of a set's SDF on one field
 #
 # inputs holds sdf, netlist, models (a list of files), stimulus and folder.
@@ -347,12 +362,9 @@ proc ::fd::icarus::run {name field inputs} {
     set program [file join $folder $compiled]
     set command [list $compiler {*}$compile_flags $flag -s $testbench_module -o $program \
         $testbench $netlist_path {*}$models]
-    dict lappend result commands [shown $command]
     set log [file join $folder iverilog.log]
-    try {
-        set status [execute $command $log]
-    } trap {FORGEDELAY} {message} {
-        dict lappend result failures $message
+    set status [step result $command $log]
+    if {$status eq ""} {
         return $result
     }
     if {$status != 0} {
@@ -367,12 +379,9 @@ proc ::fd::icarus::run {name field inputs} {
 
     # Simulate, taking the SDF messages into the log
     set command [list $simulator -n $program -sdf-warn]
-    dict lappend result commands [shown $command]
     set log [file join $folder vvp.log]
-    try {
-        set status [execute $command $log]
-    } trap {FORGEDELAY} {message} {
-        dict lappend result failures $message
+    set status [step result $command $log]
+    if {$status eq ""} {
         return $result
     }
     if {$status != 0} {
