@@ -41,8 +41,7 @@ checks: setup
 	$(FORGEDELAY) manifest -corners committed
 	$(FORGEDELAY) leakage -corners committed
 	$(FORGEDELAY) constraints -corners committed
-	$(MAKE) --no-print-directory sta
-	$(MAKE) --no-print-directory paths
+	$(MAKE) --no-print-directory sta paths
 	$(FORGEDELAY) dominance
 
 # Test design mapped with the written Liberty, and its SPEF

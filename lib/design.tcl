@@ -118,6 +118,17 @@ proc ::fd::design::read_netlist {path} {
     return [dict create module $module ports $ports instances $instances]
 }
 
+# Ports of a netlist in one direction, in their declared order
+proc ::fd::design::ports {netlist direction} {
+    set found {}
+    dict for {port given} [dict get $netlist ports] {
+        if {$given eq $direction} {
+            lappend found $port
+        }
+    }
+    return $found
+}
+
 # Check that the netlist holds every library cell and only library cells
 proc ::fd::design::check_cells {netlist library_cells} {
     set used {}

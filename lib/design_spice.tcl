@@ -24,20 +24,9 @@ proc ::fd::design_spice::inputs {mapped spef wires_path stimulus_path} {
     set netlist [::fd::design::read_netlist $mapped]
     set wires [::fd::design::read_wires $wires_path]
     set nets [::fd::design::read_spef $spef]
-    set inputs {}
-    dict for {port direction} [dict get $netlist ports] {
-        if {$direction eq "input"} {
-            lappend inputs $port
-        }
-    }
-    set stimulus [::fd::stimulus::read $stimulus_path $inputs]
+    set stimulus [::fd::stimulus::read $stimulus_path [::fd::design::ports $netlist input]]
     return [dict create netlist $netlist nets $nets wires $wires stimulus $stimulus \
         paths [dict create mapped $mapped spef $spef wires $wires_path stimulus $stimulus_path]]
-}
-
-# SPICE node of a SPEF node, INSTANCE/PIN written as in the SPEF
-proc ::fd::design_spice::node {name} {
-    return [string map {/ :} $name]
 }
 
 # Net of every port and instance pin in the SPEF, checked against the netlist
@@ -225,7 +214,7 @@ proc ::fd::design_spice::deck {corner_name header design cells netlist_folder {p
         set connected {}
         foreach port $order {
             if {[dict exists $pins $port]} {
-                lappend connected [node $instance/$port]
+                lappend connected [::fd::design::node $instance/$port]
             } elseif {[dict exists $rail_nodes $port]} {
                 lappend connected [dict get $rail_nodes $port]
             } else {
@@ -242,7 +231,7 @@ proc ::fd::design_spice::deck {corner_name header design cells netlist_folder {p
         lappend wire_lines "* $net"
         set index 0
         dict for {spef_node value} [dict get $data caps] {
-            lappend wire_lines "c_${net}_[incr index] [node $spef_node] 0 [format %.10g [expr {$value * 1e-12}]]"
+            lappend wire_lines "c_${net}_[incr index] [::fd::design::node $spef_node] 0 [format %.10g [expr {$value * 1e-12}]]"
         }
         set index 0
         foreach resistor [dict get $data resistors] {
@@ -250,7 +239,7 @@ proc ::fd::design_spice::deck {corner_name header design cells netlist_folder {p
             if {$value <= 0} {
                 ::fd::fail "net $net: the resistor from $first to $second is $value kohm, which ngspice cannot take"
             }
-            lappend wire_lines "r_${net}_[incr index] [node $first] [node $second] [format %.10g [expr {$value * 1e3}]]"
+            lappend wire_lines "r_${net}_[incr index] [::fd::design::node $first] [::fd::design::node $second] [format %.10g [expr {$value * 1e3}]]"
         }
     }
 
@@ -274,7 +263,7 @@ proc ::fd::design_spice::deck {corner_name header design cells netlist_folder {p
         dict set outputs $port [dict create voltage $voltage \
             rise [expr {[dict get $header output_threshold_pct_rise] / 100.0 * $voltage}] \
             fall [expr {[dict get $header output_threshold_pct_fall] / 100.0 * $voltage}]]
-        lappend loads "cload_$port [node $port] 0 [format %.10g $output_load]"
+        lappend loads "cload_$port [::fd::design::node $port] 0 [format %.10g $output_load]"
     }
     if {[dict size $outputs] == 0} {
         ::fd::fail "the design has no output"
@@ -305,7 +294,7 @@ proc ::fd::design_spice::deck {corner_name header design cells netlist_folder {p
         }
         set own_events [lmap event $events {expr {[dict get $event port] eq $port ? $event : [continue]}}]
         set points [pwl $waveform $leads $voltage [dict get $stimulus start $port] $own_events]
-        set text "v_$port [node $port] 0 pwl(0 [format %.10g [lindex $points 0 1]]"
+        set text "v_$port [::fd::design::node $port] 0 pwl(0 [format %.10g [lindex $points 0 1]]"
         set count 0
         foreach point [lrange $points 1 end] {
             lassign $point time value
@@ -357,12 +346,12 @@ proc ::fd::design_spice::deck {corner_name header design cells netlist_folder {p
             if {$index > 0} {
                 foreach edge {rise fall} {
                     lappend measure_lines [format "meas tran %s_%s_%d trig at=%sn targ v(%s) val=%s %s=1 from=%sn to=%sn" \
-                        $port $edge $index [::fd::num $start] [node $port] [format %.10g [dict get $thresholds $edge]] \
+                        $port $edge $index [::fd::num $start] [::fd::design::node $port] [format %.10g [dict get $thresholds $edge]] \
                         $edge [::fd::num $start] [::fd::num $finish]]
                     lappend names ${port}_$edge
                 }
             }
-            lappend measure_lines [format "meas tran %s_level_%d find v(%s) at=%sn" $port $index [node $port] [format %.12g $level_time]]
+            lappend measure_lines [format "meas tran %s_level_%d find v(%s) at=%sn" $port $index [::fd::design::node $port] [format %.12g $level_time]]
             lappend names ${port}_level
         }
         foreach name $names {

@@ -54,17 +54,6 @@ proc ::fd::icarus::models {folder} {
     return $paths
 }
 
-# Ports of a netlist in one direction, in their declared order
-proc ::fd::icarus::ports {netlist direction} {
-    set found {}
-    dict for {port given} [dict get $netlist ports] {
-        if {$given eq $direction} {
-            lappend found $port
-        }
-    }
-    return $found
-}
-
 # Testbench of a mapped netlist driven by a stimulus
 #
 # netlist is read by fd::design::read_netlist and stimulus by
@@ -77,8 +66,8 @@ proc ::fd::icarus::testbench {netlist stimulus sdf} {
     if {[regexp {["\\]} $sdf]} {
         ::fd::fail "SDF path '$sdf' holds a quote or a backslash, which the testbench cannot pass to \$sdf_annotate"
     }
-    set inputs [ports $netlist input]
-    set outputs [ports $netlist output]
+    set inputs [::fd::design::ports $netlist input]
+    set outputs [::fd::design::ports $netlist output]
     if {[llength $outputs] == 0} {
         ::fd::fail "[dict get $netlist module] has no output to print"
     }
@@ -350,8 +339,8 @@ proc ::fd::icarus::run {name field inputs} {
     set models [lmap path [dict get $inputs models] {file normalize $path}]
     try {
         set netlist [::fd::design::read_netlist $netlist_path]
-        set outputs [ports $netlist output]
-        set stimulus [::fd::stimulus::read [dict get $inputs stimulus] [ports $netlist input]]
+        set outputs [::fd::design::ports $netlist output]
+        set stimulus [::fd::stimulus::read [dict get $inputs stimulus] [::fd::design::ports $netlist input]]
         set testbench [::fd::write_file [file join $folder tb.v] [testbench $netlist $stimulus $sdf]]
     } trap {FORGEDELAY} {message} {
         dict lappend result failures "the testbench cannot be written: $message"

@@ -1097,7 +1097,7 @@ proc ::fd::report::sdf_section {sets} {
             ::fd::fail "the SDF section needs [::fd::relative $proof] and [::fd::relative $record]; run make sta first"
         }
         set text [::fd::slurp $proof]
-        set verdict [::fd::sdf_check::verdict $proof]
+        set verdict [::fd::verdict $proof]
         if {$verdict eq ""} {
             ::fd::fail "[::fd::relative $proof] does not end with a result line"
         }
@@ -1127,13 +1127,13 @@ proc ::fd::report::timed_paths_section {path annotation mapping} {
     set lines [list "## Timed paths of the test design" ""]
     lappend lines "\`forgedelay icarus\` simulates the test design in Icarus Verilog with the written models on each set's Icarus copy, MAXIMUM and MINIMUM, and \`forgedelay spice\` runs the same mapped netlist at transistor level, with the SPEF's resistors and capacitors and the input slew that the SDF writer assumed, at the corner that fills each field. \`forgedelay paths\` times each output edge from its input event in both and compares them, 10 % a path. Each cell below is a path's error in percent, Icarus against ngspice, from \`build/checks/timed_paths.txt\`. The commit is the one given under Run." ""
     foreach {name file} [list "Specify mapping" $mapping "Annotation" $annotation] {
-        set verdict [::fd::timed_paths::verdict $file]
+        set verdict [::fd::verdict $file]
         if {$verdict eq ""} {
             ::fd::fail "the timed-path section needs [::fd::relative $file] with a result line; run make checks first"
         }
         lappend lines "$name check (\`[::fd::relative $file]\`): $verdict." ""
     }
-    set verdict [::fd::timed_paths::verdict $path]
+    set verdict [::fd::verdict $path]
     if {$verdict eq ""} {
         ::fd::fail "the timed-path section needs [::fd::relative $path] with a result line; run make checks first"
     }

@@ -577,14 +577,6 @@ proc ::fd::sdf_check::check {name inputs libraries folder} {
     return [dict create set $name rows $rows failures $failures verdict $verdict paths $paths]
 }
 
-# Verdict at the end of a set's report, pass or fail, or "" without one
-proc ::fd::sdf_check::verdict {path} {
-    if {![file isfile $path] || ![regexp {(?n)^result: (pass|fail)\s*\Z} [::fd::slurp $path] -> found]} {
-        return ""
-    }
-    return $found
-}
-
 proc ::fd::sdf_check::format_row {row} {
     return [format "%.6f ns against %.6f ns, error %+.4f ps, allowance %.4f ps" [dict get $row value] \
         [dict get $row reference] [expr {[dict get $row error] * 1000}] [expr {[dict get $row limit] * 1000}]]

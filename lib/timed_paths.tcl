@@ -304,14 +304,3 @@ proc ::fd::timed_paths::error_table {runs results} {
     }
     return $lines
 }
-
-# Verdict of a written report: pass, fail, or "" when it has no result line
-proc ::fd::timed_paths::verdict {path} {
-    if {![file isfile $path]} {
-        return ""
-    }
-    if {[regexp -line {^result: (pass|fail)$} [::fd::slurp $path] -> verdict]} {
-        return $verdict
-    }
-    return ""
-}

@@ -84,3 +84,11 @@ proc ::fd::is_number {value} {
 proc ::fd::num {value} {
     return [format %.10g $value]
 }
+
+# Verdict at the end of a check's report, pass or fail, or "" without one
+proc ::fd::verdict {path} {
+    if {![file isfile $path] || ![regexp {(?n)^result: (pass|fail)\s*\Z} [::fd::slurp $path] -> found]} {
+        return ""
+    }
+    return $found
+}

@@ -187,11 +187,9 @@ proc ::fd::verilog::point_text {point} {
 
 # Liberty arc of a cell by pin, related pin, timing type and condition
 proc ::fd::verilog::library_arc {library cell pin related type when context} {
-    foreach arc [dict get $library cells $cell arcs] {
-        if {[dict get $arc pin] eq $pin && [dict get $arc related] eq $related
-                && [dict get $arc type] eq $type && [dict get $arc when] eq $when} {
-            return $arc
-        }
+    set arcs [::fd::libtiming::arc_index [dict get $library cells $cell arcs]]
+    if {[dict exists $arcs [list $pin $related $type $when]]} {
+        return [dict get $arcs [list $pin $related $type $when]]
     }
     set condition [expr {$when eq "" ? "" : " when $when"}]
     ::fd::fail "$context: the Liberty has no $type arc from $related to $pin$condition"

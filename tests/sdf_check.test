@@ -258,7 +258,7 @@ test sdf_check-7.1 "a report's verdict is its last result line, and none without
     set early [makeFile "result: pass\nfailed: written after the result\n" verdict_early.txt]
     set none [makeFile "| sum | 1 |\n" verdict_none.txt]
     lmap path [list $pass $fail $early $none [file join [temporaryDirectory] verdict_missing.txt]] {
-        fd::sdf_check::verdict $path
+        fd::verdict $path
     }
 } -result {pass fail {} {} {}}
 

@@ -94,7 +94,7 @@ test timed_paths-10 "a garbled or missing ngspice edge file fails the run and th
         $folder/icarus $folder/spice $folder/timed_paths.txt]
     list [dict get $result pass] \
         [lmap {name run} [dict get $result results] {string map [list [fd::relative $folder] FOLDER] [dict get $run failures]}] \
-        [fd::timed_paths::verdict $folder/timed_paths.txt]
+        [fd::verdict $folder/timed_paths.txt]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] timed]
 } -result {0 {{{FOLDER/spice/ss_n40C_1v60/edges.txt:3: 'y falling 4.250000' is not OUTPUT rise|fall TIME_NS}} {{output edges FOLDER/spice/ff_n40C_1v95/edges.txt not found}}} fail}
@@ -109,7 +109,7 @@ test timed_paths-11 "a clean pair of runs passes and the report gives each path'
     set result [fd::timed_paths::check $stimulus $routes [fd::timed_paths::runs cold] \
         $folder/icarus $folder/spice $folder/timed_paths.txt]
     set text [fd::slurp $folder/timed_paths.txt]
-    list [dict get $result pass] [fd::timed_paths::verdict $folder/timed_paths.txt] \
+    list [dict get $result pass] [fd::verdict $folder/timed_paths.txt] \
         [regexp -line {^\| 4 \| b rise \| y fall \| \+2\.00 \| -3\.00 \|$} $text]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] timed]
@@ -117,7 +117,7 @@ test timed_paths-11 "a clean pair of runs passes and the report gives each path'
 
 test timed_paths-12 "a report without a result line has no verdict" -body {
     set path [makeFile "# Timed paths\n| 1 | a rise |\n" cut.txt]
-    list [fd::timed_paths::verdict $path] [fd::timed_paths::verdict [file join $cases nothere.txt]]
+    list [fd::verdict $path] [fd::verdict [file join $cases nothere.txt]]
 } -result {{} {}}
 
 test timed_paths-13 "the test design has 15 timed paths, the latch's enable among them" -body {
