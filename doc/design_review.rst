@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. The third review, on the libraries of the latch and the dominance corners, added DR-37 and DR-38, its reviewer of those two added DR-39 to DR-43 (two of them confirmed with short OpenSTA runs), and its fault draw added DR-44 and DR-45. Building the SDF of the two corner sets added DR-46 and DR-47. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. The first review of the built steps added DR-16 and DR-17, the review of DR-16 added DR-18 and DR-19, and the runs that characterised the five cells at three corners added DR-20 and DR-21. A second review of the plan, from reading alone, added three cases (R2-1 to R2-3). The grid refinement of the delay tables, which changed the plan's method, went through the same kind of review with short ngspice probes at tt, ss and ff (R3-1 to R3-5). The second review of the library drew ten planted faults at random, found one that no check caught (R4-1), and measured where a run's CPU goes. Its change (a cell's capacitance and leakage in one deck, half the settling time after the second input edge, and a benchmark that splits model loading from analysis) was reviewed once more (DR-22 to DR-25), its first run at ss_n40C_1v60 added DR-26, and the review of DR-26, which ran 25 arc decks on the kit's grids with the shortened and the whole allowance, added DR-27. The first runs of the isolation latch at the three SDF corners added DR-28 to DR-31 and DR-33, and a review of that change, which ran short searches at ss_n40C_1v60, added DR-32. The dominance corners and the committed-corner manifest added DR-34 to DR-36. The third review, on the libraries of the latch and the dominance corners, added DR-37 and DR-38, its reviewer of those two added DR-39 to DR-43 (two of them confirmed with short OpenSTA runs), and its fault draw added DR-44 and DR-45. Building the SDF of the two corner sets added DR-46 and DR-47, the Verilog models and the timed paths added DR-48 and DR-49, and a comparison of the committed tables with direct ngspice runs of the plain netlists added DR-50. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - minor
      - The 0 stays, because ``$hold`` cannot carry a negative limit (R2-2). The comment on the item gives the signed table entry.
      - ``tests/verilog.test`` verilog-4 and verilog-5, signoff's liberty check on every CI run
+   * - DR-50
+     - Four conditions of the tables were unstated, and direct runs under others missed bounds: ngspice's default mode, the latch's end-level time, LOWLVPWR at VPWR, and the closed time before SLEEP_B opens.
+     - moderate
+     - The README states each.
+     - None, a document change
