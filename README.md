@@ -80,7 +80,7 @@ The kit's CDL is an LVS netlist, so its devices carry no drain and source geomet
 
 The cell list `cells/cells.tcl` gives each cell's pins, pg_pins, attributes and arcs, with the side state that enables each arc. For each corner the kit's Liberty of the same name gives the units, thresholds, operating conditions, `voltage_map`, driver waveform and each arc's index grid.
 
-One deck covers one arc at one corner in one round of grid refinement. It loads the kit's combined models once and sweeps its points with `alter`, measuring both output edges at each point. ngspice runs in its default compatibility mode, and the tables hold in that mode. The kit's spinit sets `ngbehavior=hsa`, which changes the ss and ff devices, so a `.spiceinit` that holds it, in a worker's run folder (`build/runs/wN`) or in your home folder, gives other values at those corners. The cache and the manifest are keyed on the deck text and do not notice such a file. A cell's pin capacitance and leakage at a corner share one further deck, so that the models are loaded once for both. Its capacitance points run first, because a held leakage state switches the integration method to gear for the rest of the deck. A failure anywhere in that deck fails it whole, and the cell is left out with the deck's log named, because ngspice prints its errors ahead of the buffered results around them. Results are kept by point, so a point is never simulated twice. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. Each threshold is a share of the supply of the pin's own domain, which is its `related_power_pin`: the level shifter's input ramps to LOWLVPWR and its output is measured against VPWR, and the always-on buffer's pins against KAPWR. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
+One deck covers one arc at one corner in one round of grid refinement. It loads the kit's combined models once and sweeps its points with `alter`, measuring both output edges at each point. ngspice runs in its default compatibility mode, and the tables hold in that mode. The kit's spinit sets `ngbehavior=hsa`, which changes the ss and ff devices, so a `.spiceinit` that holds it, in a worker's run folder (`build/runs/wN`) or in your home folder, gives other values at those corners. Neither the cache nor the manifest notices such a file. A cell's pin capacitance and leakage at a corner share one further deck, so that the models are loaded once for both. Its capacitance points run first, because a held leakage state switches the integration method to gear for the rest of the deck. A failure anywhere in that deck fails it whole, and the cell is left out with the deck's log named, because ngspice prints its errors ahead of the buffered results around them. Results are kept by point, so a point is never simulated twice. The input is the kit's driver ramp, delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. Each threshold is a share of the supply of the pin's own domain, which is its `related_power_pin`: the level shifter's input ramps to LOWLVPWR and its output is measured against VPWR, and the always-on buffer's pins against KAPWR. A point fails unless its output starts at, reaches and returns to its rails within 10 %.
 
 Each point gives its first output edge a settling time of 0.5 ns, the input ramp and 50 kΩ times the load. Its second edge keeps the fixed 0.5 ns and three quarters of the rest. At the smallest loads the fixed part is close to the delay itself (inputiso1n_1 A to X falls in 0.30 ns at ss_n40C_1v60 and 0.5 fF), and half of the rest was too little for the slow rising outputs of the clamp arcs at the largest loads. The rail checks catch an edge that needs longer, so it fails its point instead of passing short, and the Grids section of `doc/results.md` gives how close each arc's end levels came to that check.
 
@@ -100,8 +100,8 @@ The latch (`latch ("IQ","IQ_N")`, data_in D, enable SLEEP_B) is open while SLEEP
 |---|---|
 | D to Q | a two-edge point with SLEEP_B held high |
 | SLEEP_B to Q, rising_edge | the latch closes, D rises and SLEEP_B opens it (Q rises), then it closes, D falls and SLEEP_B opens it again (Q falls). The closing and data edges use the corner's smallest driver slew. D moves 0.5 ns plus that slew's ramp after each closing, and SLEEP_B opens the latch as long again after that, so the latch has been closed for about 1 ns before each measured edge. Q must sit within 10 % of its rail before each measured edge |
-| setup_falling, rise and fall | the smallest time from the D edge to SLEEP_B falling (both at 50 %) at which Q passes half its swing by a deadline, the open-latch D to Q delay plus 10 % (the kit's `violation_delay_degrade_pct`) after the D edge, and is within 10 % of the new level 0.5 ns plus 50 kΩ times the load after that deadline, or after SLEEP_B's ramp ends where that is later |
-| hold_falling, rise and fall | the smallest time from SLEEP_B falling to the D edge at which Q never leaves the stored level by more than 10 % of the supply until 0.5 ns plus 50 kΩ times the load after the later of the D and SLEEP_B ramps ends. A closed latch has no D to Q delay, so the output's excursion is the pass rule |
+| setup_falling, rise and fall | the smallest time from the D edge to SLEEP_B falling (both at 50 %) at which Q passes half its swing by a deadline, the open-latch D to Q delay plus 10 % (the kit's `violation_delay_degrade_pct`) after the D edge, and is within 10 % of the new level a tail of 0.5 ns plus 50 kΩ times the load after that deadline, or after SLEEP_B's ramp ends where that is later |
+| hold_falling, rise and fall | the smallest time from SLEEP_B falling to the D edge at which Q never leaves the stored level by more than 10 % of the supply until the same tail after the later of the D and SLEEP_B ramps ends. A closed latch has no D to Q delay, so the output's excursion is the pass rule |
 | min_pulse_width of SLEEP_B | the narrowest high pulse, 50 % to 50 %, that opens the closed latch onto the other level by the same rule. Its deadline is the SLEEP_B to Q delay of an enable held high plus 10 % after the pulse's rising edge, and the end of the pulse's falling ramp takes the place of SLEEP_B's ramp. The table takes the wider of a rising and a falling Q. A pulse narrower than its ramp is cut to a triangle. At slow slews a triangle that just reaches 50 % can already write the latch, so the search stops at 1 ps and writes 1 ps there |
 
 The searches run inside the decks' control blocks, so that a deck loads the models once for many points and the tables of a corner run in parallel. Each point first runs its reference transient (shared by the points of a deck with the same data or enable edge), then keeps a passing and a failing value and moves between them by regula falsi with the Illinois halving. Each estimate is kept 0.18 ps (0.45 of the resolution) inside either end of the bracket, so that an end already at the boundary closes the bracket in one step. Falling back to the midpoint near either end instead took 408 transients against 267 for 46 points of the setup of D falling at ss_n40C_1v60 (two rows searched both ways on 2026-12-20), with every value within 0.22 ps. The first point starts from a bracket of ±50 ps about 0. Every later point of the first round starts from the points searched before it in the deck: a bilinear estimate from its row's previous point and the row before, or a straight extrapolation along its row or column where that row is missing. A point of a later round starts from the known points of its row, of its column where its row is new, or from the last round's table. Each of these brackets is ±5 ps and grows threefold until it holds both a pass and a fail, and a value already known to fail is not run again. Every value tried lies within a search range about the point's seed of 1 ns plus the point's related and constrained slews (the related slew alone for a pulse width). The bracket's end is cut at the range, so a point takes at most the widenings that carry its first half width there: 5 from ±5 ps and 3 from ±50 ps when both slews are 0.01 ns. A point whose end has reached the range and still lies on the same side fails its deck, and the message names the range, the seed, the widenings and the last value tried with its margin. A search stops when the two values lie within 0.4 ps, and fails its deck when it takes more than 32 transients. A probe (see below) stops after its first two transients when they hold the boundary between them, and otherwise searches on in the same way and reports on which side the boundary lay and where. The control loop is the template `decks/search_point.sp`, and PWL times are built in ngspice vectors, because a substituted value keeps only six digits.
